@@ -1,0 +1,152 @@
+"""gm/ID tables of the four device types used in Ratlaf, from ngspice sweeps on the kit models."""
+
+import argparse
+import csv
+import math
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from ratlaf.corners import CORNERS, header
+
+# polarity, gate sweep start, lengths (um)
+DEVICES = {
+    "nfet_01v8_lvt": dict(sign=1, vgs_start=0.0, lengths=[0.5, 1.0, 2.0, 4.0]),
+    "pfet_01v8_lvt": dict(sign=-1, vgs_start=0.0, lengths=[0.5, 1.0, 2.0, 4.0]),
+    "pfet_01v8": dict(sign=-1, vgs_start=0.0, lengths=[0.5, 1.0, 2.0, 4.0]),
+    # the native device has model bins from 0.5 to 0.908 um only
+    "nfet_03v3_nvt": dict(sign=1, vgs_start=-0.4, lengths=[0.5, 0.7, 0.9]),
+}
+
+WIDTH = 4.0
+VDS = 0.6
+SOURCE_BIAS = [0.0, 0.4, 0.8]
+VGS_STOP = 1.6
+VGS_STEP = 0.005
+COLUMNS = ["length", "vsb", "vgs", "id_um", "gm_id", "gm", "gds", "vth", "vdsat", "cgg", "ft", "intrinsic_gain"]
+
+
+def deck(device, corner, outfile):
+    info = DEVICES[device]
+    sign = info["sign"]
+    model = f"sky130_fd_pr__{device}"
+    body = [header(corner), "Vsweep gs 0 0"]
+    probes = []
+    index = 0
+    for length in info["lengths"]:
+        for vsb in SOURCE_BIAS:
+            area = WIDTH * 0.29
+            perimeter = 2 * (WIDTH + 0.29)
+            body.append(f"Vsrc{index} s{index} 0 {sign * vsb}")
+            body.append(f"Vgate{index} g{index} gs_{index} {sign * vsb}")
+            body.append(f"Egate{index} gs_{index} 0 gs 0 {sign}")
+            body.append(f"Vdrain{index} d{index} s{index} {sign * VDS}")
+            body.append(
+                f"Xm{index} d{index} g{index} s{index} 0 {model} w={WIDTH} l={length} "
+                f"ad={area:.3f} as={area:.3f} pd={perimeter:.3f} ps={perimeter:.3f}"
+            )
+            inner = f"m.xm{index}.m{model}"
+            probes.append((length, vsb, inner, f"vdrain{index}"))
+            index += 1
+    vectors = []
+    for length, vsb, inner, source in probes:
+        vectors += [f"{source}#branch", f"@{inner}[gm]", f"@{inner}[gds]", f"@{inner}[vth]",
+                    f"@{inner}[vdsat]", f"@{inner}[cgg]"]
+    body.append(".control")
+    body.append("set num_threads=1")
+    body.append("save " + " ".join(vectors))
+    body.append(f"dc Vsweep {info['vgs_start']} {VGS_STOP} {VGS_STEP}")
+    body.append("set wr_singlescale")
+    body.append("set wr_vecnames")
+    body.append(f"wrdata {outfile} " + " ".join(vectors))
+    body.append(".endc")
+    body.append(".end")
+    return "\n".join(body) + "\n", probes
+
+
+def sweep(device, corner, workdir):
+    outfile = Path(workdir) / f"{device}_{corner}.dat"
+    text, probes = deck(device, corner, outfile)
+    deckfile = Path(workdir) / f"{device}_{corner}.sp"
+    deckfile.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(deckfile)], capture_output=True, text=True, timeout=600)
+    if result.returncode != 0 or not outfile.exists():
+        sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
+        raise RuntimeError(f"ngspice sweep of {device} at {corner} failed")
+    data = np.loadtxt(outfile, skiprows=1)
+    vgs = data[:, 0]
+    rows = []
+    for number, (length, vsb, _inner, _source) in enumerate(probes):
+        block = data[:, 1 + 6 * number: 1 + 6 * (number + 1)]
+        current = np.abs(block[:, 0])
+        gm, gds, vth, vdsat, cgg = (np.abs(block[:, k]) for k in range(1, 6))
+        for k in range(len(vgs)):
+            if current[k] < 1e-12:
+                continue
+            rows.append([length, vsb, vgs[k], current[k] / WIDTH, gm[k] / current[k], gm[k], gds[k], vth[k],
+                         vdsat[k], cgg[k], gm[k] / (2 * math.pi * cgg[k]) if cgg[k] > 0 else 0.0,
+                         gm[k] / gds[k] if gds[k] > 0 else 0.0])
+    return rows
+
+
+def write_table(rows, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(COLUMNS)
+        for row in rows:
+            writer.writerow([f"{value:.6g}" for value in row])
+
+
+def load(device, corner, folder="build/gmid"):
+    path = Path(folder) / f"{device}_{corner}.csv"
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing: run 'make gmid'")
+    with open(path) as handle:
+        reader = csv.DictReader(handle)
+        table = {name: [] for name in COLUMNS}
+        for row in reader:
+            for name in COLUMNS:
+                table[name].append(float(row[name]))
+    return {name: np.array(values) for name, values in table.items()}
+
+
+def lookup(device, corner, length, vsb, gm_id, folder="build/gmid"):
+    """Point of the table at the given gm/ID (moderate to strong inversion branch)."""
+    table = load(device, corner, folder)
+    mask = (np.isclose(table["length"], length)) & (np.isclose(table["vsb"], vsb))
+    if not mask.any():
+        raise ValueError(f"no sweep of {device} at L={length} um, vsb={vsb} V")
+    # keep the branch above the gm/ID peak, below it leakage folds the curve back
+    peak = np.argmax(np.where(mask, table["gm_id"], -1.0))
+    mask &= table["vgs"] >= table["vgs"][peak]
+    ratio = table["gm_id"][mask]
+    order = np.argsort(ratio)
+    point = {}
+    for name in COLUMNS:
+        point[name] = float(np.interp(gm_id, ratio[order], table[name][mask][order]))
+    return point
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/gmid")
+    parser.add_argument("--corners", nargs="*", default=list(CORNERS))
+    parser.add_argument("--devices", nargs="*", default=list(DEVICES))
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory() as workdir:
+        for device in args.devices:
+            for corner in args.corners:
+                rows = sweep(device, corner, workdir)
+                if not rows:
+                    raise RuntimeError(f"empty table for {device} at {corner}")
+                write_table(rows, out / f"{device}_{corner}.csv")
+                print(f"{device} {corner}: {len(rows)} points")
+
+
+if __name__ == "__main__":
+    main()
