@@ -1,0 +1,152 @@
+"""Figures taken from simulated responses and waveforms."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A response or waveform that cannot give the figure asked for."""
+
+
+def _checked(freq, values, name):
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values)
+    if freq.ndim != 1 or freq.size < 2:
+        raise MeasureError(f"{name}: fewer than two points")
+    if values.shape != freq.shape:
+        raise MeasureError(f"{name}: {values.size} values for {freq.size} frequencies")
+    if not np.all(np.isfinite(freq)) or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name}: NaN or infinite value")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError(f"{name}: frequencies are not positive and strictly rising")
+    return freq, values
+
+
+def gain_at(freq, gain_db, target):
+    """Gain in dB at one frequency, interpolated on a log frequency axis."""
+    freq, gain_db = _checked(freq, gain_db, "gain_at")
+    if not freq[0] <= target <= freq[-1]:
+        raise MeasureError(f"gain_at: {target:g} Hz is outside {freq[0]:g} to {freq[-1]:g} Hz")
+    return float(np.interp(math.log(target), np.log(freq), gain_db))
+
+
+def cutoff(freq, gain_db, reference=100e3, drop=3.01):
+    """First frequency above the reference where the gain falls `drop` dB under its value there."""
+    freq, gain_db = _checked(freq, gain_db, "cutoff")
+    level = gain_at(freq, gain_db, reference) - drop
+    above = freq > reference
+    indices = np.nonzero(above[1:] & (gain_db[1:] <= level) & (gain_db[:-1] > level))[0]
+    if indices.size == 0:
+        raise MeasureError(f"cutoff: no crossing {drop} dB under the gain at {reference:g} Hz")
+    k = indices[0]
+    # straight line in (log f, dB) between the two points that bracket the level
+    share = (gain_db[k] - level) / (gain_db[k] - gain_db[k + 1])
+    return float(math.exp(math.log(freq[k]) + share * (math.log(freq[k + 1]) - math.log(freq[k]))))
+
+
+def attenuation(freq, gain_db, target, reference=100e3):
+    """Gain at the reference less the gain at the target, in dB (positive when the target is lower)."""
+    return gain_at(freq, gain_db, reference) - gain_at(freq, gain_db, target)
+
+
+def peaking(freq, gain_db, reference=100e3):
+    """Largest gain above the reference's, in dB, zero for a response that only falls."""
+    freq, gain_db = _checked(freq, gain_db, "peaking")
+    base = gain_at(freq, gain_db, reference)
+    return max(0.0, float(np.max(gain_db[freq >= reference]) - base))
+
+
+def tone(time, signal, frequency, periods):
+    """Peak amplitude and phase of one tone over the last whole `periods` of a waveform."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.size != signal.size or time.size < 16:
+        raise MeasureError("tone: time and signal must be equal vectors of at least 16 points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("tone: NaN in the waveform")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("tone: time is not strictly rising")
+    window = periods / frequency
+    if time[-1] - time[0] < window * (1 - 1e-9):
+        raise MeasureError(f"tone: waveform shorter than {periods} periods of {frequency:g} Hz")
+    inside = time[time >= time[-1] - window * (1 + 1e-9)]
+    if inside.size < 2 or np.max(np.diff(inside)) > 1 / (8 * frequency):
+        raise MeasureError(f"tone: time step too coarse for {frequency:g} Hz")
+    count = max(64, int(round(periods * 64)))
+    grid = time[-1] - window + (np.arange(count) + 0.5) * window / count
+    samples = np.interp(grid, time, signal)
+    phase = 2 * math.pi * frequency * grid
+    real = 2 * np.mean(samples * np.cos(phase))
+    imag = -2 * np.mean(samples * np.sin(phase))
+    return float(math.hypot(real, imag)), float(math.atan2(imag, real))
+
+
+def spectrum(time, signal, fundamental, periods, harmonics):
+    """Peak amplitudes of the fundamental and its harmonics 2..harmonics."""
+    return [tone(time, signal, k * fundamental, periods * k)[0] for k in range(1, harmonics + 1)]
+
+
+def thd(time, signal, fundamental, periods, harmonics=7):
+    """Total harmonic distortion in dB: power of harmonics 2..harmonics over the fundamental's."""
+    amplitudes = spectrum(time, signal, fundamental, periods, harmonics)
+    if amplitudes[0] <= 0:
+        raise MeasureError("thd: no fundamental")
+    distortion = sum(a * a for a in amplitudes[1:])
+    if distortion <= 0:
+        return -300.0
+    return 10 * math.log10(distortion / amplitudes[0] ** 2)
+
+
+def span_and_step(codes, cutoffs):
+    """Tuning span as +-% about the middle and the largest step between neighbouring codes, in %."""
+    codes = np.asarray(codes, dtype=float)
+    cutoffs = np.asarray(cutoffs, dtype=float)
+    if codes.size != cutoffs.size or codes.size < 2:
+        raise MeasureError("span_and_step: need a cutoff for each of at least two codes")
+    if not (np.all(np.isfinite(cutoffs)) and np.all(cutoffs > 0)):
+        raise MeasureError("span_and_step: NaN or non-positive cutoff")
+    order = np.argsort(codes)
+    codes, cutoffs = codes[order], cutoffs[order]
+    if np.any(np.diff(codes) != 1):
+        raise MeasureError("span_and_step: codes must be consecutive with none repeated")
+    span = 100 * (cutoffs.max() - cutoffs.min()) / (cutoffs.max() + cutoffs.min())
+    lower = np.minimum(cutoffs[1:], cutoffs[:-1])
+    step = 100 * np.max(np.abs(np.diff(cutoffs)) / lower)
+    return float(span), float(step)
+
+
+def follower_loop_gain(closed):
+    """Loop gain of a unity-feedback follower from its closed-loop gain H: T = H / (1 - H)."""
+    closed = np.asarray(closed, dtype=complex)
+    if np.any(~np.isfinite(closed)) or np.any(closed == 1):
+        raise MeasureError("follower_loop_gain: closed-loop gain is NaN or exactly one")
+    return closed / (1 - closed)
+
+
+def phase_margin(freq, loop_gain):
+    """Phase margin in degrees at the first unity crossing of the loop gain (positive at DC)."""
+    freq, loop_gain = _checked(freq, loop_gain, "phase_margin")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("phase_margin: loop gain is not above one at the lowest frequency")
+    phase = np.unwrap(np.angle(loop_gain))
+    if abs(phase[0]) > math.pi / 2:
+        raise MeasureError("phase_margin: loop gain is not positive at the lowest frequency (sign)")
+    indices = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    if indices.size == 0:
+        raise MeasureError("phase_margin: loop gain never falls to one")
+    k = indices[0]
+    x0, x1 = math.log(freq[k]), math.log(freq[k + 1])
+    y0, y1 = math.log(magnitude[k]), math.log(magnitude[k + 1])
+    share = y0 / (y0 - y1)
+    crossing = phase[k] + share * (phase[k + 1] - phase[k])
+    return float(180 + math.degrees(crossing))
+
+
+def worst(values, lowest=True):
+    """The worst of several readings of one figure: the lowest, or the highest."""
+    values = [float(v) for v in values]
+    if not values or any(not math.isfinite(v) for v in values):
+        raise MeasureError("worst: no readings, or a NaN among them")
+    return min(values) if lowest else max(values)

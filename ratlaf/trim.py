@@ -1,0 +1,157 @@
+"""Production trim: picks the DAC code that puts the cutoff at 2.0 MHz from responses at three codes."""
+
+import argparse
+import csv
+import io
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from ratlaf.measure import MeasureError, cutoff
+
+TARGET_HZ = 2.0e6
+REFERENCE_HZ = 100e3
+CODE_RANGE = (0, 63)
+
+# tester grid: 100 kHz to 10 MHz, 50 points a decade, the same for every code
+GRID_HZ = REFERENCE_HZ * 10 ** (np.arange(101) / 50)
+GRID_TOLERANCE = 1e-6
+
+# read codes and fit guard, from the fc(code) curves of the tune bench at three corners
+CODES = (8, 32, 56)
+GUARD_PCT = 1.5
+
+HEADER = ["code", "freq_hz", "gain_db"]
+
+
+class TrimError(ValueError):
+    """A measurement that the trim refuses."""
+
+
+@dataclass
+class TrimResult:
+    code: int
+    slope: float
+    offset: float
+    cutoffs: dict
+    residual_pct: float
+
+
+def read_table(text):
+    """Rows of a tester table as {code: (frequencies, gains)}, in the order given."""
+    reader = csv.reader(io.StringIO(text))
+    rows = [row for row in reader if row and not row[0].startswith("#")]
+    if not rows:
+        raise TrimError("empty table")
+    if [cell.strip() for cell in rows[0]] != HEADER:
+        raise TrimError(f"header must be {','.join(HEADER)}, not {','.join(rows[0])}")
+    table = {}
+    seen = set()
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != 3:
+            raise TrimError(f"line {number}: {len(row)} fields, expected 3")
+        try:
+            code_value, freq, gain = (float(cell) for cell in row)
+        except ValueError:
+            raise TrimError(f"line {number}: not a number: {','.join(row)}") from None
+        if not all(math.isfinite(value) for value in (code_value, freq, gain)):
+            raise TrimError(f"line {number}: NaN or infinite value")
+        if code_value != int(code_value):
+            raise TrimError(f"line {number}: code {code_value} is not a whole number")
+        code = int(code_value)
+        if (code, freq) in seen:
+            raise TrimError(f"line {number}: code {code} at {freq:g} Hz repeated")
+        seen.add((code, freq))
+        table.setdefault(code, ([], []))
+        table[code][0].append(freq)
+        table[code][1].append(gain)
+    return {code: (np.array(f), np.array(g)) for code, (f, g) in table.items()}
+
+
+def check_codes(table):
+    missing = [code for code in CODES if code not in table]
+    extra = [code for code in table if code not in CODES]
+    if missing:
+        raise TrimError(f"missing code {missing[0]} (the trim reads codes {CODES})")
+    if extra:
+        raise TrimError(f"unexpected code {extra[0]} (the trim reads codes {CODES})")
+
+
+def check_grid(code, freq):
+    if np.any(np.diff(freq) <= 0):
+        raise TrimError(f"code {code}: frequencies are not sorted")
+    if freq.size != GRID_HZ.size:
+        raise TrimError(f"code {code}: {freq.size} points, the tester grid has {GRID_HZ.size} (dropout)")
+    error = np.max(np.abs(freq / GRID_HZ - 1))
+    if error > GRID_TOLERANCE:
+        raise TrimError(f"code {code}: frequency column differs from the tester grid by {100 * error:.3g}% "
+                        "(scaled or shifted)")
+
+
+def fit(codes, cutoffs):
+    """Least-squares fit of fc^2 = slope * code + offset, with its worst residual in % of fc."""
+    codes = np.asarray(codes, dtype=float)
+    squares = np.asarray(cutoffs, dtype=float) ** 2
+    slope, offset = np.polyfit(codes, squares, 1)
+    fitted = np.sqrt(np.clip(slope * codes + offset, 0, None))
+    residual = float(np.max(np.abs(fitted / np.asarray(cutoffs) - 1)) * 100)
+    return float(slope), float(offset), residual
+
+
+def trim(text):
+    """The code for a 2.0 MHz cutoff from a tester table, or TrimError with the reason."""
+    table = read_table(text)
+    check_codes(table)
+    cutoffs = {}
+    for code in CODES:
+        freq, gain = table[code]
+        check_grid(code, freq)
+        try:
+            cutoffs[code] = cutoff(freq, gain, REFERENCE_HZ)
+        except MeasureError as error:
+            raise TrimError(f"code {code}: {error}") from None
+    values = [cutoffs[code] for code in CODES]
+    slope, offset, residual = fit(CODES, values)
+    if slope <= 0:
+        raise TrimError(f"fitted slope {slope:g} Hz^2 per code is not positive")
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise TrimError("cutoff does not rise with the code (codes swapped?): "
+                        + ", ".join(f"{code}: {cutoffs[code] / 1e6:.3f} MHz" for code in CODES))
+    if residual > GUARD_PCT:
+        raise TrimError(f"fit residual {residual:.2f}% is above the guard of {GUARD_PCT}%")
+    code = round((TARGET_HZ ** 2 - offset) / slope)
+    if not CODE_RANGE[0] <= code <= CODE_RANGE[1]:
+        raise TrimError(f"code {code} is outside {CODE_RANGE[0]}..{CODE_RANGE[1]}")
+    return TrimResult(code, slope, offset, cutoffs, residual)
+
+
+def write_table(responses):
+    """A tester table from {code: (frequencies, gains)}."""
+    lines = [",".join(HEADER)]
+    for code, (freq, gain) in responses.items():
+        lines += [f"{code},{f:.9g},{g:.6f}" for f, g in zip(freq, gain)]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("table", help="tester table: code,freq_hz,gain_db")
+    args = parser.parse_args(argv)
+    with open(args.table) as handle:
+        text = handle.read()
+    try:
+        result = trim(text)
+    except TrimError as error:
+        print(f"trim refused: {error}", file=sys.stderr)
+        return 1
+    for code, value in result.cutoffs.items():
+        print(f"code {code}: fc = {value / 1e6:.4f} MHz")
+    print(f"fit residual {result.residual_pct:.2f}%")
+    print(f"code = {result.code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

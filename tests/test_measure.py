@@ -1,0 +1,158 @@
+import math
+
+import numpy as np
+import pytest
+
+from ratlaf import measure
+from ratlaf.measure import MeasureError
+
+
+def butterworth(freq, fc, order=4, gain_db=-6.0206):
+    return gain_db - 10 * np.log10(1 + (freq / fc) ** (2 * order))
+
+
+FREQ = np.logspace(4, 7.3, 400)
+
+
+def test_cutoff_known_answer():
+    assert measure.cutoff(FREQ, butterworth(FREQ, 2.0e6)) == pytest.approx(2.0e6, rel=2e-3)
+
+
+def test_cutoff_catches_factor_two():
+    assert measure.cutoff(FREQ, butterworth(FREQ, 1.0e6)) == pytest.approx(1.0e6, rel=2e-3)
+
+
+def test_cutoff_without_crossing_fails():
+    with pytest.raises(MeasureError, match="no crossing"):
+        measure.cutoff(FREQ, np.full(FREQ.size, -6.0))
+
+
+def test_cutoff_garbled_inputs_fail():
+    gain = butterworth(FREQ, 2.0e6)
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.cutoff(FREQ, np.where(FREQ > 1e6, np.nan, gain))
+    with pytest.raises(MeasureError, match="rising"):
+        measure.cutoff(FREQ[::-1], gain[::-1])
+    with pytest.raises(MeasureError, match="values"):
+        measure.cutoff(FREQ, gain[:-1])
+
+
+def test_attenuation_at_4mhz():
+    # fourth order, one octave above the cutoff: 10 log10(1 + 2^8) = 24.08 dB
+    assert measure.attenuation(FREQ, butterworth(FREQ, 2.0e6), 4.0e6) == pytest.approx(24.08, abs=0.05)
+
+
+def test_peaking_sign():
+    second = -10 * np.log10((1 - (FREQ / 2e6) ** 2) ** 2 + (FREQ / 2e6 / 1.5) ** 2)
+    # Q = 1.5: peak 20 log10(Q / sqrt(1 - 1/(4 Q^2))) = 4.03 dB
+    assert measure.peaking(FREQ, second) == pytest.approx(4.03, abs=0.05)
+    assert measure.peaking(FREQ, butterworth(FREQ, 2e6)) == pytest.approx(0.0, abs=1e-6)
+
+
+def sine(amplitudes, fundamental=300e3, periods=4, step=2e-9):
+    time = np.arange(0, periods / fundamental + step / 2, step)
+    signal = sum(a * np.sin(2 * math.pi * (k + 1) * fundamental * time) for k, a in enumerate(amplitudes))
+    return time, 0.95 + signal
+
+
+def test_tone_amplitude_known():
+    time, signal = sine([0.05])
+    amplitude, _phase = measure.tone(time, signal, 300e3, 4)
+    assert amplitude == pytest.approx(0.05, rel=1e-3)
+
+
+def test_thd_known_third_harmonic():
+    time, signal = sine([0.05, 0.0, 0.0005])
+    assert measure.thd(time, signal, 300e3, 4) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_thd_two_harmonics_add_in_power():
+    time, signal = sine([0.05, 0.0005, 0.0005])
+    assert measure.thd(time, signal, 300e3, 4) == pytest.approx(-40.0 + 10 * math.log10(2), abs=0.05)
+
+
+def test_tone_short_or_coarse_waveform_fails():
+    time, signal = sine([0.05], periods=1)
+    with pytest.raises(MeasureError, match="shorter"):
+        measure.tone(time, signal, 300e3, 4)
+    time, signal = sine([0.05], step=2e-7)
+    with pytest.raises(MeasureError, match="coarse"):
+        measure.thd(time, signal, 300e3, 1)
+    time, signal = sine([0.05])
+    signal[100] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.tone(time, signal, 300e3, 4)
+
+
+def test_span_and_step_known():
+    codes = np.arange(64)
+    cutoffs = 2e6 * np.sqrt((22 + codes) / 54)
+    span, step = measure.span_and_step(codes, cutoffs)
+    high, low = math.sqrt(85 / 54), math.sqrt(22 / 54)
+    assert span == pytest.approx(100 * (high - low) / (high + low), rel=1e-9)
+    assert step == pytest.approx(100 * (math.sqrt(23 / 22) - 1), rel=1e-9)
+
+
+def test_step_counts_a_fall_as_well_as_a_rise():
+    codes = np.arange(4)
+    rising = measure.span_and_step(codes, [1.0, 1.10, 1.12, 1.14])[1]
+    falling = measure.span_and_step(codes, [1.0, 1.02, 1.04, 0.94])[1]
+    assert rising == pytest.approx(10.0)
+    assert falling == pytest.approx(100 * 0.10 / 0.94)
+
+
+def test_span_missing_code_fails():
+    with pytest.raises(MeasureError, match="consecutive"):
+        measure.span_and_step([0, 1, 3], [1.0, 1.1, 1.2])
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.span_and_step([0, 1, 2], [1.0, float("nan"), 1.2])
+
+
+def two_pole_loop(freq, dc_gain, first, second):
+    s = 2j * math.pi * freq
+    return dc_gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
+
+
+def analytic_margin(dc_gain, first, second):
+    freq = np.logspace(0, 10, 200001)
+    loop = two_pole_loop(freq, dc_gain, first, second)
+    k = np.argmin(np.abs(np.abs(loop) - 1))
+    return 180 - math.degrees(math.atan(freq[k] / first) + math.atan(freq[k] / second))
+
+
+def test_phase_margin_two_pole_known():
+    freq = np.logspace(2, 10, 801)
+    loop = two_pole_loop(freq, 1e3, 1e4, 2e7)
+    expected = analytic_margin(1e3, 1e4, 2e7)
+    assert measure.phase_margin(freq, loop) == pytest.approx(expected, abs=0.3)
+    assert 55 < expected < 70
+
+
+def test_phase_margin_from_closed_follower():
+    freq = np.logspace(2, 10, 801)
+    loop = two_pole_loop(freq, 1e3, 1e4, 2e7)
+    closed = loop / (1 + loop)
+    recovered = measure.follower_loop_gain(closed)
+    assert measure.phase_margin(freq, recovered) == pytest.approx(measure.phase_margin(freq, loop), abs=1e-6)
+
+
+def test_phase_margin_sign_and_range_errors():
+    freq = np.logspace(2, 10, 801)
+    loop = two_pole_loop(freq, 1e3, 1e4, 2e7)
+    with pytest.raises(MeasureError, match="sign"):
+        measure.phase_margin(freq, -loop)
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.phase_margin(freq[:200], loop[:200])
+    with pytest.raises(MeasureError, match="above one"):
+        measure.phase_margin(freq, loop / 1e4)
+
+
+def test_worst_picks_either_order():
+    assert measure.worst([48.0, 71.0]) == 48.0
+    assert measure.worst([71.0, 48.0]) == 48.0
+    assert measure.worst([3.0, 7.5], lowest=False) == 7.5
+    assert measure.worst([7.5, 3.0], lowest=False) == 7.5
+    with pytest.raises(MeasureError):
+        measure.worst([])
+    with pytest.raises(MeasureError):
+        measure.worst([1.0, float("nan")])
