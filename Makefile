@@ -1,14 +1,31 @@
 PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/ratlaf.toml
 
-.PHONY: all gmid headers check clean
+.PHONY: all gmid headers response test check signoff cases crossings clean
 
-all: gmid headers
+# main job: the filter at typical, trimmed, its response printed and plotted
+all: gmid headers response
 
 gmid:
 	$(PYTHON) -m ratlaf.gmid --out build/gmid
 
 headers:
 	$(PYTHON) -m ratlaf.corners build/headers
+
+response: headers
+	$(PYTHON) -m ratlaf.response --corner tt --out build/response
+
+test:
+	$(PYTHON) -m pytest -q
+
+check: test signoff
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+cases:
+	PYTHONPATH=. $(PYTHON) tests/cases/make_trim_cases.py
 
 clean:
 	rm -rf build

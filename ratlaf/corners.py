@@ -27,9 +27,12 @@ def header(corner, seed=None):
     ]
     for part in ["global", "fet", "bjt", "diodes", "resistors", "capacitors"]:
         lines.append(f".include {MODELS}/continuous/models_{part}.spice")
+    rescap = f"res_{spec['res'].replace('nom', 'typical')}__cap_{spec['cap'].replace('nom', 'typical')}"
     lines += [
         f".include {MODELS}/corners/{spec['process']}.spice",
-        f".include {MODELS}/rescap/res_{spec['res'].replace('nom', 'typical')}__cap_{spec['cap'].replace('nom', 'typical')}.spice",
+        f".include {MODELS}/corners/{spec['process']}/specialized_cells.spice",
+        f".include {MODELS}/rescap/{rescap}.spice",
+        f".include {MODELS}/rescap/{rescap}__lin.spice",
         f".option seed={1 if seed is None else seed}",
         f".temp {spec['temp']}",
         f".param vdd={SUPPLY[corner]}",

@@ -1,0 +1,40 @@
+* Ratlaf I-path channel-select low-pass, leapfrog of four DVCCCTA integrators
+.subckt ratlaf_lpf VIN VOUT VCM IREF D0 D1 D2 D3 D4 D5 VDD VSS
+
+* reference and bias
+Xbuf VCM REF IBUF VDD VSS vcm_buf
+Xdac IREF D0 D1 D2 D3 D4 D5 IB1 IB2 IB3 IB4 ID1 ID2 ID3 ID4 IBUF VDD VSS bias_dac
+
+* I1, lossy: vI1 = (VIN - V2) / (1 + s L1/Rx)
+Xi1 VIN V2 REF VI1 VI1 REF IB1 ID1 VDD VSS dvcccta
+* I2, lossless: V2 = (vI1 - vI3) / (s C1 Rx)
+Xi2 VI1 VI3 REF V2 O2 REF IB2 ID2 VDD VSS dvcccta
+* I3, lossless: vI3 = (V2 - VOUT) / (s L2/Rx)
+Xi3 V2 VOUT REF VI3 O3 REF IB3 ID3 VDD VSS dvcccta
+* I4, lossy: VOUT = vI3 / (1 + s C2 Rx)
+Xi4 VI3 REF REF VOUT VOUT REF IB4 ID4 VDD VSS dvcccta
+
+* integrating capacitors
+* Cd = g/(w0 Rx) at Rx = 10 kOhm, 2.0 MHz, less about 0.15 pF of Z node (cell, two Y gates, wiring);
+* C4 also less the 0.2 pF of the next stage. C = 2 fF/um2 x (w + 0.15)(l + 0.15).
+XC1 VI1 VSS sky130_fd_pr__cap_mim_m3_1 w=54.35 l=54.35
+XC2 V2 VSS sky130_fd_pr__cap_mim_m3_1 w=85.14 l=85.14
+XC3 VI3 VSS sky130_fd_pr__cap_mim_m3_1 w=85.14 l=85.14
+XC4 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=53.42 l=53.42
+
+* wire loads
+Cw_ref REF VSS 50f
+Cw_vi1 VI1 VSS 20f
+Cw_v2 V2 VSS 20f
+Cw_vi3 VI3 VSS 20f
+Cw_vout VOUT VSS 20f
+Cw_ib1 IB1 VSS 10f
+Cw_ib2 IB2 VSS 10f
+Cw_ib3 IB3 VSS 10f
+Cw_ib4 IB4 VSS 10f
+Cw_id1 ID1 VSS 10f
+Cw_id2 ID2 VSS 10f
+Cw_id3 ID3 VSS 10f
+Cw_id4 ID4 VSS 10f
+Cw_ibuf IBUF VSS 10f
+.ends ratlaf_lpf

@@ -1,0 +1,278 @@
+"""Command benches of the filter: each trims the part first, then simulates its own deck at the picked code."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ratlaf import measure, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "cells" / "ratlaf_lpf.sp"
+VCM = 0.95
+SIM_TIMEOUT = 900
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or left no data."""
+
+
+class Corner:
+    """Where a bench runs: signoff's header and netlist, its folder, supply and temperature."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.folder = Path(environ["SIGNOFF_DIR"])
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise SimulationError(f"{missing.args[0]} is not set: run the bench through signoff") from None
+        self.name = environ.get("SIGNOFF_CORNER", "corner")
+        self.seed = environ.get("SIGNOFF_SEED", "")
+
+    def header_at(self, temp):
+        """The header with another temperature, for a trim taken at 27 C."""
+        text = self.header.read_text()
+        changed, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", text)
+        if count != 1:
+            raise SimulationError(f"{self.header} has {count} .temp lines, expected one")
+        path = self.folder / f"header_{temp:g}C.spice"
+        path.write_text(changed)
+        return path
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+def testbench(corner, header=None, vin="DC {vcm} AC 1"):
+    """Pin drive and load of the top, as the chip drives it."""
+    header = header or corner.header
+    lines = [
+        f".include {header}",
+        f".include {corner.netlist}",
+        f".include {TOP}",
+        f".param vcm={VCM} code=32",
+        "* supply through its bond and wiring",
+        "Vsupply vdd_source 0 {vdd}",
+        "Rsupply vdd_source vdd 0.5",
+        "* chip reference, a gate input behind 10 kOhm",
+        "Vcm vcm_source 0 {vcm}",
+        "Rcm vcm_source vcm 10k",
+        "* bench reference current with its source's leakage and capacitance",
+        "Iref 0 iref 10u",
+        "Rref iref 0 10Meg",
+        "Cref iref 0 0.1p",
+        "* code pins, static CMOS levels through 1 kOhm",
+    ]
+    for bit in range(6):
+        lines.append(f"Vd{bit} d{bit}_source 0 {{vdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}")
+        lines.append(f"Rd{bit} d{bit}_source d{bit} 1k")
+    lines += [
+        "* mixer output, 1 kOhm",
+        f"Vin vin_source 0 {vin}",
+        "Rin vin_source vin 1k",
+        "* next stage's gate",
+        "Cload vout 0 0.2p",
+        "Xlpf vin vout vcm iref d0 d1 d2 d3 d4 d5 vdd 0 ratlaf_lpf",
+    ]
+    return "\n".join(lines)
+
+
+def run(corner, name, body, control):
+    """Writes and runs one deck in the bench's folder; returns its log."""
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text(f"* {name} at {corner.name}\n{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder, capture_output=True,
+                                text=True, timeout=SIM_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice did not finish in {SIM_TIMEOUT} s") from None
+    log = result.stdout + result.stderr
+    (corner.folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|singular matrix", log):
+        raise SimulationError(f"{name}: ngspice failed, see {name}.log")
+    return log
+
+
+def read_columns(path, columns):
+    """Columns of an ngspice wrdata file with a header line."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path.name} was not written")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] < columns:
+        raise SimulationError(f"{path.name}: {data.shape} values, expected {columns} columns")
+    return data
+
+
+def ac_gain(corner, name, codes, start, stop, per_decade, header=None):
+    """Gain in dB from the VIN pin to VOUT at each code, in one ngspice session (one mismatch sample)."""
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for code in codes:
+        control += [f"alterparam code={code}", "reset", f"ac dec {per_decade} {start} {stop}",
+                    f"let gain = vdb(vout) - vdb(vin)",
+                    f"wrdata {name}_{code}.dat gain"]
+    run(corner, name, testbench(corner, header), "\n".join(control))
+    responses = {}
+    for code in codes:
+        data = read_columns(corner.folder / f"{name}_{code}.dat", 2)
+        responses[code] = (data[:, 0], data[:, 1])
+    return responses
+
+
+def trim_part(corner, header=None):
+    """Reads the three trim codes like the tester, returns the picked code or the reason it was refused."""
+    responses = ac_gain(corner, "trim_read", trim.CODES, "100k", "10meg", 50, header)
+    table = trim.write_table(responses)
+    (corner.folder / "trim_table.csv").write_text(table)
+    try:
+        result = trim.trim(table)
+    except trim.TrimError as error:
+        return None, str(error)
+    return result.code, ""
+
+
+def refused(reason):
+    print(f"# failed part: {reason}")
+    print("peak_ok = 0")
+    return 0
+
+
+def bench_trim(corner):
+    code, reason = trim_part(corner)
+    if code is None:
+        return refused(reason)
+    freq, gain = ac_gain(corner, "trimmed", [code], "10k", "20meg", 100)[code]
+    try:
+        fc = measure.cutoff(freq, gain)
+    except measure.MeasureError as error:
+        return refused(f"response at code {code}: {error}")
+    peak = measure.peaking(freq, gain)
+    print(f"code = {code}")
+    print(f"fc_mhz = {fc / 1e6:.4f}")
+    print(f"atten_4mhz_db = {measure.attenuation(freq, gain, 4e6):.3f}")
+    print(f"peak_db = {peak:.4f}")
+    print(f"peak_ok = {1 if peak <= 1.0 else 0}")
+    return 0
+
+
+def transient(corner, name, code, vin, stop, step, nodes):
+    # tighter tolerance, so the solver's own error stays under -70 dB of the tone
+    body = testbench(corner, vin=vin) + "\n.options reltol=1e-4"
+    control = [f"alterparam code={code}", "reset", f"tran {step} {stop} 0 {step}", "set wr_singlescale",
+               "set wr_vecnames", f"wrdata {name}.dat " + " ".join(f"v({node})" for node in nodes)]
+    run(corner, name, body, "\n".join(control))
+    data = read_columns(corner.folder / f"{name}.dat", 1 + len(nodes))
+    return data[:, 0], [data[:, 1 + k] for k in range(len(nodes))]
+
+
+THD_FREQ = 300e3
+THD_OUT_PP = 0.100
+THD_TRIES = 4
+
+
+def bench_thd(corner):
+    code, reason = trim_part(corner)
+    if code is None:
+        return refused(reason)
+    periods = 4
+    stop = 9 / THD_FREQ
+    amplitude = THD_OUT_PP  # 200 mVpp at the input for the nominal -6 dB
+    for attempt in range(THD_TRIES):
+        vin = f"DC {{vcm}} SIN({{vcm}} {amplitude:.6g} {THD_FREQ:g})"
+        time, (vout,) = transient(corner, f"thd_{attempt}", code, vin, stop, 5e-9, ["vout"])
+        out, _phase = measure.tone(time, vout, THD_FREQ, periods)
+        if abs(2 * out / THD_OUT_PP - 1) <= 0.01:
+            print(f"code = {code}")
+            print(f"vin_pp_mv = {2000 * amplitude:.2f}")
+            print(f"vout_pp_mv = {2000 * out:.2f}")
+            print(f"thd_db = {measure.thd(time, vout, THD_FREQ, periods):.2f}")
+            return 0
+        amplitude *= THD_OUT_PP / (2 * out)
+    raise SimulationError(f"output did not reach {1000 * THD_OUT_PP:g} mVpp within 1% in {THD_TRIES} runs")
+
+
+def bench_noise(corner):
+    code, reason = trim_part(corner)
+    if code is None:
+        return refused(reason)
+    # KLU breaks .noise, so this deck keeps ngspice's default solver
+    control = [f"alterparam code={code}", "reset", "noise v(vout) vin_source dec 50 1k 4meg",
+               "setplot noise2", "print onoise_total"]
+    log = run(corner, "noise", testbench(corner), "\n".join(control))
+    match = re.search(r"(?m)^onoise_total\s*=\s*([-+0-9.eE]+)", log)
+    if not match:
+        raise SimulationError("noise: onoise_total missing from the log")
+    print(f"code = {code}")
+    print(f"vn_uvrms = {float(match.group(1)) * 1e6:.2f}")
+    return 0
+
+
+PASS_FREQ = 300e3
+STOP_FREQ = 8e6
+
+
+def bench_tones(corner):
+    code, reason = trim_part(corner)
+    if code is None:
+        return refused(reason)
+    # 100 mVpp each; 300 kHz and 8 MHz share a 10 us period, measured after 10 us of settling
+    vin = f"DC {{vcm}} SIN({{vcm}} 0.05 {PASS_FREQ:g})"
+    body = testbench(corner, vin=vin) + f"\nVstop vin_source vin_tone SIN(0 0.05 {STOP_FREQ:g})"
+    body = body.replace("Rin vin_source vin 1k", "Rin vin_tone vin 1k")
+    control = [f"alterparam code={code}", "reset", "tran 2n 20u 0 2n", "set wr_singlescale",
+               "set wr_vecnames", "wrdata tones.dat v(vin) v(vout)"]
+    run(corner, "tones", body, "\n".join(control))
+    data = read_columns(corner.folder / "tones.dat", 3)
+    time, vin_pin, vout = data[:, 0], data[:, 1], data[:, 2]
+    window = 10e-6
+    pass_in, _ = measure.tone(time, vin_pin, PASS_FREQ, PASS_FREQ * window)
+    pass_out, _ = measure.tone(time, vout, PASS_FREQ, PASS_FREQ * window)
+    stop_out, _ = measure.tone(time, vout, STOP_FREQ, STOP_FREQ * window)
+    print(f"code = {code}")
+    print(f"pass_db = {20 * math.log10(pass_out / pass_in):.3f}")
+    print(f"stop_db = {20 * math.log10(pass_out / stop_out):.2f}")
+    return 0
+
+
+TRIM_TEMP = 27.0
+
+
+def bench_drift(corner):
+    code, reason = trim_part(corner, corner.header_at(TRIM_TEMP))
+    if code is None:
+        return refused(reason)
+    freq, gain = ac_gain(corner, "drifted", [code], "10k", "20meg", 100)[code]
+    fc = measure.cutoff(freq, gain)
+    print(f"code = {code}")
+    print(f"fc_mhz = {fc / 1e6:.4f}")
+    print(f"fc_dev_pct = {100 * abs(fc / trim.TARGET_HZ - 1):.3f}")
+    return 0
+
+
+BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "tones": bench_tones,
+           "drift": bench_drift}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    try:
+        corner = Corner()
+        return BENCHES[args.bench](corner)
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

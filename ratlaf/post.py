@@ -1,0 +1,101 @@
+"""Figures of the plain filter decks, from the data that they leave in their run folder."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ratlaf import measure
+
+CODES = range(64)
+
+# each cell's inputs in the ladder: (Y1, Y2) as columns of the xloop data
+LADDER_INPUTS = {1: ("vin", "v2"), 2: ("vi1", "vi3"), 3: ("v2", "vout"), 4: ("vi3", "ref")}
+XLOOP_NODES = ["vin", "vi1", "v2", "vi3", "vout", "ref", "xf1", "xf2", "xf3", "xf4"]
+XLOOP_CODES = (0, 63)
+
+
+class PostError(RuntimeError):
+    """Data missing or unreadable."""
+
+
+def folder():
+    path = os.environ.get("SIGNOFF_DIR")
+    if not path:
+        raise PostError("SIGNOFF_DIR is not set")
+    return Path(path)
+
+
+def load(path, columns):
+    if not path.exists():
+        raise PostError(f"{path.name} is missing")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != columns:
+        raise PostError(f"{path.name}: {data.shape[1]} columns, expected {columns}")
+    return data
+
+
+def tune(where):
+    cutoffs = []
+    for code in CODES:
+        data = load(where / f"tune_{code}.dat", 2)
+        cutoffs.append(measure.cutoff(data[:, 0], data[:, 1]))
+    span, step = measure.span_and_step(list(CODES), cutoffs)
+    (where / "tune_fc.csv").write_text("code,fc_hz\n" + "".join(f"{c},{f:.6g}\n" for c, f in zip(CODES, cutoffs)))
+    print(f"fc_code0_mhz = {cutoffs[0] / 1e6:.4f}")
+    print(f"fc_code63_mhz = {cutoffs[-1] / 1e6:.4f}")
+    print(f"span_pct = {span:.3f}")
+    print(f"step_pct = {step:.3f}")
+
+
+def xloop_margins(data):
+    """Phase margin of each cell's X-follower loop from the closed-loop ladder response."""
+    freq = data[:, 0]
+    node = {name: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k, name in enumerate(XLOOP_NODES)}
+    margins = {}
+    for cell, (first, second) in LADDER_INPUTS.items():
+        # the loop holds XF = REF + Y1 - Y2 with unity feedback, so T = H / (1 - H)
+        drive = node[first] - node[second] + node["ref"]
+        closed = node[f"xf{cell}"] / drive
+        margins[cell] = measure.phase_margin(freq, measure.follower_loop_gain(closed))
+    return margins
+
+
+def xloop(where):
+    readings = []
+    for code in XLOOP_CODES:
+        data = load(where / f"xloop_{code}.dat", 1 + 2 * len(XLOOP_NODES))
+        margins = xloop_margins(data)
+        for cell, margin in margins.items():
+            print(f"# code {code} cell I{cell}: phase margin {margin:.1f} deg")
+        readings += list(margins.values())
+    print(f"pm_deg = {measure.worst(readings):.2f}")
+
+
+def vcmbuf(where):
+    data = load(where / "vcmbuf_loop.dat", 5)
+    ref = data[:, 1] + 1j * data[:, 2]
+    gate = data[:, 3] + 1j * data[:, 4]
+    # the injected current sets a series voltage at the inverting gate: T = -v(REF) / v(INN)
+    print(f"pm_deg = {measure.phase_margin(data[:, 0], -ref / gate):.2f}")
+
+
+STEPS = {"tune": tune, "xloop": xloop, "vcmbuf": vcmbuf}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(STEPS))
+    args = parser.parse_args(argv)
+    try:
+        STEPS[args.bench](folder())
+    except (PostError, measure.MeasureError, ValueError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
