@@ -72,7 +72,8 @@ def sweep(device, corner, workdir):
     text, probes = deck(device, corner, outfile)
     deckfile = Path(workdir) / f"{device}_{corner}.sp"
     deckfile.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deckfile)], capture_output=True, text=True, timeout=600)
+    result = subprocess.run(["ngspice", "-b", str(deckfile)], cwd=workdir, capture_output=True, text=True,
+                            timeout=600)
     if result.returncode != 0 or not outfile.exists():
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
         raise RuntimeError(f"ngspice sweep of {device} at {corner} failed")
