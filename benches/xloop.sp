@@ -13,7 +13,7 @@ foreach code 0 63
   alterparam code = $code
   reset
   ac dec 50 1meg 2g
-  wrdata xloop_$code.dat v(vin) v(xlpf.vi1) v(xlpf.v2) v(xlpf.vi3) v(vout) v(xlpf.ref) v(xlpf.xi1.xf) v(xlpf.xi2.xf) v(xlpf.xi3.xf) v(xlpf.xi4.xf)
+  wrdata xloop_$code v(vin) v(xlpf.vi1) v(xlpf.v2) v(xlpf.vi3) v(vout) v(xlpf.ref) v(xlpf.xi1.xf) v(xlpf.xi2.xf) v(xlpf.xi3.xf) v(xlpf.xi4.xf)
 end
 .endc
 .end

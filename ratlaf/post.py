@@ -40,7 +40,7 @@ def load(path, columns):
 def tune(where):
     cutoffs = []
     for code in CODES:
-        data = load(where / f"tune_{code}.dat", 2)
+        data = load(where / f"tune_{code}", 2)
         cutoffs.append(measure.cutoff(data[:, 0], data[:, 1]))
     span, step = measure.span_and_step(list(CODES), cutoffs)
     (where / "tune_fc.csv").write_text("code,fc_hz\n" + "".join(f"{c},{f:.6g}\n" for c, f in zip(CODES, cutoffs)))
@@ -66,7 +66,7 @@ def xloop_margins(data):
 def xloop(where):
     readings = []
     for code in XLOOP_CODES:
-        data = load(where / f"xloop_{code}.dat", 1 + 2 * len(XLOOP_NODES))
+        data = load(where / f"xloop_{code}", 1 + 2 * len(XLOOP_NODES))
         margins = xloop_margins(data)
         for cell, margin in margins.items():
             print(f"# code {code} cell I{cell}: phase margin {margin:.1f} deg")
