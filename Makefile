@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/ratlaf.toml
 
-.PHONY: all gmid headers response test check signoff cases crossings clean
+.PHONY: all gmid headers response test check signoff cases headroom clean
 
 # main job: the filter at typical, trimmed, its response printed and plotted
 all: gmid headers response
@@ -29,3 +29,7 @@ cases:
 
 clean:
 	rm -rf build
+
+# headroom windows at ss_cold from the gm/ID tables, written into doc/
+headroom: gmid
+	$(PYTHON) -m ratlaf.headroom --gmid build/gmid --out doc/headroom_windows.rst

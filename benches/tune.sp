@@ -1,9 +1,11 @@
 Ratlaf cutoff at every code
 .include $ROOT/cells/ratlaf_lpf.sp
-.include $ROOT/benches/drive.sp
+.include $ROOT/benches/pins.sp
 .param code=0
 Vin vin_source 0 DC {vcm} AC 1
 Rin vin_source vin 1k
+Cload vout 0 0.2p
+Xlpf vin vout vcm iref d0 d1 d2 d3 d4 d5 vdd 0 ratlaf_lpf
 
 .control
 set num_threads=1

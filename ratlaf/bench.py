@@ -14,7 +14,7 @@ from ratlaf import measure, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "ratlaf_lpf.sp"
-VCM = 0.95
+PINS = ROOT / "benches" / "pins.sp"
 SIM_TIMEOUT = 900
 
 
@@ -48,10 +48,6 @@ class Corner:
         return path
 
 
-def code_bits(code):
-    return [(code >> bit) & 1 for bit in range(6)]
-
-
 def testbench(corner, header=None, vin="DC {vcm} AC 1"):
     """Pin drive and load of the top, as the chip drives it."""
     header = header or corner.header
@@ -59,23 +55,8 @@ def testbench(corner, header=None, vin="DC {vcm} AC 1"):
         f".include {header}",
         f".include {corner.netlist}",
         f".include {TOP}",
-        f".param vcm={VCM} code=32",
-        "* supply through its bond and wiring",
-        "Vsupply vdd_source 0 {vdd}",
-        "Rsupply vdd_source vdd 0.5",
-        "* chip reference, a gate input behind 10 kOhm",
-        "Vcm vcm_source 0 {vcm}",
-        "Rcm vcm_source vcm 10k",
-        "* bench reference current with its source's leakage and capacitance",
-        "Iref 0 iref 10u",
-        "Rref iref 0 10Meg",
-        "Cref iref 0 0.1p",
-        "* code pins, static CMOS levels through 1 kOhm",
-    ]
-    for bit in range(6):
-        lines.append(f"Vd{bit} d{bit}_source 0 {{vdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}")
-        lines.append(f"Rd{bit} d{bit}_source d{bit} 1k")
-    lines += [
+        f".include {PINS}",
+        ".param code=32",
         "* mixer output, 1 kOhm",
         f"Vin vin_source 0 {vin}",
         "Rin vin_source vin 1k",
@@ -205,7 +186,7 @@ def bench_noise(corner):
     if code is None:
         return refused(reason)
     # KLU breaks .noise, so this deck keeps ngspice's default solver
-    control = [f"alterparam code={code}", "reset", "noise v(vout) vin_source dec 50 1k 4meg",
+    control = [f"alterparam code={code}", "reset", "noise v(vout) Vin dec 50 1k 4meg",
                "setplot noise2", "print onoise_total"]
     log = run(corner, "noise", testbench(corner), "\n".join(control))
     match = re.search(r"(?m)^onoise_total\s*=\s*([-+0-9.eE]+)", log)
@@ -220,14 +201,19 @@ PASS_FREQ = 300e3
 STOP_FREQ = 8e6
 
 
+def two_tones(corner):
+    """The testbench with 100 mVpp at 300 kHz and 100 mVpp at 8 MHz in series at the VIN source."""
+    vin = f"DC {{vcm}} SIN({{vcm}} 0.05 {PASS_FREQ:g})"
+    body = testbench(corner, vin=vin) + f"\nVstop vin_source vin_tone SIN(0 0.05 {STOP_FREQ:g})"
+    return body.replace("Rin vin_source vin 1k", "Rin vin_tone vin 1k")
+
+
 def bench_tones(corner):
     code, reason = trim_part(corner)
     if code is None:
         return refused(reason)
-    # 100 mVpp each; 300 kHz and 8 MHz share a 10 us period, measured after 10 us of settling
-    vin = f"DC {{vcm}} SIN({{vcm}} 0.05 {PASS_FREQ:g})"
-    body = testbench(corner, vin=vin) + f"\nVstop vin_source vin_tone SIN(0 0.05 {STOP_FREQ:g})"
-    body = body.replace("Rin vin_source vin 1k", "Rin vin_tone vin 1k")
+    # 300 kHz and 8 MHz share a 10 us period, measured after 10 us of settling
+    body = two_tones(corner)
     control = [f"alterparam code={code}", "reset", "tran 2n 20u 0 2n", "set wr_singlescale",
                "set wr_vecnames", "wrdata tones.dat v(vin) v(vout)"]
     run(corner, "tones", body, "\n".join(control))
@@ -258,8 +244,67 @@ def bench_drift(corner):
     return 0
 
 
+# devices of each cell that must stay saturated; the lower three of each native stack run in triode
+# by design and are left out, and so does the TA of a lossless cell, whose output is open
+TA_DEVICES = {"xm_taz": "nfet_01v8_lvt", "xm_taref": "nfet_01v8_lvt", "xmp_ta1": "pfet_01v8_lvt",
+              "xmp_ta2": "pfet_01v8_lvt"}
+LOSSY_CELLS = (1, 4)
+HEADROOM_DEVICES = {
+    "xmp_ib1": "pfet_01v8_lvt", "xmn_ib1": "nfet_01v8_lvt", "xmn_ib2": "nfet_01v8_lvt",
+    "xmn_diode": "nfet_03v3_nvt", "xmp_diode": "pfet_01v8_lvt",
+    "xmn_follow": "nfet_03v3_nvt", "xmp_follow": "pfet_01v8_lvt",
+    "xmp_top1": "pfet_01v8_lvt", "xmp_top2": "pfet_01v8_lvt", "xmn_shiftf": "nfet_03v3_nvt",
+    "xmn_bot1": "nfet_01v8_lvt", "xmn_bot2": "nfet_01v8_lvt",
+    "xm_y1": "nfet_01v8_lvt", "xm_xf": "nfet_01v8_lvt", "xm_y2": "nfet_01v8_lvt", "xm_ref": "nfet_01v8_lvt",
+    "xmp_load1": "pfet_01v8_lvt", "xmp_load2": "pfet_01v8_lvt", "xmp_out": "pfet_01v8_lvt",
+    "xmn_taila": "nfet_01v8_lvt", "xmn_tailb": "nfet_01v8_lvt", "xmn_sink": "nfet_01v8_lvt",
+}
+HEADROOM_CODE = 63
+
+
+def device_vectors():
+    names, vectors = [], []
+    for cell in range(1, 5):
+        devices = {**HEADROOM_DEVICES, **TA_DEVICES} if cell in LOSSY_CELLS else HEADROOM_DEVICES
+        for device, model in devices.items():
+            base = f"@m.xlpf.xi{cell}.xcore.{device}.msky130_fd_pr__{model}"
+            names.append(f"I{cell}.{device}")
+            vectors += [f"{base}[vds]", f"{base}[vdsat]"]
+    return names, vectors
+
+
+def margins(corner, name, code, body, analysis):
+    """Smallest saturation margin of the listed devices over one analysis at one code."""
+    names, vectors = device_vectors()
+    control = [f"alterparam code={code}", "reset", "save " + " ".join(vectors), analysis,
+               "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat " + " ".join(vectors)]
+    run(corner, name, body, "\n".join(control))
+    data = read_columns(corner.folder / f"{name}.dat", 1 + len(vectors))
+    if data.shape[1] != 1 + len(vectors):
+        raise SimulationError(f"{name}.dat: {data.shape[1]} columns, expected {1 + len(vectors)}")
+    return measure.saturation_margin(names, data[:, 1::2], data[:, 2::2])
+
+
+def bench_headroom(corner):
+    code, reason = trim_part(corner)
+    if code is None:
+        raise SimulationError(f"the trim refused the part, so it has no trimmed code: {reason}")
+    # the THD tone at its input level and the two tones at the trimmed code, then code 63 at rest
+    thd_tone = testbench(corner, vin=f"DC {{vcm}} SIN({{vcm}} {THD_OUT_PP:g} {THD_FREQ:g})")
+    readings = [
+        ("THD tone", margins(corner, "headroom_thd", code, thd_tone, "tran 5n 8u 0 5n")),
+        ("two tones", margins(corner, "headroom_tones", code, two_tones(corner), "tran 2n 5u 0 2n")),
+        (f"code {HEADROOM_CODE}", margins(corner, "headroom_top", HEADROOM_CODE, testbench(corner), "tran 10n 1u")),
+    ]
+    for case, (margin, device) in readings:
+        print(f"# {case}: {1000 * margin:.1f} mV at {device}")
+    print(f"code = {code}")
+    print(f"margin_mv = {1000 * measure.worst([margin for _, (margin, _) in readings]):.1f}")
+    return 0
+
+
 BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "tones": bench_tones,
-           "drift": bench_drift}
+           "drift": bench_drift, "headroom": bench_headroom}
 
 
 def main(argv=None):

@@ -131,6 +131,20 @@ def lookup(device, corner, length, vsb, gm_id, folder="build/gmid"):
     return point
 
 
+def at_density(device, corner, length, vsb, id_um, folder="build/gmid"):
+    """Point of the table at a drain current per um of width."""
+    table = load(device, corner, folder)
+    mask = (np.isclose(table["length"], length)) & (np.isclose(table["vsb"], vsb))
+    if not mask.any():
+        raise ValueError(f"no sweep of {device} at L={length} um, vsb={vsb} V")
+    density = table["id_um"][mask]
+    if not density.min() <= id_um <= density.max():
+        raise ValueError(f"{device}: {id_um:g} A/um is outside the sweep")
+    order = np.argsort(density)
+    return {name: float(np.interp(math.log(id_um), np.log(density[order]), table[name][mask][order]))
+            for name in COLUMNS}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gmid")

@@ -116,14 +116,6 @@ def span_and_step(codes, cutoffs):
     return float(span), float(step)
 
 
-def follower_loop_gain(closed):
-    """Loop gain of a unity-feedback follower from its closed-loop gain H: T = H / (1 - H)."""
-    closed = np.asarray(closed, dtype=complex)
-    if np.any(~np.isfinite(closed)) or np.any(closed == 1):
-        raise MeasureError("follower_loop_gain: closed-loop gain is NaN or exactly one")
-    return closed / (1 - closed)
-
-
 def phase_margin(freq, loop_gain):
     """Phase margin in degrees at the first unity crossing of the loop gain (positive at DC)."""
     freq, loop_gain = _checked(freq, loop_gain, "phase_margin")
@@ -150,3 +142,16 @@ def worst(values, lowest=True):
     if not values or any(not math.isfinite(v) for v in values):
         raise MeasureError("worst: no readings, or a NaN among them")
     return min(values) if lowest else max(values)
+
+
+def saturation_margin(names, vds, vdsat):
+    """Smallest |VDS| - |VDSAT| over devices (columns) and time (rows), with the device that sets it."""
+    vds = np.atleast_2d(np.asarray(vds, dtype=float))
+    vdsat = np.atleast_2d(np.asarray(vdsat, dtype=float))
+    if vds.shape != vdsat.shape or vds.shape[1] != len(names) or vds.size == 0:
+        raise MeasureError(f"saturation_margin: {vds.shape} VDS and {vdsat.shape} VDSAT for {len(names)} devices")
+    if not (np.all(np.isfinite(vds)) and np.all(np.isfinite(vdsat))):
+        raise MeasureError("saturation_margin: NaN in a device voltage")
+    margins = np.min(np.abs(vds) - np.abs(vdsat), axis=0)
+    k = int(np.argmin(margins))
+    return float(margins[k]), names[k]

@@ -11,9 +11,6 @@ from ratlaf import measure
 
 CODES = range(64)
 
-# each cell's inputs in the ladder: (Y1, Y2) as columns of the xloop data
-LADDER_INPUTS = {1: ("vin", "v2"), 2: ("vi1", "vi3"), 3: ("v2", "vout"), 4: ("vi3", "ref")}
-XLOOP_NODES = ["vin", "vi1", "v2", "vi3", "vout", "ref", "xf1", "xf2", "xf3", "xf4"]
 XLOOP_CODES = (0, 63)
 
 
@@ -50,28 +47,17 @@ def tune(where):
     print(f"step_pct = {step:.3f}")
 
 
-def xloop_margins(data):
-    """Phase margin of each cell's X-follower loop from the closed-loop ladder response."""
-    freq = data[:, 0]
-    node = {name: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k, name in enumerate(XLOOP_NODES)}
-    margins = {}
-    for cell, (first, second) in LADDER_INPUTS.items():
-        # the loop holds XF = REF + Y1 - Y2 with unity feedback, so T = H / (1 - H)
-        drive = node[first] - node[second] + node["ref"]
-        closed = node[f"xf{cell}"] / drive
-        margins[cell] = measure.phase_margin(freq, measure.follower_loop_gain(closed))
-    return margins
-
-
 def xloop(where):
-    readings = []
+    margins = []
     for code in XLOOP_CODES:
-        data = load(where / f"xloop_{code}", 1 + 2 * len(XLOOP_NODES))
-        margins = xloop_margins(data)
-        for cell, margin in margins.items():
-            print(f"# code {code} cell I{cell}: phase margin {margin:.1f} deg")
-        readings += list(margins.values())
-    print(f"pm_deg = {measure.worst(readings):.2f}")
+        data = load(where / f"xloop_{code}", 5)
+        xf = data[:, 1] + 1j * data[:, 2]
+        gate = data[:, 3] + 1j * data[:, 4]
+        # the gate is the inverting input, so T = -v(XF) / v(FB)
+        margin = measure.phase_margin(data[:, 0], -xf / gate)
+        print(f"# code {code}: phase margin {margin:.1f} deg")
+        margins.append(margin)
+    print(f"pm_deg = {measure.worst(margins):.2f}")
 
 
 def vcmbuf(where):

@@ -19,7 +19,9 @@ CODE_RANGE = (0, 63)
 GRID_HZ = REFERENCE_HZ * 10 ** (np.arange(101) / 50)
 GRID_TOLERANCE = 1e-6
 
-# read codes and fit guard, from the fc(code) curves of the tune bench at three corners
+# read codes and fit guard
+# The corners trim to codes 17 (ff_hot), 31 (tt) and 53 (ss_cold), and their fits leave residuals of
+# 0.25, 0.17 and 0.56 % (trim bench, schematic), so the guard stands at about three times the worst.
 CODES = (8, 32, 56)
 GUARD_PCT = 1.5
 

@@ -128,14 +128,6 @@ def test_phase_margin_two_pole_known():
     assert 55 < expected < 70
 
 
-def test_phase_margin_from_closed_follower():
-    freq = np.logspace(2, 10, 801)
-    loop = two_pole_loop(freq, 1e3, 1e4, 2e7)
-    closed = loop / (1 + loop)
-    recovered = measure.follower_loop_gain(closed)
-    assert measure.phase_margin(freq, recovered) == pytest.approx(measure.phase_margin(freq, loop), abs=1e-6)
-
-
 def test_phase_margin_sign_and_range_errors():
     freq = np.logspace(2, 10, 801)
     loop = two_pole_loop(freq, 1e3, 1e4, 2e7)
@@ -156,3 +148,22 @@ def test_worst_picks_either_order():
         measure.worst([])
     with pytest.raises(MeasureError):
         measure.worst([1.0, float("nan")])
+
+
+def test_saturation_margin_known_and_either_order():
+    vds = np.array([[0.40, -0.30], [0.20, -0.35]])
+    vdsat = np.array([[0.10, -0.12], [0.10, -0.12]])
+    assert measure.saturation_margin(["n", "p"], vds, vdsat) == (pytest.approx(0.10), "n")
+    assert measure.saturation_margin(["p", "n"], vds[:, ::-1], vdsat[:, ::-1]) == (pytest.approx(0.10), "n")
+    # a PMOS with negative voltages counts by magnitude, and a device in triode comes out negative
+    margin, name = measure.saturation_margin(["n", "p"], [[0.4, -0.05]], [[0.1, -0.12]])
+    assert (margin, name) == (pytest.approx(-0.07), "p")
+
+
+def test_saturation_margin_garbled_fails():
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.saturation_margin(["n"], [[np.nan]], [[0.1]])
+    with pytest.raises(MeasureError, match="devices"):
+        measure.saturation_margin(["n", "p"], [[0.4]], [[0.1]])
+    with pytest.raises(MeasureError, match="devices"):
+        measure.saturation_margin(["n"], [[0.4, 0.3]], [[0.1]])

@@ -1,4 +1,4 @@
-* Ratlaf pin drive and load, shared by the filter benches (VIN is each bench's own)
+* Ratlaf pin drive, shared by the filter benches (VIN and the top are each bench's own)
 .param vcm=0.95
 
 * supply through its bond and wiring
@@ -28,7 +28,3 @@ Rd3 d3_source d3 1k
 Rd4 d4_source d4 1k
 Rd5 d5_source d5 1k
 
-* next stage's gate
-Cload vout 0 0.2p
-
-Xlpf vin vout vcm iref d0 d1 d2 d3 d4 d5 vdd 0 ratlaf_lpf
