@@ -5,6 +5,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 They worked by hand from the model-card thresholds and the ladder's equations and reported only faults that
 they could show with a failing case. The table keeps each finding with its fix and the run or test that now
 covers it. Rows R6 and R7 came from a second reading of the plan and the specification, also by hand.
+Rows R8 to R11 were found in simulation while the first whole circuit was built.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +23,8 @@ covers it. Rows R6 and R7 came from a second reading of the plan and the specifi
      - serious
      - NMOS half of the loop is the native nfet_03v3_nvt (a fourth gm/ID table), the PMOS half is
        pfet_01v8_lvt with each well on its source, and the top Z mirror is level-shifted.
-     - ``doc/headroom.rst`` from the gm/ID tables; every row at ss_cold
+     - ``doc/headroom.rst`` from the gm/ID tables; ``headroom`` bench and its own row at ss_cold; every
+       row at ss_cold
    * - R2
      - VCM at 0.80 V is below the floor of the NMOS input pairs at ss_cold, and a 200 mVpp blocker swings
        XF1 by about 150 mV and cuts the tails.
@@ -65,3 +67,32 @@ covers it. Rows R6 and R7 came from a second reading of the plan and the specifi
      - The thd bench scales the input until the output fundamental is 100 mVpp within 1% and fails when it
        cannot.
      - ``thd`` bench (``ratlaf/bench.py``), row thd
+   * - R8
+     - The fixed IB2:IB1 ratio holds gm Rx = 1 only while the followers carry their diodes' currents. One
+       native follower at L 0.9 carried 25 to 55 % more than its diode at ff_hot, where its drain sits 0.5
+       to 0.7 V higher, and mirrors at L 1 moved their ratios by 11 %. gm Rx ran from 0.92 to 1.16, the
+       passband gain reached -3.9 dB and the trim left the code range at ff_hot.
+     - serious
+     - Native diode and follower as stacks of four devices, bias mirrors at L 2 and L 4, Z and TA mirrors
+       at L 2.
+     - rows cutoff, pass_tone and tune_span at three corners
+   * - R9
+     - The NMOS follower's drain hangs from VDD through the level-shifted top mirror while its source sits
+       at X. At ss_cold it leaves saturation by up to 90 mV at the X-current peaks, and the THD there is
+       -24 dB.
+     - serious
+     - Open: the follower needs a drain bias that follows X. Listed as pending.
+     - ``headroom`` bench and row, row thd at ss_cold
+   * - R10
+     - The 2-degree budget for excess phase does not hold with the native stacks: a cell lags 4 degrees
+       at 2 MHz at code 32 and 8 degrees at code 0, and the trimmed ladder peaks by 1.0 to 1.5 dB.
+     - moderate
+     - A kit poly resistor in series with each MIM capacitor (RC = 5.6 ns) gives 4 degrees of lead.
+     - ``trim`` peak_db at three corners, row peaking_yield
+   * - R11
+     - One K cannot hold both tuning rows with margin: the cutoff follows the bias with an exponent of
+       about 0.7 at the lowest codes at -20 C and 0.55 over the range at 85 C. K = 22 gives a 3.06 % step
+       at ss_cold and a 35.3 % span at ff_hot.
+     - moderate
+     - Open, listed as pending with its figures.
+     - rows tune_step and tune_span at three corners

@@ -15,7 +15,7 @@ RX_EXPONENT = 0.6
 
 # (code, XF swing, Z swing, common-mode swing of I1's first DVCC pair), in V
 CASES = {
-    "trimmed code 51, signal peaks": (51, 0.075, 0.050, 0.090),
+    "trimmed code 53, signal peaks": (53, 0.075, 0.050, 0.090),
     "code 63, small signals": (63, 0.0, 0.0, 0.0),
 }
 

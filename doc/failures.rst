@@ -1,0 +1,63 @@
+Design failures
+===============
+
+Each failure met while building Ratlaf, with what it looked like, why it happened and what was done. Figures
+are from the schematic, run with ``signoff sim signoff/ratlaf.toml BENCH --corner C`` unless a line says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The ``tune`` and ``xloop`` post steps found no data files.
+     - ``wrdata tune_$code.dat`` in an ngspice loop: the variable name takes in ``.dat``, so every file was
+       written under one wrong name.
+     - Data files without an extension (``tune_$code``).
+   * - ngspice left ``bsim4v5.out`` and similar files in the working tree.
+     - The simulator writes side files into its working folder.
+     - They are ignored in ``.gitignore``; benches run in their own folders.
+   * - Trim refused the part at ff_hot (code -3), passband gain -3.9 dB and 1.5 dB of peaking there, code 56
+       at ss_cold.
+     - gm Rx moved from 0.92 (ff_hot) to 1.16 (ss_cold). The single native follower at L 0.9 carried 25 to
+       55 % more than its diode with its drain 0.5 to 0.7 V higher, and the bias mirrors at L 1 moved their
+       ratios by about 11 % with the drain voltages.
+     - Native diode and follower as stacks of four, bias mirrors at L 2 (PMOS) and L 4 (NMOS), Z and TA
+       mirrors at L 2. Rx at a fixed IB now varies about 3 % over the corners, and the corners trim to codes 17,
+       31 and 53.
+   * - With long mirrors everywhere the integrator lagged 4.5 degrees at 2 MHz and the X loop lost 10
+       degrees.
+     - The Z mirrors at L 3 put several hundred fF on the level-shifted top mirror's gate, which the
+       shifter drives from about 15 kOhm.
+     - Z and TA mirrors back to L 2 at twice the width. A shorter sink at XF was tried as well and lowered
+       the margin further, so the sink keeps its L 4 unit.
+   * - X-loop phase margin 44 to 58 degrees (row xloop_pm, at least 60).
+     - The XF pole sits near the unity-gain frequency, and both move with the code because ID follows it.
+     - Miller capacitor from 68 to 88 fF and the zero resistor from 8 to 30 um. The margin is now 61.8 to 65.3
+       degrees over the corners (``xloop``), the worst of codes 0 and 63.
+   * - Peaking of 1.0 dB at tt and 1.5 dB at ff_hot after the trim.
+     - Each cell lags about 4 degrees at 2 MHz, mostly at the native stack's gate node, and four lags
+       enhance the ladder's Q.
+     - A kit poly resistor in series with each MIM capacitor, RC = 5.6 ns, for about 4 degrees of lead.
+       Peaking is now 0.0, 0.0 and 0.42 dB at tt, ss_cold and ff_hot.
+   * - ``noise`` bench aborted with "Noise input source vin_source not in circuit".
+     - The ``.noise`` line named the source's node instead of the source.
+     - It names ``Vin``.
+   * - ``headroom`` read -105 to -119 mV at every corner.
+     - The TA of a lossless cell has its output open and sits at a rail by design.
+     - Those four devices are left out in I2 and I3, and kept in the lossy cells.
+   * - THD -34 dB at tt and -24 dB at ss_cold (row thd, at most -40 dB), second harmonic.
+     - At ss_cold the NMOS follower leaves saturation at the X-current peaks (see Headroom). At tt the
+       second harmonic comes from the unequal laws of the native and PMOS halves and from the DVCC's error
+       voltage, which carried up to 0.3 mV of second harmonic per cell in a probe of the ladder (run with
+       the W 6 PMOS half below).
+     - Open, first attempt. A PMOS half of W 6 instead of 14 brought the cell's own second harmonic to
+       -50 dB at tt, but in the ladder THD only reached -37.7 dB at tt and fell to -31 dB at ff_hot, and
+       the tuning span fell to 31 to 33 %, so it was not kept.
+   * - Tuning step 3.06 % at ss_cold (row tune_step, at most 3 %) with span 35.3 % at ff_hot (row
+       tune_span, at least 35 %).
+     - The cutoff follows the bias with an exponent of about 0.7 at the lowest codes at -20 C and 0.55
+       over the range at 85 C. One K can hold only one of the two rows with margin.
+     - Open, first attempt. K = 22 sits at the edge of both.
