@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan.
-They worked by hand from the model-card thresholds and the ladder's equations and reported only faults that
-they could show with a failing case. The table keeps each finding with its fix and the run or test that now
-covers it. Rows R6 and R7 came from a second reading of the plan and the specification, also by hand.
+Before any circuit was drawn the plan went through a review that saw only the requirements and the plan.
+Its findings were worked out from the model-card thresholds and the ladder's equations, without simulation,
+and each came with a failing case. The table keeps each finding with its fix and the run or test that now
+covers it. Rows R6 and R7 came from a second reading of the plan and the specification, also without simulation.
 Rows R8 to R11 were found in simulation while the first whole circuit was built.
 
 .. list-table::
