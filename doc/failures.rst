@@ -61,3 +61,10 @@ otherwise.
      - The cutoff follows the bias with an exponent of about 0.7 at the lowest codes at -20 C and 0.55
        over the range at 85 C. One K can hold only one of the two rows with margin.
      - Open, first attempt. K = 22 sits at the edge of both.
+   * - Saturation margin -90 mV at ss_cold (own row headroom, at least 50 mV), at I1's NMOS follower.
+     - The follower's drain hangs from VDD through the level-shifted top mirror (see Headroom).
+     - Open, first attempt. A PMOS diode in place of the native shifter (W 96, 0.65 uA) made the top
+       mirror's VDS track its VSG and gave the follower 290 mV at rest at ss_cold, but its slow gate node
+       raised the cell's lag at 2 MHz from 3.9 to 6.4 degrees at 5 uA and to 12 degrees at 2 uA, so it was
+       not kept (cell bench at tt, ss_cold and ff_hot).
+
