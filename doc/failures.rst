@@ -2,8 +2,10 @@ Design failures
 ===============
 
 Each failure met while building Ratlaf, with what it looked like, why it happened and what was done. Figures
-are from the schematic, run with ``signoff sim signoff/ratlaf.toml BENCH --corner C`` unless a line says
-otherwise.
+of the filter are from the schematic, run with ``signoff sim signoff/ratlaf.toml BENCH --corner C``.
+Figures of one cell (Rx, loop margin, lag at 2 MHz, second harmonic of the X current) come from the cell
+alone with ideal bias currents, in ``benches/blocks/dvcccta_char.sp`` and in short probes built the same way
+that were not kept.
 
 .. list-table::
    :header-rows: 1
@@ -66,5 +68,5 @@ otherwise.
      - Open, first attempt. A PMOS diode in place of the native shifter (W 96, 0.65 uA) made the top
        mirror's VDS track its VSG and gave the follower 290 mV at rest at ss_cold, but its slow gate node
        raised the cell's lag at 2 MHz from 3.9 to 6.4 degrees at 5 uA and to 12 degrees at 2 uA, so it was
-       not kept (cell bench at tt, ss_cold and ff_hot).
+       not kept.
 
