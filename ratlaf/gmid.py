@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import functools
 import math
 import subprocess
 import sys
@@ -101,6 +102,7 @@ def write_table(rows, path):
             writer.writerow([f"{value:.6g}" for value in row])
 
 
+@functools.lru_cache(maxsize=None)
 def load(device, corner, folder="build/gmid"):
     path = Path(folder) / f"{device}_{corner}.csv"
     if not path.exists():
