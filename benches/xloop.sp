@@ -1,4 +1,5 @@
 Ratlaf X-follower loop of one DVCCCTA in the ladder's bias, broken at its XF-side gate
+.include $ROOT/cells/dvcccta.sp
 .include $ROOT/benches/pins.sp
 .param code=0
 Vin vin_source 0 {vcm}

@@ -1,4 +1,6 @@
 * Ratlaf I-path channel-select low-pass, leapfrog of four DVCCCTA integrators
+.include dvcccta.sp
+
 .subckt ratlaf_lpf VIN VOUT VCM IREF D0 D1 D2 D3 D4 D5 VDD VSS
 
 * reference and bias

@@ -6,7 +6,7 @@ from pathlib import Path
 from ratlaf import bench, measure
 from ratlaf.corners import CORNERS, SUPPLY, header
 
-LEAF_CELLS = ["dvcccta", "bias_dac", "vcm_buf"]
+LEAF_CELLS = ["dvcccta_core", "bias_dac", "vcm_buf"]
 
 
 def prepare(corner, out):
