@@ -25,11 +25,11 @@ def folder():
     return Path(path)
 
 
-def load(path, columns):
+def load(path, columns, rows=2):
     if not path.exists():
         raise PostError(f"{path.name} is missing")
     data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != columns:
+    if data.shape[0] < rows or data.shape[1] != columns:
         raise PostError(f"{path.name}: {data.shape[1]} columns, expected {columns}")
     return data
 
@@ -45,6 +45,19 @@ def tune(where):
     print(f"fc_code63_mhz = {cutoffs[-1] / 1e6:.4f}")
     print(f"span_pct = {span:.3f}")
     print(f"step_pct = {step:.3f}")
+
+
+def dac(where):
+    data = [load(where / f"dac_{code}", 3, rows=1) for code in CODES]
+    for column, pin in ((1, "ib"), (2, "id")):
+        currents = [block[0, column] for block in data]
+        offset, error, relative = measure.dac_steps(list(CODES), currents)
+        print(f"{pin}_code0_ua = {1e6 * currents[0]:.4f}")
+        print(f"{pin}_code32_ua = {1e6 * currents[32]:.4f}")
+        print(f"{pin}_code63_ua = {1e6 * currents[63]:.4f}")
+        print(f"{pin}_offset_units = {offset:.3f}")
+        print(f"{pin}_step_error_pct = {error:.3f}")
+        print(f"{pin}_rel_step_pct = {relative:.3f}")
 
 
 def xloop(where):
@@ -68,7 +81,7 @@ def vcmbuf(where):
     print(f"pm_deg = {measure.phase_margin(data[:, 0], -ref / gate):.2f}")
 
 
-STEPS = {"tune": tune, "xloop": xloop, "vcmbuf": vcmbuf}
+STEPS = {"dac": dac, "tune": tune, "xloop": xloop, "vcmbuf": vcmbuf}
 
 
 def main(argv=None):

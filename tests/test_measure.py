@@ -167,3 +167,41 @@ def test_saturation_margin_garbled_fails():
         measure.saturation_margin(["n", "p"], [[0.4]], [[0.1]])
     with pytest.raises(MeasureError, match="devices"):
         measure.saturation_margin(["n"], [[0.4, 0.3]], [[0.1]])
+
+
+DAC_CODES = np.arange(64)
+
+
+def test_dac_steps_known_answer():
+    offset, error, relative = measure.dac_steps(DAC_CODES, 0.1e-6 * (22 + DAC_CODES))
+    assert offset == pytest.approx(22, abs=1e-9)
+    assert error == pytest.approx(0, abs=1e-9)
+    assert relative == pytest.approx(100 / 22, rel=1e-9)
+
+
+def test_dac_steps_sees_a_doubled_unit_and_a_halved_offset():
+    currents = 0.1e-6 * (22 + DAC_CODES)
+    currents[1:] += 0.1e-6
+    offset, error, relative = measure.dac_steps(DAC_CODES, currents)
+    assert error == pytest.approx(100 * (2 / (64 / 63) - 1), rel=1e-6)
+    assert relative == pytest.approx(100 * 2 / 22, rel=1e-6)
+    offset, _, _ = measure.dac_steps(DAC_CODES, 0.1e-6 * (11 + DAC_CODES))
+    assert offset == pytest.approx(11, abs=1e-9)
+
+
+def test_dac_steps_any_order():
+    currents = 0.1e-6 * (22 + DAC_CODES)
+    forward = measure.dac_steps(DAC_CODES, currents)
+    assert measure.dac_steps(DAC_CODES[::-1], currents[::-1]) == pytest.approx(forward)
+
+
+def test_dac_steps_garbled_inputs_fail():
+    currents = 0.1e-6 * (22 + DAC_CODES)
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.dac_steps(DAC_CODES, np.where(DAC_CODES == 5, np.nan, currents))
+    with pytest.raises(MeasureError, match="consecutive"):
+        measure.dac_steps(np.delete(DAC_CODES, 7), np.delete(currents, 7))
+    with pytest.raises(MeasureError, match="rise"):
+        measure.dac_steps(DAC_CODES, currents[::-1])
+    with pytest.raises(MeasureError, match="each"):
+        measure.dac_steps(DAC_CODES, currents[:-1])
