@@ -1,5 +1,5 @@
 * Ratlaf pin drive, shared by the filter benches (VIN and the top are each bench's own)
-.param vcm=0.95
+.param vcm=1.015
 
 * supply through its bond and wiring
 Vsupply vdd_source 0 {vdd}

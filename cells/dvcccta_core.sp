@@ -7,18 +7,22 @@
 .subckt dvcccta_core Y1 Y2 X Z O REF IB ID VDD VSS XF FB
 
 * bias from IB
-* L 2: at L 1 the ratio moved 11 % between corners with the drain voltages
+* L 2 PMOS: at L 1 the ratio moved 11 % between corners with the drain voltages
 XMP_ib IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
-XMP_ib1 ngate IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
-XMP_ibref ib_stack IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-XMN_ibstack ib_stack ib_stack ib_ref VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* input branch source, 7/8 IB (gm/ID 20, low Vdsat under the native stack)
+XMP_ib1 ngate IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=2 nf=7 ad=16.24 as=16.24 pd=116.1 ps=116.1
+* NMOS reference, 1/8 IB, its drain raised towards XMP_ib1's by the stacked diode
+XMP_ibref ib_stack IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN_ibstack ib_stack ib_stack ib_ref VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* IB1 and IB2 ratio mirror, 8/4 fingers at 0.65 uA (gm/ID 21)
-* L 4 because IB2/IB1 sets gm Rx, and the three drains sit at different voltages
-XMN_ibref ib_ref ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-XMN_ib1 pgate ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=4 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
-XMN_ib2 ta_tail ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=192 l=4 nf=24 ad=55.68 as=55.68 pd=397.9 ps=397.9
-XMN_shift topgate ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=4 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
+* IB1:IB2 ratio mirror, interdigitated 8 um fingers at IB/8 each (gm/ID 21)
+* L 4 because IB2/IB1 sets gm Rx, and the drains sit at different voltages
+XMN_ibref ib_ref ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN_ib1 pgate ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=4 nf=7 ad=16.24 as=16.24 pd=116.1 ps=116.1
+* TA tail, 40 fingers for 25 uA at code 32; the exact ratio follows the TA
+XMN_ib2 ta_tail ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=320 l=4 nf=40 ad=92.8 as=92.8 pd=663.2 ps=663.2
+* fold reference, 6 fingers for 3.75 uA
+XMN_fold vfold ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=4 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
 
 * bias from ID, same fingers
 XMP_id ID ID VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
@@ -47,32 +51,36 @@ XMP_out XF dvcc_out VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=4.64 
 XC_comp comp XF sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
 XR_zero dvcc_out comp VSS sky130_fd_pr__res_high_po w=0.35 l=30
 
-* translinear input branch, 3.8 uA, Rx 10.5 kOhm
-* The native half is four L 0.9 devices in series, because its bins stop at L 0.9 and one device
-* alone let the follower current drift 25 % from the diode current with its drain voltage.
-XMN_diode ngate ngate nd1 VSS sky130_fd_pr__nfet_03v3_nvt w=4.8 l=0.9 ad=1.392 as=1.392 pd=10.18 ps=10.18
-XMN_diodeb nd1 ngate nd2 VSS sky130_fd_pr__nfet_03v3_nvt w=4.8 l=0.9 ad=1.392 as=1.392 pd=10.18 ps=10.18
-XMN_diodec nd2 ngate nd3 VSS sky130_fd_pr__nfet_03v3_nvt w=4.8 l=0.9 ad=1.392 as=1.392 pd=10.18 ps=10.18
-XMN_dioded nd3 ngate XF VSS sky130_fd_pr__nfet_03v3_nvt w=4.8 l=0.9 ad=1.392 as=1.392 pd=10.18 ps=10.18
-XMP_diode pgate pgate XF XF sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* translinear input branch, 4.4 uA, Rx 9.5 kOhm
+* The native half is three L 0.9 devices in series, sized as one L 2.7 device from the stack's table
+* (gm/ID 11.5). The PMOS width balances the second harmonic between ss_cold and ff_hot, where the
+* two halves' inversion levels drift apart in opposite directions.
+XMN_diode ngate ngate nd1 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN_diodeb nd1 ngate nd2 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN_diodec nd2 ngate XF VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP_diode pgate pgate XF XF sky130_fd_pr__pfet_01v8_lvt w=7.4 l=1 ad=2.146 as=2.146 pd=15.38 ps=15.38
 
-* followers to X, copies of the diodes (gm/ID 17 native, 13.6 PMOS)
-XMN_follow ndrain ngate nf1 VSS sky130_fd_pr__nfet_03v3_nvt w=4.8 l=0.9 ad=1.392 as=1.392 pd=10.18 ps=10.18
-XMN_followb nf1 ngate nf2 VSS sky130_fd_pr__nfet_03v3_nvt w=4.8 l=0.9 ad=1.392 as=1.392 pd=10.18 ps=10.18
-XMN_followc nf2 ngate nf3 VSS sky130_fd_pr__nfet_03v3_nvt w=4.8 l=0.9 ad=1.392 as=1.392 pd=10.18 ps=10.18
-XMN_followd nf3 ngate X VSS sky130_fd_pr__nfet_03v3_nvt w=4.8 l=0.9 ad=1.392 as=1.392 pd=10.18 ps=10.18
-XMP_follow pdrain pgate X X sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* followers to X, copies of the diodes
+XMN_follow ndrain ngate nf1 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN_followb nf1 ngate nf2 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN_followc nf2 ngate X VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP_follow pdrain pgate X X sky130_fd_pr__pfet_01v8_lvt w=7.4 l=1 ad=2.146 as=2.146 pd=15.38 ps=15.38
 
-* top Z mirror, level shifted (gm/ID 15 at L 2)
-* W/L 24 and the wide native shifter split the margin between the follower at ss_cold and this
-* mirror's input at ff_hot, about 50 mV each at rest.
-XMP_top1 ndrain topgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32
-XMP_top2 Z topgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32
-XMN_shiftf VDD ndrain topgate VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* fold of the NMOS follower's drain
+* sources 3 fingers of the reference's one, 11.25 uA (gm/ID 8 at L 4, noise)
+XMP_fref vfold vfold VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP_fold1 ndrain vfold VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=4 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74
+XMP_fold2 Z vfold VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=4 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74
+* The common gate shares vfold. At gm/ID 17 its VSG is smaller than the sources' by their Vdsat and
+* about 60 mV, so ndrain needs no bias branch of its own. Its well is on its source, away from body effect.
+XMP_cg ncg vfold ndrain ndrain sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+* fold mirror, gm/ID 8 at L 2 (noise, speed)
+XMN_fd ncg ncg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_fz Z ncg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* bottom Z mirror (gm/ID 17 at L 2)
-XMN_bot1 pdrain pdrain VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMN_bot2 Z pdrain VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* PMOS follower's drain into Z (gm/ID 10 at L 2)
+XMN_bot1 pdrain pdrain VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_bot2 Z pdrain VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * transconductor, 7.6 uA a side (gm/ID 13 at L 1), gm 1/Rx from 24 tail fingers to 2 reference ones
 XM_taz O Z ta_tail VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -87,5 +95,8 @@ Cw_Z Z VSS 4f
 Cw_dvcc_out dvcc_out VSS 2f
 Cw_ngate ngate VSS 2f
 Cw_pgate pgate VSS 1f
-Cw_topgate topgate VSS 3f
+Cw_ndrain ndrain VSS 3f
+Cw_ncg ncg VSS 2f
+Cw_pdrain pdrain VSS 2f
+Cw_vfold vfold VSS 3f
 .ends dvcccta_core

@@ -70,3 +70,32 @@ that were not kept.
        raised the cell's lag at 2 MHz from 3.9 to 6.4 degrees at 5 uA and to 12 degrees at 2 uA, so it was
        not kept.
 
+   * - X stage's own second harmonic -45 dB at ss_cold and -51 dB at ff_hot with the PMOS half sized for
+       -67 dB at tt (``lin_x``, budget -55 dB).
+     - The native stack and pfet_01v8_lvt drift apart in inversion level over the corners. The null sits at
+       a PMOS width of about 8 um at ss_cold, 9.3 um at tt and over 10 um at ff_hot (native stack W 4.6).
+     - Open, first attempt. The PMOS width is set where ss_cold and ff_hot read the same, -48 dB at both and
+       -54 dB at tt. A two-device native stack with a PMOS of L 0.5 moved the nulls further apart (-41 dB
+       at ss_cold).
+   * - Lag of i(Z) behind XF - X at 2 MHz of 2.1 degrees at code 32 (``rx``, budget 1.3 degrees with the
+       fold).
+     - About 1.1 degrees come from the gate nodes of the loop, loaded by the follower gates and by the
+       drains of the 8 um finger sources of the input branch, and 1 degree from the fold's common gate and
+       mirror nodes.
+     - Open, first attempt. A two-device native stack, a PMOS half of L 0.5, a common gate of L 0.25 and
+       mirrors of L 1 read 1.1 degrees, but the second harmonic above and the one below were worse, so they
+       were not kept.
+   * - The X stage's second harmonic at tt went from -67 to -54 dB when the Z mirrors were shortened from
+       L 2 to L 1.
+     - Z takes the difference of the two followers' currents, and each carries a large second harmonic of
+       its own. A few percent of gain difference between the fold path and the PMOS follower's mirror
+       leaves part of it in i(Z).
+     - Z mirrors stay at L 2.
+   * - The ``rx`` deck printed empty figures (vectors of an earlier analysis not found).
+     - Each ngspice analysis opens a new plot, and vectors made with ``let`` in the previous one are no
+       longer reachable by name.
+     - Each reading is kept in a shell variable (``set ix = $&ix``) before the next analysis.
+   * - Trim refused the part at ss_cold (code 65), and tt trims to code 47 instead of 31.
+     - The first cut's TA on the new 25 uA tail gives gm = 1.28/Rx, which damps the lossy integrators and
+       lowers the cutoff.
+     - Open. The IB2:IB1 ratio is set with the TA's redesign.

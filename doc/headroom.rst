@@ -11,24 +11,25 @@ schematic) the signal peaks are those of the THD tone and the two tones. XF of I
 each state 50 mV, and the common mode of I1's first DVCC pair 90 mV. At code 63 the bias is highest
 (IB = ID = 7.9 uA) and the signals are the small ones of the ``tune`` bench. A window must leave 50 mV.
 
-VCM stays at 0.95 V. Its floor is the DVCC pair and tail under the lowest common mode, which keeps 148 mV
-with the signal peaks, and its ceiling is the X input branch above XF, which keeps 165 mV. Moving VCM down
-by 50 mV would give the NMOS follower (the one stack that fails, below) 50 mV, and take the same from the
-DVCC, TA and X-branch floors, which would keep about 98, 53 and 53 mV. That does not close the follower's
-window under signal, which the bench puts 90 mV short, so VCM was not moved.
+VCM moves to 1.015 V, the centre of the windows that it moves at ss_cold, computed by ``make headroom``
+and printed under the tables. Its floor is the PMOS follower over the bottom mirror's diode and its ceiling
+the native stack above XF, and each keeps about 41 mV in the table at the trimmed code with the peaks. The
+DVCC and TA floors keep more than 120 mV there. The same VCM serves every supply.
 
 Reading the tables
 ------------------
 
 Each device is read at its own current density and length, with its source-to-body voltage rounded to the
-nearest sweep (0, 0.4 or 0.8 V). The native half of the translinear loop is a stack of four nfet_03v3_nvt at
-L = 0.9 um, because the model has no longer bin, and the table has no device to match it. We read the stack
-as one device of a quarter of the width. That misses what the three lower devices drop in triode, about
-50 mV in the simulated operating point, so the table is optimistic for the two follower rows by that much.
+nearest sweep (0, 0.4 or 0.8 V, and 1.0 V for the native stack). The native half of the translinear loop is
+three nfet_03v3_nvt of L 0.9 in series, because the model has no longer bin. ``make gmid`` sweeps that stack
+as one device of L 2.7 (``nfet_03v3_nvt_stack``, also at L 1.8 and 3.6), and its Vdsat there includes what
+the lower devices drop in triode, so the follower rows need no correction.
 
-The followers' currents rise at the signal peaks, since the class-AB loop carries the X current on top of
-its quiescent current. The table takes i = Iq (1 + ix / 4 Iq)^2, the square-law form, with ix the XF swing
-over Rx.
+The followers' currents move with the signal, since the class-AB loop carries the X current on top of its
+quiescent current. The table takes i = Iq (1 +- ix / 4 Iq)^2, the square-law form, with ix the XF swing over
+Rx. The fold's common gate shares the sources' gate, so the follower's drain sits the sources' VSG less the
+common gate's VSG under VDD. It is lowest at the follower's current peak, which is the follower's case, and
+highest at its valley, which is the source's case.
 
 .. include:: headroom_windows.rst
 
@@ -36,45 +37,19 @@ Simulated margins
 -----------------
 
 The ``headroom`` bench trims the part and then records VDS - VDSAT of every saturated device in the four
-cells (the X stage, the DVCC and the TA of the two lossy cells) through a transient with the THD tone, one
-with the two tones, and a short one at rest at code 63. The lower three devices of each native stack run in
-triode by design and are left out, and so is the TA of a lossless cell, whose output is open.
+cells (the X stage, the fold, the DVCC and the TA of the two lossy cells) through a transient with the THD
+tone, one with the two tones, and a short one at rest at code 63. The lower two devices of each native stack
+run in triode by design and are left out, and so is the TA of a lossless cell, whose output is open.
 
-.. list-table:: Smallest margin, schematic, ``signoff sim signoff/ratlaf.toml headroom --corner C --samples 0``
-   :header-rows: 1
-
-   * - Corner
-     - THD tone
-     - Two tones
-     - Code 63 at rest
-     - Device
-   * - tt
-     - 117 mV
-     - 114 mV
-     - 136 mV
-     - I1 native diode
-   * - ss_cold
-     - -61 mV
-     - -90 mV
-     - 14 mV
-     - I1 NMOS follower
-   * - ff_hot
-     - 0 mV
-     - -22 mV
-     - 19 mV
-     - I1 top Z mirror input
+With the folded X stage and the first cut's TA on a 25 uA tail, the trim refuses the part at ss_cold (code
+65 is outside 0..63), so the bench has no trimmed code there yet. The TA's gm is then 1.28/Rx, which damps
+the lossy integrators and lowers the cutoff, and tt already trims to code 47. The cell alone at ss_cold
+and code 32 leaves 63 mV to the fold source, the tightest device at rest.
 
 Open windows
 ------------
 
-Two windows do not leave 50 mV, and the project's own row ``headroom`` (ss_cold, at least 50 mV) stays in
-the pending list until they do.
-
-The NMOS follower at ss_cold is the one that matters. Its drain hangs from VDD through the level-shifted
-top mirror, while its source sits at X, so its VDS is VDD less the mirror's VSG plus the shifter's VGS, less
-0.95 V. At ss_cold that leaves about 20 mV at rest once the stack's triode drops are counted, and at the
-peaks of the X current the follower leaves saturation by 60 to 90 mV. The THD at ss_cold (-24 dB, second
-harmonic) comes from this. The input of the same mirror is the tight window at ff_hot, where VDD is high,
-VSG is low and the shifter's VGS is about the same, so the two windows pull the shifter in opposite
-directions. The way out is a drain bias for the follower that follows X instead of VDD, for example a
-native cascode whose gate is generated from X, and its headroom has to be found first.
+Two windows keep less than 50 mV in the tables at ss_cold. The fold source at the follower's valley keeps
+about 32 mV, and the native stack and the PMOS follower about 41 mV each with the peaks at code 53. The
+project's own row ``headroom`` (ss_cold, at least 50 mV) stays in the pending list until the bench reads
+the whole ladder.

@@ -244,16 +244,19 @@ def bench_drift(corner):
     return 0
 
 
-# devices of each cell that must stay saturated; the lower three of each native stack run in triode
+# devices of each cell that must stay saturated; the lower two of each native stack run in triode
 # by design and are left out, and so does the TA of a lossless cell, whose output is open
 TA_DEVICES = {"xm_taz": "nfet_01v8_lvt", "xm_taref": "nfet_01v8_lvt", "xmp_ta1": "pfet_01v8_lvt",
               "xmp_ta2": "pfet_01v8_lvt"}
 LOSSY_CELLS = (1, 4)
 HEADROOM_DEVICES = {
-    "xmp_ib1": "pfet_01v8_lvt", "xmn_ib1": "nfet_01v8_lvt", "xmn_ib2": "nfet_01v8_lvt",
+    "xmp_ib": "pfet_01v8_lvt", "xmp_ib1": "pfet_01v8_lvt", "xmp_ibref": "pfet_01v8_lvt",
+    "xmn_ibstack": "nfet_01v8_lvt", "xmn_ibref": "nfet_01v8_lvt", "xmn_ib1": "nfet_01v8_lvt",
+    "xmn_ib2": "nfet_01v8_lvt", "xmn_fold": "nfet_01v8_lvt",
     "xmn_diode": "nfet_03v3_nvt", "xmp_diode": "pfet_01v8_lvt",
     "xmn_follow": "nfet_03v3_nvt", "xmp_follow": "pfet_01v8_lvt",
-    "xmp_top1": "pfet_01v8_lvt", "xmp_top2": "pfet_01v8_lvt", "xmn_shiftf": "nfet_03v3_nvt",
+    "xmp_fref": "pfet_01v8", "xmp_fold1": "pfet_01v8", "xmp_fold2": "pfet_01v8", "xmp_cg": "pfet_01v8",
+    "xmn_fd": "nfet_01v8_lvt", "xmn_fz": "nfet_01v8_lvt",
     "xmn_bot1": "nfet_01v8_lvt", "xmn_bot2": "nfet_01v8_lvt",
     "xm_y1": "nfet_01v8_lvt", "xm_xf": "nfet_01v8_lvt", "xm_y2": "nfet_01v8_lvt", "xm_ref": "nfet_01v8_lvt",
     "xmp_load1": "pfet_01v8_lvt", "xmp_load2": "pfet_01v8_lvt", "xmp_out": "pfet_01v8_lvt",

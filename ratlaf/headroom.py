@@ -7,11 +7,15 @@ from ratlaf import gmid
 
 CORNER = "ss_cold"
 VDD = 1.62
-VCM = 0.95
+VCM = 1.015
 K = 22
 IREF_HALF = 5e-6
-RX_AT_5UA = 10.5e3
+RX_AT_5UA = 9.5e3
 RX_EXPONENT = 0.6
+# the native stack: three devices of L 0.9, read from the composite table
+STACK = "nfet_03v3_nvt_stack"
+STACK_LENGTH = 2.7
+STACK_VSB = 1.0
 
 # (code, XF swing, Z swing, common-mode swing of I1's first DVCC pair), in V
 CASES = {
@@ -20,35 +24,43 @@ CASES = {
 }
 
 # drain current of each device per unit of IB (or ID), from the cell's operating point at 5 uA
-SHARE = {"ib1": 0.75, "pdiode": 0.78, "top": 0.80, "shift": 0.85, "bot": 0.75, "out": 2.2, "tail": 1.03,
-         "pair": 0.52, "load": 1.03, "ta_side": 1.53, "ta_tail": 3.06}
+SHARE = {"ib1": 0.87, "pdiode": 0.9, "follower": 0.88, "fold": 2.3, "out": 2.2, "tail": 1.03,
+         "pair": 0.52, "load": 1.03, "ta_side": 2.55, "ta_tail": 5.1}
 
 
-def windows(ib, swing_xf, swing_z, swing_cm, folder):
+def windows(ib, swing_xf, swing_z, swing_cm, folder, vcm=VCM):
     """Each stack as (name, margin in V): what the supply leaves less what the devices need."""
     def at(device, length, vsb, share, width):
         return gmid.at_density(device, CORNER, length, vsb, share * ib / width, folder)
 
-    # class-AB peak of each follower: i = Iq (1 + ix / 4 Iq)^2 for square-law halves, ix = XF swing / Rx
-    quiet = SHARE["ib1"] * ib
-    peak = (1 + swing_xf / (RX_AT_5UA * (5e-6 / ib) ** RX_EXPONENT) / (4 * quiet)) ** 2
+    # class-AB swing of each follower: i = Iq (1 +- ix / 4 Iq)^2 for square-law halves, ix = XF swing / Rx
+    quiet = SHARE["follower"] * ib
+    ix = swing_xf / (RX_AT_5UA * (5e-6 / ib) ** RX_EXPONENT)
+    peak = (1 + ix / (4 * quiet)) ** 2
+    valley = (1 - ix / (4 * quiet)) ** 2
 
-    ib1 = at("pfet_01v8_lvt", 2.0, 0.0, SHARE["ib1"], 48)
-    # the native stack of four acts as one device of a quarter of the width at L 0.9
-    native = at("nfet_03v3_nvt", 0.9, 0.8, SHARE["ib1"], 4.8 / 4)
-    pdiode = at("pfet_01v8_lvt", 1.0, 0.0, SHARE["pdiode"], 14)
-    nsink = at("nfet_01v8_lvt", 4.0, 0.0, SHARE["pdiode"], 48)
-    follower = at("nfet_03v3_nvt", 0.9, 0.8, SHARE["top"] * peak, 4.8 / 4)
-    top = at("pfet_01v8_lvt", 2.0, 0.0, SHARE["top"] * peak, 48)
-    shift = at("nfet_03v3_nvt", 0.9, 0.8, SHARE["shift"], 8)
-    bot = at("nfet_01v8_lvt", 2.0, 0.0, SHARE["bot"] * peak, 8)
-    pfollower = at("pfet_01v8_lvt", 1.0, 0.0, SHARE["bot"] * peak, 14)
+    ib1 = at("pfet_01v8_lvt", 2.0, 0.0, SHARE["ib1"], 56)
+    native = at(STACK, STACK_LENGTH, STACK_VSB, SHARE["ib1"], 4)
+    pdiode = at("pfet_01v8_lvt", 1.0, 0.0, SHARE["pdiode"], 7.4)
+    nsink = at("nfet_01v8_lvt", 4.0, 0.0, SHARE["pdiode"], 56)
+    follower = at(STACK, STACK_LENGTH, STACK_VSB, SHARE["follower"] * peak, 4)
+    pfollower = at("pfet_01v8_lvt", 1.0, 0.0, SHARE["follower"] * peak, 7.4)
+    bot = at("nfet_01v8_lvt", 2.0, 0.0, SHARE["follower"] * peak, 2)
+
+    # the fold: ndrain sits a common gate's VSG above vfold, lowest when the follower takes most
+    source = at("pfet_01v8", 4.0, 0.0, SHARE["fold"], 24)
+    cg_low = at("pfet_01v8", 0.5, 0.0, SHARE["fold"] - SHARE["follower"] * peak, 32)
+    cg_high = at("pfet_01v8", 0.5, 0.0, SHARE["fold"] - SHARE["follower"] * valley, 32)
+    fold_mirror = at("nfet_01v8_lvt", 2.0, 0.0, SHARE["fold"] - SHARE["follower"] * valley, 2)
+    ndrain_low = VDD - source["vgs"] + cg_low["vgs"]
+    ndrain_high = VDD - source["vgs"] + cg_high["vgs"]
+
     pair = at("nfet_01v8_lvt", 1.0, 0.4, SHARE["pair"], 4)
     tail = at("nfet_01v8_lvt", 4.0, 0.0, SHARE["tail"], 64)
     load = at("pfet_01v8_lvt", 0.5, 0.0, SHARE["load"], 8)
     out = at("pfet_01v8_lvt", 0.5, 0.0, SHARE["out"], 16)
     ta = at("nfet_01v8_lvt", 1.0, 0.4, SHARE["ta_side"], 3)
-    ta_tail = at("nfet_01v8_lvt", 4.0, 0.0, SHARE["ta_tail"], 192)
+    ta_tail = at("nfet_01v8_lvt", 4.0, 0.0, SHARE["ta_tail"], 320)
     ta_load = at("pfet_01v8_lvt", 2.0, 0.0, SHARE["ta_side"], 20)
     cell_diode = at("pfet_01v8_lvt", 2.0, 0.0, 1.0, 64)
     dac_cascode = at("nfet_01v8_lvt", 1.0, 0.0, 1.0, 16)
@@ -60,31 +72,51 @@ def windows(ib, swing_xf, swing_z, swing_cm, folder):
     buffer_load = gmid.at_density("pfet_01v8_lvt", CORNER, 0.5, 0.0, 5e-6 / 7, folder)
     buffer_out = gmid.at_density("pfet_01v8_lvt", CORNER, 0.5, 0.0, 53e-6 / 63, folder)
 
-    level_shift = top["vgs"] - shift["vgs"]
     return [
         ("X input branch, top: XMP_ib1 and the native diode stack above XF",
-         VDD - ib1["vdsat"] - native["vgs"] - (VCM + swing_xf)),
+         VDD - ib1["vdsat"] - native["vgs"] - (vcm + swing_xf)),
         ("X input branch, bottom: PMOS diode and XMN_ib1 below XF",
-         (VCM - swing_xf) - pdiode["vgs"] - nsink["vdsat"]),
-        ("NMOS follower: its drain under the level-shifted top mirror",
-         VDD - level_shift - VCM - follower["vdsat"]),
-        ("top Z mirror input XMP_top1 (VSG less the shifter's VGS)", level_shift - top["vdsat"]),
-        ("PMOS follower: X over the bottom mirror diode", VCM - bot["vgs"] - pfollower["vdsat"]),
-        ("Z node, top: XMP_top2", VDD - top["vdsat"] - (VCM + swing_z)),
-        ("Z node, bottom: XMN_bot2", (VCM - swing_z) - bot["vdsat"]),
-        ("DVCC pair and tail under the lowest common mode", (VCM - swing_cm) - pair["vgs"] - tail["vdsat"]),
+         (vcm - swing_xf) - pdiode["vgs"] - nsink["vdsat"]),
+        ("NMOS follower stack: X to its folded drain at the follower's peak", ndrain_low - vcm - follower["vdsat"]),
+        ("fold source XMP_fold1 at the follower's lowest current", VDD - ndrain_high - source["vdsat"]),
+        ("common gate XMP_cg over the fold mirror's diode", ndrain_low - fold_mirror["vgs"] - cg_high["vdsat"]),
+        ("PMOS follower: X over the bottom mirror diode", vcm - bot["vgs"] - pfollower["vdsat"]),
+        ("Z node, top: XMP_fold2", VDD - source["vdsat"] - (vcm + swing_z)),
+        ("Z node, bottom: XMN_fz and XMN_bot2", (vcm - swing_z) - fold_mirror["vdsat"]),
+        ("DVCC pair and tail under the lowest common mode", (vcm - swing_cm) - pair["vgs"] - tail["vdsat"]),
         ("DVCC pair drain under its PMOS load",
-         VDD - load["vgs"] - (VCM + swing_cm - pair["vgs"]) - pair["vdsat"]),
-        ("DVCC output stage XMP_out over XF", VDD - out["vdsat"] - (VCM + swing_xf)),
-        ("TA pair and tail under the lowest Z", (VCM - swing_z) - ta["vgs"] - ta_tail["vdsat"]),
-        ("TA output in a lossy cell (O on Z) under its PMOS load", VDD - ta_load["vdsat"] - (VCM + swing_z)),
+         VDD - load["vgs"] - (vcm + swing_cm - pair["vgs"]) - pair["vdsat"]),
+        ("DVCC output stage XMP_out over XF", VDD - out["vdsat"] - (vcm + swing_xf)),
+        ("TA pair and tail under the lowest Z", (vcm - swing_z) - ta["vgs"] - ta_tail["vdsat"]),
+        ("TA output in a lossy cell (O on Z) under its PMOS load", VDD - ta_load["vdsat"] - (vcm + swing_z)),
         ("DAC output: cell's IB diode over the cascoded sink",
          VDD - cell_diode["vgs"] - dac_cascode["vdsat"] - dac_unit["vdsat"]),
-        ("buffer input pair and tail under VCM", VCM - buffer_pair["vgs"] - buffer_tail["vdsat"]),
+        ("buffer input pair and tail under VCM", vcm - buffer_pair["vgs"] - buffer_tail["vdsat"]),
         ("buffer pair drain under its PMOS load",
-         VDD - buffer_load["vgs"] - (VCM - buffer_pair["vgs"]) - buffer_pair["vdsat"]),
-        ("buffer output stage over REF", VDD - buffer_out["vdsat"] - VCM),
+         VDD - buffer_load["vgs"] - (vcm - buffer_pair["vgs"]) - buffer_pair["vdsat"]),
+        ("buffer output stage over REF", VDD - buffer_out["vdsat"] - vcm),
     ]
+
+
+def centre(folder):
+    """VCM that leaves the most to the tightest window over both cases, and that margin."""
+    rising, falling = [], []
+    for code, swing_xf, swing_z, swing_cm in CASES.values():
+        ib = IREF_HALF * (K + code) / (K + 32)
+        low = windows(ib, swing_xf, swing_z, swing_cm, folder, vcm=0.0)
+        high = windows(ib, swing_xf, swing_z, swing_cm, folder, vcm=1.0)
+        for (_, at_zero), (_, at_one) in zip(low, high):
+            slope = at_one - at_zero
+            if slope > 0.5:
+                rising.append(at_zero)
+            elif slope < -0.5:
+                falling.append(at_zero)
+    if not rising or not falling:
+        raise ValueError("no window bounds VCM from both sides")
+    # margins are at_zero + vcm on the rising side and at_zero - vcm on the falling side
+    floor, ceiling = min(rising), min(falling)
+    vcm = (ceiling - floor) / 2
+    return vcm, floor + vcm
 
 
 def table(folder):
@@ -107,8 +139,11 @@ def main(argv=None):
     parser.add_argument("--gmid", default="build/gmid")
     parser.add_argument("--out", default="doc/headroom_windows.rst")
     args = parser.parse_args(argv)
+    vcm, margin = centre(args.gmid)
     text = (".. Generated by ratlaf/headroom.py from the gm/ID tables (make headroom); do not edit.\n\n"
-            + table(args.gmid))
+            + table(args.gmid)
+            + f"Centre of the windows that VCM moves: {vcm:.3f} V, where the tightest of them keeps "
+              f"{1000 * margin:.0f} mV.\n")
     Path(args.out).write_text(text)
     print(text)
 

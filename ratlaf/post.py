@@ -13,6 +13,9 @@ CODES = range(64)
 
 XLOOP_CODES = (0, 63)
 
+LIN_FREQ = 300e3
+LIN_PERIODS = 4
+
 
 class PostError(RuntimeError):
     """Data missing or unreadable."""
@@ -68,7 +71,38 @@ def vcmbuf(where):
     print(f"pm_deg = {measure.phase_margin(data[:, 0], -ref / gate):.2f}")
 
 
-STEPS = {"tune": tune, "xloop": xloop, "vcmbuf": vcmbuf}
+def phasors(time, signal, fundamental, periods, count=3):
+    """Complex peak amplitude of the fundamental and of each harmonic up to `count`."""
+    result = []
+    for k in range(1, count + 1):
+        amplitude, phase = measure.tone(time, signal, k * fundamental, periods * k)
+        result.append(amplitude * np.exp(1j * phase))
+    if abs(result[0]) <= 0:
+        raise PostError("no fundamental")
+    return result
+
+
+def decibels(part, whole):
+    # a clean synthetic tone can leave an exact zero, which has no logarithm
+    return float(20 * np.log10(max(abs(part), 1e-15 * abs(whole)) / abs(whole)))
+
+
+def lin_x(where):
+    data = load(where / "lin_x", 3)
+    time = data[:, 0]
+    current = phasors(time, data[:, 1], LIN_FREQ, LIN_PERIODS)
+    xstage = phasors(time, data[:, 2], LIN_FREQ, LIN_PERIODS)
+    print(f"iz_peak_ua = {abs(current[0]) * 1e6:.3f}")
+    print(f"hd2_db = {decibels(current[1], current[0]):.2f}")
+    print(f"hd3_db = {decibels(current[2], current[0]):.2f}")
+    # The DVCC already puts harmonics on XF. Taking them out at the stage's gain leaves the X stage's own.
+    gain = current[0] / xstage[0]
+    print(f"x_hd2_db = {decibels(current[1] - gain * xstage[1], current[0]):.2f}")
+    print(f"x_hd3_db = {decibels(current[2] - gain * xstage[2], current[0]):.2f}")
+    print(f"xf_hd2_db = {decibels(xstage[1], xstage[0]):.2f}")
+
+
+STEPS = {"tune": tune, "xloop": xloop, "vcmbuf": vcmbuf, "lin_x": lin_x}
 
 
 def main(argv=None):

@@ -29,7 +29,7 @@ near one while a 6-bit DAC moves the bias, and the cutoff follows the square roo
 |---|---|---|
 | VIN | in | signal from the mixer, at VCM (source impedance 1 kOhm) |
 | VOUT | out | filtered signal at VCM, drives a gate of up to 0.2 pF |
-| VCM | in | common-mode reference, 0.95 V at every supply (a gate input) |
+| VCM | in | common-mode reference, 1.015 V at every supply (a gate input) |
 | IREF | in | 10 uA bias current into the pin |
 | D0..D5 | in | trim code, static CMOS levels, D5 is the MSB |
 | VDD, VSS | supply | 1.62 to 1.98 V |
