@@ -17,35 +17,37 @@ XMN_ibstack ib_stack ib_stack ib_ref VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf
 * L 4 because IB2/IB1 sets gm Rx, and the three drains sit at different voltages
 XMN_ibref ib_ref ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XMN_ib1 pgate ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=4 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
-XMN_ib2 ta_tail ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=192 l=4 nf=24 ad=55.68 as=55.68 pd=397.9 ps=397.9
+XMN_ib2 ta_tail ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=320 l=4 nf=40 ad=92.8 as=92.8 pd=663.2 ps=663.2
 XMN_shift topgate ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=4 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
 
 * bias from ID, same fingers
+* the reference branch takes ID/2, so each tail carries 2 ID and the sink 6 ID
 XMP_id ID ID VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
-XMP_idref id_stack ID VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMP_idref id_stack ID VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 XMN_idstack id_stack id_stack id_ref VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XMN_idref id_ref id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XMN_taila tail_a id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
 XMN_tailb tail_b id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
-XMN_sink XF id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=128 l=4 nf=16 ad=37.12 as=37.12 pd=265.3 ps=265.3
+XMN_sink XF id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=192 l=4 nf=24 ad=55.68 as=55.68 pd=397.9 ps=397.9
 
-* DVCC input pairs, 2.6 uA each (gm/ID 19 at L 1, tails at 0.37 V)
-XM_y1 dvcc_out Y1 tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM_xf dvcc_diode FB tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM_y2 dvcc_diode Y2 tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM_ref dvcc_out REF tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* DVCC input pairs, 5.2 uA each (gm/ID 16 at L 2, W L 16 um2 for offset)
+XM_y1 dvcc_out Y1 tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XM_xf dvcc_diode FB tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XM_y2 dvcc_diode Y2 tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XM_ref dvcc_out REF tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
-* DVCC mirror load, 5.1 uA each (gm/ID 13 at L 0.5)
+* DVCC mirror load, 10 uA each (gm/ID 10 at L 0.5, narrow for a fast mirror pole)
 XMP_load1 dvcc_diode dvcc_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP_load2 dvcc_out dvcc_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* DVCC output stage, 11 uA at the load's current density
-XMP_out XF dvcc_out VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* DVCC output stage, 33 uA at the load's current density (gm/ID 10)
+XMP_out XF dvcc_out VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74
 
 * Miller compensation
-* 88 fF with a 30 um zero resistor, the pair that held 60 degrees at both code ends and all three corners
-XC_comp comp XF sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
-XR_zero dvcc_out comp VSS sky130_fd_pr__res_high_po w=0.35 l=30
+* 150 fF and about 10 kOhm hold 60 degrees at code 0 at ff_hot, where the margin binds. A longer
+* resistor lifts the loop gain at code 63 into a second crossing, first at ss_cold where it runs high.
+XC_comp comp XF sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
+XR_zero dvcc_out comp VSS sky130_fd_pr__res_high_po w=0.35 l=10
 
 * translinear input branch, 3.8 uA, Rx 10.5 kOhm
 * The native half is four L 0.9 devices in series, because its bins stop at L 0.9 and one device
@@ -74,17 +76,25 @@ XMN_shiftf VDD ndrain topgate VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 
 XMN_bot1 pdrain pdrain VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMN_bot2 Z pdrain VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
-* transconductor, 7.6 uA a side (gm/ID 13 at L 1), gm 1/Rx from 24 tail fingers to 2 reference ones
-XM_taz O Z ta_tail VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM_taref ta_diode REF ta_tail VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMP_ta1 ta_diode ta_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMP_ta2 O ta_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* transconductor, 13 uA a side (gm/ID 7.6 at L 2), 100 uS from the 40-finger tail
+* The mirror is L 1 so its pole stays near 150 MHz and the lossy cells keep their phase.
+XM_taz O Z ta_tail VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XM_taref ta_diode REF ta_tail VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XMP_ta1 ta_diode ta_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMP_ta2 O ta_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * wire loads
 Cw_XF XF VSS 4f
 Cw_X X VSS 3f
 Cw_Z Z VSS 4f
 Cw_dvcc_out dvcc_out VSS 2f
+Cw_dvcc_diode dvcc_diode VSS 2f
+Cw_comp comp VSS 1f
+Cw_tail_a tail_a VSS 2f
+Cw_tail_b tail_b VSS 2f
+Cw_O O VSS 3f
+Cw_ta_diode ta_diode VSS 2f
+Cw_ta_tail ta_tail VSS 4f
 Cw_ngate ngate VSS 2f
 Cw_pgate pgate VSS 1f
 Cw_topgate topgate VSS 3f

@@ -19,18 +19,10 @@ Xi4 VI3 REF REF VOUT VOUT REF IB4 ID4 VDD VSS dvcccta
 * integrating capacitors
 * Cd = g/(w0 Rx) at Rx = 10 kOhm, 2.0 MHz, less about 0.15 pF of Z node (cell, two Y gates, wiring);
 * C4 also less the 0.2 pF of the next stage. C = 2 fF/um2 x (w + 0.15)(l + 0.15).
-XC1 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=54.35 l=54.35
-XC2 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=85.14 l=85.14
-XC3 c3 VSS sky130_fd_pr__cap_mim_m3_1 w=85.14 l=85.14
-XC4 c4 VSS sky130_fd_pr__cap_mim_m3_1 w=53.42 l=53.42
-
-* phase lead
-* Each cell lags about 4 degrees at 2 MHz, mostly at its native gate node, and four such lags
-* peak the ladder by 1 dB. A series resistor of RC = 5.6 ns puts the 4 degrees back.
-XRC1 VI1 c1 VSS sky130_fd_pr__res_high_po w=1.41 l=2.8
-XRC2 V2 c2 VSS sky130_fd_pr__res_high_po w=2.85 l=2.2
-XRC3 VI3 c3 VSS sky130_fd_pr__res_high_po w=2.85 l=2.2
-XRC4 VOUT c4 VSS sky130_fd_pr__res_high_po w=1.41 l=2.8
+XC1 VI1 VSS sky130_fd_pr__cap_mim_m3_1 w=54.35 l=54.35
+XC2 V2 VSS sky130_fd_pr__cap_mim_m3_1 w=85.14 l=85.14
+XC3 VI3 VSS sky130_fd_pr__cap_mim_m3_1 w=85.14 l=85.14
+XC4 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=53.42 l=53.42
 
 * wire loads
 Cw_ref REF VSS 50f

@@ -70,3 +70,34 @@ that were not kept.
        raised the cell's lag at 2 MHz from 3.9 to 6.4 degrees at 5 uA and to 12 degrees at 2 uA, so it was
        not kept.
 
+   * - Cell loop margin 2.5 degrees at code 63 at tt (row cell_xloop_pm, at least 60) once the DVCC pairs
+       carried twice the current, with the first cut's 88 fF and 30 um zero resistor.
+     - The resistor puts a left-half-plane zero near 60 MHz. With the doubled pair gm the loop gain
+       levels off above one beyond it and crosses again near 280 MHz, where the XF pole and the mirror
+       pole have taken the phase.
+     - Zero resistor cut to 10 um and the capacitor raised to 150 fF. The sink went to 6 ID so that the
+       output stage moves the XF pole up, and the mirror load to W 8 for a faster mirror pole. The worst
+       margin is now 60.3 degrees, at code 0 at ff_hot (``xloop`` of ``signoff/dvcccta.toml``).
+   * - The DVCC lags 1.3 to 1.5 degrees at 2 MHz at code 32, about twice its 0.7 degree share, and the
+       loop's unity gain at code 32 is only about 80 MHz.
+     - Code 0 at ff_hot sets the compensation. Its pole at XF stays low against the X stage's gate load
+       and the 192 um sink, while the unity gain follows ID over the code range by a factor of about 3.6.
+       A fixed zero resistor cannot follow 1/gm of the output stage over that range.
+     - Open, first attempt. A zero resistor that tracks the output stage, or a faster X stage load on
+       XF, is the next thing to try.
+   * - The excess-phase deck stopped with "RHS lag0 invalid".
+     - Each ``ac`` opens a new plot, and a ``let`` vector of the previous plot can no longer be read.
+     - Each lag is copied to a shell variable (``set lag_0 = $&lag``) before the next analysis.
+   * - gm Rx at tt runs from 1.16 at code 0 to 0.93 at code 63 (1.28 to 1.10 at ss_cold, 1.08 to 0.89 at
+       ff_hot) against the 6 % window, with the first cut's X stage.
+     - The TA pair at gm/ID 8 follows the bias with a smaller exponent than the X stage. From the gm/ID
+       tables, gm changes by 2.05 times over the code range for nfet_01v8_lvt at gm/ID 8, by 2.3 for it
+       and for the native device at gm/ID 11.5, and by 2.7 for pfet_01v8_lvt at gm/ID 11.5. An X stage at
+       gm/ID 11 to 12 still leaves about 10 to 15 % of drift.
+     - Open. A single pair cannot hold its third harmonic under -55 dB and follow the loop's exponent,
+       so the TA needs another structure (for example one linearised at the loop's inversion level).
+   * - Without the lead resistors the trimmed filter peaks by 0.79, 0.61 and 1.20 dB at tt, ss_cold and
+       ff_hot (peak_ok 0 at ff_hot).
+     - The cell still lags 3.4 to 3.8 degrees at 2 MHz at code 32 (``phase`` of ``signoff/dvcccta.toml``),
+       about 2.1 to 2.4 degrees in the first cut's X stage and 1.3 to 1.5 degrees in the DVCC.
+     - Open, waiting for the faster X stage. The lead resistors stay out of the top.

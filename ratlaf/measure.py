@@ -116,8 +116,8 @@ def span_and_step(codes, cutoffs):
     return float(span), float(step)
 
 
-def phase_margin(freq, loop_gain):
-    """Phase margin in degrees at the first unity crossing of the loop gain (positive at DC)."""
+def unity_crossing(freq, loop_gain):
+    """Frequency and phase margin in degrees at the first unity crossing of the loop gain (positive at DC)."""
     freq, loop_gain = _checked(freq, loop_gain, "phase_margin")
     magnitude = np.abs(loop_gain)
     if magnitude[0] <= 1:
@@ -133,7 +133,12 @@ def phase_margin(freq, loop_gain):
     y0, y1 = math.log(magnitude[k]), math.log(magnitude[k + 1])
     share = y0 / (y0 - y1)
     crossing = phase[k] + share * (phase[k + 1] - phase[k])
-    return float(180 + math.degrees(crossing))
+    return float(math.exp(x0 + share * (x1 - x0))), float(180 + math.degrees(crossing))
+
+
+def phase_margin(freq, loop_gain):
+    """Phase margin in degrees at the first unity crossing of the loop gain (positive at DC)."""
+    return unity_crossing(freq, loop_gain)[1]
 
 
 def worst(values, lowest=True):
