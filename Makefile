@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/ratlaf.toml
 
-.PHONY: all gmid headers response test check signoff cases headroom clean
+.PHONY: all gmid headers response test check signoff cases headroom crossings clean
 
 # main job: the filter at typical, trimmed, its response printed and plotted
 all: gmid headers response
@@ -33,3 +33,15 @@ clean:
 # headroom windows at ss_cold from the gm/ID tables, written into doc/
 headroom: gmid
 	$(PYTHON) -m ratlaf.headroom --gmid build/gmid --out doc/headroom_windows.rst
+
+# each block's shortest bench once at the crossings of the specification's ranges, outside CI
+CROSSINGS = ss_hot_low ff_hot_low ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES = rx dac vcmbuf tune trim
+
+crossings:
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	    > build/crossings/$$bench.$$corner.log 2>&1 || { tail -n 20 build/crossings/$$bench.$$corner.log; exit 1; }; \
+	done; done
+	grep -h "^[a-z]* [a-z_]*: " build/crossings/*.log
