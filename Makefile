@@ -2,10 +2,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/ratlaf.toml
 
-.PHONY: all gmid headers response test check signoff cases headroom clean
+.PHONY: all gmid headers response test check signoff cases headroom clean layout layout-png
 
 # main job: the filter at typical, trimmed, its response printed and plotted
-all: gmid headers response
+all: gmid headers response layout
 
 gmid:
 	$(PYTHON) -m ratlaf.gmid --out build/gmid
@@ -33,3 +33,10 @@ clean:
 # headroom windows at ss_cold from the gm/ID tables, written into doc/
 headroom: gmid
 	$(PYTHON) -m ratlaf.headroom --gmid build/gmid --out doc/headroom_windows.rst
+
+# the drawn DVCCCTA core, and the picture of it in doc/
+layout:
+	$(PYTHON) layout/dvcccta.py build/layout/dvcccta_core.gds
+
+layout-png: layout
+	$(PYTHON) layout/plot.py build/layout/dvcccta_core.gds doc/dvcccta_layout.png

@@ -80,12 +80,4 @@ XM_taref ta_diode REF ta_tail VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as
 XMP_ta1 ta_diode ta_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMP_ta2 O ta_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
-* wire loads
-Cw_XF XF VSS 4f
-Cw_X X VSS 3f
-Cw_Z Z VSS 4f
-Cw_dvcc_out dvcc_out VSS 2f
-Cw_ngate ngate VSS 2f
-Cw_pgate pgate VSS 1f
-Cw_topgate topgate VSS 3f
 .ends dvcccta_core

@@ -1,0 +1,604 @@
+"""Layout of dvcccta_core on SKY130, written as GDS with gdstk."""
+
+import argparse
+import math
+from pathlib import Path
+
+import gdstk
+
+# devices of cells/dvcccta_core.sp: kind, w, l, nf, drain, gate, source, bulk
+DEVICES = {
+    "MP_ib": ("plvt", 64, 2, 8, "IB", "IB", "VDD", "VDD"),
+    "MP_ib1": ("plvt", 48, 2, 6, "ngate", "IB", "VDD", "VDD"),
+    "MP_ibref": ("plvt", 16, 2, 2, "ib_stack", "IB", "VDD", "VDD"),
+    "MN_ibstack": ("nlvt", 16, 4, 2, "ib_stack", "ib_stack", "ib_ref", "VSS"),
+    "MN_ibref": ("nlvt", 16, 4, 2, "ib_ref", "ib_ref", "VSS", "VSS"),
+    "MN_ib1": ("nlvt", 48, 4, 6, "pgate", "ib_ref", "VSS", "VSS"),
+    "MN_ib2": ("nlvt", 192, 4, 24, "ta_tail", "ib_ref", "VSS", "VSS"),
+    "MN_shift": ("nlvt", 48, 4, 6, "topgate", "ib_ref", "VSS", "VSS"),
+    "MP_id": ("plvt", 64, 2, 8, "ID", "ID", "VDD", "VDD"),
+    "MP_idref": ("plvt", 16, 2, 2, "id_stack", "ID", "VDD", "VDD"),
+    "MN_idstack": ("nlvt", 16, 4, 2, "id_stack", "id_stack", "id_ref", "VSS"),
+    "MN_idref": ("nlvt", 16, 4, 2, "id_ref", "id_ref", "VSS", "VSS"),
+    "MN_taila": ("nlvt", 64, 4, 8, "tail_a", "id_ref", "VSS", "VSS"),
+    "MN_tailb": ("nlvt", 64, 4, 8, "tail_b", "id_ref", "VSS", "VSS"),
+    "MN_sink": ("nlvt", 128, 4, 16, "XF", "id_ref", "VSS", "VSS"),
+    "M_y1": ("nlvt", 4, 1, 1, "dvcc_out", "Y1", "tail_a", "VSS"),
+    "M_xf": ("nlvt", 4, 1, 1, "dvcc_diode", "FB", "tail_a", "VSS"),
+    "M_y2": ("nlvt", 4, 1, 1, "dvcc_diode", "Y2", "tail_b", "VSS"),
+    "M_ref": ("nlvt", 4, 1, 1, "dvcc_out", "REF", "tail_b", "VSS"),
+    "MP_load1": ("plvt", 8, 0.5, 1, "dvcc_diode", "dvcc_diode", "VDD", "VDD"),
+    "MP_load2": ("plvt", 8, 0.5, 1, "dvcc_out", "dvcc_diode", "VDD", "VDD"),
+    "MP_out": ("plvt", 16, 0.5, 2, "XF", "dvcc_out", "VDD", "VDD"),
+    "MN_diode": ("nnat", 4.8, 0.9, 1, "ngate", "ngate", "nd1", "VSS"),
+    "MN_diodeb": ("nnat", 4.8, 0.9, 1, "nd1", "ngate", "nd2", "VSS"),
+    "MN_diodec": ("nnat", 4.8, 0.9, 1, "nd2", "ngate", "nd3", "VSS"),
+    "MN_dioded": ("nnat", 4.8, 0.9, 1, "nd3", "ngate", "XF", "VSS"),
+    "MP_diode": ("plvt", 14, 1, 1, "pgate", "pgate", "XF", "XF"),
+    "MN_follow": ("nnat", 4.8, 0.9, 1, "ndrain", "ngate", "nf1", "VSS"),
+    "MN_followb": ("nnat", 4.8, 0.9, 1, "nf1", "ngate", "nf2", "VSS"),
+    "MN_followc": ("nnat", 4.8, 0.9, 1, "nf2", "ngate", "nf3", "VSS"),
+    "MN_followd": ("nnat", 4.8, 0.9, 1, "nf3", "ngate", "X", "VSS"),
+    "MP_follow": ("plvt", 14, 1, 1, "pdrain", "pgate", "X", "X"),
+    "MP_top1": ("plvt", 48, 2, 4, "ndrain", "topgate", "VDD", "VDD"),
+    "MP_top2": ("plvt", 48, 2, 4, "Z", "topgate", "VDD", "VDD"),
+    "MN_shiftf": ("nnat", 8, 0.9, 1, "VDD", "ndrain", "topgate", "VSS"),
+    "MN_bot1": ("nlvt", 8, 2, 2, "pdrain", "pdrain", "VSS", "VSS"),
+    "MN_bot2": ("nlvt", 8, 2, 2, "Z", "pdrain", "VSS", "VSS"),
+    "M_taz": ("nlvt", 3, 1, 1, "O", "Z", "ta_tail", "VSS"),
+    "M_taref": ("nlvt", 3, 1, 1, "ta_diode", "REF", "ta_tail", "VSS"),
+    "MP_ta1": ("plvt", 20, 2, 2, "ta_diode", "ta_diode", "VDD", "VDD"),
+    "MP_ta2": ("plvt", 20, 2, 2, "O", "ta_diode", "VDD", "VDD"),
+}
+# MIM: top plate, bottom plate, w, l; poly resistor: ends, body, w, l
+CAPS = {"C_comp": ("comp", "XF", 6.6, 6.6)}
+RESISTORS = {"R_zero": ("dvcc_out", "comp", "VSS", 0.35, 30)}
+PORTS = ["Y1", "Y2", "X", "Z", "O", "REF", "IB", "ID", "VDD", "VSS", "XF", "FB"]
+RAILS = {"nlvt": "VSS", "nnat": "VSS", "plvt": "VDD"}
+
+
+def rep(*groups):
+    """Finger pattern from (device, count) groups; a bare name is one finger."""
+    out = []
+    for group in groups:
+        name, count = (group, 1) if isinstance(group, str) else group
+        out += [name] * count
+    return out
+
+
+def pairs(*names):
+    return rep(*[(name, 2) for name in names])
+
+
+# placement, bottom row first; "dummy" is a finger tied to the strip's rail
+ROWS = [
+    [pairs("dummy", "MN_ib2", "MN_ib1", "MN_ib2", "MN_shift", "MN_ib2", "MN_ibref", "MN_ib2", "dummy")[1:-1]],
+    [pairs("dummy", "MN_ib2", "MN_shift", "MN_ib2", "MN_ib2", "MN_ib1", "MN_ib2", "MN_ib2", "dummy")[1:-1]],
+    [pairs("dummy", "MN_ib2", "MN_ib1", "MN_ib2", "MN_shift", "MN_ib2", "MN_taila", "MN_tailb", "dummy")[1:-1]],
+    [pairs("dummy", "MN_sink", "MN_sink", "MN_taila", "MN_idref", "MN_tailb", "MN_sink", "MN_sink", "dummy")[1:-1]],
+    [pairs("dummy", "MN_sink", "MN_taila", "MN_tailb", "MN_sink", "MN_sink", "MN_tailb", "MN_taila", "MN_sink",
+           "dummy")[1:-1]],
+    [rep("dummy", "M_y1", "M_xf", "M_y2", "M_ref", "dummy"),
+     rep("dummy", "M_taz", "M_taref", "dummy"),
+     rep("dummy", ("MN_bot1", 1), ("MN_bot2", 2), ("MN_bot1", 1), "dummy"),
+     "R_zero"],
+    [rep("MN_diode", "MN_diodeb", "MN_diodec", "MN_dioded", "MN_follow", "MN_followb", "MN_followc", "MN_followd"),
+     rep("MN_shiftf"),
+     rep("dummy", ("MN_ibstack", 2), "dummy"),
+     rep("dummy", ("MN_idstack", 2), "dummy")],
+    [rep("dummy", "MP_load1", "MP_load2", ("MP_out", 2), "dummy"),
+     rep("dummy") + pairs("MP_ib", "MP_ib1", "MP_ib", "MP_ibref", "MP_ib1", "MP_ib", "MP_ib1", "MP_ib",
+                          "MP_id", "MP_idref", "MP_id", "MP_id", "MP_id") + rep("dummy")],
+    [rep("dummy") + pairs("MP_top1", "MP_top2", "MP_top2", "MP_top1") + rep("dummy"),
+     rep("dummy", "MP_ta1", ("MP_ta2", 2), "MP_ta1", "dummy"),
+     rep("MP_diode"),
+     rep("MP_follow"),
+     "C_comp"],
+]
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "hvi": (75, 20),
+    "lvid": (81, 60), "rpm": (86, 20), "polyres": (66, 13), "met2pin": (69, 16), "boundary": (235, 4),
+}
+
+# rules and pitches, um
+SD = 0.31            # source/drain strip between gates, licon in its middle
+BREAK = 0.45         # diffusion to diffusion
+TAP_W = 0.41
+TAP_GAP = 0.4
+BUS_Y0 = 0.235       # first gate bus above the diffusion
+BUS_PITCH = 0.44
+CUT = 0.17
+STRIPE_W = 0.26
+GATE_OFFSET = 0.55   # first gate stripe from the outer stripe
+GATE_PITCH = 0.5
+STRIP_GAP = 1.2
+WELL_GAP = 1.9       # between wells on different nets
+LANE = 0.6
+TRACK_W = 0.3
+RISER_W = 0.4
+RISER_PITCH = 0.8
+ROW_GAP = 1.2
+LINE = (-0.85, -0.5)  # body tap line under each row, against latch-up
+RING_W = 0.41
+RING_GAP = 1.2
+MIM_CLEAR = 1.3      # met3 next to the bottom plate
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Shapes:
+    """Rectangles in strip or row coordinates, moved into place when drawn."""
+
+    def __init__(self):
+        self.rects = []
+
+    def add(self, layer, x0, y0, x1, y1):
+        self.rects.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def cuts(self, layer, x, y0, y1, pitch):
+        self.rects += column(layer, x, y0, y1, pitch)
+
+
+def column(layer, x, y0, y1, pitch):
+    """A column of square cuts centred on x, spread over y0..y1."""
+    count = max(1, int((y1 - y0 - CUT) / pitch) + 1)
+    start = (y0 + y1) / 2 - ((count - 1) * pitch + CUT) / 2
+    return [(layer, x - CUT / 2, start + index * pitch, x + CUT / 2, start + index * pitch + CUT)
+            for index in range(count)]
+
+
+class Strip:
+    """One row of fingers of equal W and L on one or more diffusions."""
+
+    def __init__(self, pattern):
+        names = [name for name in pattern if name != "dummy"]
+        kinds = {DEVICES[name][0] for name in names}
+        sizes = {(DEVICES[name][1] / DEVICES[name][3], DEVICES[name][2]) for name in names}
+        bulks = {DEVICES[name][7] for name in names}
+        assert len(kinds) == 1 and len(sizes) == 1 and len(bulks) == 1, pattern
+        self.kind = kinds.pop()
+        self.width, self.length = sizes.pop()
+        self.bulk = bulks.pop()
+        self.rail = RAILS[self.kind]
+        self.taps = self.kind != "nnat"
+        self.fingers = []
+        for name in pattern:
+            if name == "dummy":
+                self.fingers.append(("dummy", self.rail, self.rail, self.rail))
+            else:
+                _, _, _, _, drain, gate, source, _ = DEVICES[name]
+                self.fingers.append((name, drain, gate, source))
+        self.shapes = Shapes()
+        self.stripes = []      # (x, net, layer)
+        self.build()
+
+    def orient(self):
+        """Left and right nets of each finger, with the fewest diffusion breaks."""
+        options = []
+        for name, drain, gate, source in self.fingers:
+            options.append([(name, gate, source, drain), (name, gate, drain, source)])
+        cost = [[0, 1]]
+        back = []
+        for index in range(1, len(options)):
+            row, links = [], []
+            for option in options[index]:
+                best = min((cost[-1][k] + (options[index - 1][k][3] != option[2]), k) for k in (0, 1))
+                row.append(best[0])
+                links.append(best[1])
+            cost.append(row)
+            back.append(links)
+        choice = 0 if cost[-1][0] <= cost[-1][1] else 1
+        placed = [options[-1][choice]]
+        for index in range(len(options) - 1, 0, -1):
+            choice = back[index - 1][choice]
+            placed.append(options[index - 1][choice])
+        return placed[::-1]
+
+    def build(self):
+        s = self.shapes
+        w, l = self.width, self.length
+        placed = self.orient()
+        gates = []
+        for _, gate, _, _ in placed:
+            if gate not in gates:
+                gates.append(gate)
+        self.gates = gates
+        bus_y = {gate: w + BUS_Y0 + index * BUS_PITCH for index, gate in enumerate(gates)}
+        left_gates = gates[0::2]
+        right_gates = gates[1::2]
+
+        # gate stripes, body tap and fingers, left to right
+        gate_x = {}
+        for index, gate in enumerate(reversed(left_gates)):
+            gate_x[gate] = index * GATE_PITCH
+        x = (len(left_gates) - 1) * GATE_PITCH + GATE_OFFSET
+        if self.taps:
+            x = self.tap(x - TAP_W / 2, "left")
+        else:
+            x -= SD / 2
+        diff_start = x
+        diffusions = []
+        poly_x = []
+        sd_nets = []
+        previous = None
+        for name, gate, left, right in placed:
+            if previous is not None and left != previous:
+                diffusions.append((diff_start, x + SD))
+                x += SD + BREAK
+                diff_start = x
+                sd_nets.append((x + SD / 2, left))
+            elif previous is None:
+                sd_nets.append((x + SD / 2, left))
+            x += SD
+            poly_x.append((x, gate))
+            x += l
+            sd_nets.append((x + SD / 2, right))
+            previous = right
+        diffusions.append((diff_start, x + SD))
+        x += SD
+        if self.taps:
+            x = self.tap(x + TAP_GAP, "right")
+        else:
+            x -= SD / 2
+        last_stripe = x
+        for index, gate in enumerate(right_gates):
+            gate_x[gate] = x + GATE_OFFSET + index * GATE_PITCH
+            last_stripe = gate_x[gate]
+        self.span = last_stripe + STRIPE_W / 2
+        self.left_edge = -STRIPE_W / 2
+
+        for x0, x1 in diffusions:
+            s.add("diff", x0, 0, x1, w)
+        for xs, net in sd_nets:
+            s.cuts("licon", xs, 0.12, w - 0.12, 0.34)
+            s.add("li", xs - CUT / 2, 0.04, xs + CUT / 2, w - 0.04)
+            self.stripes.append((xs, net, "met1", column("mcon", xs, 0.06, w - 0.06, 0.36)))
+        top = {}
+        for xp, gate in poly_x:
+            y = bus_y[gate]
+            s.add("poly", xp, -0.13, xp + l, y + CUT + 0.08)
+            xc = xp + l / 2
+            s.add("licon", xc - CUT / 2, y, xc + CUT / 2, y + CUT)
+            lo, hi = top.get(gate, (xc, xc))
+            top[gate] = (min(lo, xc), max(hi, xc))
+        for gate in gates:
+            y = bus_y[gate]
+            lo, hi = top[gate]
+            lo, hi = min(lo, gate_x[gate]), max(hi, gate_x[gate])
+            s.add("li", lo - 0.2, y, hi + 0.2, y + CUT)
+            cut = [("mcon", gate_x[gate] - CUT / 2, y, gate_x[gate] + CUT / 2, y + CUT)]
+            self.stripes.append((gate_x[gate], gate, "met1", cut))
+        first, last = poly_x[0][0], poly_x[-1][0] + l
+        top_bus = w + BUS_Y0 + (len(gates) - 1) * BUS_PITCH + CUT
+        s.add("npc", first - 0.1, w + 0.135, last + 0.1, top_bus + 0.1)
+        s.add("lvtn", first - 0.18, -0.18, last + 0.18, w + 0.18)
+        implant = "psdm" if self.kind == "plvt" else "nsdm"
+        x0 = diffusions[0][0] - (TAP_GAP / 2 if self.taps else 0.125)
+        x1 = diffusions[-1][1] + (TAP_GAP / 2 if self.taps else 0.125)
+        s.add(implant, x0, -0.125, x1, w + 0.125)
+        self.diff_box = (diffusions[0][0], diffusions[-1][1])
+        if self.kind == "nnat":
+            s.add("lvid", first - 0.1, -0.1, last + 0.1, w + 0.1)
+            s.add("hvi", diffusions[0][0] - 0.185, -0.185, diffusions[-1][1] + 0.185, w + 0.185)
+        self.height = top_bus + 0.08
+
+    def tap(self, x, side):
+        """Body tap of width TAP_W starting at x; returns the x after it and its gap."""
+        s = self.shapes
+        w = self.width
+        bottom = LINE[0] if self.bulk == self.rail else 0
+        s.add("tap", x, bottom, x + TAP_W, w)
+        xs = x + TAP_W / 2
+        s.cuts("licon", xs, 0.12, w - 0.12, 0.34)
+        s.add("li", xs - CUT / 2, 0.04, xs + CUT / 2, w - 0.04)
+        self.stripes.append((xs, self.bulk, "met1", column("mcon", xs, 0.06, w - 0.06, 0.36)))
+        implant = "nsdm" if self.kind == "plvt" else "psdm"
+        if side == "left":
+            s.add(implant, x - 0.125, bottom - 0.125, x + TAP_W + TAP_GAP / 2, w + 0.125)
+            self.well = [x, None]
+            return x + TAP_W + TAP_GAP
+        s.add(implant, x - TAP_GAP / 2, bottom - 0.125, x + TAP_W + 0.125, w + 0.125)
+        self.well[1] = x + TAP_W
+        return xs
+
+
+class Capacitor:
+    """MIM on met3 with its top plate brought out on met4 to a met3 pad."""
+
+    def __init__(self, name):
+        top, bottom, w, l = CAPS[name]
+        s = self.shapes = Shapes()
+        pad = 0.0
+        plate = pad + RISER_W + MIM_CLEAR
+        s.add("met3", plate, 0, plate + w + 0.4, l + 0.4)
+        s.add("capm", plate + 0.2, 0.2, plate + 0.2 + w, 0.2 + l)
+        s.add("met4", plate + 0.4, 0.4, plate + w, l)
+        for ix in range(int((w - 0.6) / 0.4)):
+            for iy in range(int((l - 0.6) / 0.4)):
+                vx, vy = plate + 0.6 + ix * 0.4, 0.6 + iy * 0.4
+                if vx + 0.2 <= plate + w - 0.14 and vy + 0.2 <= l - 0.14:
+                    s.add("via3", vx, vy, vx + 0.2, vy + 0.2)
+        s.add("met4", pad, l / 2 - 0.4, plate + 0.4, l / 2 + 0.4)
+        s.add("via3", pad + 0.1, l / 2 - 0.1, pad + 0.3, l / 2 + 0.1)
+        self.stripes = [(pad + RISER_W / 2, top, "met3", []), (plate + w + 0.4 + RISER_W / 2, bottom, "met3", [])]
+        self.plate = (plate, plate + w + 0.4 + RISER_W)
+        self.span = plate + w + 0.4 + RISER_W
+        self.left_edge = 0.0
+        self.height = l + 0.4
+        self.width = 0.0
+        self.kind = "mim"
+
+
+class Resistor:
+    """High-resistance poly resistor, horizontal, with a contact head at each end."""
+
+    def __init__(self, name):
+        plus, minus, _, w, l = RESISTORS[name]
+        s = self.shapes = Shapes()
+        head = 2.08
+        y0 = 0.7
+        total = 2 * head + l
+        s.add("poly", 0, y0, total, y0 + w)
+        s.add("polyres", head, y0, head + l, y0 + w)
+        s.add("rpm", -0.2, y0 - 0.46, total + 0.2, y0 + w + 0.46)
+        s.add("psdm", -0.11, y0 - 0.11, total + 0.11, y0 + w + 0.11)
+        s.add("npc", -0.095, y0 - 0.095, total + 0.095, y0 + w + 0.095)
+        self.stripes = []
+        for x0, x1, net in ((0.08, 2.08, plus), (head + l, head + l + 2.0, minus)):
+            s.add("licon", x0, y0 + (w - 0.19) / 2, x1, y0 + (w + 0.19) / 2)
+            s.add("li", x0 - 0.08, y0, x1 + 0.08, y0 + w)
+            for index in range(4):
+                xm = x0 + 0.165 + index * 0.5
+                s.add("mcon", xm, y0 + (w - CUT) / 2, xm + CUT, y0 + (w + CUT) / 2)
+            s.add("met1", x0 - 0.05, y0 + 0.05, x1 + 0.05, y0 + w - 0.05)
+            self.stripes.append(((x0 + x1) / 2, net, "met1", []))
+        self.span = total
+        self.left_edge = 0.0
+        self.height = y0 + w + 0.6
+        self.width = 0.0
+        self.kind = "res"
+
+
+def element(item):
+    if isinstance(item, str):
+        return Capacitor(item) if item in CAPS else Resistor(item)
+    return Strip(item)
+
+
+def check_devices():
+    counts = {}
+    for row in ROWS:
+        for item in row:
+            if not isinstance(item, str):
+                for name in item:
+                    counts[name] = counts.get(name, 0) + 1
+    for name, spec in DEVICES.items():
+        assert counts.get(name) == spec[3], f"{name}: {counts.get(name)} fingers placed, nf={spec[3]}"
+
+
+def build(path):
+    check_devices()
+    rows = []
+    for row in ROWS:
+        elements = [element(item) for item in row]
+        x = 0.0
+        placed = []
+        previous = None
+        for item in elements:
+            if previous is not None:
+                gap = STRIP_GAP
+                wells = {getattr(e, "bulk", None) for e in (previous, item) if getattr(e, "kind", "") == "plvt"}
+                if len(wells) == 2:
+                    gap = WELL_GAP + 0.36
+                if "mim" in (previous.kind, item.kind) or "res" in (previous.kind, item.kind):
+                    gap = 2.0
+                if "nnat" in (previous.kind, item.kind) and previous.kind != item.kind:
+                    gap = 2.0
+                x += gap
+            x -= item.left_edge
+            placed.append((x, item))
+            x += item.span
+            previous = item
+        rows.append(placed)
+
+    # nets that need metal: more than one stripe, or a port
+    stripe_count = {}
+    for placed in rows:
+        for x, item in placed:
+            for _, net, _, _ in item.stripes:
+                stripe_count[net] = stripe_count.get(net, 0) + 1
+    routed = {net for net, count in stripe_count.items() if count > 1 or net in PORTS}
+    left = min(x + item.left_edge for placed in rows for x, item in placed) - RING_GAP
+    ring_x = left - RING_W / 2
+
+    # risers: one met3 column per net that spans rows
+    net_rows = {}
+    net_xs = {}
+    for index, placed in enumerate(rows):
+        for x, item in placed:
+            for xs, net, _, _ in item.stripes:
+                if net in routed:
+                    net_rows.setdefault(net, set()).add(index)
+                    net_xs.setdefault(net, []).append(x + xs)
+    mim_rows = {}
+    for index, placed in enumerate(rows):
+        for x, item in placed:
+            if item.kind == "mim":
+                mim_rows[index] = (x + item.plate[0] - MIM_CLEAR, x + item.plate[1] + MIM_CLEAR)
+    width = max(x + item.span for placed in rows for x, item in placed)
+    slots = [snap(0.4 + index * RISER_PITCH) for index in range(int(width / RISER_PITCH))]
+    taken = []
+    risers = {}
+    for net in sorted(net_rows, key=lambda n: -len(net_rows[n])):
+        span = (min(net_rows[net]), max(net_rows[net]))
+        if span[0] == span[1] or net == "VSS":
+            continue
+        want = sum(net_xs[net]) / len(net_xs[net])
+        for slot in sorted(slots, key=lambda s: abs(s - want)):
+            clash = any(abs(slot - x) < RISER_PITCH - 0.01 and not (span[1] < lo or hi < span[0])
+                        for x, lo, hi in taken)
+            blocked = any(a - RISER_W - 0.8 <= slot <= b + RISER_W for r, (a, b) in mim_rows.items()
+                          if span[0] <= r <= span[1])
+            if not clash and not blocked:
+                break
+        taken.append((slot, span[0], span[1]))
+        risers[net] = (slot, span)
+
+    # tracks: one lane interval per net and row, packed left edge first
+    lanes_of_row = []
+    track_of = []
+    for index, placed in enumerate(rows):
+        spans = {}
+        for x, item in placed:
+            for xs, net, _, _ in item.stripes:
+                if net in routed:
+                    lo, hi = spans.get(net, (x + xs, x + xs))
+                    spans[net] = (min(lo, x + xs), max(hi, x + xs))
+        for net, (slot, span) in risers.items():
+            if span[0] <= index <= span[1] and net in spans:
+                lo, hi = spans[net]
+                spans[net] = (min(lo, slot), max(hi, slot))
+        if "VSS" in spans:
+            spans["VSS"] = (ring_x, spans["VSS"][1])
+        lane_end = []
+        assign = {}
+        for net, (lo, hi) in sorted(spans.items(), key=lambda item: item[1][0]):
+            for lane, end in enumerate(lane_end):
+                if end + 0.9 < lo:
+                    lane_end[lane] = hi
+                    assign[net] = lane
+                    break
+            else:
+                assign[net] = len(lane_end)
+                lane_end.append(hi)
+        lanes_of_row.append(len(lane_end))
+        track_of.append({net: (assign[net], spans[net]) for net in spans})
+
+    # rows stacked up
+    lib = gdstk.Library()
+    cell = lib.new_cell("dvcccta_core")
+
+    def rect(layer, x0, y0, x1, y1):
+        number, datatype = LAYERS[layer]
+        cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=datatype))
+
+    y = 0.0
+    bands = []
+    for index, placed in enumerate(rows):
+        body = max(item.height for _, item in placed)
+        tracks = 0.3 + lanes_of_row[index] * LANE
+        height = max(body, tracks)
+        bands.append((y, y + height))
+        y += height + ROW_GAP
+        kinds = {item.kind for _, item in placed}
+        following = {item.kind for _, item in rows[index + 1]} if index + 1 < len(rows) else kinds
+        if kinds != following:
+            y += 1.2
+    bottom = LINE[0] - RING_GAP
+    top = y - ROW_GAP + RING_GAP
+
+    labelled = set()
+    for index, placed in enumerate(rows):
+        yb, yt = bands[index]
+        for x, item in placed:
+            for layer, x0, y0, x1, y1 in item.shapes.rects:
+                rect(layer, x + x0, yb + y0, x + x1, yb + y1)
+            for xs, net, layer, cuts in item.stripes:
+                if net not in routed:
+                    continue
+                for cut, x0, y0, x1, y1 in cuts:
+                    rect(cut, x + x0, yb + y0, x + x1, yb + y1)
+                half = (STRIPE_W if layer == "met1" else RISER_W) / 2
+                rect(layer, x + xs - half, yb, x + xs + half, yt)
+                lane, _ = track_of[index][net]
+                yl = yb + 0.3 + lane * LANE
+                if layer == "met1":
+                    rect("via1", x + xs - 0.075, yl - 0.075, x + xs + 0.075, yl + 0.075)
+                else:
+                    rect("via2", x + xs - 0.1, yl - 0.1, x + xs + 0.1, yl + 0.1)
+        wells = {}
+        for x, item in placed:
+            if item.kind == "plvt":
+                lo, hi = wells.get(item.bulk, (x + item.well[0], x + item.well[1]))
+                wells[item.bulk] = (min(lo, x + item.well[0]), max(hi, x + item.well[1]))
+        for net, (lo, hi) in wells.items():
+            height = max(item.width for _, item in placed if item.kind == "plvt" and item.bulk == net)
+            low = LINE[0] if net == "VDD" else 0
+            rect("nwell", lo - 0.18, yb + low - 0.18, hi + 0.18, yb + min(height, yt - yb) + 0.18)
+        if "VDD" in wells:
+            line = (wells["VDD"][0], wells["VDD"][1], "nsdm", 0)
+        elif wells:
+            line = None
+        else:
+            line = (left - RING_W / 2, width + RING_GAP + RING_W / 2, "psdm", RING_W / 2)
+        if line:
+            lo, hi, implant, inset = line
+            y0, y1 = yb + LINE[0], yb + LINE[1]
+            rect("tap", lo, y0, hi, y1)
+            rect("li", lo, y0, hi, y1)
+            rect(implant, lo - 0.125, y0 - 0.125, hi + 0.125, y1 + 0.125)
+            for step in range(int((hi - lo - 2 * inset - 0.4) / 0.34)):
+                xc = lo + inset + 0.2 + step * 0.34
+                rect("licon", xc, y0 + 0.09, xc + CUT, y1 - 0.09)
+        for net, (lane, (lo, hi)) in track_of[index].items():
+            yl = yb + 0.3 + lane * LANE
+            rect("met2", lo - 0.25, yl - TRACK_W / 2, hi + 0.25, yl + TRACK_W / 2)
+            if net in PORTS and net not in labelled:
+                labelled.add(net)
+                rect("met2pin", lo - 0.15, yl - 0.15, lo + 0.15, yl + 0.15)
+                cell.add(gdstk.Label(net, (snap(lo), snap(yl)), layer=69, texttype=16))
+            if net == "VSS":
+                rect("via1", ring_x - 0.075, yl - 0.075, ring_x + 0.075, yl + 0.075)
+    for net, (slot, (first, last)) in risers.items():
+        y0 = bands[first][0] + 0.3 + track_of[first][net][0] * LANE
+        y1 = bands[last][0] + 0.3 + track_of[last][net][0] * LANE
+        rect("met3", slot - RISER_W / 2, y0 - 0.25, slot + RISER_W / 2, y1 + 0.25)
+        for index in range(first, last + 1):
+            if net in track_of[index]:
+                yl = bands[index][0] + 0.3 + track_of[index][net][0] * LANE
+                rect("via2", slot - 0.1, yl - 0.1, slot + 0.1, yl + 0.1)
+
+    # substrate ring on VSS
+    right = width + RING_GAP
+    for x0, y0, x1, y1 in ((left - RING_W, bottom - RING_W, right + RING_W, bottom),
+                           (left - RING_W, top, right + RING_W, top + RING_W),
+                           (left - RING_W, bottom - RING_W, left, top + RING_W),
+                           (right, bottom - RING_W, right + RING_W, top + RING_W)):
+        rect("tap", x0, y0, x1, y1)
+        rect("li", x0, y0, x1, y1)
+        rect("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    for x0, y0, x1, y1 in ((left - RING_W, bottom - RING_W, right + RING_W, bottom),
+                           (left - RING_W, top, right + RING_W, top + RING_W)):
+        count = int((x1 - x0 - 0.4) / 0.34)
+        for index in range(count):
+            xc = x0 + 0.2 + index * 0.34 + CUT / 2
+            rect("licon", xc - CUT / 2, y0 + 0.12, xc + CUT / 2, y0 + 0.29)
+    for x0, x1 in ((left - RING_W, left), (right, right + RING_W)):
+        count = int((top - bottom - 0.4) / 0.34)
+        for index in range(count):
+            yc = bottom + 0.2 + index * 0.34 + CUT / 2
+            rect("licon", x0 + 0.12, yc - CUT / 2, x0 + 0.29, yc + CUT / 2)
+    xc = ring_x
+    rect("met1", xc - 0.15, bottom - RING_W, xc + 0.15, top + RING_W)
+    count = int((top - bottom) / 0.36)
+    for index in range(count):
+        yc = bottom + 0.1 + index * 0.36
+        rect("mcon", xc - CUT / 2, yc, xc + CUT / 2, yc + CUT)
+    rect("boundary", left - RING_W, bottom - RING_W, right + RING_W, top + RING_W)
+
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(path)
+    area = (right - left + 2 * RING_W) * (top - bottom + 2 * RING_W)
+    print(f"dvcccta_core: {right - left + 2 * RING_W:.2f} x {top - bottom + 2 * RING_W:.2f} um, {area:.0f} um2")
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds", nargs="?", default="build/layout/dvcccta_core.gds")
+    build(parser.parse_args().gds)
