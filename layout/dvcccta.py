@@ -1,7 +1,6 @@
 """Layout of dvcccta_core on SKY130, written as GDS with gdstk."""
 
 import argparse
-import math
 from pathlib import Path
 
 import gdstk
@@ -70,31 +69,30 @@ def pairs(*names):
     return rep(*[(name, 2) for name in names])
 
 
-# placement, bottom row first; "dummy" is a finger tied to the strip's rail
+# placement, bottom row first; "dummy" is a finger tied to the strip's rail, and (name, x) lays
+# the MIM over a row at x
 ROWS = [
     [pairs("dummy", "MN_ib2", "MN_ib1", "MN_ib2", "MN_shift", "MN_ib2", "MN_ibref", "MN_ib2", "dummy")[1:-1]],
     [pairs("dummy", "MN_ib2", "MN_shift", "MN_ib2", "MN_ib2", "MN_ib1", "MN_ib2", "MN_ib2", "dummy")[1:-1]],
     [pairs("dummy", "MN_ib2", "MN_ib1", "MN_ib2", "MN_shift", "MN_ib2", "MN_taila", "MN_tailb", "dummy")[1:-1]],
-    [pairs("dummy", "MN_sink", "MN_sink", "MN_taila", "MN_idref", "MN_tailb", "MN_sink", "MN_sink", "dummy")[1:-1]],
-    [pairs("dummy", "MN_sink", "MN_taila", "MN_tailb", "MN_sink", "MN_sink", "MN_tailb", "MN_taila", "MN_sink",
-           "dummy")[1:-1]],
-    [rep("dummy", "M_y1", "M_xf", "M_y2", "M_ref", "dummy"),
-     rep("dummy", "M_taz", "M_taref", "dummy"),
-     rep("dummy", ("MN_bot1", 1), ("MN_bot2", 2), ("MN_bot1", 1), "dummy"),
-     "R_zero"],
+    [pairs("dummy", "MN_sink", "MN_taila", "MN_sink", "MN_tailb", "MN_sink", "MN_taila", "MN_sink", "dummy")[1:-1]],
+    [pairs("dummy", "MN_sink", "MN_tailb", "MN_sink", "MN_taila", "MN_sink", "MN_tailb", "MN_sink", "dummy")[1:-1]],
     [rep("MN_diode", "MN_diodeb", "MN_diodec", "MN_dioded", "MN_follow", "MN_followb", "MN_followc", "MN_followd"),
      rep("MN_shiftf"),
-     rep("dummy", ("MN_ibstack", 2), "dummy"),
-     rep("dummy", ("MN_idstack", 2), "dummy")],
+     rep("dummy", "MN_ibstack", "MN_ibstack", "dummy"),
+     rep("dummy", "MN_idref", ("MN_idstack", 2), "MN_idref", "dummy")],
+    [rep("dummy", "M_y1", "M_xf", "M_y2", "M_ref", "dummy"),
+     "R_zero",
+     rep("dummy", "M_taz", "M_taref", "dummy"),
+     rep("dummy", ("MN_bot1", 1), ("MN_bot2", 2), ("MN_bot1", 1), "dummy"),
+     ("C_comp", 21.0)],
     [rep("dummy", "MP_load1", "MP_load2", ("MP_out", 2), "dummy"),
-     rep("dummy") + pairs("MP_ib", "MP_ib1", "MP_ib", "MP_ibref", "MP_ib1", "MP_ib", "MP_ib1", "MP_ib",
-                          "MP_id", "MP_idref", "MP_id", "MP_id", "MP_id") + rep("dummy")],
-    [rep("dummy") + pairs("MP_top1", "MP_top2", "MP_top2", "MP_top1") + rep("dummy"),
+     rep("dummy") + pairs("MP_top1", "MP_top2", "MP_top2", "MP_top1") + rep("dummy"),
      rep("dummy", "MP_ta1", ("MP_ta2", 2), "MP_ta1", "dummy"),
      rep("MP_diode"),
-     rep("MP_follow"),
-     "C_comp"],
-]
+     rep("MP_follow")],
+    [rep("dummy") + pairs("MP_ib", "MP_ib1", "MP_ib", "MP_ibref", "MP_ib1", "MP_ib", "MP_ib1", "MP_ib",
+                          "MP_id", "MP_idref", "MP_id", "MP_id", "MP_id") + rep("dummy")]]
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -175,7 +173,7 @@ class Strip:
                 _, _, _, _, drain, gate, source, _ = DEVICES[name]
                 self.fingers.append((name, drain, gate, source))
         self.shapes = Shapes()
-        self.stripes = []      # (x, net, layer)
+        self.stripes = []      # x, net, layer, cuts, the span it must cover
         self.build()
 
     def orient(self):
@@ -183,7 +181,7 @@ class Strip:
         options = []
         for name, drain, gate, source in self.fingers:
             options.append([(name, gate, source, drain), (name, gate, drain, source)])
-        cost = [[0, 1]]
+        cost = [[0, 0]]
         back = []
         for index in range(1, len(options)):
             row, links = [], []
@@ -208,7 +206,6 @@ class Strip:
         for _, gate, _, _ in placed:
             if gate not in gates:
                 gates.append(gate)
-        self.gates = gates
         bus_y = {gate: w + BUS_Y0 + index * BUS_PITCH for index, gate in enumerate(gates)}
         left_gates = gates[0::2]
         right_gates = gates[1::2]
@@ -258,7 +255,7 @@ class Strip:
         for xs, net in sd_nets:
             s.cuts("licon", xs, 0.12, w - 0.12, 0.34)
             s.add("li", xs - CUT / 2, 0.04, xs + CUT / 2, w - 0.04)
-            self.stripes.append((xs, net, "met1", column("mcon", xs, 0.06, w - 0.06, 0.36)))
+            self.stripes.append((xs, net, "met1", column("mcon", xs, 0.06, w - 0.06, 0.36), (0.0, w)))
         top = {}
         for xp, gate in poly_x:
             y = bus_y[gate]
@@ -273,7 +270,7 @@ class Strip:
             lo, hi = min(lo, gate_x[gate]), max(hi, gate_x[gate])
             s.add("li", lo - 0.2, y, hi + 0.2, y + CUT)
             cut = [("mcon", gate_x[gate] - CUT / 2, y, gate_x[gate] + CUT / 2, y + CUT)]
-            self.stripes.append((gate_x[gate], gate, "met1", cut))
+            self.stripes.append((gate_x[gate], gate, "met1", cut, (y - 0.07, y + CUT + 0.07)))
         first, last = poly_x[0][0], poly_x[-1][0] + l
         top_bus = w + BUS_Y0 + (len(gates) - 1) * BUS_PITCH + CUT
         s.add("npc", first - 0.1, w + 0.135, last + 0.1, top_bus + 0.1)
@@ -282,14 +279,13 @@ class Strip:
         x0 = diffusions[0][0] - (TAP_GAP / 2 if self.taps else 0.125)
         x1 = diffusions[-1][1] + (TAP_GAP / 2 if self.taps else 0.125)
         s.add(implant, x0, -0.125, x1, w + 0.125)
-        self.diff_box = (diffusions[0][0], diffusions[-1][1])
         if self.kind == "nnat":
             s.add("lvid", first - 0.1, -0.1, last + 0.1, w + 0.1)
             s.add("hvi", diffusions[0][0] - 0.185, -0.185, diffusions[-1][1] + 0.185, w + 0.185)
         self.height = top_bus + 0.08
 
     def tap(self, x, side):
-        """Body tap of width TAP_W starting at x; returns the x after it and its gap."""
+        """Body tap at x: on the left returns where the diffusion starts, on the right its stripe's x."""
         s = self.shapes
         w = self.width
         bottom = LINE[0] if self.bulk == self.rail else 0
@@ -297,7 +293,7 @@ class Strip:
         xs = x + TAP_W / 2
         s.cuts("licon", xs, 0.12, w - 0.12, 0.34)
         s.add("li", xs - CUT / 2, 0.04, xs + CUT / 2, w - 0.04)
-        self.stripes.append((xs, self.bulk, "met1", column("mcon", xs, 0.06, w - 0.06, 0.36)))
+        self.stripes.append((xs, self.bulk, "met1", column("mcon", xs, 0.06, w - 0.06, 0.36), (0.0, w)))
         implant = "nsdm" if self.kind == "plvt" else "psdm"
         if side == "left":
             s.add(implant, x - 0.125, bottom - 0.125, x + TAP_W + TAP_GAP / 2, w + 0.125)
@@ -326,46 +322,52 @@ class Capacitor:
                     s.add("via3", vx, vy, vx + 0.2, vy + 0.2)
         s.add("met4", pad, l / 2 - 0.4, plate + 0.4, l / 2 + 0.4)
         s.add("via3", pad + 0.1, l / 2 - 0.1, pad + 0.3, l / 2 + 0.1)
-        self.stripes = [(pad + RISER_W / 2, top, "met3", []), (plate + w + 0.4 + RISER_W / 2, bottom, "met3", [])]
+        self.stripes = [(pad + RISER_W / 2, top, "met3", [], (l / 2 - 0.4, l / 2 + 0.4)),
+                        (plate + w + 0.4 + RISER_W / 2, bottom, "met3", [], (0, l + 0.4))]
         self.plate = (plate, plate + w + 0.4 + RISER_W)
         self.span = plate + w + 0.4 + RISER_W
         self.left_edge = 0.0
         self.height = l + 0.4
-        self.width = 0.0
         self.kind = "mim"
 
 
 class Resistor:
-    """High-resistance poly resistor, horizontal, with a contact head at each end."""
+    """High-resistance poly resistor as two equal bars in series, joined by metal at their right heads."""
 
     def __init__(self, name):
         plus, minus, _, w, l = RESISTORS[name]
         s = self.shapes = Shapes()
         head = 2.08
-        y0 = 0.7
-        total = 2 * head + l
-        s.add("poly", 0, y0, total, y0 + w)
-        s.add("polyres", head, y0, head + l, y0 + w)
-        s.add("rpm", -0.2, y0 - 0.46, total + 0.2, y0 + w + 0.46)
-        s.add("psdm", -0.11, y0 - 0.11, total + 0.11, y0 + w + 0.11)
-        s.add("npc", -0.095, y0 - 0.095, total + 0.095, y0 + w + 0.095)
+        bar = l / 2
+        total = 2 * head + bar
+        shift = 2.5
+        rows = ((0.7, 0.0, plus), (2.3, shift, minus))
         self.stripes = []
-        for x0, x1, net in ((0.08, 2.08, plus), (head + l, head + l + 2.0, minus)):
-            s.add("licon", x0, y0 + (w - 0.19) / 2, x1, y0 + (w + 0.19) / 2)
-            s.add("li", x0 - 0.08, y0, x1 + 0.08, y0 + w)
-            for index in range(4):
-                xm = x0 + 0.165 + index * 0.5
-                s.add("mcon", xm, y0 + (w - CUT) / 2, xm + CUT, y0 + (w + CUT) / 2)
-            s.add("met1", x0 - 0.05, y0 + 0.05, x1 + 0.05, y0 + w - 0.05)
-            self.stripes.append(((x0 + x1) / 2, net, "met1", []))
-        self.span = total
+        for y0, x0, net in rows:
+            s.add("poly", x0, y0, x0 + total, y0 + w)
+            s.add("polyres", x0 + head, y0, x0 + head + bar, y0 + w)
+            for lo, hi in ((x0 + 0.08, x0 + 2.08), (x0 + head + bar, x0 + head + bar + 2.0)):
+                s.add("licon", lo, y0 + (w - 0.19) / 2, hi, y0 + (w + 0.19) / 2)
+                s.add("li", lo - 0.08, y0, hi + 0.08, y0 + w)
+                for index in range(4):
+                    xm = lo + 0.165 + index * 0.5
+                    s.add("mcon", xm, y0 + (w - CUT) / 2, xm + CUT, y0 + (w + CUT) / 2)
+                s.add("met1", lo - 0.05, y0 + 0.05, hi + 0.05, y0 + w - 0.05)
+            self.stripes.append((x0 + 1.08, net, "met1", [], (y0 + 0.05, y0 + w - 0.05)))
+        (y_low, x_low, _), (y_high, x_high, _) = rows
+        s.add("met1", x_low + head + bar + 1.5, y_low + 0.05, x_high + head + bar + 0.5, y_high + w - 0.05)
+        s.add("rpm", -0.2, y_low - 0.46, shift + total + 0.2, y_high + w + 0.46)
+        s.add("psdm", -0.11, y_low - 0.11, shift + total + 0.11, y_high + w + 0.11)
+        s.add("npc", -0.095, y_low - 0.095, shift + total + 0.095, y_high + w + 0.095)
+        self.span = shift + total
         self.left_edge = 0.0
-        self.height = y0 + w + 0.6
-        self.width = 0.0
+        self.height = y_high + w + 0.6
         self.kind = "res"
 
 
 def element(item):
+    if isinstance(item, tuple):
+        item = item[0]
     if isinstance(item, str):
         return Capacitor(item) if item in CAPS else Resistor(item)
     return Strip(item)
@@ -375,7 +377,7 @@ def check_devices():
     counts = {}
     for row in ROWS:
         for item in row:
-            if not isinstance(item, str):
+            if isinstance(item, list):
                 for name in item:
                     counts[name] = counts.get(name, 0) + 1
     for name, spec in DEVICES.items():
@@ -390,7 +392,10 @@ def build(path):
         x = 0.0
         placed = []
         previous = None
-        for item in elements:
+        for item, entry in zip(elements, row):
+            if isinstance(entry, tuple):
+                placed.append((entry[1], item))
+                continue
             if previous is not None:
                 gap = STRIP_GAP
                 wells = {getattr(e, "bulk", None) for e in (previous, item) if getattr(e, "kind", "") == "plvt"}
@@ -411,7 +416,7 @@ def build(path):
     stripe_count = {}
     for placed in rows:
         for x, item in placed:
-            for _, net, _, _ in item.stripes:
+            for _, net, *_ in item.stripes:
                 stripe_count[net] = stripe_count.get(net, 0) + 1
     routed = {net for net, count in stripe_count.items() if count > 1 or net in PORTS}
     left = min(x + item.left_edge for placed in rows for x, item in placed) - RING_GAP
@@ -422,7 +427,7 @@ def build(path):
     net_xs = {}
     for index, placed in enumerate(rows):
         for x, item in placed:
-            for xs, net, _, _ in item.stripes:
+            for xs, net, *_ in item.stripes:
                 if net in routed:
                     net_rows.setdefault(net, set()).add(index)
                     net_xs.setdefault(net, []).append(x + xs)
@@ -456,7 +461,7 @@ def build(path):
     for index, placed in enumerate(rows):
         spans = {}
         for x, item in placed:
-            for xs, net, _, _ in item.stripes:
+            for xs, net, *_ in item.stripes:
                 if net in routed:
                     lo, hi = spans.get(net, (x + xs, x + xs))
                     spans[net] = (min(lo, x + xs), max(hi, x + xs))
@@ -498,7 +503,7 @@ def build(path):
         y += height + ROW_GAP
         kinds = {item.kind for _, item in placed}
         following = {item.kind for _, item in rows[index + 1]} if index + 1 < len(rows) else kinds
-        if kinds != following:
+        if kinds != following or "plvt" in kinds:
             y += 1.2
     bottom = LINE[0] - RING_GAP
     top = y - ROW_GAP + RING_GAP
@@ -509,15 +514,15 @@ def build(path):
         for x, item in placed:
             for layer, x0, y0, x1, y1 in item.shapes.rects:
                 rect(layer, x + x0, yb + y0, x + x1, yb + y1)
-            for xs, net, layer, cuts in item.stripes:
+            for xs, net, layer, cuts, (low, high) in item.stripes:
                 if net not in routed:
                     continue
                 for cut, x0, y0, x1, y1 in cuts:
                     rect(cut, x + x0, yb + y0, x + x1, yb + y1)
                 half = (STRIPE_W if layer == "met1" else RISER_W) / 2
-                rect(layer, x + xs - half, yb, x + xs + half, yt)
                 lane, _ = track_of[index][net]
                 yl = yb + 0.3 + lane * LANE
+                rect(layer, x + xs - half, min(yb + low, yl - 0.25), x + xs + half, max(yb + high, yl + 0.25))
                 if layer == "met1":
                     rect("via1", x + xs - 0.075, yl - 0.075, x + xs + 0.075, yl + 0.075)
                 else:
