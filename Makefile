@@ -2,10 +2,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/ratlaf.toml
 
-.PHONY: all gmid headers response test check signoff cases headroom crossings clean
+.PHONY: all gmid headers response test check signoff cases headroom crossings clean layout layout-png
 
 # main job: the filter at typical, trimmed, its response printed and plotted
-all: gmid headers response
+all: gmid headers response layout
 
 gmid:
 	$(PYTHON) -m ratlaf.gmid --out build/gmid
@@ -45,3 +45,10 @@ crossings:
 	    > build/crossings/$$bench.$$corner.log 2>&1 || { tail -n 20 build/crossings/$$bench.$$corner.log; exit 1; }; \
 	done; done
 	grep -h "^[a-z]* [a-z_]*: " build/crossings/*.log
+
+# the drawn DVCCCTA core, and the picture of it in doc/
+layout:
+	$(PYTHON) layout/dvcccta.py build/layout/dvcccta_core.gds
+
+layout-png: layout
+	$(PYTHON) layout/plot.py build/layout/dvcccta_core.gds doc/dvcccta_layout.png
