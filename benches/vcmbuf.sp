@@ -6,13 +6,13 @@ Rsupply vsupply vdd 0.5
 Ibuf ibuf 0 10u
 
 * VCM from the chip reference
-Vvcm vcm_src 0 0.95
+Vvcm vcm_src 0 1.015
 Rvcm vcm_src vcm 10k
 
 Xdut vcm ref ibuf vdd 0 vcm_buf
 
 * four X terminals of about 10 kOhm, plus gates and wiring
-Vfar far 0 0.95
+Vfar far 0 1.015
 XRx1 ref far 0 sky130_fd_pr__res_high_po w=0.35 l=9.08
 XRx2 ref far 0 sky130_fd_pr__res_high_po w=0.35 l=9.08
 XRx3 ref far 0 sky130_fd_pr__res_high_po w=0.35 l=9.08

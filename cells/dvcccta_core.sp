@@ -19,8 +19,8 @@ XMN_ibstack ib_stack ib_stack ib_ref VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=
 * L 4 because IB2/IB1 sets gm Rx, and the drains sit at different voltages
 XMN_ibref ib_ref ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN_ib1 pgate ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=4 nf=7 ad=16.24 as=16.24 pd=116.1 ps=116.1
-* TA tail, 40 fingers for 25 uA at code 32; the exact ratio follows the TA
-XMN_ib2 ta_tail ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=320 l=4 nf=40 ad=92.8 as=92.8 pd=663.2 ps=663.2
+* TA tail, 42 fingers for 27 uA at code 32, so gm Rx/beta is near 1 at the trimmed codes
+XMN_ib2 ta_tail ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=336 l=4 nf=42 ad=97.44 as=97.44 pd=696.4 ps=696.4
 * fold reference, 6 fingers for 3.75 uA
 XMN_fold vfold ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=4 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
 
@@ -60,22 +60,22 @@ XR_zero dvcc_out comp VSS sky130_fd_pr__res_high_po w=0.35 l=10
 XMN_diode ngate ngate nd1 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN_diodeb nd1 ngate nd2 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN_diodec nd2 ngate XF VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP_diode pgate pgate XF XF sky130_fd_pr__pfet_01v8_lvt w=7.4 l=1 ad=2.146 as=2.146 pd=15.38 ps=15.38
+XMP_diode pgate pgate XF XF sky130_fd_pr__pfet_01v8_lvt w=8.6 l=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
 
 * followers to X, copies of the diodes
 XMN_follow ndrain ngate nf1 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN_followb nf1 ngate nf2 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN_followc nf2 ngate X VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP_follow pdrain pgate X X sky130_fd_pr__pfet_01v8_lvt w=7.4 l=1 ad=2.146 as=2.146 pd=15.38 ps=15.38
+XMP_follow pdrain pgate X X sky130_fd_pr__pfet_01v8_lvt w=8.6 l=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
 
 * fold of the NMOS follower's drain
 * sources 3 fingers of the reference's one, 11.25 uA (gm/ID 8 at L 4, noise)
 XMP_fref vfold vfold VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP_fold1 ndrain vfold VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=4 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74
-XMP_fold2 Z vfold VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=4 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74
+XMP_fold1 ndrain vfold VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XMP_fold2 Z vfold VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 * The common gate shares vfold. At gm/ID 17 its VSG is smaller than the sources' by their Vdsat and
 * about 60 mV, so ndrain needs no bias branch of its own. Its well is on its source, away from body effect.
-XMP_cg ncg vfold ndrain ndrain sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XMP_cg ncg vfold ndrain ndrain sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
 * fold mirror, gm/ID 8 at L 2 (noise, speed)
 XMN_fd ncg ncg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN_fz Z ncg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -5,13 +5,13 @@ Reference buffer characterization: operating point, loop gain, output impedance,
 Vsupply vsupply 0 {vdd}
 Rsupply vsupply vdd 0.5
 Ibuf ibuf 0 10u
-Vvcm vcm_src 0 0.95
+Vvcm vcm_src 0 1.015
 Rvcm vcm_src vcm 10k
 Xdut vcm ref ibuf vdd 0 vcm_buf
 
 * X loads, their far ends carry a 300 kHz and an 8 MHz tone of 25 mV each
 Vslow far slow 0 sin(0 25m 300k)
-Vfast slow 0 dc 0.95 sin(0.95 25m 8meg)
+Vfast slow 0 dc 1.015 sin(1.015 25m 8meg)
 XRx1 ref far 0 sky130_fd_pr__res_high_po w=0.35 l=9.08
 XRx2 ref far 0 sky130_fd_pr__res_high_po w=0.35 l=9.08
 XRx3 ref far 0 sky130_fd_pr__res_high_po w=0.35 l=9.08
