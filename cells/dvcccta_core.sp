@@ -86,27 +86,10 @@ XMN_bot2 Z pdrain VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd
 
 * transconductor, 13 uA a side (gm/ID 7.6 at L 2), 100 uS from the 40-finger tail
 * The mirror is L 1 so its pole stays near 150 MHz and the lossy cells keep their phase.
-XM_taz O Z ta_tail VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XM_taref ta_diode REF ta_tail VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
+* two fingers each, so the pair can be drawn common-centroid
+XM_taz O Z ta_tail VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 nf=2 ad=0.928 as=0.928 pd=7.56 ps=7.56
+XM_taref ta_diode REF ta_tail VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 nf=2 ad=0.928 as=0.928 pd=7.56 ps=7.56
 XMP_ta1 ta_diode ta_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XMP_ta2 O ta_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
-* wire loads
-Cw_XF XF VSS 4f
-Cw_X X VSS 3f
-Cw_Z Z VSS 4f
-Cw_dvcc_out dvcc_out VSS 2f
-Cw_dvcc_diode dvcc_diode VSS 2f
-Cw_comp comp VSS 1f
-Cw_tail_a tail_a VSS 2f
-Cw_tail_b tail_b VSS 2f
-Cw_O O VSS 3f
-Cw_ta_diode ta_diode VSS 2f
-Cw_ta_tail ta_tail VSS 4f
-Cw_ngate ngate VSS 2f
-Cw_pgate pgate VSS 1f
-Cw_ndrain ndrain VSS 3f
-Cw_ncg ncg VSS 2f
-Cw_pdrain pdrain VSS 2f
-Cw_vfold vfold VSS 3f
 .ends dvcccta_core

@@ -8,52 +8,54 @@ import gdstk
 # devices of cells/dvcccta_core.sp: kind, w, l, nf, drain, gate, source, bulk
 DEVICES = {
     "MP_ib": ("plvt", 64, 2, 8, "IB", "IB", "VDD", "VDD"),
-    "MP_ib1": ("plvt", 48, 2, 6, "ngate", "IB", "VDD", "VDD"),
-    "MP_ibref": ("plvt", 16, 2, 2, "ib_stack", "IB", "VDD", "VDD"),
-    "MN_ibstack": ("nlvt", 16, 4, 2, "ib_stack", "ib_stack", "ib_ref", "VSS"),
-    "MN_ibref": ("nlvt", 16, 4, 2, "ib_ref", "ib_ref", "VSS", "VSS"),
-    "MN_ib1": ("nlvt", 48, 4, 6, "pgate", "ib_ref", "VSS", "VSS"),
-    "MN_ib2": ("nlvt", 192, 4, 24, "ta_tail", "ib_ref", "VSS", "VSS"),
-    "MN_shift": ("nlvt", 48, 4, 6, "topgate", "ib_ref", "VSS", "VSS"),
+    "MP_ib1": ("plvt", 56, 2, 7, "ngate", "IB", "VDD", "VDD"),
+    "MP_ibref": ("plvt", 8, 2, 1, "ib_stack", "IB", "VDD", "VDD"),
+    "MN_ibstack": ("nlvt", 8, 4, 1, "ib_stack", "ib_stack", "ib_ref", "VSS"),
+    "MN_ibref": ("nlvt", 8, 4, 1, "ib_ref", "ib_ref", "VSS", "VSS"),
+    "MN_ib1": ("nlvt", 56, 4, 7, "pgate", "ib_ref", "VSS", "VSS"),
+    "MN_ib2": ("nlvt", 320, 4, 40, "ta_tail", "ib_ref", "VSS", "VSS"),
+    "MN_fold": ("nlvt", 48, 4, 6, "vfold", "ib_ref", "VSS", "VSS"),
     "MP_id": ("plvt", 64, 2, 8, "ID", "ID", "VDD", "VDD"),
-    "MP_idref": ("plvt", 16, 2, 2, "id_stack", "ID", "VDD", "VDD"),
+    "MP_idref": ("plvt", 32, 2, 4, "id_stack", "ID", "VDD", "VDD"),
     "MN_idstack": ("nlvt", 16, 4, 2, "id_stack", "id_stack", "id_ref", "VSS"),
     "MN_idref": ("nlvt", 16, 4, 2, "id_ref", "id_ref", "VSS", "VSS"),
     "MN_taila": ("nlvt", 64, 4, 8, "tail_a", "id_ref", "VSS", "VSS"),
     "MN_tailb": ("nlvt", 64, 4, 8, "tail_b", "id_ref", "VSS", "VSS"),
-    "MN_sink": ("nlvt", 128, 4, 16, "XF", "id_ref", "VSS", "VSS"),
-    "M_y1": ("nlvt", 4, 1, 1, "dvcc_out", "Y1", "tail_a", "VSS"),
-    "M_xf": ("nlvt", 4, 1, 1, "dvcc_diode", "FB", "tail_a", "VSS"),
-    "M_y2": ("nlvt", 4, 1, 1, "dvcc_diode", "Y2", "tail_b", "VSS"),
-    "M_ref": ("nlvt", 4, 1, 1, "dvcc_out", "REF", "tail_b", "VSS"),
+    "MN_sink": ("nlvt", 192, 4, 24, "XF", "id_ref", "VSS", "VSS"),
+    "M_y1": ("nlvt", 8, 2, 2, "dvcc_out", "Y1", "tail_a", "VSS"),
+    "M_xf": ("nlvt", 8, 2, 2, "dvcc_diode", "FB", "tail_a", "VSS"),
+    "M_y2": ("nlvt", 8, 2, 2, "dvcc_diode", "Y2", "tail_b", "VSS"),
+    "M_ref": ("nlvt", 8, 2, 2, "dvcc_out", "REF", "tail_b", "VSS"),
     "MP_load1": ("plvt", 8, 0.5, 1, "dvcc_diode", "dvcc_diode", "VDD", "VDD"),
     "MP_load2": ("plvt", 8, 0.5, 1, "dvcc_out", "dvcc_diode", "VDD", "VDD"),
-    "MP_out": ("plvt", 16, 0.5, 2, "XF", "dvcc_out", "VDD", "VDD"),
-    "MN_diode": ("nnat", 4.8, 0.9, 1, "ngate", "ngate", "nd1", "VSS"),
-    "MN_diodeb": ("nnat", 4.8, 0.9, 1, "nd1", "ngate", "nd2", "VSS"),
-    "MN_diodec": ("nnat", 4.8, 0.9, 1, "nd2", "ngate", "nd3", "VSS"),
-    "MN_dioded": ("nnat", 4.8, 0.9, 1, "nd3", "ngate", "XF", "VSS"),
-    "MP_diode": ("plvt", 14, 1, 1, "pgate", "pgate", "XF", "XF"),
-    "MN_follow": ("nnat", 4.8, 0.9, 1, "ndrain", "ngate", "nf1", "VSS"),
-    "MN_followb": ("nnat", 4.8, 0.9, 1, "nf1", "ngate", "nf2", "VSS"),
-    "MN_followc": ("nnat", 4.8, 0.9, 1, "nf2", "ngate", "nf3", "VSS"),
-    "MN_followd": ("nnat", 4.8, 0.9, 1, "nf3", "ngate", "X", "VSS"),
-    "MP_follow": ("plvt", 14, 1, 1, "pdrain", "pgate", "X", "X"),
-    "MP_top1": ("plvt", 48, 2, 4, "ndrain", "topgate", "VDD", "VDD"),
-    "MP_top2": ("plvt", 48, 2, 4, "Z", "topgate", "VDD", "VDD"),
-    "MN_shiftf": ("nnat", 8, 0.9, 1, "VDD", "ndrain", "topgate", "VSS"),
-    "MN_bot1": ("nlvt", 8, 2, 2, "pdrain", "pdrain", "VSS", "VSS"),
-    "MN_bot2": ("nlvt", 8, 2, 2, "Z", "pdrain", "VSS", "VSS"),
-    "M_taz": ("nlvt", 3, 1, 1, "O", "Z", "ta_tail", "VSS"),
-    "M_taref": ("nlvt", 3, 1, 1, "ta_diode", "REF", "ta_tail", "VSS"),
-    "MP_ta1": ("plvt", 20, 2, 2, "ta_diode", "ta_diode", "VDD", "VDD"),
-    "MP_ta2": ("plvt", 20, 2, 2, "O", "ta_diode", "VDD", "VDD"),
+    "MP_out": ("plvt", 24, 0.5, 3, "XF", "dvcc_out", "VDD", "VDD"),
+    "MN_diode": ("nnat", 4, 0.9, 1, "ngate", "ngate", "nd1", "VSS"),
+    "MN_diodeb": ("nnat", 4, 0.9, 1, "nd1", "ngate", "nd2", "VSS"),
+    "MN_diodec": ("nnat", 4, 0.9, 1, "nd2", "ngate", "XF", "VSS"),
+    "MP_diode": ("plvt", 7.4, 1, 1, "pgate", "pgate", "XF", "XF"),
+    "MN_follow": ("nnat", 4, 0.9, 1, "ndrain", "ngate", "nf1", "VSS"),
+    "MN_followb": ("nnat", 4, 0.9, 1, "nf1", "ngate", "nf2", "VSS"),
+    "MN_followc": ("nnat", 4, 0.9, 1, "nf2", "ngate", "X", "VSS"),
+    "MP_follow": ("plvt", 7.4, 1, 1, "pdrain", "pgate", "X", "X"),
+    "MP_fref": ("pfet", 8, 4, 1, "vfold", "vfold", "VDD", "VDD"),
+    "MP_fold1": ("pfet", 24, 4, 3, "ndrain", "vfold", "VDD", "VDD"),
+    "MP_fold2": ("pfet", 24, 4, 3, "Z", "vfold", "VDD", "VDD"),
+    "MP_cg": ("pfet", 32, 0.5, 4, "ncg", "vfold", "ndrain", "ndrain"),
+    "MN_fd": ("nlvt", 2, 2, 1, "ncg", "ncg", "VSS", "VSS"),
+    "MN_fz": ("nlvt", 2, 2, 1, "Z", "ncg", "VSS", "VSS"),
+    "MN_bot1": ("nlvt", 2, 2, 1, "pdrain", "pdrain", "VSS", "VSS"),
+    "MN_bot2": ("nlvt", 2, 2, 1, "Z", "pdrain", "VSS", "VSS"),
+    "M_taz": ("nlvt", 3.2, 2, 2, "O", "Z", "ta_tail", "VSS"),
+    "M_taref": ("nlvt", 3.2, 2, 2, "ta_diode", "REF", "ta_tail", "VSS"),
+    "MP_ta1": ("plvt", 16, 1, 2, "ta_diode", "ta_diode", "VDD", "VDD"),
+    "MP_ta2": ("plvt", 16, 1, 2, "O", "ta_diode", "VDD", "VDD"),
 }
 # MIM: top plate, bottom plate, w, l; poly resistor: ends, body, w, l
-CAPS = {"C_comp": ("comp", "XF", 6.6, 6.6)}
-RESISTORS = {"R_zero": ("dvcc_out", "comp", "VSS", 0.35, 30)}
+CAPS = {"C_comp": ("comp", "XF", 8.2, 8.2)}
+RESISTORS = {"R_zero": ("dvcc_out", "comp", "VSS", 0.35, 10)}
 PORTS = ["Y1", "Y2", "X", "Z", "O", "REF", "IB", "ID", "VDD", "VSS", "XF", "FB"]
-RAILS = {"nlvt": "VSS", "nnat": "VSS", "plvt": "VDD"}
+RAILS = {"nlvt": "VSS", "nnat": "VSS", "plvt": "VDD", "pfet": "VDD"}
+PMOS = ("plvt", "pfet")
 
 
 def rep(*groups):
@@ -65,34 +67,65 @@ def rep(*groups):
     return out
 
 
-def pairs(*names):
-    return rep(*[(name, 2) for name in names])
+def fingers(name):
+    return DEVICES[name][3]
 
 
-# placement, bottom row first; "dummy" is a finger tied to the strip's rail, and (name, x) lays
-# the MIM over a row at x
+def mix(*groups):
+    """Fingers of several devices spread evenly along a strip, in pairs that share a drain."""
+    units = []
+    for order, (name, count) in enumerate(groups):
+        sizes = [2] * (count // 2) + [1] * (count % 2)
+        for index, size in enumerate(sizes):
+            units.append(((index + 0.5) / len(sizes), order, name, size))
+    return [name for *_, name, size in sorted(units) for _ in range(size)]
+
+
+def centroid(first, second, count):
+    """Two devices of count fingers each, in pairs mirrored about the strip's centre (ABBA)."""
+    units = count // 2
+    labels = [None] * (2 * units)
+    for index in range(units):
+        labels[index] = labels[-1 - index] = first if index % 2 == 0 else second
+    if units % 2:
+        labels[units] = second
+    pattern = rep(*[(name, 2) for name in labels])
+    if count % 2:
+        pattern = [first] + pattern + [second]
+    return pattern
+
+
+def ends(pattern):
+    return ["dummy"] + pattern + ["dummy"]
+
+
+# sink and tails share two rows, so the tails' pairs sit under the DVCC pairs and the sink under the loop
+SINK_SPLIT = (fingers("MN_sink") + 1) // 2
+TAIL_SPLIT = fingers("MN_taila") // 2
+
+# placement, bottom row first; "dummy" is a finger tied to the strip's bulk, and (name, x) lays the MIM
+# over a row at x
 ROWS = [
-    [pairs("dummy", "MN_ib2", "MN_ib1", "MN_ib2", "MN_shift", "MN_ib2", "MN_ibref", "MN_ib2", "dummy")[1:-1]],
-    [pairs("dummy", "MN_ib2", "MN_shift", "MN_ib2", "MN_ib2", "MN_ib1", "MN_ib2", "MN_ib2", "dummy")[1:-1]],
-    [pairs("dummy", "MN_ib2", "MN_ib1", "MN_ib2", "MN_shift", "MN_ib2", "MN_taila", "MN_tailb", "dummy")[1:-1]],
-    [pairs("dummy", "MN_sink", "MN_taila", "MN_sink", "MN_tailb", "MN_sink", "MN_taila", "MN_sink", "dummy")[1:-1]],
-    [pairs("dummy", "MN_sink", "MN_tailb", "MN_sink", "MN_taila", "MN_sink", "MN_tailb", "MN_sink", "dummy")[1:-1]],
-    [rep("MN_diode", "MN_diodeb", "MN_diodec", "MN_dioded", "MN_follow", "MN_followb", "MN_followc", "MN_followd"),
-     rep("MN_shiftf"),
-     rep("dummy", "MN_ibstack", "MN_ibstack", "dummy"),
-     rep("dummy", "MN_idref", ("MN_idstack", 2), "MN_idref", "dummy")],
-    [rep("dummy", "M_y1", "M_xf", "M_y2", "M_ref", "dummy"),
+    [ends(mix(("MN_ib2", 14), ("MN_ib1", 3), ("MN_fold", 2), ("MN_ibref", 1)))],
+    [ends(mix(("MN_ib2", 14), ("MN_ib1", 2), ("MN_fold", 2)) + ["MN_ibstack"])],
+    [ends(rep("MN_idref", ("MN_idstack", 2), "MN_idref")
+          + mix(("MN_ib2", 12), ("MN_ib1", 2), ("MN_fold", 2)))],
+    [ends(centroid("MN_taila", "MN_tailb", TAIL_SPLIT) + rep(("MN_sink", SINK_SPLIT)))],
+    [ends(centroid("MN_tailb", "MN_taila", fingers("MN_taila") - TAIL_SPLIT)
+          + rep(("MN_sink", fingers("MN_sink") - SINK_SPLIT)))],
+    [ends(rep("M_y1", "M_xf", "M_xf", "M_y1", "M_ref", "M_y2", "M_y2", "M_ref")),
      "R_zero",
-     rep("dummy", "M_taz", "M_taref", "dummy"),
-     rep("dummy", ("MN_bot1", 1), ("MN_bot2", 2), ("MN_bot1", 1), "dummy"),
-     ("C_comp", 21.0)],
-    [rep("dummy", "MP_load1", "MP_load2", ("MP_out", 2), "dummy"),
-     rep("dummy") + pairs("MP_top1", "MP_top2", "MP_top2", "MP_top1") + rep("dummy"),
-     rep("dummy", "MP_ta1", ("MP_ta2", 2), "MP_ta1", "dummy"),
+     ends(rep("M_taz", "M_taref", "M_taref", "M_taz")),
+     ends(rep("MN_fd", "MN_fz", "MN_bot2", "MN_bot1")),
+     rep("MN_diode", "MN_diodeb", "MN_diodec", "MN_followc", "MN_followb", "MN_follow")],
+    [ends(rep("MP_load1", "MP_load2", ("MP_out", fingers("MP_out")))),
+     ends(rep("MP_ta1", ("MP_ta2", 2), "MP_ta1")),
+     ends(rep("MP_fold1", ("MP_fold2", 2), "MP_fref", ("MP_fold1", 2), "MP_fold2")),
+     rep(("MP_cg", 4)),
      rep("MP_diode"),
      rep("MP_follow")],
-    [rep("dummy") + pairs("MP_ib", "MP_ib1", "MP_ib", "MP_ibref", "MP_ib1", "MP_ib", "MP_ib1", "MP_ib",
-                          "MP_id", "MP_idref", "MP_id", "MP_id", "MP_id") + rep("dummy")]]
+    [ends(mix(("MP_ib", 8), ("MP_ib1", 7), ("MP_ibref", 1)) + mix(("MP_id", 8), ("MP_idref", 4))),
+     ("C_comp", 84.0)]]
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -168,7 +201,7 @@ class Strip:
         self.fingers = []
         for name in pattern:
             if name == "dummy":
-                self.fingers.append(("dummy", self.rail, self.rail, self.rail))
+                self.fingers.append(("dummy", self.bulk, self.bulk, self.bulk))
             else:
                 _, _, _, _, drain, gate, source, _ = DEVICES[name]
                 self.fingers.append((name, drain, gate, source))
@@ -274,8 +307,9 @@ class Strip:
         first, last = poly_x[0][0], poly_x[-1][0] + l
         top_bus = w + BUS_Y0 + (len(gates) - 1) * BUS_PITCH + CUT
         s.add("npc", first - 0.1, w + 0.135, last + 0.1, top_bus + 0.1)
-        s.add("lvtn", first - 0.18, -0.18, last + 0.18, w + 0.18)
-        implant = "psdm" if self.kind == "plvt" else "nsdm"
+        if self.kind != "pfet":
+            s.add("lvtn", first - 0.18, -0.18, last + 0.18, w + 0.18)
+        implant = "psdm" if self.kind in PMOS else "nsdm"
         x0 = diffusions[0][0] - (TAP_GAP / 2 if self.taps else 0.125)
         x1 = diffusions[-1][1] + (TAP_GAP / 2 if self.taps else 0.125)
         s.add(implant, x0, -0.125, x1, w + 0.125)
@@ -294,7 +328,7 @@ class Strip:
         s.cuts("licon", xs, 0.12, w - 0.12, 0.34)
         s.add("li", xs - CUT / 2, 0.04, xs + CUT / 2, w - 0.04)
         self.stripes.append((xs, self.bulk, "met1", column("mcon", xs, 0.06, w - 0.06, 0.36), (0.0, w)))
-        implant = "nsdm" if self.kind == "plvt" else "psdm"
+        implant = "nsdm" if self.kind in PMOS else "psdm"
         if side == "left":
             s.add(implant, x - 0.125, bottom - 0.125, x + TAP_W + TAP_GAP / 2, w + 0.125)
             self.well = [x, None]
@@ -398,7 +432,7 @@ def build(path):
                 continue
             if previous is not None:
                 gap = STRIP_GAP
-                wells = {getattr(e, "bulk", None) for e in (previous, item) if getattr(e, "kind", "") == "plvt"}
+                wells = {getattr(e, "bulk", None) for e in (previous, item) if e.kind in PMOS}
                 if len(wells) == 2:
                     gap = WELL_GAP + 0.36
                 if "mim" in (previous.kind, item.kind) or "res" in (previous.kind, item.kind):
@@ -503,7 +537,7 @@ def build(path):
         y += height + ROW_GAP
         kinds = {item.kind for _, item in placed}
         following = {item.kind for _, item in rows[index + 1]} if index + 1 < len(rows) else kinds
-        if kinds != following or "plvt" in kinds:
+        if kinds != following or kinds & set(PMOS):
             y += 1.2
     bottom = LINE[0] - RING_GAP
     top = y - ROW_GAP + RING_GAP
@@ -529,11 +563,11 @@ def build(path):
                     rect("via2", x + xs - 0.1, yl - 0.1, x + xs + 0.1, yl + 0.1)
         wells = {}
         for x, item in placed:
-            if item.kind == "plvt":
+            if item.kind in PMOS:
                 lo, hi = wells.get(item.bulk, (x + item.well[0], x + item.well[1]))
                 wells[item.bulk] = (min(lo, x + item.well[0]), max(hi, x + item.well[1]))
         for net, (lo, hi) in wells.items():
-            height = max(item.width for _, item in placed if item.kind == "plvt" and item.bulk == net)
+            height = max(item.width for _, item in placed if item.kind in PMOS and item.bulk == net)
             low = LINE[0] if net == "VDD" else 0
             rect("nwell", lo - 0.18, yb + low - 0.18, hi + 0.18, yb + min(height, yt - yb) + 0.18)
         if "VDD" in wells:
