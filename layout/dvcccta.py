@@ -551,12 +551,20 @@ def build(path):
             for xs, net, layer, cuts, (low, high) in item.stripes:
                 if net not in routed:
                     continue
-                for cut, x0, y0, x1, y1 in cuts:
-                    rect(cut, x + x0, yb + y0, x + x1, yb + y1)
                 half = (STRIPE_W if layer == "met1" else RISER_W) / 2
                 lane, _ = track_of[index][net]
                 yl = yb + 0.3 + lane * LANE
-                rect(layer, x + xs - half, min(yb + low, yl - 0.25), x + xs + half, max(yb + high, yl + 0.25))
+
+                # A diffusion stripe whose track crosses it gets one contact there and no met1 along the
+                # finger, because a full-length stripe beside the gates couples its net to them.
+                if isinstance(item, Strip) and (low, high) == (0.0, item.width) \
+                        and 0.15 <= yl - yb <= item.width - 0.15:
+                    rect("mcon", x + xs - CUT / 2, yl - CUT / 2, x + xs + CUT / 2, yl + CUT / 2)
+                    rect(layer, x + xs - half, yl - 0.25, x + xs + half, yl + 0.25)
+                else:
+                    for cut, x0, y0, x1, y1 in cuts:
+                        rect(cut, x + x0, yb + y0, x + x1, yb + y1)
+                    rect(layer, x + xs - half, min(yb + low, yl - 0.25), x + xs + half, max(yb + high, yl + 0.25))
                 if layer == "met1":
                     rect("via1", x + xs - 0.075, yl - 0.075, x + xs + 0.075, yl + 0.075)
                 else:
