@@ -152,7 +152,8 @@ LANE = 0.6
 TRACK_W = 0.3
 RISER_W = 0.4
 RISER_PITCH = 0.8
-ROW_GAP = 1.2
+ROW_GAP = 1.05
+WELL_ROW_GAP = 0.4   # extra, beside a row of wells: n-well spacing between rows
 LINE = (-0.85, -0.5)  # body tap line under each row, against latch-up
 RING_W = 0.41
 RING_GAP = 1.2
@@ -538,7 +539,7 @@ def build(path):
         kinds = {item.kind for _, item in placed}
         following = {item.kind for _, item in rows[index + 1]} if index + 1 < len(rows) else kinds
         if kinds != following or kinds & set(PMOS):
-            y += 1.2
+            y += WELL_ROW_GAP
     bottom = LINE[0] - RING_GAP
     top = y - ROW_GAP + RING_GAP
 
