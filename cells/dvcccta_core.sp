@@ -24,15 +24,18 @@ XMN_ib2 ta_tail ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=320 l=4 nf=40 ad=92
 * fold reference, 6 fingers for 3.75 uA
 XMN_fold vfold ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=4 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
 
-* bias from ID, same fingers
-* the reference branch takes ID/2, so each tail carries 2 ID and the sink 6 ID
+* bias from ID, 8 um fingers at L 2
+* The reference branch takes ID/2, so each tail carries 2 ID. The sink and the zero's replica share 6 ID.
 XMP_id ID ID VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
 XMP_idref id_stack ID VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
-XMN_idstack id_stack id_stack id_ref VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-XMN_idref id_ref id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-XMN_taila tail_a id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
-XMN_tailb tail_b id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
-XMN_sink XF id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=192 l=4 nf=24 ad=55.68 as=55.68 pd=397.9 ps=397.9
+XMN_idstack id_stack id_stack id_ref VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN_idref id_ref id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN_taila tail_a id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XMN_tailb tail_b id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+* XF sink, 5.5 ID
+* L 2 with 11 fingers instead of L 4 with 24, because its drain stripes were most of XF's load.
+* The whole ID family moved to L 2 with it, so the sink keeps its ratio at every corner.
+XMN_sink XF id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=88 l=2 nf=11 ad=25.52 as=25.52 pd=182.4 ps=182.4
 
 * DVCC input pairs, 5.2 uA each (gm/ID 16 at L 2, W L 16 um2 for offset)
 XM_y1 dvcc_out Y1 tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
@@ -40,18 +43,26 @@ XM_xf dvcc_diode FB tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 
 XM_y2 dvcc_diode Y2 tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XM_ref dvcc_out REF tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
-* DVCC mirror load, 10 uA each (gm/ID 10 at L 0.5, narrow for a fast mirror pole)
-XMP_load1 dvcc_diode dvcc_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP_load2 dvcc_out dvcc_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* DVCC mirror load, 10 uA each (gm/ID 6 at L 0.5)
+* Narrow to take gate capacitance off dvcc_out and the mirror node, which set the loop's second and
+* third poles once the drawn wiring is on them. L 0.35 gained 4 degrees more but cost the loop its
+* gain at ff_hot, where the filter's THD fell by 5 dB.
+XMP_load1 dvcc_diode dvcc_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMP_load2 dvcc_out dvcc_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
-* DVCC output stage, 33 uA at the load's current density (gm/ID 10)
-XMP_out XF dvcc_out VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74
+* DVCC output stage, 6 ID at the load's current density
+XMP_out XF dvcc_out VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.5 nf=3 ad=1.827 as=1.827 pd=14.34 ps=14.34
 
-* Miller compensation
-* 150 fF and about 10 kOhm hold 60 degrees at code 0 at ff_hot, where the margin binds. A longer
-* resistor lifts the loop gain at code 63 into a second crossing, first at ss_cold where it runs high.
-XC_comp comp XF sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-XR_zero dvcc_out comp VSS sky130_fd_pr__res_high_po w=0.35 l=10
+* Miller compensation, about 140 fF
+XC_comp comp dvcc_out sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* Zero resistor in triode, about 3.3/gm of the output stage at every code and corner
+* A fixed resistor either left code 0 at ff_hot without margin or gave code 63 a second crossing.
+* The device sits on the XF side of the capacitor, where the replica can hang from XF (held at REF)
+* and still leave its sink 0.13 V at ss_cold and code 63, about 60 mV over its Vdsat. Both wells are on XF.
+XMP_zero comp zgate XF XF sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
+* replica at the output stage's current density, ID/2
+XMP_zrep zgate zgate XF XF sky130_fd_pr__pfet_01v8_lvt w=0.53 l=0.5 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
+XMN_zbias zgate id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * translinear input branch, 4.4 uA, Rx 9.5 kOhm
 * The native half is three L 0.9 devices in series, sized as one L 2.7 device from the stack's table
@@ -92,21 +103,26 @@ XMP_ta1 ta_diode ta_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4
 XMP_ta2 O ta_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * wire loads
-Cw_XF XF VSS 4f
-Cw_X X VSS 3f
-Cw_Z Z VSS 4f
-Cw_dvcc_out dvcc_out VSS 2f
-Cw_dvcc_diode dvcc_diode VSS 2f
-Cw_comp comp VSS 1f
+* Estimates from a first drawing of the cell, kept until the current netlist is drawn and extracted.
+* Most of XF's load is the sink's drain stripes and the wire to them, and 17 fF of it couples to id_ref.
+Cw_XF XF VSS 65f
+Cw_XF_idref XF id_ref 17f
+Cw_FB FB VSS 2.8f
+Cw_X X VSS 25.7f
+Cw_Z Z VSS 18.2f
+Cw_O O VSS 6.5f
+Cw_dvcc_out dvcc_out VSS 14.4f
+Cw_dvcc_diode dvcc_diode VSS 9.3f
+Cw_comp comp VSS 6.9f
 Cw_tail_a tail_a VSS 2f
 Cw_tail_b tail_b VSS 2f
-Cw_O O VSS 3f
 Cw_ta_diode ta_diode VSS 2f
 Cw_ta_tail ta_tail VSS 4f
 Cw_ngate ngate VSS 2f
 Cw_pgate pgate VSS 1f
 Cw_ndrain ndrain VSS 3f
 Cw_ncg ncg VSS 2f
+Cw_zgate zgate VSS 2f
 Cw_pdrain pdrain VSS 2f
 Cw_vfold vfold VSS 3f
 .ends dvcccta_core

@@ -130,3 +130,29 @@ that were not kept.
      - The cell still lags 3.4 to 3.8 degrees at 2 MHz at code 32 (``phase`` of ``signoff/dvcccta.toml``),
        about 2.1 to 2.4 degrees in the first cut's X stage and 1.3 to 1.5 degrees in the DVCC.
      - Open, waiting for the faster X stage. The lead resistors stay out of the top.
+   * - With the first drawing's wiring capacitances on the schematic (82 fF on XF, 14 fF on dvcc_out), the X-loop
+       margin fell from 64.9 to 58.2 degrees at tt and from 59.5 to 52.6 at ff_hot, at code 0 (``xloop`` of
+       ``signoff/dvcccta.toml``).
+     - The XF pole and the pole of the zero resistor with dvcc_out both moved down. A longer fixed resistor
+       recovered code 0 but gave code 63 a second crossing (14 degrees at ss_cold with a 20 um resistor).
+     - The zero resistor is now a PMOS in triode biased from a replica of the output stage, about 3.3/gm of
+       the output stage at every code and corner. The ID bias and the sink went to L 2 (sink 11 fingers
+       instead of 24), and the mirror load and output stage to W 2.1 and 6.3 at L 0.5. Miller capacitor
+       140 fF. Worst margin 62.5 degrees on the cell and 61.6 in the filter, both at code 63 at ff_hot.
+       Open: 1.4 degrees short of the 63 degrees wanted before the drawing.
+   * - An L 2 sink mirrored from the L 4 ID reference carried 28 % less than its ratio at ff_hot and more
+       than its ratio at ss_cold.
+     - Short-channel threshold shift between the two lengths.
+     - The reference, the tails, the sink and the zero's bias sink all use L 2.
+   * - With the mirror load and output stage at L 0.35 the loop margin was 4 degrees higher, but the
+       filter's THD at ff_hot fell from -38.2 to -33.1 dB (code 18).
+     - The short loads run in weak inversion at ff_hot and lose most of the DVCC's gain at 300 kHz.
+     - L 0.5 at the same current density. THD at ff_hot is now -39.9 dB.
+   * - Loop margins in a scratch copy of the ``xloop`` deck read up to 2 degrees away from ``signoff sim``.
+     - The copy ran without the ``ngbehavior=hsa`` setting that signoff puts in its ``.spiceinit``.
+     - Every figure quoted is from ``signoff sim``; scratch copies take signoff's ``.spiceinit``.
+   * - TA second harmonic of i(O) -49.7 dB at tt with 50 mV at Z (``lin_ta``).
+     - The tail (XMN_ib2, L 4, 0.27 V across it at tt) follows half the Z swing at its drain, so its current
+       moves at the fundamental and multiplies the pair's transconductance. With an ideal 25 uA tail the
+       same cell reads -57.5 dB. The TA mirror at L 2 gains only 0.6 dB.
+     - Open. The fix (a longer or cascoded tail) is in the IB bias section.
