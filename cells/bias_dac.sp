@@ -1,5 +1,5 @@
 * bias_dac: reference mirror, 6-bit trim DAC and the eight cell bias outputs
-.subckt bias_dac IREF D0 D1 D2 D3 D4 D5 IB1 IB2 IB3 IB4 ID1 ID2 ID3 ID4 IBUF VDD VSS K=24.5
+.subckt bias_dac IREF D0 D1 D2 D3 D4 D5 IB1 IB2 IB3 IB4 ID1 ID2 ID3 ID4 IBUF VDD VSS K=22.5
 
 * reference diode
 * The unit is one 7 um finger: narrower fingers fall in other model bins once fingered.

@@ -19,10 +19,18 @@ Xi4 VI3 REF REF VOUT VOUT REF IB4 ID4 VDD VSS dvcccta
 * integrating capacitors
 * Cd = g/(w0 Rx) at Rx = 10 kOhm, 2.0 MHz, less about 0.15 pF of Z node (cell, two Y gates, wiring);
 * C4 also less the 0.2 pF of the next stage. C = 2 fF/um2 x (w + 0.15)(l + 0.15).
-XC1 VI1 VSS sky130_fd_pr__cap_mim_m3_1 w=54.35 l=54.35
-XC2 V2 VSS sky130_fd_pr__cap_mim_m3_1 w=85.14 l=85.14
-XC3 VI3 VSS sky130_fd_pr__cap_mim_m3_1 w=85.14 l=85.14
-XC4 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=53.42 l=53.42
+XC1 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=54.35 l=54.35
+XC2 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=85.14 l=85.14
+XC3 c3 VSS sky130_fd_pr__cap_mim_m3_1 w=85.14 l=85.14
+XC4 c4 VSS sky130_fd_pr__cap_mim_m3_1 w=53.42 l=53.42
+
+* small phase lead, RC = 1.65 ns (1.2 degrees at 2 MHz)
+* It takes back about a third of the cell's lag at the trimmed codes. A larger lead does not track the
+* cell over the corners, so the rest is left to the cell's speed.
+XRC1 VI1 c1 VSS sky130_fd_pr__res_high_po w=2.7 l=1
+XRC2 V2 c2 VSS sky130_fd_pr__res_high_po w=6.5 l=1
+XRC3 VI3 c3 VSS sky130_fd_pr__res_high_po w=6.5 l=1
+XRC4 VOUT c4 VSS sky130_fd_pr__res_high_po w=2.7 l=1
 
 * wire loads
 Cw_ref REF VSS 50f

@@ -17,18 +17,18 @@ DEVICES = {
     "MN_fold": ("nlvt", 48, 4, 6, "vfold", "ib_ref", "VSS", "VSS"),
     "MP_id": ("plvt", 64, 2, 8, "ID", "ID", "VDD", "VDD"),
     "MP_idref": ("plvt", 32, 2, 4, "id_stack", "ID", "VDD", "VDD"),
-    "MN_idstack": ("nlvt", 16, 4, 2, "id_stack", "id_stack", "id_ref", "VSS"),
-    "MN_idref": ("nlvt", 16, 4, 2, "id_ref", "id_ref", "VSS", "VSS"),
-    "MN_taila": ("nlvt", 64, 4, 8, "tail_a", "id_ref", "VSS", "VSS"),
-    "MN_tailb": ("nlvt", 64, 4, 8, "tail_b", "id_ref", "VSS", "VSS"),
-    "MN_sink": ("nlvt", 192, 4, 24, "XF", "id_ref", "VSS", "VSS"),
+    "MN_idstack": ("nlvt", 8, 2, 1, "id_stack", "id_stack", "id_ref", "VSS"),
+    "MN_idref": ("nlvt", 8, 2, 1, "id_ref", "id_ref", "VSS", "VSS"),
+    "MN_taila": ("nlvt", 32, 2, 4, "tail_a", "id_ref", "VSS", "VSS"),
+    "MN_tailb": ("nlvt", 32, 2, 4, "tail_b", "id_ref", "VSS", "VSS"),
+    "MN_sink": ("nlvt", 88, 2, 11, "XF", "id_ref", "VSS", "VSS"),
     "M_y1": ("nlvt", 8, 2, 2, "dvcc_out", "Y1", "tail_a", "VSS"),
     "M_xf": ("nlvt", 8, 2, 2, "dvcc_diode", "FB", "tail_a", "VSS"),
     "M_y2": ("nlvt", 8, 2, 2, "dvcc_diode", "Y2", "tail_b", "VSS"),
     "M_ref": ("nlvt", 8, 2, 2, "dvcc_out", "REF", "tail_b", "VSS"),
-    "MP_load1": ("plvt", 8, 0.5, 1, "dvcc_diode", "dvcc_diode", "VDD", "VDD"),
-    "MP_load2": ("plvt", 8, 0.5, 1, "dvcc_out", "dvcc_diode", "VDD", "VDD"),
-    "MP_out": ("plvt", 24, 0.5, 3, "XF", "dvcc_out", "VDD", "VDD"),
+    "MP_load1": ("plvt", 2.1, 0.5, 1, "dvcc_diode", "dvcc_diode", "VDD", "VDD"),
+    "MP_load2": ("plvt", 2.1, 0.5, 1, "dvcc_out", "dvcc_diode", "VDD", "VDD"),
+    "MP_out": ("plvt", 6.3, 0.5, 3, "XF", "dvcc_out", "VDD", "VDD"),
     "MN_diode": ("nnat", 4, 0.9, 1, "ngate", "ngate", "nd1", "VSS"),
     "MN_diodeb": ("nnat", 4, 0.9, 1, "nd1", "ngate", "nd2", "VSS"),
     "MN_diodec": ("nnat", 4, 0.9, 1, "nd2", "ngate", "XF", "VSS"),
@@ -45,14 +45,17 @@ DEVICES = {
     "MN_fz": ("nlvt", 2, 2, 1, "Z", "ncg", "VSS", "VSS"),
     "MN_bot1": ("nlvt", 2, 2, 1, "pdrain", "pdrain", "VSS", "VSS"),
     "MN_bot2": ("nlvt", 2, 2, 1, "Z", "pdrain", "VSS", "VSS"),
+    "MP_zero": ("plvt", 2.6, 0.5, 1, "comp", "zgate", "XF", "XF"),
+    "MP_zrep": ("plvt", 0.53, 0.5, 1, "zgate", "zgate", "XF", "XF"),
+    "MN_zbias": ("nlvt", 8, 2, 1, "zgate", "id_ref", "VSS", "VSS"),
     "M_taz": ("nlvt", 3.2, 2, 2, "O", "Z", "ta_tail", "VSS"),
     "M_taref": ("nlvt", 3.2, 2, 2, "ta_diode", "REF", "ta_tail", "VSS"),
     "MP_ta1": ("plvt", 16, 1, 2, "ta_diode", "ta_diode", "VDD", "VDD"),
     "MP_ta2": ("plvt", 16, 1, 2, "O", "ta_diode", "VDD", "VDD"),
 }
 # MIM: top plate, bottom plate, w, l; poly resistor: ends, body, w, l
-CAPS = {"C_comp": ("comp", "XF", 8.2, 8.2)}
-RESISTORS = {"R_zero": ("dvcc_out", "comp", "VSS", 0.35, 10)}
+CAPS = {"C_comp": ("comp", "dvcc_out", 8, 8)}
+RESISTORS = {}
 PORTS = ["Y1", "Y2", "X", "Z", "O", "REF", "IB", "ID", "VDD", "VSS", "XF", "FB"]
 RAILS = {"nlvt": "VSS", "nnat": "VSS", "plvt": "VDD", "pfet": "VDD"}
 PMOS = ("plvt", "pfet")
@@ -108,13 +111,12 @@ TAIL_SPLIT = fingers("MN_taila") // 2
 ROWS = [
     [ends(mix(("MN_ib2", 14), ("MN_ib1", 3), ("MN_fold", 2), ("MN_ibref", 1)))],
     [ends(mix(("MN_ib2", 14), ("MN_ib1", 2), ("MN_fold", 2)) + ["MN_ibstack"])],
-    [ends(rep("MN_idref", ("MN_idstack", 2), "MN_idref")
-          + mix(("MN_ib2", 14), ("MN_ib1", 2), ("MN_fold", 2)))],
-    [ends(centroid("MN_taila", "MN_tailb", TAIL_SPLIT) + rep(("MN_sink", SINK_SPLIT)))],
-    [ends(centroid("MN_tailb", "MN_taila", fingers("MN_taila") - TAIL_SPLIT)
+    [ends(mix(("MN_ib2", 14), ("MN_ib1", 2), ("MN_fold", 2)))],
+    [ends(rep("MN_idref", "MN_zbias") + centroid("MN_taila", "MN_tailb", TAIL_SPLIT)
+          + rep(("MN_sink", SINK_SPLIT)))],
+    [ends(rep("MN_idstack") + centroid("MN_tailb", "MN_taila", fingers("MN_taila") - TAIL_SPLIT)
           + rep(("MN_sink", fingers("MN_sink") - SINK_SPLIT)))],
     [ends(rep("M_y1", "M_xf", "M_xf", "M_y1", "M_ref", "M_y2", "M_y2", "M_ref")),
-     "R_zero",
      ends(rep("M_taz", "M_taref", "M_taref", "M_taz")),
      ends(rep("MN_fd", "MN_fz", "MN_bot2", "MN_bot1")),
      rep("MN_diode", "MN_diodeb", "MN_diodec", "MN_followc", "MN_followb", "MN_follow")],
@@ -122,6 +124,8 @@ ROWS = [
      ends(rep("MP_ta1", ("MP_ta2", 2), "MP_ta1")),
      ends(rep("MP_fold1", ("MP_fold2", 2), "MP_fold1", "MP_fref", "MP_fold1", ("MP_fold2", 2), "MP_fold1")),
      rep(("MP_cg", fingers("MP_cg"))),
+     rep("MP_zero"),
+     rep("MP_zrep"),
      rep("MP_diode"),
      rep("MP_follow")],
     [ends(mix(("MP_ib", 8), ("MP_ib1", 7), ("MP_ibref", 1)) + mix(("MP_id", 8), ("MP_idref", 4))),
