@@ -14,6 +14,7 @@ from ratlaf import measure, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "ratlaf_lpf.sp"
+CORE = ROOT / "cells" / "dvcccta_core.sp"
 PINS = ROOT / "benches" / "pins.sp"
 SIM_TIMEOUT = 900
 
@@ -48,12 +49,12 @@ class Corner:
         return path
 
 
-def testbench(corner, header=None, vin="DC {vcm} AC 1"):
+def testbench(corner, header=None, vin="DC {vcm} AC 1", netlist=None):
     """Pin drive and load of the top, as the chip drives it."""
     header = header or corner.header
     lines = [
         f".include {header}",
-        f".include {corner.netlist}",
+        f".include {netlist or corner.netlist}",
         f".include {TOP}",
         f".include {PINS}",
         ".param code=32",
@@ -201,10 +202,10 @@ PASS_FREQ = 300e3
 STOP_FREQ = 8e6
 
 
-def two_tones(corner):
+def two_tones(corner, netlist=None):
     """The testbench with 100 mVpp at 300 kHz and 100 mVpp at 8 MHz in series at the VIN source."""
     vin = f"DC {{vcm}} SIN({{vcm}} 0.05 {PASS_FREQ:g})"
-    body = testbench(corner, vin=vin) + f"\nVstop vin_source vin_tone SIN(0 0.05 {STOP_FREQ:g})"
+    body = testbench(corner, vin=vin, netlist=netlist) + f"\nVstop vin_source vin_tone SIN(0 0.05 {STOP_FREQ:g})"
     return body.replace("Rin vin_source vin 1k", "Rin vin_tone vin 1k")
 
 
@@ -289,16 +290,31 @@ def margins(corner, name, code, body, analysis):
     return measure.saturation_margin(names, data[:, 1::2], data[:, 2::2])
 
 
+def with_schematic(netlist_text, cell, schematic_text):
+    """The netlist with one cell's subcircuit (an extraction, say) replaced by its schematic."""
+    pattern = re.compile(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*\n?")
+    found = pattern.findall(netlist_text)
+    if len(found) != 1 or len(pattern.findall(schematic_text)) != 1:
+        raise SimulationError(f"expected one .subckt {cell} in the netlist and in its schematic")
+    return pattern.sub(lambda _: schematic_text.strip() + "\n", netlist_text)
+
+
 def bench_headroom(corner):
     code, reason = trim_part(corner)
     if code is None:
         raise SimulationError(f"the trim refused the part, so it has no trimmed code: {reason}")
+    # The extraction renumbers devices, so the margins read the core's schematic, at the code that the
+    # trim picked on the netlist that signoff gave.
+    netlist = corner.folder / "schematic_core.spice"
+    netlist.write_text(with_schematic(corner.netlist.read_text(), "dvcccta_core", CORE.read_text()))
+    print("# saturation margins of the dvcccta_core schematic")
     # the THD tone at its input level and the two tones at the trimmed code, then code 63 at rest
-    thd_tone = testbench(corner, vin=f"DC {{vcm}} SIN({{vcm}} {THD_OUT_PP:g} {THD_FREQ:g})")
+    thd_tone = testbench(corner, vin=f"DC {{vcm}} SIN({{vcm}} {THD_OUT_PP:g} {THD_FREQ:g})", netlist=netlist)
     readings = [
         ("THD tone", margins(corner, "headroom_thd", code, thd_tone, "tran 5n 8u 0 5n")),
-        ("two tones", margins(corner, "headroom_tones", code, two_tones(corner), "tran 2n 5u 0 2n")),
-        (f"code {HEADROOM_CODE}", margins(corner, "headroom_top", HEADROOM_CODE, testbench(corner), "tran 10n 1u")),
+        ("two tones", margins(corner, "headroom_tones", code, two_tones(corner, netlist), "tran 2n 5u 0 2n")),
+        (f"code {HEADROOM_CODE}", margins(corner, "headroom_top", HEADROOM_CODE, testbench(corner, netlist=netlist),
+                                          "tran 10n 1u")),
     ]
     for case, (margin, device) in readings:
         print(f"# {case}: {1000 * margin:.1f} mV at {device}")
