@@ -21,8 +21,10 @@ test:
 
 check: test signoff
 
-signoff:
+# every configuration: the filter (kind models) and the drawn core (kind analog)
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/dvcccta.toml
 
 cases:
 	PYTHONPATH=. $(PYTHON) tests/cases/make_trim_cases.py

@@ -5,7 +5,9 @@ Before any circuit was drawn the plan went through a review that saw only the re
 Its findings were worked out from the model-card thresholds and the ladder's equations, without simulation,
 and each came with a failing case. The table keeps each finding with its fix and the run or test that now
 covers it. Rows R6 and R7 came from a second reading of the plan and the specification, also without simulation.
-Rows R8 to R11 were found in simulation while the first whole circuit was built.
+Rows R8 to R11 were found in simulation while the first whole circuit was built. Rows R12 to R16 came from
+a review of the revised plan (the fold, equal inversion, the VCM move and the drawn core), by reading and
+hand calculation on the project's gm/ID tables.
 
 .. list-table::
    :header-rows: 1
@@ -81,18 +83,59 @@ Rows R8 to R11 were found in simulation while the first whole circuit was built.
        at X. At ss_cold it leaves saturation by up to 90 mV at the X-current peaks, and the THD there is
        -24 dB.
      - serious
-     - Open: the follower needs a drain bias that follows X. Listed as pending.
+     - The follower's drain is folded: a PMOS source holds it near VDD and a PMOS common gate passes the
+       rest into an NMOS mirror. VCM moved to 1.015 V. The row reads 58 mV at ss_cold on the extracted core.
      - ``headroom`` bench and row, row thd at ss_cold
    * - R10
      - The 2-degree budget for excess phase does not hold with the native stacks: a cell lags 4 degrees
        at 2 MHz at code 32 and 8 degrees at code 0, and the trimmed ladder peaks by 1.0 to 1.5 dB.
      - moderate
-     - A kit poly resistor in series with each MIM capacitor (RC = 5.6 ns) gives 4 degrees of lead.
-     - ``trim`` peak_db at three corners, row peaking_yield
+     - A faster cell (tracking zero device in the DVCC, three-device native stacks) and a lead of only
+       1.2 degrees (RC = 1.65 ns) in series with each MIM. Peaking after the trim is 0.51, 0.33 and 0.79 dB
+       at tt, ss_cold and ff_hot, and 40 of 40 samples pass at ss_cold.
+     - ``trim`` peak_db at three corners, row peaking_yield, ``phase`` cell bench
    * - R11
      - One K cannot hold both tuning rows with margin: the cutoff follows the bias with an exponent of
        about 0.7 at the lowest codes at -20 C and 0.55 over the range at 85 C. K = 22 gives a 3.06 % step
        at ss_cold and a 35.3 % span at ff_hot.
      - moderate
-     - Open, listed as pending with its figures.
+     - See R12. K = 22.5 holds the span (35.9 % at ff_hot) and leaves the step at 3.15 % at ss_cold, which
+       stays in the pending list after three recorded attempts.
      - rows tune_step and tune_span at three corners
+   * - R12
+     - No K holds both tuning rows: a = 0.68 for the first step at ss_cold against 0.55 over the range at
+       ff_hot needs K >= 22.44 for the step and K <= 22.39 for the span.
+     - serious
+     - The DAC's own steps were measured apart (``dac`` bench): its relative first step was 2 % above a
+       linear DAC of the same span, so its units went to L 4 (1.4 %). K is set in half units (a half-width
+       always-on finger) from the ``tune`` bench at three corners. The cells still give a(ss_cold, code 0)
+       = 0.72 against 0.59 over the range at ff_hot, 1.22 times, so the window stays closed by about 1 %.
+     - rows tune_step and tune_span, ``dac`` bench, ``make crossings``
+   * - R13
+     - DVCC pairs at gm/ID 12 lose a third of their gm, the loop's lag at 2 MHz rises and the ladder peaks.
+     - serious
+     - Pairs at gm/ID 16 with W L = 16 um2 and twice the first cut's current. The zero resistor is a PMOS in
+       triode biased from a replica of the output stage, so the loop holds 68.9 to 76.2 degrees on the
+       extracted cell at codes 0 and 63.
+     - rows xloop_pm and cell_xloop_pm, row peaking_yield, ``phase`` cell bench
+   * - R14
+     - The native stack sized per device at the L 0.9 density runs at four times the inversion level of
+       the PMOS half.
+     - serious
+     - ``make gmid`` sweeps the series stack as one device (two, three and four of L 0.9), and the three-
+       device stack is sized from that table.
+     - ``tests/test_gmid.py``, ``lin_x`` cell bench, row headroom
+   * - R15
+     - A drawn cell that ties FB to XF inside cannot have its loop broken on the extraction.
+     - serious
+     - ``dvcccta_core`` is drawn with XF and FB as ports and ``dvcccta`` ties them in the schematic. The
+       headroom bench swaps the core's schematic in for its extraction and says so.
+     - rows xloop_pm and cell_xloop_pm on the extracted cell, row headroom
+   * - R16
+     - The TA at gm/ID 12 to 13 sets the third harmonic of the filter (about -46 dB with 50 mV at Z).
+     - moderate
+     - TA pair at gm/ID 7.6 and L 2 with a 42-finger L 4 tail: -56.9 to -58.9 dB at the trimmed codes. Its
+       gm then follows the bias with a smaller exponent than the X stage, and gm Rx moves from 1.08 to 0.86
+       over codes 0 to 63, outside the 6 % that the architecture asks. The tail is set so that gm Rx/beta is
+       near one at the trimmed codes.
+     - row thd, ``lin_ta`` and ``rx`` cell benches

@@ -55,20 +55,28 @@ that were not kept.
        second harmonic comes from the unequal laws of the native and PMOS halves and from the DVCC's error
        voltage, which carried up to 0.3 mV of second harmonic per cell in a probe of the ladder (run with
        the W 6 PMOS half below).
-     - Open, first attempt. A PMOS half of W 6 instead of 14 brought the cell's own second harmonic to
-       -50 dB at tt, but in the ladder THD only reached -37.7 dB at tt and fell to -31 dB at ff_hot, and
-       the tuning span fell to 31 to 33 %, so it was not kept.
+     - A PMOS half of W 6 instead of 14 brought the cell's own second harmonic to -50 dB at tt, but in the
+       ladder THD only reached -37.7 dB at tt and fell to -31 dB at ff_hot, and the tuning span fell to 31
+       to 33 %, so it was not kept. Closed by the redesign: the folded follower, both halves at one
+       inversion level and the TA at gm/ID 7.6. THD is now -51.4, -42.9 and -43.5 dB at tt, ss_cold and
+       ff_hot on the extracted core (see Linearity).
    * - Tuning step 3.06 % at ss_cold (row tune_step, at most 3 %) with span 35.3 % at ff_hot (row
        tune_span, at least 35 %).
      - The cutoff follows the bias with an exponent of about 0.7 at the lowest codes at -20 C and 0.55
        over the range at 85 C. One K can hold only one of the two rows with margin.
-     - Open, first attempt. K = 22 sits at the edge of both.
+     - Three attempts, all on the ``tune`` bench at three corners. First, K = 22 (first cut). Second, the
+       redesigned cell with K = 24: step 3.05 % at ss_cold and span 34.9 % at ff_hot, both missed. Third,
+       the DAC's units at L 4 (its own first step fell from 2.1 to 1.4 % above a linear DAC of the same span)
+       and K in half units: at K = 24.5 the step read 2.97 % and the span 34.97 %, still no window. The
+       cells' exponent is 0.72 at the lowest codes at ss_cold and 0.59 over the range at ff_hot (1.22
+       times), and the lead below costs another 0.5 % of span. K = 22.5 keeps the span (35.9 % at ff_hot)
+       and leaves the step at 3.15 % at ss_cold, which stays pending with this analysis.
    * - Saturation margin -90 mV at ss_cold (own row headroom, at least 50 mV), at I1's NMOS follower.
      - The follower's drain hangs from VDD through the level-shifted top mirror (see Headroom).
-     - Open, first attempt. A PMOS diode in place of the native shifter (W 96, 0.65 uA) made the top
+     - A PMOS diode in place of the native shifter (W 96, 0.65 uA) made the top
        mirror's VDS track its VSG and gave the follower 290 mV at rest at ss_cold, but its slow gate node
        raised the cell's lag at 2 MHz from 3.9 to 6.4 degrees at 5 uA and to 12 degrees at 2 uA, so it was
-       not kept.
+       not kept. Closed by folding the follower's drain (see Headroom): 58 mV at ss_cold.
 
    * - X stage's own second harmonic -45 dB at ss_cold and -51 dB at ff_hot with the PMOS half sized for
        -67 dB at tt (``lin_x``, budget -55 dB).
@@ -76,7 +84,10 @@ that were not kept.
        a PMOS width of about 8 um at ss_cold, 9.3 um at tt and over 10 um at ff_hot (native stack W 4.6).
      - Open, first attempt. The PMOS width is set where ss_cold and ff_hot read the same, -48 dB at both and
        -54 dB at tt. A two-device native stack with a PMOS of L 0.5 moved the nulls further apart (-41 dB
-       at ss_cold).
+       at ss_cold). Second attempt: the
+       width was set from the whole filter's trimmed THD instead (8.6 um, entry below). The cell's own
+       figure at the trimmed code is then -55.4, -40.4 and -53.2 dB at tt, ss_cold and ff_hot (``lin_x``,
+       extracted core), so the -55 dB budget is still missed at ss_cold while the THD row is met.
    * - Lag of i(Z) behind XF - X at 2 MHz of 2.1 degrees at code 32 (``rx``, budget 1.3 degrees with the
        fold).
      - About 1.1 degrees come from the gate nodes of the loop, loaded by the follower gates and by the
@@ -98,7 +109,8 @@ that were not kept.
    * - Trim refused the part at ss_cold (code 65), and tt trims to code 47 instead of 31.
      - The first cut's TA on the new 25 uA tail gives gm = 1.28/Rx, which damps the lossy integrators and
        lowers the cutoff.
-     - Open. The IB2:IB1 ratio is set with the TA's redesign.
+     - The redesigned TA (gm/ID 7.6) with a 42-finger tail. The trim now picks codes 25, 35 and 16 at tt,
+       ss_cold and ff_hot.
    * - Cell loop margin 2.5 degrees at code 63 at tt (row cell_xloop_pm, at least 60) once the DVCC pairs
        carried twice the current, with the first cut's 88 fF and 30 um zero resistor.
      - The resistor puts a left-half-plane zero near 60 MHz. With the doubled pair gm the loop gain
@@ -112,8 +124,8 @@ that were not kept.
      - Code 0 at ff_hot sets the compensation. Its pole at XF stays low against the X stage's gate load
        and the 192 um sink, while the unity gain follows ID over the code range by a factor of about 3.6.
        A fixed zero resistor cannot follow 1/gm of the output stage over that range.
-     - Open, first attempt. A zero resistor that tracks the output stage, or a faster X stage load on
-       XF, is the next thing to try.
+     - Open. The tracking zero device below restored the margin after the drawing but left the lag where
+       it was: 1.43 to 1.58 degrees at code 32 on the extracted core (``phase``).
    * - The excess-phase deck stopped with "RHS lag0 invalid".
      - Each ``ac`` opens a new plot, and a ``let`` vector of the previous plot can no longer be read.
      - Each lag is copied to a shell variable (``set lag_0 = $&lag``) before the next analysis.
@@ -124,12 +136,16 @@ that were not kept.
        and for the native device at gm/ID 11.5, and by 2.7 for pfet_01v8_lvt at gm/ID 11.5. An X stage at
        gm/ID 11 to 12 still leaves about 10 to 15 % of drift.
      - Open. A single pair cannot hold its third harmonic under -55 dB and follow the loop's exponent,
-       so the TA needs another structure (for example one linearised at the loop's inversion level).
+       so the TA needs another structure (for example one linearised at the loop's inversion level). The
+       tail is set so that gm Rx/beta is near one at the trimmed codes. On the extracted core gm Rx runs
+       from 1.05 to 0.88 at tt, 1.08 to 0.89 at ss_cold and 1.03 to 0.86 at ff_hot (``rx``).
    * - Without the lead resistors the trimmed filter peaks by 0.79, 0.61 and 1.20 dB at tt, ss_cold and
        ff_hot (peak_ok 0 at ff_hot).
      - The cell still lags 3.4 to 3.8 degrees at 2 MHz at code 32 (``phase`` of ``signoff/dvcccta.toml``),
        about 2.1 to 2.4 degrees in the first cut's X stage and 1.3 to 1.5 degrees in the DVCC.
-     - Open, waiting for the faster X stage. The lead resistors stay out of the top.
+     - With the redesigned cell drawn and extracted the peaking was still 0.87, 0.74 and 1.09 dB, and only
+       38 of 40 samples stayed under 1 dB at ss_cold. A lead of 1.2 degrees (RC = 1.65 ns, a third of the
+       first cut's) takes it to 0.51, 0.33 and 0.79 dB, with 40 of 40 samples under 1 dB.
    * - With the first drawing's wiring capacitances on the schematic (82 fF on XF, 14 fF on dvcc_out), the X-loop
        margin fell from 64.9 to 58.2 degrees at tt and from 59.5 to 52.6 at ff_hot, at code 0 (``xloop`` of
        ``signoff/dvcccta.toml``).
@@ -139,7 +155,8 @@ that were not kept.
        the output stage at every code and corner. The ID bias and the sink went to L 2 (sink 11 fingers
        instead of 24), and the mirror load and output stage to W 2.1 and 6.3 at L 0.5. Miller capacitor
        140 fF. Worst margin 62.5 degrees on the cell and 61.6 in the filter, both at code 63 at ff_hot.
-       Open: 1.4 degrees short of the 63 degrees wanted before the drawing.
+       On the drawing of this netlist the cell's loop reads 71.3, 76.2 and 68.9 degrees at tt, ss_cold and
+       ff_hot (row cell_xloop_pm), because the 11-finger sink put much less on XF than the estimate.
    * - An L 2 sink mirrored from the L 4 ID reference carried 28 % less than its ratio at ff_hot and more
        than its ratio at ss_cold.
      - Short-channel threshold shift between the two lengths.
@@ -155,4 +172,28 @@ that were not kept.
      - The tail (XMN_ib2, L 4, 0.27 V across it at tt) follows half the Z swing at its drain, so its current
        moves at the fundamental and multiplies the pair's transconductance. With an ideal 25 uA tail the
        same cell reads -57.5 dB. The TA mirror at L 2 gains only 0.6 dB.
-     - Open. The fix (a longer or cascoded tail) is in the IB bias section.
+     - Open. A cascode does not fit under VCM at ss_cold, and a longer tail of the same ratio mirror
+       doubles the largest array of the cell. The THD row keeps 2.9 dB without it.
+   * - THD -38.2 dB at ff_hot once the new X stage, DVCC and TA were merged (row thd), all second
+       harmonic, growing from -44.6 dB at vI1 to -38.2 dB at VOUT.
+     - The halves were balanced at code 32, but ff_hot trims to code 16, where the native half runs deeper
+       than the PMOS half. The TA's own second harmonic (-49.7 dB) adds to it in the lossy cells.
+     - PMOS half of the loop swept at 7.4, 8.4, 9.3 and 10.2 um against the trimmed THD at three corners
+       (-38.2/-49.5, -40.9/-42.5, -43.6/-39.4 and -46.2/-37.2 dB at ff_hot/ss_cold) and set to 8.6 um.
+   * - Passband gain -6.93 dB at ss_cold (row pass_tone, -7 to -5 dB) after the TA tail was raised to 45
+       fingers for gm Rx = 1.
+     - The ``rx`` bench's Rx is the X stage's output resistance, while the loss of a lossy cell is set by
+       gm Rx / beta, and beta (X's open-circuit gain) is 0.95 to 0.97. The tail had been raised for the
+       wrong product.
+     - 42 fingers, so that gm Rx / beta is near one at the trimmed codes. pass_tone reads -6.25 to -6.34 dB.
+   * - Saturation margin 45 mV at ss_cold (own row headroom) at I1's native follower under the two tones.
+     - At the follower's current peak the fold's common gate carries little, so its VSG and the follower's
+       drain fall.
+     - Fold sources of four fingers and a common gate of W 64 (see Headroom). 58 mV.
+   * - Tuning span 34.3 % at ff_hot (row tune_span) after the 1.2 degree lead was added, at K = 24.5.
+     - The cell's lag enhances the ladder's Q more at the highest codes, where the cutoff is highest, so
+       taking part of it back lowers the top of the range more than the bottom.
+     - K = 22.5 (span 35.9 %). The step row pays for it (see the tuning entry).
+   * - Runs of one bench at several corners started together left no figures.
+     - ``signoff sim`` empties the bench's own folder under build/signoff at the start of every run.
+     - One corner at a time in a tree, or each corner in its own copy of the tree.

@@ -6,15 +6,16 @@ computed by ``ratlaf/headroom.py`` from the project's gm/ID tables at ss_cold (`
 saturation margins that the ``headroom`` bench simulates in the whole ladder are given beside them. The
 tables are the design estimate and the bench is the figure that counts.
 
-We size every window twice. With the part trimmed (code 53 at ss_cold, from the trim bench on the
-schematic) the signal peaks are those of the THD tone and the two tones. XF of I1 swings up to 75 mV,
+We size every window twice. With the part trimmed (code 35 at ss_cold, from the trim bench on the
+extracted core) the signal peaks are those of the THD tone and the two tones. XF of I1 swings up to 75 mV,
 each state 50 mV, and the common mode of I1's first DVCC pair 90 mV. At code 63 the bias is highest
-(IB = ID = 7.9 uA) and the signals are the small ones of the ``tune`` bench. A window must leave 50 mV.
+(IB = ID = 7.6 uA) and the signals are the small ones of the ``tune`` bench. A window must leave 50 mV.
 
-VCM moves to 1.015 V, the centre of the windows that it moves at ss_cold, computed by ``make headroom``
-and printed under the tables. Its floor is the PMOS follower over the bottom mirror's diode and its ceiling
-the native stack above XF, and each keeps about 41 mV in the table at the trimmed code with the peaks. The
-DVCC and TA floors keep more than 120 mV there. The same VCM serves every supply.
+VCM moved once, from 0.95 V to 1.015 V, the centre of the windows at ss_cold when the fold was first
+sized. With the final sizes ``make headroom`` puts the centre at 1.006 V, where the tightest window that
+VCM moves keeps 83 mV, so VCM stays at 1.015 V. Its floor is the TA pair and tail under the lowest Z and the
+PMOS follower over the bottom mirror's diode, and its ceiling the native stack above XF. The same VCM
+serves every supply.
 
 Reading the tables
 ------------------
@@ -36,20 +37,20 @@ highest at its valley, which is the source's case.
 Simulated margins
 -----------------
 
-The ``headroom`` bench trims the part and then records VDS - VDSAT of every saturated device in the four
-cells (the X stage, the fold, the DVCC and the TA of the two lossy cells) through a transient with the THD
-tone, one with the two tones, and a short one at rest at code 63. The lower two devices of each native stack
-run in triode by design and are left out, and so is the TA of a lossless cell, whose output is open.
+The ``headroom`` bench trims the part on the netlist that signoff gives (the extracted core), and then
+records VDS - VDSAT of every saturated device in the four cells (the X stage, the fold, the DVCC and the TA
+of the two lossy cells) through a transient with the THD tone, one with the two tones, and a short one at
+rest at code 63. The extraction renumbers devices, so this part of the bench swaps the core's schematic in
+for its extraction and says so in its log. The lower two devices of each native stack run in triode by
+design and are left out, and so is the TA of a lossless cell, whose output is open.
 
-With the folded X stage and the first cut's TA on a 25 uA tail, the trim refuses the part at ss_cold (code
-65 is outside 0..63), so the bench has no trimmed code there yet. The TA's gm is then 1.28/Rx, which damps
-the lossy integrators and lowers the cutoff, and tt already trims to code 47. The cell alone at ss_cold
-and code 32 leaves 63 mV to the fold source, the tightest device at rest.
+At ss_cold the bench reads 58 mV (``signoff run signoff/ratlaf.toml``, row headroom). The tightest devices
+are I1's input-branch source XMP_ib1 at the XF peaks of the two tones and the fold sources XMP_fold1, all
+between 58 and 70 mV.
 
-Open windows
-------------
-
-Two windows keep less than 50 mV in the tables at ss_cold. The fold source at the follower's valley keeps
-about 32 mV, and the native stack and the PMOS follower about 41 mV each with the peaks at code 53. The
-project's own row ``headroom`` (ss_cold, at least 50 mV) stays in the pending list until the bench reads
-the whole ladder.
+The first fold left 45 mV to I1's native follower under the two tones. At the follower's current peak the
+common gate carries little, its VSG drops and the follower's drain falls with it. Four source fingers
+(16 uA at code 32) and a common gate of W 64 keep the common gate conducting and lower its VSG. Wider fold
+sources at a higher gm/ID were tried first and made it worse (33 mV at the source), because the source's
+margin is the difference of the two gates' VSG less its own Vdsat, and the wider source lost more VSG than
+Vdsat.

@@ -76,17 +76,22 @@ def deck(device, corner, outfile):
     return "\n".join(body) + "\n", probes
 
 
-def sweep(device, corner, workdir):
-    outfile = Path(workdir) / f"{device}_{corner}.dat"
-    text, probes = deck(device, corner, outfile)
-    deckfile = Path(workdir) / f"{device}_{corner}.sp"
+def run_sweep(name, corner, workdir, make_deck):
+    """Runs one sweep deck in workdir and returns its data and probes."""
+    outfile = Path(workdir) / f"{name}_{corner}.dat"
+    text, probes = make_deck(name, corner, outfile)
+    deckfile = Path(workdir) / f"{name}_{corner}.sp"
     deckfile.write_text(text)
     result = subprocess.run(["ngspice", "-b", str(deckfile)], cwd=workdir, capture_output=True, text=True,
                             timeout=600)
     if result.returncode != 0 or not outfile.exists():
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
-        raise RuntimeError(f"ngspice sweep of {device} at {corner} failed")
-    data = np.loadtxt(outfile, skiprows=1)
+        raise RuntimeError(f"ngspice sweep of {name} at {corner} failed")
+    return np.loadtxt(outfile, skiprows=1), probes
+
+
+def sweep(device, corner, workdir):
+    data, probes = run_sweep(device, corner, workdir, deck)
     vgs = data[:, 0]
     rows = []
     for number, (length, vsb, _inner, _source) in enumerate(probes):
@@ -178,16 +183,7 @@ def stack_rows(vgs, vsb, columns):
 
 
 def stack_sweep(name, corner, workdir):
-    outfile = Path(workdir) / f"{name}_{corner}.dat"
-    text, probes = stack_deck(name, corner, outfile)
-    deckfile = Path(workdir) / f"{name}_{corner}.sp"
-    deckfile.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deckfile)], cwd=workdir, capture_output=True, text=True,
-                            timeout=600)
-    if result.returncode != 0 or not outfile.exists():
-        sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
-        raise RuntimeError(f"ngspice sweep of {name} at {corner} failed")
-    data = np.loadtxt(outfile, skiprows=1)
+    data, probes = run_sweep(name, corner, workdir, stack_deck)
     vgs = data[:, 0]
     rows = []
     start = 1

@@ -8,9 +8,9 @@ from ratlaf import gmid
 CORNER = "ss_cold"
 VDD = 1.62
 VCM = 1.015
-K = 22
+K = 22.5
 IREF_HALF = 5e-6
-RX_AT_5UA = 9.5e3
+RX_AT_5UA = 9.34e3
 RX_EXPONENT = 0.6
 # the native stack: three devices of L 0.9, read from the composite table
 STACK = "nfet_03v3_nvt_stack"
@@ -19,13 +19,13 @@ STACK_VSB = 1.0
 
 # (code, XF swing, Z swing, common-mode swing of I1's first DVCC pair), in V
 CASES = {
-    "trimmed code 53, signal peaks": (53, 0.075, 0.050, 0.090),
+    "trimmed code 35, signal peaks": (35, 0.075, 0.050, 0.090),
     "code 63, small signals": (63, 0.0, 0.0, 0.0),
 }
 
 # drain current of each device per unit of IB (or ID), from the cell's operating point at 5 uA
-SHARE = {"ib1": 0.87, "pdiode": 0.9, "follower": 0.88, "fold": 2.3, "out": 2.2, "tail": 1.03,
-         "pair": 0.52, "load": 1.03, "ta_side": 2.55, "ta_tail": 5.1}
+SHARE = {"ib1": 0.87, "pdiode": 0.9, "follower": 0.88, "fold": 3.2, "out": 6.0, "tail": 2.1,
+         "pair": 1.04, "load": 2.1, "ta_side": 2.7, "ta_tail": 5.4}
 
 
 def windows(ib, swing_xf, swing_z, swing_cm, folder, vcm=VCM):
@@ -41,27 +41,27 @@ def windows(ib, swing_xf, swing_z, swing_cm, folder, vcm=VCM):
 
     ib1 = at("pfet_01v8_lvt", 2.0, 0.0, SHARE["ib1"], 56)
     native = at(STACK, STACK_LENGTH, STACK_VSB, SHARE["ib1"], 4)
-    pdiode = at("pfet_01v8_lvt", 1.0, 0.0, SHARE["pdiode"], 7.4)
+    pdiode = at("pfet_01v8_lvt", 1.0, 0.0, SHARE["pdiode"], 8.6)
     nsink = at("nfet_01v8_lvt", 4.0, 0.0, SHARE["pdiode"], 56)
     follower = at(STACK, STACK_LENGTH, STACK_VSB, SHARE["follower"] * peak, 4)
-    pfollower = at("pfet_01v8_lvt", 1.0, 0.0, SHARE["follower"] * peak, 7.4)
+    pfollower = at("pfet_01v8_lvt", 1.0, 0.0, SHARE["follower"] * peak, 8.6)
     bot = at("nfet_01v8_lvt", 2.0, 0.0, SHARE["follower"] * peak, 2)
 
     # the fold: ndrain sits a common gate's VSG above vfold, lowest when the follower takes most
-    source = at("pfet_01v8", 4.0, 0.0, SHARE["fold"], 24)
-    cg_low = at("pfet_01v8", 0.5, 0.0, SHARE["fold"] - SHARE["follower"] * peak, 32)
-    cg_high = at("pfet_01v8", 0.5, 0.0, SHARE["fold"] - SHARE["follower"] * valley, 32)
+    source = at("pfet_01v8", 4.0, 0.0, SHARE["fold"], 32)
+    cg_low = at("pfet_01v8", 0.5, 0.0, SHARE["fold"] - SHARE["follower"] * peak, 64)
+    cg_high = at("pfet_01v8", 0.5, 0.0, SHARE["fold"] - SHARE["follower"] * valley, 64)
     fold_mirror = at("nfet_01v8_lvt", 2.0, 0.0, SHARE["fold"] - SHARE["follower"] * valley, 2)
     ndrain_low = VDD - source["vgs"] + cg_low["vgs"]
     ndrain_high = VDD - source["vgs"] + cg_high["vgs"]
 
-    pair = at("nfet_01v8_lvt", 1.0, 0.4, SHARE["pair"], 4)
-    tail = at("nfet_01v8_lvt", 4.0, 0.0, SHARE["tail"], 64)
-    load = at("pfet_01v8_lvt", 0.5, 0.0, SHARE["load"], 8)
-    out = at("pfet_01v8_lvt", 0.5, 0.0, SHARE["out"], 16)
-    ta = at("nfet_01v8_lvt", 1.0, 0.4, SHARE["ta_side"], 3)
-    ta_tail = at("nfet_01v8_lvt", 4.0, 0.0, SHARE["ta_tail"], 320)
-    ta_load = at("pfet_01v8_lvt", 2.0, 0.0, SHARE["ta_side"], 20)
+    pair = at("nfet_01v8_lvt", 2.0, 0.4, SHARE["pair"], 8)
+    tail = at("nfet_01v8_lvt", 2.0, 0.0, SHARE["tail"], 32)
+    load = at("pfet_01v8_lvt", 0.5, 0.0, SHARE["load"], 2.1)
+    out = at("pfet_01v8_lvt", 0.5, 0.0, SHARE["out"], 6.3)
+    ta = at("nfet_01v8_lvt", 2.0, 0.4, SHARE["ta_side"], 3.2)
+    ta_tail = at("nfet_01v8_lvt", 4.0, 0.0, SHARE["ta_tail"], 336)
+    ta_load = at("pfet_01v8_lvt", 1.0, 0.0, SHARE["ta_side"], 16)
     cell_diode = at("pfet_01v8_lvt", 2.0, 0.0, 1.0, 64)
     dac_cascode = at("nfet_01v8_lvt", 1.0, 0.0, 1.0, 16)
     dac_unit = at("nfet_01v8_lvt", 2.0, 0.0, 1.0, 16)

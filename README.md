@@ -36,35 +36,45 @@ near one while a 6-bit DAC moves the bias, and the cutoff follows the square roo
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff sim
-signoff/ratlaf.toml BENCH --corner CORNER --samples 0`, with the part trimmed by the production procedure at
-each corner. The two mismatch figures come from the same command without `--samples 0` (40 fixed-seed
-samples). `make check` runs all of them again in `signoff run`, whose report is the record.
+The figures below come from one `signoff run signoff/ratlaf.toml` (the report in `build/signoff/ratlaf/`),
+with the DVCCCTA core as its drawn layout, extracted with capacitance only (`make layout`), and the DAC and
+reference buffer as schematics. signoff labels these rows "on the schematic" because those two blocks are
+not drawn; the netlists in the run folders carry the core's extraction. The part is trimmed by the
+production procedure at each corner. The peaking yield and the offset come from 40 fixed-seed mismatch
+samples.
 
 | Row (limit) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Trim code | 31 | 53 | 17 | trim |
-| Cutoff (1.92 to 2.08 MHz) | 2.006 | 2.002 | 2.011 | trim |
-| Attenuation at 4 MHz (at least 20 dB) | 24.3 | 22.5 | 26.2 | trim |
-| Passband peaking (dB) | 0.00 | 0.00 | 0.42 | trim |
+| Trim code | 25 | 35 | 16 | trim |
+| Cutoff (1.92 to 2.08 MHz) | 2.015 | 2.007 | 1.995 | trim |
+| Attenuation at 4 MHz (at least 20 dB) | 25.9 | 25.6 | 26.8 | trim |
+| Passband peaking (dB) | 0.51 | 0.33 | 0.79 | trim |
 | Peaking at most 1 dB, share of 40 samples (at least 0.95) | | 1.00 | | trim, ss_cold |
-| THD at 100 mVpp out, 300 kHz (at most -40 dB) | -34.2, missed | -24.2, missed | -40.9 | thd |
-| Output noise 1 kHz to 4 MHz (at most 250 uVrms) | 153 | 122 | 197 | noise |
-| Supply current at code 32 (at most 0.9 mA) | 0.346 | | | idd |
-| Tuning span (at least 35 %) | 36.9 | 38.7 | 35.3 | tune |
-| Tuning step (at most 3 %) | 2.81 | 3.06, missed | 2.73 | tune |
-| Pass tone gain (-7 to -5 dB) | -5.96 | -6.66 | -5.59 | tones |
-| Stop tone rejection (at least 40 dB) | 47.2 | 43.5 | 51.1 | tones |
-| X-follower phase margin (at least 60 deg) | 65.3 | 64.8 | 61.8 | xloop |
-| Buffer phase margin (at least 60 deg) | 66.1 | 68.5 | 66.8 | vcmbuf |
-| REF - VCM (within 5 mV) | 0.36 | -0.30 | 1.52 | vcmbuf |
-| Saturation margin (at least 50 mV, ss_cold) | 114 | -90, missed | -22 | headroom |
-| Drift after a 27 C trim, -20 / 85 C (stretch, at most 12 %) | 8.1 / 5.4 | 5.2 / 4.6 | 9.3 / 5.4 | drift |
-| Output offset sigma, 40 samples (stretch, at most 8 mV) | 15.1, missed | | | offset |
+| THD at 100 mVpp out, 300 kHz (at most -40 dB) | -51.4 | -42.9 | -43.5 | thd |
+| Output noise 1 kHz to 4 MHz (at most 250 uVrms) | 161 | 138 | 192 | noise |
+| Supply current at code 32 (at most 0.9 mA) | 0.613 | | | idd |
+| Tuning span (at least 35 %) | 38.2 | 39.6 | 35.9 | tune |
+| Tuning step (at most 3 %) | 2.99 | 3.15, missed | 2.78 | tune |
+| Pass tone gain (-7 to -5 dB) | -6.25 | -6.34 | -6.25 | tones |
+| Stop tone rejection (at least 40 dB) | 49.0 | 48.3 | 49.7 | tones |
+| X-follower phase margin in the filter (at least 60 deg) | 70.9 | 75.8 | 67.5 | xloop |
+| X-follower phase margin, drawn cell alone (at least 60 deg) | 71.3 | 76.2 | 68.9 | xloop (dvcccta) |
+| Buffer phase margin (at least 60 deg) | 65.9 | 68.3 | 66.6 | vcmbuf |
+| REF - VCM (within 5 mV) | 0.23 | -0.43 | 1.35 | vcmbuf |
+| Saturation margin (at least 50 mV, ss_cold) | | 58 | | headroom |
+| Drift after a 27 C trim, -20 / 85 C (stretch, at most 12 %) | 11.0 / 7.5 | 11.7 / 9.6 | 9.8 / 8.3 | drift |
+| Output offset sigma, 40 samples (stretch, at most 8 mV) | 11.9, missed | | | offset |
 | Model cutoff error (at most 3 %) | not built | | | model |
 
-The rows that are missed stand in `signoff/pending` with their figures, and `doc/failures.rst` keeps what was
-tried. The layout, the model and the datasheet are not built yet and are listed there too.
+The headroom bench trims on the extraction and then reads the saturation margins from the core's
+schematic, because the extraction renumbers devices. The drawn core (`signoff run signoff/dvcccta.toml`) has
+zero DRC errors in the kit's KLayout deck and in Magic, matches its schematic in LVS (58 devices), and takes
+9480 um2 against a target of about 6000 um2. Its picture is `doc/dvcccta_layout.png`.
+
+The tuning step stays in `signoff/pending` after three recorded attempts, with its analysis in
+`doc/failures.rst`. The crossings (`make crossings`, `doc/crossings.rst`) found that the filter cannot be
+trimmed at 85 C and 1.62 V, which is listed there too. `doc/linearity.rst` gives each distortion
+mechanism's share and `doc/headroom.rst` the windows. The model and the datasheet are not built yet.
 
 ## Use
 
@@ -73,10 +83,12 @@ The two commands do all the set-up on a fresh machine with ngspice, the SKY130 k
 
 ```
 make          # gm/ID tables, corner headers, and the filter trimmed at typical: its response printed and plotted
-make check    # the Python tests, then signoff run signoff/ratlaf.toml
+make check    # the Python tests, then signoff run on signoff/ratlaf.toml and signoff/dvcccta.toml
 ```
 
-`make` leaves the plot in `build/response/response_tt.png`. The trim procedure runs on its own on a tester's
+`make` also draws the core into `build/layout/` and leaves the plot in `build/response/response_tt.png`.
+`make crossings` runs each block's shortest bench at the four crossings, and `make headroom` writes the
+windows of `doc/headroom_windows.rst` from the gm/ID tables. The trim procedure runs on its own on a tester's
 table of code, frequency and gain in dB at codes 8, 32 and 56, on the grid of 100 kHz to 10 MHz at 50 points a
 decade:
 
@@ -89,17 +101,21 @@ It prints each cutoff, the fit residual and the picked code, or refuses the tabl
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this machine. It runs every bench at the three corners
-of the limits (tt; ss, 1.62 V, -20 C; ff, 1.98 V, 85 C), the fixed-seed mismatch runs, and the planted fault
-in `tests/faults/`, and holds each figure to the specification. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+of the limits (tt; ss, 1.62 V, -20 C; ff, 1.98 V, 85 C), the fixed-seed mismatch runs, and the planted
+faults in `tests/faults/`, and holds each figure to the specification. `signoff/ratlaf.toml` holds the
+filter's rows on the extracted core; `signoff/dvcccta.toml` checks the drawn core (DRC, LVS, extraction and
+its own loop margin) and runs the cell benches of `benches/cell/`. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, which `.ci/run` prints.
 
 ## Files
 
 | Path | Content |
 |---|---|
-| `cells/` | dvcccta, bias_dac and vcm_buf (the listed cells) and the top ratlaf_lpf |
-| `benches/` | plain ngspice decks, the shared pin drive, and block benches under `blocks/` |
+| `cells/` | dvcccta_core, bias_dac and vcm_buf (the listed cells), the dvcccta wrapper and the top ratlaf_lpf |
+| `benches/` | plain ngspice decks of the filter, the shared pin drive, cell benches under `cell/` and block characterisation decks under `blocks/` |
+| `layout/` | the drawing script of dvcccta_core (gdstk) and its picture |
+| `crossings/` | the configuration of the crossing runs |
 | `ratlaf/` | gm/ID tables, corner headers, trim procedure, measurements, command benches, headroom windows |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `tests/` | Python tests, trim cases in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | headroom, design review and design failures |
+| `doc/` | headroom, linearity, crossings, design review, design failures and the layout picture |
