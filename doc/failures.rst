@@ -2,10 +2,11 @@ Design failures
 ===============
 
 Each failure met while building Ratlaf, with what it looked like, why it happened and what was done. Figures
-of the filter are from the schematic, run with ``signoff sim signoff/ratlaf.toml BENCH --corner C``.
-Figures of one cell (Rx, loop margin, lag at 2 MHz, second harmonic of the X current) come from the cell
-alone with ideal bias currents, in ``benches/blocks/dvcccta_char.sp`` and in short probes built the same way
-that were not kept.
+of the filter are run with ``signoff sim signoff/ratlaf.toml BENCH --corner C``, on the schematic until the
+core was drawn and on its extraction after that, as each entry says. Figures of one cell (Rx, loop margin,
+lag at 2 MHz, harmonics) come from the cell alone with bench bias currents: in the first cut from a
+characterisation deck that the cell benches of ``benches/cell/`` replaced, later from those benches
+(``signoff sim signoff/dvcccta.toml BENCH``), and in a few places from short probes that were not kept.
 
 .. list-table::
    :header-rows: 1
