@@ -64,10 +64,10 @@ XMP_zero comp zgate XF XF sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.5 ad=0.754 as=0.
 XMP_zrep zgate zgate XF XF sky130_fd_pr__pfet_01v8_lvt w=0.53 l=0.5 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
 XMN_zbias zgate id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* translinear input branch, 4.4 uA, Rx 9.5 kOhm
+* translinear input branch, 4.4 uA, Rx 9.3 kOhm
 * The native half is three L 0.9 devices in series, sized as one L 2.7 device from the stack's table
-* (gm/ID 11.5). The PMOS width balances the second harmonic between ss_cold and ff_hot, where the
-* two halves' inversion levels drift apart in opposite directions.
+* (gm/ID 11.5). The PMOS width sets the second harmonic's null, which moves with corner and code. W 8.6
+* gives the same trimmed THD at ss_cold (code 35) and ff_hot (code 16).
 XMN_diode ngate ngate nd1 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN_diodeb nd1 ngate nd2 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN_diodec nd2 ngate XF VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -80,12 +80,14 @@ XMN_followc nf2 ngate X VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.1
 XMP_follow pdrain pgate X X sky130_fd_pr__pfet_01v8_lvt w=8.6 l=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
 
 * fold of the NMOS follower's drain
-* sources 3 fingers of the reference's one, 11.25 uA (gm/ID 8 at L 4, noise)
+* sources 4 fingers of the reference's one, 16 uA (gm/ID 8 at L 4, noise)
+* Four fingers keep the common gate conducting at the follower's peak under the two tones.
 XMP_fref vfold vfold VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP_fold1 ndrain vfold VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 XMP_fold2 Z vfold VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 * The common gate shares vfold. At gm/ID 17 its VSG is smaller than the sources' by their Vdsat and
 * about 60 mV, so ndrain needs no bias branch of its own. Its well is on its source, away from body effect.
+* Its VSG falls faster with temperature than the sources', so at 85 C and 1.62 V the follower runs short.
 XMP_cg ncg vfold ndrain ndrain sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
 * fold mirror, gm/ID 8 at L 2 (noise, speed)
 XMN_fd ncg ncg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
