@@ -13,10 +13,6 @@ CODES = range(64)
 
 XLOOP_CODES = (0, 63)
 
-LIN_FREQ = 300e3
-LIN_PERIODS = 4
-
-
 class PostError(RuntimeError):
     """Data missing or unreadable."""
 
@@ -135,8 +131,8 @@ def decibels(part, whole):
 def lin_x(where):
     data = load(where / "lin_x", 3)
     time = data[:, 0]
-    current = phasors(time, data[:, 1], LIN_FREQ, LIN_PERIODS)
-    xstage = phasors(time, data[:, 2], LIN_FREQ, LIN_PERIODS)
+    current = phasors(time, data[:, 1], CELL_TONE, CELL_PERIODS)
+    xstage = phasors(time, data[:, 2], CELL_TONE, CELL_PERIODS)
     print(f"iz_peak_ua = {abs(current[0]) * 1e6:.3f}")
     print(f"hd2_db = {decibels(current[1], current[0]):.2f}")
     print(f"hd3_db = {decibels(current[2], current[0]):.2f}")
