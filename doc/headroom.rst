@@ -42,11 +42,13 @@ records VDS - VDSAT of every saturated device in the four cells (the X stage, th
 of the two lossy cells) through a transient with the THD tone, one with the two tones, and a short one at
 rest at code 63. The extraction renumbers devices, so this part of the bench swaps the core's schematic in
 for its extraction and says so in its log. The lower two devices of each native stack run in triode by
-design and are left out, and so is the TA of a lossless cell, whose output is open.
+design and are left out, as is the DVCC's zero device, and so is the TA of a lossless cell, whose output
+is open.
 
 At ss_cold the bench reads 58 mV (``signoff run signoff/ratlaf.toml``, row headroom). The tightest devices
-are I1's input-branch source XMP_ib1 at the XF peaks of the two tones and the fold sources XMP_fold1, all
-between 58 and 70 mV.
+are I1's input-branch source XMP_ib1 at the XF peaks of the two tones (58 mV), the fold sources XMP_fold1
+with the THD tone (69 mV) and, at rest at code 63, the sink of the DVCC zero device's replica XMN_zbias
+(64 mV).
 
 The first fold left 45 mV to I1's native follower under the two tones. At the follower's current peak the
 common gate carries little, its VSG drops and the follower's drain falls with it. Four source fingers

@@ -245,8 +245,8 @@ def bench_drift(corner):
     return 0
 
 
-# devices of each cell that must stay saturated; the lower two of each native stack run in triode
-# by design and are left out, and so does the TA of a lossless cell, whose output is open
+# devices of each cell that must stay saturated; the lower two of each native stack and the DVCC's zero
+# device run in triode by design and are left out, and so does the TA of a lossless cell, whose output is open
 TA_DEVICES = {"xm_taz": "nfet_01v8_lvt", "xm_taref": "nfet_01v8_lvt", "xmp_ta1": "pfet_01v8_lvt",
               "xmp_ta2": "pfet_01v8_lvt"}
 LOSSY_CELLS = (1, 4)
@@ -262,7 +262,7 @@ HEADROOM_DEVICES = {
     "xm_y1": "nfet_01v8_lvt", "xm_xf": "nfet_01v8_lvt", "xm_y2": "nfet_01v8_lvt", "xm_ref": "nfet_01v8_lvt",
     "xmp_load1": "pfet_01v8_lvt", "xmp_load2": "pfet_01v8_lvt", "xmp_out": "pfet_01v8_lvt",
     "xmn_taila": "nfet_01v8_lvt", "xmn_tailb": "nfet_01v8_lvt", "xmn_sink": "nfet_01v8_lvt",
-    "xmp_idref": "pfet_01v8_lvt",
+    "xmp_idref": "pfet_01v8_lvt", "xmp_zrep": "pfet_01v8_lvt", "xmn_zbias": "nfet_01v8_lvt",
 }
 HEADROOM_CODE = 63
 
