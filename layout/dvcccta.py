@@ -37,10 +37,10 @@ DEVICES = {
     "MN_followb": ("nnat", 4, 0.9, 1, "nf1", "ngate", "nf2", "VSS"),
     "MN_followc": ("nnat", 4, 0.9, 1, "nf2", "ngate", "X", "VSS"),
     "MP_follow": ("plvt", 8.6, 1, 1, "pdrain", "pgate", "X", "X"),
-    "MP_fref": ("pfet", 8, 4, 1, "vfold", "vfold", "VDD", "VDD"),
-    "MP_fold1": ("pfet", 32, 4, 4, "ndrain", "vfold", "VDD", "VDD"),
-    "MP_fold2": ("pfet", 32, 4, 4, "Z", "vfold", "VDD", "VDD"),
-    "MP_cg": ("pfet", 64, 0.5, 8, "ncg", "vfold", "ndrain", "ndrain"),
+    "MP_fref": ("pfet", 16, 2, 1, "vfold", "vfold", "VDD", "VDD"),
+    "MP_fold1": ("pfet", 64, 2, 4, "ndrain", "vfold", "VDD", "VDD"),
+    "MP_fold2": ("pfet", 64, 2, 4, "Z", "vfold", "VDD", "VDD"),
+    "MP_cg": ("pfet", 128, 0.5, 16, "ncg", "vfold", "ndrain", "ndrain"),
     "MN_fd": ("nlvt", 2, 2, 1, "ncg", "ncg", "VSS", "VSS"),
     "MN_fz": ("nlvt", 2, 2, 1, "Z", "ncg", "VSS", "VSS"),
     "MN_bot1": ("nlvt", 2, 2, 1, "pdrain", "pdrain", "VSS", "VSS"),
@@ -538,6 +538,9 @@ def build(path):
         body = max(item.height for _, item in placed)
         tracks = 0.3 + lanes_of_row[index] * LANE
         height = max(body, tracks)
+        if {item.kind for _, item in placed} & set(PMOS):
+            # a well as tall as the band would sit under the n-well spacing from the next row's tap line
+            height = max(height, body + 1.05)
         bands.append((y, y + height))
         y += height + ROW_GAP
         kinds = {item.kind for _, item in placed}

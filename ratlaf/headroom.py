@@ -8,7 +8,7 @@ from ratlaf import gmid
 CORNER = "ss_cold"
 VDD = 1.62
 VCM = 1.015
-K = 22.5
+K = 23
 IREF_HALF = 5e-6
 RX_AT_5UA = 9.34e3
 RX_EXPONENT = 0.6
@@ -48,9 +48,9 @@ def windows(ib, swing_xf, swing_z, swing_cm, folder, vcm=VCM):
     bot = at("nfet_01v8_lvt", 2.0, 0.0, SHARE["follower"] * peak, 2)
 
     # the fold: ndrain sits a common gate's VSG above vfold, lowest when the follower takes most
-    source = at("pfet_01v8", 4.0, 0.0, SHARE["fold"], 32)
-    cg_low = at("pfet_01v8", 0.5, 0.0, SHARE["fold"] - SHARE["follower"] * peak, 64)
-    cg_high = at("pfet_01v8", 0.5, 0.0, SHARE["fold"] - SHARE["follower"] * valley, 64)
+    source = at("pfet_01v8", 2.0, 0.0, SHARE["fold"], 64)
+    cg_low = at("pfet_01v8", 0.5, 0.0, SHARE["fold"] - SHARE["follower"] * peak, 128)
+    cg_high = at("pfet_01v8", 0.5, 0.0, SHARE["fold"] - SHARE["follower"] * valley, 128)
     fold_mirror = at("nfet_01v8_lvt", 2.0, 0.0, SHARE["fold"] - SHARE["follower"] * valley, 2)
     ndrain_low = VDD - source["vgs"] + cg_low["vgs"]
     ndrain_high = VDD - source["vgs"] + cg_high["vgs"]
