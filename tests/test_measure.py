@@ -18,6 +18,13 @@ def test_cutoff_known_answer():
     assert measure.cutoff(FREQ, butterworth(FREQ, 2.0e6)) == pytest.approx(2.0e6, rel=2e-3)
 
 
+def test_cutoff_on_the_tune_grid():
+    # 200 points a decade, as the tune bench sweeps: each cutoff to 0.01 %, so a 3 % step reads true
+    freq = np.logspace(5, math.log10(5e6), 341)
+    for fc in np.linspace(1.0e6, 1.06e6, 25):
+        assert measure.cutoff(freq, butterworth(freq, fc)) == pytest.approx(fc, rel=1e-4)
+
+
 def test_cutoff_catches_factor_two():
     assert measure.cutoff(FREQ, butterworth(FREQ, 1.0e6)) == pytest.approx(1.0e6, rel=2e-3)
 
