@@ -83,14 +83,15 @@ XMP_follow pdrain pgate X X sky130_fd_pr__pfet_01v8_lvt w=8.6 l=1 ad=2.494 as=2.
 * sources 4 fingers of the reference's one, 16 uA (gm/ID 13 at L 2)
 * Four fingers keep the common gate conducting at the follower's peak under the two tones.
 * Their Vdsat comes out of the follower's drain room. At gm/ID 8 (L 4) the follower left saturation
-* at 85 C and 1.62 V and the trim refused the part, so they run wide and pay about 1 uV of noise.
+* at 85 C and 1.62 V and the trim refused the part, so they run wide, for 5 uVrms more noise at ff_hot.
 XMP_fref vfold vfold VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP_fold1 ndrain vfold VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4 ad=18.56 as=18.56 pd=130.3 ps=130.3
 XMP_fold2 Z vfold VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4 ad=18.56 as=18.56 pd=130.3 ps=130.3
-* The common gate shares vfold. In weak inversion (gm/ID 17) its VSG sits below the sources' by their
-* Vdsat and 60 to 100 mV, so ndrain needs no bias branch of its own. W 128 sets that margin at ss_cold.
+* The common gate shares vfold. In weak inversion its VSG sits below the sources' by their Vdsat and
+* 60 to 100 mV, so ndrain needs no bias branch of its own. W/L 183 sets that margin at ss_cold, and
+* L 0.35 keeps its capacitance off ndrain and ncg (0.3 degree of lag at 2 MHz against W 128 L 0.5).
 * A diode bias branch in strong inversion tracked temperature worse. Well on its source (no body effect).
-XMP_cg ncg vfold ndrain ndrain sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=16 ad=37.12 as=37.12 pd=265.3 ps=265.3
+XMP_cg ncg vfold ndrain ndrain sky130_fd_pr__pfet_01v8 w=64 l=0.35 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
 * fold mirror, gm/ID 8 at L 2 (noise, speed)
 XMN_fd ncg ncg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN_fz Z ncg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -40,7 +40,7 @@ DEVICES = {
     "MP_fref": ("pfet", 16, 2, 1, "vfold", "vfold", "VDD", "VDD"),
     "MP_fold1": ("pfet", 64, 2, 4, "ndrain", "vfold", "VDD", "VDD"),
     "MP_fold2": ("pfet", 64, 2, 4, "Z", "vfold", "VDD", "VDD"),
-    "MP_cg": ("pfet", 128, 0.5, 16, "ncg", "vfold", "ndrain", "ndrain"),
+    "MP_cg": ("pfet", 64, 0.35, 8, "ncg", "vfold", "ndrain", "ndrain"),
     "MN_fd": ("nlvt", 2, 2, 1, "ncg", "ncg", "VSS", "VSS"),
     "MN_fz": ("nlvt", 2, 2, 1, "Z", "ncg", "VSS", "VSS"),
     "MN_bot1": ("nlvt", 2, 2, 1, "pdrain", "pdrain", "VSS", "VSS"),

@@ -49,8 +49,8 @@ def windows(ib, swing_xf, swing_z, swing_cm, folder, vcm=VCM):
 
     # the fold: ndrain sits a common gate's VSG above vfold, lowest when the follower takes most
     source = at("pfet_01v8", 2.0, 0.0, SHARE["fold"], 64)
-    cg_low = at("pfet_01v8", 0.5, 0.0, SHARE["fold"] - SHARE["follower"] * peak, 128)
-    cg_high = at("pfet_01v8", 0.5, 0.0, SHARE["fold"] - SHARE["follower"] * valley, 128)
+    cg_low = at("pfet_01v8", 0.35, 0.0, SHARE["fold"] - SHARE["follower"] * peak, 64)
+    cg_high = at("pfet_01v8", 0.35, 0.0, SHARE["fold"] - SHARE["follower"] * valley, 64)
     fold_mirror = at("nfet_01v8_lvt", 2.0, 0.0, SHARE["fold"] - SHARE["follower"] * valley, 2)
     ndrain_low = VDD - source["vgs"] + cg_low["vgs"]
     ndrain_high = VDD - source["vgs"] + cg_high["vgs"]
