@@ -84,38 +84,43 @@ hand calculation on the project's gm/ID tables.
        -24 dB.
      - serious
      - The follower's drain is folded: a PMOS source holds it near VDD and a PMOS common gate passes the
-       rest into an NMOS mirror. VCM moved to 1.015 V. The row reads 58 mV at ss_cold on the extracted core.
-     - ``headroom`` bench and row, row thd at ss_cold
+       rest into an NMOS mirror. VCM moved to 1.015 V. The row reads 61 mV at ss_cold on the extracted core.
+       At 85 C and 1.62 V the first fold left the follower short again, so its sources run at L 2 and
+       gm/ID 13 with a W 64, L 0.35 common gate, and those crossings trim.
+     - ``headroom`` bench and row, row thd at ss_cold, row cutoff_hot_low, ``make crossings``
    * - R10
      - The 2-degree budget for excess phase does not hold with the native stacks: a cell lags 4 degrees
        at 2 MHz at code 32 and 8 degrees at code 0, and the trimmed ladder peaks by 1.0 to 1.5 dB.
      - moderate
      - A faster cell (tracking zero device in the DVCC, three-device native stacks) and a lead of only
-       1.2 degrees (RC = 1.65 ns) in series with each MIM. Peaking after the trim is 0.51, 0.33 and 0.79 dB
-       at tt, ss_cold and ff_hot, and 40 of 40 samples pass at ss_cold.
+       1.2 degrees (RC = 1.65 ns) in series with each MIM. Peaking after the trim is 0.51, 0.33 and 0.78 dB
+       at tt, ss_cold and ff_hot, and 40 of 40 samples pass at ss_cold. The cell still lags 3.3 to 3.4
+       degrees at code 32, so the 2-degree budget is not met.
      - ``trim`` peak_db at three corners, row peaking_yield, ``phase`` cell bench
    * - R11
      - One K cannot hold both tuning rows with margin: the cutoff follows the bias with an exponent of
        about 0.7 at the lowest codes at -20 C and 0.55 over the range at 85 C. K = 22 gives a 3.06 % step
        at ss_cold and a 35.3 % span at ff_hot.
      - moderate
-     - See R12. K = 22.5 holds the span (35.9 % at ff_hot) and leaves the step at 3.15 % at ss_cold, which
-       stays in the pending list after three recorded attempts.
+     - See R12. K = 23 holds the span (35.6 % at ff_hot) and the step at tt (2.93 %) and leaves the step at
+       3.13 % at ss_cold, which stays in the pending list after four recorded attempts.
      - rows tune_step and tune_span at three corners
    * - R12
      - No K holds both tuning rows: a = 0.68 for the first step at ss_cold against 0.55 over the range at
        ff_hot needs K >= 22.44 for the step and K <= 22.39 for the span.
      - serious
      - The DAC's own steps were measured apart (``dac`` bench): its relative first step was 2 % above a
-       linear DAC of the same span, so its units went to L 4 (1.4 %). K is set in half units (a half-width
-       always-on finger) from the ``tune`` bench at three corners. The cells still give a(ss_cold, code 0)
-       = 0.72 against 0.59 over the range at ff_hot, 1.22 times, so the window stays closed by about 1 %.
+       linear DAC of the same span, so its units went to L 4 (1.4 %). K was tried in half units (a
+       half-width always-on finger) and is set from the ``tune`` bench at three corners, read at 200 points
+       a decade. The cells still give a(ss_cold, code 0) = 0.75 against 0.58 over the range at ff_hot, 1.29
+       times, so the window stays closed. gm Rx does not enter: the ladder's -3 dB frequency stays put
+       when both terminations scale together.
      - rows tune_step and tune_span, ``dac`` bench, ``make crossings``
    * - R13
      - DVCC pairs at gm/ID 12 lose a third of their gm, the loop's lag at 2 MHz rises and the ladder peaks.
      - serious
      - Pairs at gm/ID 16 with W L = 16 um2 and twice the first cut's current. The zero resistor is a PMOS in
-       triode biased from a replica of the output stage, so the loop holds 68.9 to 76.2 degrees on the
+       triode biased from a replica of the output stage, so the loop holds 69.4 to 76.5 degrees on the
        extracted cell at codes 0 and 63.
      - rows xloop_pm and cell_xloop_pm, row peaking_yield, ``phase`` cell bench
    * - R14
@@ -134,8 +139,8 @@ hand calculation on the project's gm/ID tables.
    * - R16
      - The TA at gm/ID 12 to 13 sets the third harmonic of the filter (about -46 dB with 50 mV at Z).
      - moderate
-     - TA pair at gm/ID 7.6 and L 2 with a 42-finger L 4 tail: -56.9 to -58.9 dB at the trimmed codes. Its
-       gm then follows the bias with a smaller exponent than the X stage, and gm Rx moves from 1.08 to 0.86
+     - TA pair at gm/ID 7.6 and L 2 with a 42-finger L 4 tail: -56.7 to -58.6 dB at the trimmed codes. Its
+       gm then follows the bias with a smaller exponent than the X stage, and gm Rx moves from 1.07 to 0.85
        over codes 0 to 63, outside the 6 % that the architecture asks. The tail is set so that gm Rx/beta is
        near one at the trimmed codes.
      - row thd, ``lin_ta`` and ``rx`` cell benches

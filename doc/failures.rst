@@ -70,8 +70,14 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
        the DAC's units at L 4 (its own first step fell from 2.1 to 1.4 % above a linear DAC of the same span)
        and K in half units: at K = 24.5 the step read 2.97 % and the span 34.97 %, still no window. The
        cells' exponent is 0.72 at the lowest codes at ss_cold and 0.59 over the range at ff_hot (1.22
-       times), and the lead below costs another 0.5 % of span. K = 22.5 keeps the span (35.9 % at ff_hot)
-       and leaves the step at 3.15 % at ss_cold, which stays pending with this analysis.
+       times), and the lead below costs another 0.5 % of span. K = 22.5 kept the span (35.9 % at ff_hot)
+       and left the step at 3.15 % at ss_cold. A fourth setting came after the ``tune`` bench's grid was
+       made fine enough to read a step (entry below): K = 23 in whole units gives 2.93, 3.13 and 2.74 %
+       at tt, ss_cold and ff_hot with a span of 35.6 % at ff_hot and 35.2 % at the ff_hot_rc_high crossing.
+       The DAC's offset reads 24.0 units, so a(ss_cold, code 0) is 0.75 against 0.58 over the range at
+       ff_hot (1.29 times). Scaling both terminations of this ladder together leaves its -3 dB frequency
+       in place (computed on the ideal ladder), so the drift of gm Rx does not widen the spread. The step at
+       ss_cold stays pending with this analysis.
    * - Saturation margin -90 mV at ss_cold (own row headroom, at least 50 mV), at I1's NMOS follower.
      - The follower's drain hangs from VDD through the level-shifted top mirror (see Headroom).
      - A PMOS diode in place of the native shifter (W 96, 0.65 uA) made the top
@@ -110,7 +116,7 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
    * - Trim refused the part at ss_cold (code 65), and tt trims to code 47 instead of 31.
      - The first cut's TA on the new 25 uA tail gives gm = 1.28/Rx, which damps the lossy integrators and
        lowers the cutoff.
-     - The redesigned TA (gm/ID 7.6) with a 42-finger tail. The trim now picks codes 25, 35 and 16 at tt,
+     - The redesigned TA (gm/ID 7.6) with a 42-finger tail. The trim then picked codes 25, 35 and 16 at tt,
        ss_cold and ff_hot.
    * - Cell loop margin 2.5 degrees at code 63 at tt (row cell_xloop_pm, at least 60) once the DVCC pairs
        carried twice the current, with the first cut's 88 fF and 30 um zero resistor.
@@ -127,6 +133,15 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
        A fixed zero resistor cannot follow 1/gm of the output stage over that range.
      - Open. The tracking zero device below restored the margin after the drawing but left the lag where
        it was: 1.43 to 1.58 degrees at code 32 on the extracted core (``phase``).
+   * - Cell lag at 2 MHz 3.3 to 3.4 degrees at code 32 on the extracted core after the fold was widened
+       for the hot crossings (``phase``), against 2 degrees in the architecture's budget, and peaking 0.95 dB at ff_hot with the
+       first wide common gate (W 128, L 0.5).
+     - The common gate's capacitance sits on ndrain and ncg. The rest is the X stage's gate nodes and the
+       Z mirrors (2.5 degrees in all, ``x_lag_deg`` of ``rx``) and the DVCC (1.5 degrees).
+     - Common gate at W 64, L 0.35, with the same W/L margin: 0.3 degree less (schematic, ff_hot), and
+       peaking back at 0.51, 0.33 and 0.78 dB. The Z mirrors at W 1, L 1 took another 0.6 degree off but
+       the THD at ff_hot fell from -43.1 to -41.4 dB (schematic probe), so they stay at L 2. Open against the
+       budget.
    * - The excess-phase deck stopped with "RHS lag0 invalid".
      - Each ``ac`` opens a new plot, and a ``let`` vector of the previous plot can no longer be read.
      - Each lag is copied to a shell variable (``set lag_0 = $&lag``) before the next analysis.
@@ -139,7 +154,7 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
      - Open. A single pair cannot hold its third harmonic under -55 dB and follow the loop's exponent,
        so the TA needs another structure (for example one linearised at the loop's inversion level). The
        tail is set so that gm Rx/beta is near one at the trimmed codes. On the extracted core gm Rx runs
-       from 1.05 to 0.88 at tt, 1.08 to 0.89 at ss_cold and 1.03 to 0.86 at ff_hot (``rx``).
+       from 1.04 to 0.87 at tt, 1.07 to 0.88 at ss_cold and 1.02 to 0.85 at ff_hot (``rx``).
    * - Without the lead resistors the trimmed filter peaks by 0.79, 0.61 and 1.20 dB at tt, ss_cold and
        ff_hot (peak_ok 0 at ff_hot).
      - The cell still lags 3.4 to 3.8 degrees at 2 MHz at code 32 (``phase`` of ``signoff/dvcccta.toml``),
@@ -190,11 +205,35 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
    * - Saturation margin 45 mV at ss_cold (own row headroom) at I1's native follower under the two tones.
      - At the follower's current peak the fold's common gate carries little, so its VSG and the follower's
        drain fall.
-     - Fold sources of four fingers and a common gate of W 64 (see Headroom). 58 mV.
+     - Fold sources of four fingers and a common gate of W 64 (see Headroom). 58 mV. The fold was widened
+       later for the hot crossings (entry below).
    * - Tuning span 34.3 % at ff_hot (row tune_span) after the 1.2 degree lead was added, at K = 24.5.
      - The cell's lag enhances the ladder's Q more at the highest codes, where the cutoff is highest, so
        taking part of it back lowers the top of the range more than the bottom.
-     - K = 22.5 (span 35.9 %). The step row pays for it (see the tuning entry).
+     - K = 22.5 (span 35.9 %), and later K = 23 (see the tuning entry). The step row pays for it.
+   * - At 85 C and 1.62 V (crossings ss_hot_low and ff_hot_low) the trim refused the part: the cutoff
+       reached only 2.14 and 2.18 MHz at code 63 and fc^2 was curved over codes 8 to 56 (fit residual
+       2.84 %). Tuning span 34.3 and 31.9 %.
+     - The native follower left saturation. Its drain sits under VDD by the fold source's VSG less the
+       common gate's. The sources ran at gm/ID 8 at L 4 (Vdsat 282 mV at code 63 at ss_hot_low), and the
+       common gate, in weak inversion, loses VSG faster with temperature than they do. At ss_hot_low and
+       code 63 the follower read -25 mV at rest and the fold source +94 mV (operating-point probe of the
+       cell schematic, not kept). Moving VCM to 0.975 V did not make the part trimmable.
+     - Fold sources at L 2 in 16 um fingers (gm/ID 13 at tt), whose VSG and Vdsat both fall, with a common
+       gate wide enough that the sources keep their own margin. The same probe reads 96 mV for the follower
+       and 98 mV for the source at ss_hot_low, and 68 mV for the source at ss_cold. A separate diode bias
+       for the common gate (W 0.42, L 1 to 4, strong inversion) was tried on the probe and moved the
+       source's VSD by 74 to 127 mV between -20 and 85 C, against 48 mV with the shared gate, so it was not
+       kept. The crossings now trim (``make crossings``) and row cutoff_hot_low holds the case in CI. THD
+       at ss_cold went from -42.9 to -44.9 dB, and the noise at ff_hot from 192 to 195 uVrms.
+   * - The ``tune`` bench's steps alternated between odd and even codes (3.33, 2.95, 3.03 and 2.69 % for
+       the first four at ss_cold).
+     - The AC sweep had 40 points a decade, and the cutoff is a straight line between the two points that
+       bracket it. That leaves up to 0.17 % of error in each cutoff (computed on an ideal Butterworth), a
+       twentieth of a step, and it changes from code to code.
+     - 200 points a decade up to 5 MHz, with ``test_cutoff_on_the_tune_grid`` for the resolution
+       (0.008 %). The steps now fall smoothly with the code. The first step at tt then read 3.007 % at
+       K = 22.5, which the tuning entry above takes up.
    * - Runs of one bench at several corners started together left no figures.
      - ``signoff sim`` empties the bench's own folder under build/signoff at the start of every run.
      - One corner at a time in a tree, or each corner in its own copy of the tree.

@@ -6,13 +6,13 @@ computed by ``ratlaf/headroom.py`` from the project's gm/ID tables at ss_cold (`
 saturation margins that the ``headroom`` bench simulates in the whole ladder are given beside them. The
 tables are the design estimate and the bench is the figure that counts.
 
-We size every window twice. With the part trimmed (code 35 at ss_cold, from the trim bench on the
+We size every window twice. With the part trimmed (code 34 at ss_cold, from the trim bench on the
 extracted core) the signal peaks are those of the THD tone and the two tones. XF of I1 swings up to 75 mV,
 each state 50 mV, and the common mode of I1's first DVCC pair 90 mV. At code 63 the bias is highest
 (IB = ID = 7.6 uA) and the signals are the small ones of the ``tune`` bench. A window must leave 50 mV.
 
 VCM moved once, from 0.95 V to 1.015 V, the centre of the windows at ss_cold when the fold was first
-sized. With the final sizes ``make headroom`` puts the centre at 1.006 V, where the tightest window that
+sized. With the final sizes ``make headroom`` puts the centre at 1.005 V, where the tightest window that
 VCM moves keeps 83 mV, so VCM stays at 1.015 V. Its floor is the TA pair and tail under the lowest Z and the
 PMOS follower over the bottom mirror's diode, and its ceiling the native stack above XF. The same VCM
 serves every supply.
@@ -45,10 +45,9 @@ for its extraction and says so in its log. The lower two devices of each native 
 design and are left out, as is the DVCC's zero device, and so is the TA of a lossless cell, whose output
 is open.
 
-At ss_cold the bench reads 58 mV (``signoff run signoff/ratlaf.toml``, row headroom). The tightest devices
-are I1's input-branch source XMP_ib1 at the XF peaks of the two tones (58 mV), the fold sources XMP_fold1
-with the THD tone (69 mV) and, at rest at code 63, the sink of the DVCC zero device's replica XMN_zbias
-(64 mV).
+At ss_cold the bench reads 61 mV (``signoff run signoff/ratlaf.toml``, row headroom). The tightest devices
+are the sink of the DVCC zero device's replica XMN_zbias, in I1 under the two tones (61 mV) and at rest at
+code 63 (62 mV), and I1's fold source XMP_fold1 with the THD tone (73 mV).
 
 The first fold left 45 mV to I1's native follower under the two tones. At the follower's current peak the
 common gate carries little, its VSG drops and the follower's drain falls with it. Four source fingers
@@ -56,3 +55,28 @@ common gate carries little, its VSG drops and the follower's drain falls with it
 sources at a higher gm/ID were tried first and made it worse (33 mV at the source), because the source's
 margin is the difference of the two gates' VSG less its own Vdsat, and the wider source lost more VSG than
 Vdsat.
+
+That fold then failed at 85 C and 1.62 V. Its sources ran at gm/ID 8 (L 4), and their Vdsat of up to
+280 mV at the highest codes came out of the follower's room, while the common gate, deep in weak
+inversion, lost VSG faster with temperature than the sources did. The follower of every cell left
+saturation at the codes that the hot, slow part needs, and the trim refused it (see Crossings). The
+sources now run at L 2 in 16 um fingers (gm/ID 13 at tt), so their VSG and Vdsat both fall, and the common
+gate went to W 64 and L 0.35 (W/L 183 instead of 128), which takes its VSG down by about as much and gives
+the source its margin back. An operating-point probe of the cell at code 63, at rest, reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Native follower (mV)
+     - Fold source XMP_fold1 (mV)
+   * - ss_cold
+     - 224
+     - 68
+   * - ss, 1.62 V, 85 C
+     - 96
+     - 98
+
+The follower's margin now falls with temperature and the source's rises, and at both ends of the range
+neither is below 65 mV at rest. The probe was a scratch deck on the core's schematic and was not kept. The
+filter's row cutoff_hot_low holds the case in CI.

@@ -19,7 +19,7 @@ STACK_VSB = 1.0
 
 # (code, XF swing, Z swing, common-mode swing of I1's first DVCC pair), in V
 CASES = {
-    "trimmed code 35, signal peaks": (35, 0.075, 0.050, 0.090),
+    "trimmed code 34, signal peaks": (34, 0.075, 0.050, 0.090),
     "code 63, small signals": (63, 0.0, 0.0, 0.0),
 }
 

@@ -41,40 +41,44 @@ with the DVCCCTA core as its drawn layout, extracted with capacitance only (`mak
 reference buffer as schematics. signoff labels these rows "on the schematic" because those two blocks are
 not drawn; the netlists in the run folders carry the core's extraction. The part is trimmed by the
 production procedure at each corner. The peaking yield and the offset come from 40 fixed-seed mismatch
-samples.
+samples. The row on the cutoff at 85 C and 1.62 V is the project's own: the ss_cold and ff_hot corners
+moved to that temperature and supply, with their res and cap.
 
 | Row (limit) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Trim code | 25 | 35 | 16 | trim |
-| Cutoff (1.92 to 2.08 MHz) | 2.015 | 2.007 | 1.995 | trim |
-| Attenuation at 4 MHz (at least 20 dB) | 25.9 | 25.6 | 26.8 | trim |
-| Passband peaking (dB) | 0.51 | 0.33 | 0.79 | trim |
+| Trim code | 24 | 34 | 15 | trim |
+| Cutoff (1.92 to 2.08 MHz) | 2.014 | 2.016 | 1.986 | trim |
+| Attenuation at 4 MHz (at least 20 dB) | 26.0 | 25.5 | 27.0 | trim |
+| Passband peaking (dB) | 0.51 | 0.33 | 0.78 | trim |
 | Peaking at most 1 dB, share of 40 samples (at least 0.95) | | 1.00 | | trim, ss_cold |
-| THD at 100 mVpp out, 300 kHz (at most -40 dB) | -51.4 | -42.9 | -43.5 | thd |
-| Output noise 1 kHz to 4 MHz (at most 250 uVrms) | 161 | 138 | 192 | noise |
-| Supply current at code 32 (at most 0.9 mA) | 0.613 | | | idd |
-| Tuning span (at least 35 %) | 38.2 | 39.6 | 35.9 | tune |
-| Tuning step (at most 3 %) | 2.99 | 3.15, missed | 2.78 | tune |
-| Pass tone gain (-7 to -5 dB) | -6.25 | -6.34 | -6.25 | tones |
-| Stop tone rejection (at least 40 dB) | 49.0 | 48.3 | 49.7 | tones |
-| X-follower phase margin in the filter (at least 60 deg) | 70.9 | 75.8 | 67.5 | xloop |
-| X-follower phase margin, drawn cell alone (at least 60 deg) | 71.3 | 76.2 | 68.9 | xloop (dvcccta) |
+| THD at 100 mVpp out, 300 kHz (at most -40 dB) | -49.8 | -44.9 | -42.6 | thd |
+| Output noise 1 kHz to 4 MHz (at most 250 uVrms) | 164 | 141 | 195 | noise |
+| Supply current at code 32 (at most 0.9 mA) | 0.615 | | | idd |
+| Tuning span (at least 35 %) | 38.0 | 39.5 | 35.6 | tune |
+| Tuning step (at most 3 %) | 2.93 | 3.13, missed | 2.74 | tune |
+| Pass tone gain (-7 to -5 dB) | -6.22 | -6.28 | -6.22 | tones |
+| Stop tone rejection (at least 40 dB) | 49.4 | 48.5 | 50.1 | tones |
+| X-follower phase margin in the filter (at least 60 deg) | 71.4 | 76.1 | 68.0 | xloop |
+| X-follower phase margin, drawn cell alone (at least 60 deg) | 71.7 | 76.5 | 69.4 | xloop (dvcccta) |
 | Buffer phase margin (at least 60 deg) | 65.9 | 68.3 | 66.6 | vcmbuf |
 | REF - VCM (within 5 mV) | 0.23 | -0.43 | 1.35 | vcmbuf |
-| Saturation margin (at least 50 mV, ss_cold) | | 58 | | headroom |
-| Drift after a 27 C trim, -20 / 85 C (stretch, at most 12 %) | 11.0 / 7.5 | 11.7 / 9.6 | 9.8 / 8.3 | drift |
-| Output offset sigma, 40 samples (stretch, at most 8 mV) | 11.9, missed | | | offset |
+| Saturation margin (at least 50 mV, ss_cold) | | 61 | | headroom |
+| Cutoff at 85 C and 1.62 V (own row, 1.92 to 2.08 MHz): code, MHz | | 56, 1.993 | 23, 2.017 | trim |
+| Drift after a 27 C trim, -20 / 85 C (stretch, at most 12 %) | 10.8 / 7.4 | 10.8 / 7.6 | 10.9 / 7.2 | drift |
+| Output offset sigma, 40 samples (stretch, at most 8 mV) | 10.9, missed | | | offset |
 | Model cutoff error (at most 3 %) | not built | | | model |
 
 The headroom bench trims on the extraction and then reads the saturation margins from the core's
 schematic, because the extraction renumbers devices. The drawn core (`signoff run signoff/dvcccta.toml`) has
 zero DRC errors in the kit's KLayout deck and in Magic, matches its schematic in LVS (58 devices), and takes
-9480 um2 against a target of about 6000 um2. Its picture is `doc/dvcccta_layout.png`.
+9590 um2 against a target of about 6000 um2. Its picture is `doc/dvcccta_layout.png`.
 
-The tuning step stays in `signoff/pending` after three recorded attempts, with its analysis in
-`doc/failures.rst`. The crossings (`make crossings`, `doc/crossings.rst`) found that the filter cannot be
-trimmed at 85 C and 1.62 V, which is listed there too. `doc/linearity.rst` gives each distortion
-mechanism's share and `doc/headroom.rst` the windows. The model and the datasheet are not built yet.
+The tuning step at ss_cold stays in `signoff/pending` after four recorded attempts, with its analysis in
+`doc/failures.rst`. The crossings (`make crossings`, `doc/crossings.rst`) trim at every pairing of the
+specification's ranges. `doc/linearity.rst` gives each distortion mechanism's share and `doc/headroom.rst`
+the windows. The cell misses three of the architecture's design budgets while the rows hold: its lag at
+2 MHz (3.3 to 3.4 degrees at code 32 against 2), its X stage's second harmonic at ss_cold (-41 dB against
+-55) and the drift of gm Rx over the codes (1.07 to 0.85 against 6 %). The model and the datasheet are not built yet.
 
 ## Use
 
