@@ -47,72 +47,72 @@ Results
      - ss_cold_rc_low
      - ff_hot_rc_high
    * - ``rx``: Rx at code 32 (kOhm)
-     - 10.85
-     - 10.44
-     - 9.02
-     - 9.78
+     - 10.72
+     - 10.31
+     - 8.93
+     - 9.71
    * - ``rx``: gm Rx at codes 0 and 63
+     - 1.04, 0.85
      - 1.05, 0.87
-     - 1.07, 0.90
-     - 1.08, 0.89
-     - 1.03, 0.86
+     - 1.07, 0.88
+     - 1.02, 0.85
    * - ``rx``: beta at code 63
-     - 0.895
-     - 0.889
+     - 0.930
      - 0.936
-     - 0.952
+     - 0.939
+     - 0.953
    * - ``dac``: IB at codes 0, 32, 63 (uA)
-     - 2.06, 4.90, 7.62
-     - 2.10, 5.00, 7.78
-     - 2.04, 4.85, 7.54
-     - 2.13, 5.07, 7.88
+     - 2.10, 4.91, 7.60
+     - 2.13, 5.01, 7.77
+     - 2.08, 4.86, 7.53
+     - 2.17, 5.08, 7.86
    * - ``dac``: largest step error (% of a unit)
-     - 1.47
-     - 1.58
-     - 1.42
-     - 1.78
+     - 1.45
+     - 1.56
+     - 1.39
+     - 1.75
    * - ``vcmbuf``: phase margin (deg), REF - VCM (mV)
      - 67.7, -0.08
      - 67.0, 0.37
      - 65.4, -0.43
      - 68.2, 1.37
    * - ``tune``: span (%), step (%)
-     - 34.3, 2.99
-     - 31.9, 2.85
-     - 40.0, 3.34
-     - 35.6, 2.73
+     - 36.9, 2.96
+     - 36.1, 2.82
+     - 39.8, 3.15
+     - 35.3, 2.73
    * - ``tune``: cutoff at code 63 (MHz)
-     - 2.14
-     - 2.18
-     - 3.19
-     - 2.36
+     - 2.33
+     - 2.45
+     - 3.25
+     - 2.38
    * - ``trim``: code, cutoff (MHz), peaking (dB)
-     - refused
-     - refused
-     - 16, 1.997, 0.67
-     - 39, 2.020, 0.42
+     - 40, 2.020, 0.44
+     - 35, 2.024, 0.48
+     - 15, 1.993, 0.66
+     - 38, 2.023, 0.43
 
-The DAC and the reference buffer work at every crossing. The crossings with res and cap against the
-transistors trim and meet the cutoff, the 4 MHz attenuation and the peaking limits. ss_cold_rc_low steps by
-3.34 % at the lowest codes, like ss_cold.
+Every block works at every crossing. The filter trims at all four and meets the cutoff, the 4 MHz
+attenuation and the peaking limits, and its tuning span stays above 35 %, with the least margin at
+ff_hot_rc_high (35.3 %). ss_cold_rc_low steps by 3.15 % at the lowest codes, like ss_cold, where the
+tuning step is the one row still pending.
 
 Hot at 1.62 V
 -------------
 
-At 85 C and 1.62 V the filter cannot be trimmed with either process. The cutoff reaches only 2.14 MHz
-(ss) and 2.18 MHz (ff) at code 63, and the trim refuses the part because fc^2 is too curved over codes 8
-to 56 (fit residual 2.84 % at ss_hot_low against the 1.5 % guard). The tuning span falls to 34.3 and
-31.9 %.
+The first fold could not be trimmed at 85 C and 1.62 V with either process. The cutoff reached only 2.14
+MHz (ss) and 2.18 MHz (ff) at code 63, and the trim refused the part because fc^2 was too curved over codes
+8 to 56 (fit residual 2.84 % at ss_hot_low against the 1.5 % guard).
 
-The cause is the NMOS follower of the X stage. With the ``headroom`` bench's device list at code 56 (a
-probe run that was not kept), every cell's native follower is out of saturation at ss_hot_low: -25 mV at
-rest at code 63 and -69 mV in I1 with the THD tone, while the fold source next to it keeps about 95 mV.
-At ss_cold the same pair reads 71 and 58 mV. The follower's drain sits the fold reference's VSG less the
-common gate's VSG under VDD. The common gate runs in weak inversion (gm/ID 17) and the reference at
-gm/ID 8, so the common gate's VSG falls faster with temperature and takes about 100 mV from the follower
-between -20 and 85 C. On top of that, the hot corners need the highest codes, where both stacks carry the
-most current. Moving VCM down to 0.975 V was tried on the crossing and did not make the part trimmable.
+The cause was the NMOS follower of the X stage, which left saturation at the high codes that a hot part
+needs. Its drain sits the fold source's VSG less the common gate's VSG under VDD. The sources ran at gm/ID 8
+at L 4, so their Vdsat reached 282 mV at code 63, and the common gate, deep in weak inversion, lost VSG faster
+with temperature than the sources. The fold sources now run at L 2 and gm/ID 13, with a common gate of W 64
+and L 0.35, and the follower keeps about 96 mV at rest at code 63 at ss_hot_low (see Headroom). The
+results above are of that netlist.
 
-This crossing is listed in ``signoff/pending``. The mend is a common-gate bias that tracks the fold
-source's Vdsat over temperature (a replica branch at the common gate's own current density), after which
-this case becomes a row of the project's own.
+The case is kept as the project's own row cutoff_hot_low in ``signoff/ratlaf.toml``. It trims the part with
+the ss_cold and ff_hot corners moved to 85 C and 1.62 V, so the slow one also has res and cap high, which is
+harder than ss_hot_low. In the run of the README's table it picks code 56 and reads 1.993 MHz (slow) and
+code 23 with 2.017 MHz (fast). The slow, hot part with high capacitance is the one that comes closest to the
+top of the DAC.
