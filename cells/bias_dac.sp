@@ -17,7 +17,7 @@ XNBUF RBUF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w={14*(K+32)} l=4 nf={2*(K+3
 XNCD SUM IREF SUMLO VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * always-on offset, K units
-* Iu 87 nA, 12.4 nA/um, weak inversion, tt
+* Iu 88 nA, 12.6 nA/um, weak inversion, tt
 * L 4 for every unit: at L 2 the cascode's falling VDS over the code made the lowest steps 2 % larger
 * K is a whole number of units here; a half-width finger beside them would give K + 0.5
 XUK SUMLO IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w={7*K} l=4 nf={K} ad={2.03*K} as={2.03*K} pd={14.58*K} ps={14.58*K}
