@@ -53,9 +53,8 @@ DEVICES = {
     "MP_ta1": ("plvt", 16, 1, 2, "ta_diode", "ta_diode", "VDD", "VDD"),
     "MP_ta2": ("plvt", 16, 1, 2, "O", "ta_diode", "VDD", "VDD"),
 }
-# MIM: top plate, bottom plate, w, l; poly resistor: ends, body, w, l
+# MIM: top plate, bottom plate, w, l
 CAPS = {"C_comp": ("comp", "dvcc_out", 8, 8)}
-RESISTORS = {}
 PORTS = ["Y1", "Y2", "X", "Z", "O", "REF", "IB", "ID", "VDD", "VSS", "XF", "FB"]
 RAILS = {"nlvt": "VSS", "nnat": "VSS", "plvt": "VDD", "pfet": "VDD"}
 PMOS = ("plvt", "pfet")
@@ -136,7 +135,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "hvi": (75, 20),
-    "lvid": (81, 60), "rpm": (86, 20), "polyres": (66, 13), "met2pin": (69, 16), "boundary": (235, 4),
+    "lvid": (81, 60), "met2pin": (69, 16), "boundary": (235, 4),
 }
 
 # rules and pitches, um
@@ -370,45 +369,11 @@ class Capacitor:
         self.kind = "mim"
 
 
-class Resistor:
-    """High-resistance poly resistor as two equal bars in series, joined by metal at their right heads."""
-
-    def __init__(self, name):
-        plus, minus, _, w, l = RESISTORS[name]
-        s = self.shapes = Shapes()
-        head = 2.08
-        bar = l / 2
-        total = 2 * head + bar
-        shift = 2.5
-        rows = ((0.7, 0.0, plus), (2.3, shift, minus))
-        self.stripes = []
-        for y0, x0, net in rows:
-            s.add("poly", x0, y0, x0 + total, y0 + w)
-            s.add("polyres", x0 + head, y0, x0 + head + bar, y0 + w)
-            for lo, hi in ((x0 + 0.08, x0 + 2.08), (x0 + head + bar, x0 + head + bar + 2.0)):
-                s.add("licon", lo, y0 + (w - 0.19) / 2, hi, y0 + (w + 0.19) / 2)
-                s.add("li", lo - 0.08, y0, hi + 0.08, y0 + w)
-                for index in range(4):
-                    xm = lo + 0.165 + index * 0.5
-                    s.add("mcon", xm, y0 + (w - CUT) / 2, xm + CUT, y0 + (w + CUT) / 2)
-                s.add("met1", lo - 0.05, y0 + 0.05, hi + 0.05, y0 + w - 0.05)
-            self.stripes.append((x0 + 1.08, net, "met1", [], (y0 + 0.05, y0 + w - 0.05)))
-        (y_low, x_low, _), (y_high, x_high, _) = rows
-        s.add("met1", x_low + head + bar + 1.5, y_low + 0.05, x_high + head + bar + 0.5, y_high + w - 0.05)
-        s.add("rpm", -0.2, y_low - 0.46, shift + total + 0.2, y_high + w + 0.46)
-        s.add("psdm", -0.11, y_low - 0.11, shift + total + 0.11, y_high + w + 0.11)
-        s.add("npc", -0.095, y_low - 0.095, shift + total + 0.095, y_high + w + 0.095)
-        self.span = shift + total
-        self.left_edge = 0.0
-        self.height = y_high + w + 0.6
-        self.kind = "res"
-
-
 def element(item):
     if isinstance(item, tuple):
         item = item[0]
     if isinstance(item, str):
-        return Capacitor(item) if item in CAPS else Resistor(item)
+        return Capacitor(item)
     return Strip(item)
 
 
@@ -440,7 +405,7 @@ def build(path):
                 wells = {getattr(e, "bulk", None) for e in (previous, item) if e.kind in PMOS}
                 if len(wells) == 2:
                     gap = WELL_GAP + 0.36
-                if "mim" in (previous.kind, item.kind) or "res" in (previous.kind, item.kind):
+                if "mim" in (previous.kind, item.kind):
                     gap = 2.0
                 if "nnat" in (previous.kind, item.kind) and previous.kind != item.kind:
                     gap = 2.0
@@ -538,12 +503,12 @@ def build(path):
         body = max(item.height for _, item in placed)
         tracks = 0.3 + lanes_of_row[index] * LANE
         height = max(body, tracks)
-        if {item.kind for _, item in placed} & set(PMOS):
+        kinds = {item.kind for _, item in placed}
+        if kinds & set(PMOS):
             # a well as tall as the band would sit under the n-well spacing from the next row's tap line
             height = max(height, body + 1.05)
         bands.append((y, y + height))
         y += height + ROW_GAP
-        kinds = {item.kind for _, item in placed}
         following = {item.kind for _, item in rows[index + 1]} if index + 1 < len(rows) else kinds
         if kinds != following or kinds & set(PMOS):
             y += WELL_ROW_GAP
