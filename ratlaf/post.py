@@ -13,6 +13,7 @@ CODES = range(64)
 
 XLOOP_CODES = (0, 63)
 
+
 class PostError(RuntimeError):
     """Data missing or unreadable."""
 
@@ -32,7 +33,8 @@ def load(path, columns, rows=2):
     except ValueError as error:
         raise PostError(f"{path.name} is unreadable: {error}") from None
     if data.shape[0] < rows or data.shape[1] != columns:
-        raise PostError(f"{path.name}: {data.shape[1]} columns, expected {columns}")
+        raise PostError(f"{path.name}: {data.shape[0]} rows of {data.shape[1]} columns, expected at least "
+                        f"{rows} of {columns}")
     return data
 
 
