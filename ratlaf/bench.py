@@ -1,6 +1,7 @@
 """Command benches of the filter: each trims the part first, then simulates its own deck at the picked code."""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -49,6 +50,10 @@ class Corner:
         return path
 
 
+RIN = 1e3        # the mixer's output resistance
+CLOAD = 0.2e-12  # the next stage's gate
+
+
 def testbench(corner, header=None, vin="DC {vcm} AC 1", netlist=None):
     """Pin drive and load of the top, as the chip drives it."""
     header = header or corner.header
@@ -60,9 +65,9 @@ def testbench(corner, header=None, vin="DC {vcm} AC 1", netlist=None):
         ".param code=32",
         "* mixer output, 1 kOhm",
         f"Vin vin_source 0 {vin}",
-        "Rin vin_source vin 1k",
+        f"Rin vin_source vin {RIN:g}",
         "* next stage's gate",
-        "Cload vout 0 0.2p",
+        f"Cload vout 0 {CLOAD:g}",
         "Xlpf vin vout vcm iref d0 d1 d2 d3 d4 d5 vdd 0 ratlaf_lpf",
     ]
     return "\n".join(lines)
@@ -182,19 +187,27 @@ def bench_thd(corner):
     raise SimulationError(f"output did not reach {1000 * THD_OUT_PP:g} mVpp within 1% in {THD_TRIES} runs")
 
 
+def output_noise(corner, code, name="noise"):
+    """Output noise from 1 kHz to 4 MHz, Vrms; the density is left in NAME_density.dat."""
+    # KLU breaks .noise, so this deck keeps ngspice's default solver
+    control = [f"alterparam code={code}", "reset", "noise v(vout) Vin dec 50 1k 4meg",
+               "setplot noise1", "set wr_singlescale", "set wr_vecnames",
+               f"wrdata {name}_density.dat onoise_spectrum",
+               "setplot noise2", "print onoise_total"]
+    log = run(corner, name, testbench(corner), "\n".join(control))
+    match = re.search(r"(?m)^onoise_total\s*=\s*([-+0-9.eE]+)", log)
+    if not match:
+        raise SimulationError(f"{name}: onoise_total missing from the log")
+    return float(match.group(1))
+
+
 def bench_noise(corner):
     code, reason = trim_part(corner)
     if code is None:
         return refused(reason)
-    # KLU breaks .noise, so this deck keeps ngspice's default solver
-    control = [f"alterparam code={code}", "reset", "noise v(vout) Vin dec 50 1k 4meg",
-               "setplot noise2", "print onoise_total"]
-    log = run(corner, "noise", testbench(corner), "\n".join(control))
-    match = re.search(r"(?m)^onoise_total\s*=\s*([-+0-9.eE]+)", log)
-    if not match:
-        raise SimulationError("noise: onoise_total missing from the log")
+    vn = output_noise(corner, code)
     print(f"code = {code}")
-    print(f"vn_uvrms = {float(match.group(1)) * 1e6:.2f}")
+    print(f"vn_uvrms = {vn * 1e6:.2f}")
     return 0
 
 
@@ -323,8 +336,234 @@ def bench_headroom(corner):
     return 0
 
 
+# ---- the model's bench: the cell benches at the picked code's bias, the model beside the transistors ----
+CELL_BENCHES = ROOT / "benches" / "cell"
+MODEL_CELL_DECKS = ("rx", "ports", "noise")
+DAC_DEVICE = "@m.xlpf.xdac.xc{pin}.msky130_fd_pr__nfet_01v8_lvt[id]"
+DAC_PINS = ("ib1", "ib2", "ib3", "ib4", "id1", "id2", "id3", "id4")
+DAC_BUFFER = "@m.xlpf.xdac.xncb.msky130_fd_pr__nfet_03v3_nvt[id]"
+REF_PORT = ROOT / "benches" / "blocks" / "ref_port.sp"
+
+
+def ref_port(corner, ibuf):
+    """The reference buffer's output impedance at REF (R + sL at 2 MHz) and its open-circuit noise."""
+    title, _, body = REF_PORT.read_text().partition("\n")
+    body = replace_once(body, r"^\.param ibuf=.*$", f".param ibuf={ibuf:.6e}", REF_PORT.name)
+    deck = corner.folder / "ref_port.sp"
+    deck.write_text(f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{body}")
+    log = ngspice(corner, deck)
+    values = printed(log)
+    missing = [name for name in ("ref_r_ohm", "ref_l_nh") if name not in values]
+    if missing:
+        raise SimulationError(f"ref_port: {', '.join(missing)} not printed")
+    noise = read_columns(corner.folder / "ref_noise", 2)
+    return {"ref_r": values["ref_r_ohm"], "ref_l": values["ref_l_nh"] * 1e-9,
+            "ref_noise_freq": noise[:, 0], "ref_noise": noise[:, 1]}
+
+
+DAC_NOISE = ROOT / "benches" / "blocks" / "dac_noise.sp"
+
+
+def dac_noise(corner, code):
+    """The DAC's current noise at one code as a share of its current: shared by all outputs, and each one's own."""
+    title, _, body = DAC_NOISE.read_text().partition("\n")
+    body = replace_once(body, r"^\.include \$ROOT/benches/pins\.sp$", f".include {PINS}", DAC_NOISE.name)
+    body = replace_once(body, r"^\.param code=32$", f".param code={code}", DAC_NOISE.name)
+    deck = corner.folder / "dac_noise.sp"
+    deck.write_text(f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{body}")
+    ngspice(corner, deck)
+    whole = read_columns(corner.folder / "dac_noise", 2)
+    apart = read_columns(corner.folder / "dac_noise_apart", 2)
+    if whole.shape != apart.shape or not np.allclose(whole[:, 0], apart[:, 0]):
+        raise SimulationError("dac_noise: the two densities are on different frequencies")
+    # IB1 - IB2 holds twice one output's own noise power and none of the shared part
+    own = apart[:, 1] ** 2 / 2
+    return {"bias_noise_freq": whole[:, 0], "bias_common": np.sqrt(np.maximum(whole[:, 1] ** 2 - own, 0.0)),
+            "bias_own": np.sqrt(own)}
+
+
+def ngspice(corner, deck):
+    """Runs a finished deck in the bench's folder and returns its log."""
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder, capture_output=True,
+                                text=True, timeout=SIM_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck.name}: ngspice did not finish in {SIM_TIMEOUT} s") from None
+    log = result.stdout + result.stderr
+    deck.with_suffix(".log").write_text(log)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|singular matrix", log):
+        raise SimulationError(f"{deck.name}: ngspice failed, see {deck.with_suffix('.log').name}")
+    return log
+
+
+def replace_once(text, pattern, replacement, what):
+    changed, count = re.subn(pattern, lambda _: replacement, text, flags=re.M)
+    if count != 1:
+        raise SimulationError(f"{what}: expected one match of {pattern!r}, found {count}")
+    return changed
+
+
+def printed(log):
+    """Every 'name = number' line of an ngspice log."""
+    values = {}
+    for name, value in re.findall(r"(?m)^([a-z][a-z0-9_]*) = ([-+0-9.eE]+|nan|inf)\s*$", log):
+        values[name] = float(value)
+    return values
+
+
+def cell_deck(corner, bench, code, ibias, idbias):
+    """A cell bench under benches/cell/ at one code, its bias currents set to what the DAC gives there."""
+    text = (CELL_BENCHES / f"{bench}.sp").read_text()
+    title, _, body = text.partition("\n")
+    drive = (CELL_BENCHES / "drive.sp").read_text()
+    drive = replace_once(drive, r"^\.param ibias=.*$", f".param ibias={ibias:.6e}", "drive.sp")
+    drive = replace_once(drive, r"^\.param idbias=.*$", f".param idbias={idbias:.6e}", "drive.sp")
+    # the DAC current read in the top already holds what its output resistance adds, so the
+    # bench's 10 MOhm stand-ins would count it twice
+    for pin in ("ib", "id"):
+        drive = replace_once(drive, rf"^R{pin} {pin} 0 10Meg$", f"* R{pin}: in the measured DAC current",
+                             "drive.sp")
+    body = replace_once(body, r"^\.include \$ROOT/benches/cell/drive\.sp$", drive, f"{bench}.sp")
+    body = replace_once(body, r"^set codes = \( 0 32 63 \)$", f"set codes = ( {code} )", f"{bench}.sp")
+    deck = corner.folder / f"cell_{bench}.sp"
+    deck.write_text(f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{body}")
+    log = ngspice(corner, deck)
+    suffix = f"_{code}"
+    return {name[:-len(suffix)]: value for name, value in printed(log).items() if name.endswith(suffix)}
+
+
+def dac_currents(corner, code):
+    """The DAC's eight cell currents and the buffer's at one code, from the top's operating point."""
+    vectors = [DAC_DEVICE.format(pin=pin) for pin in DAC_PINS] + [DAC_BUFFER]
+    control = [f"alterparam code={code}", "reset", "op"]
+    control += [f"print {vector}" for vector in vectors]
+    log = run(corner, "dac_op", testbench(corner), "\n".join(control))
+    currents = []
+    for vector in vectors:
+        match = re.search(rf"(?m)^{re.escape(vector)}\s*=\s*([-+0-9.eE]+)", log)
+        if not match:
+            raise SimulationError(f"dac_op: {vector} missing from the log")
+        currents.append(float(match.group(1)))
+    if not all(value > 0 for value in currents):
+        raise SimulationError(f"dac_op: a DAC output current is not positive: {currents}")
+    return currents[:4], currents[4:8], currents[8]
+
+
+def top_passives(corner):
+    """The top's four capacitor branches at the corner (a series R and C at 2 MHz) and its state wire loads."""
+    text = TOP.read_text()
+    lines = ["* the top's capacitor branches alone, each driven at its top", f".include {corner.header}"]
+    for k in range(1, 5):
+        resistor = re.search(rf"(?m)^XRC{k} \S+ \S+ \S+ (sky130\S+ .*)$", text)
+        capacitor = re.search(rf"(?m)^XC{k} \S+ \S+ (sky130\S+ .*)$", text)
+        if not resistor or not capacitor:
+            raise SimulationError(f"{TOP.name}: branch {k} (XRC{k}, XC{k}) not found")
+        lines += [f"Vb{k} b{k} 0 DC 0 AC 1", f"XRC{k} b{k} m{k} 0 {resistor.group(1)}",
+                  f"XC{k} m{k} 0 {capacitor.group(1)}"]
+    control = ["ac lin 1 2meg 2meg"]
+    for k in range(1, 5):
+        control += [f"let z{k} = -1/i(vb{k})", f"let r{k} = real(z{k})",
+                    f"let c{k} = -1/(2*pi*2e6*imag(z{k}))", f"print r{k} c{k}"]
+    log = run(corner, "passives", "\n".join(lines), "\n".join(control))
+    values = printed(log)
+    branches = []
+    for k in range(1, 5):
+        if f"r{k}" not in values or f"c{k}" not in values:
+            raise SimulationError(f"passives: branch {k} not printed")
+        branches.append({"r": values[f"r{k}"], "c": values[f"c{k}"]})
+    wires = []
+    for node in ("VI1", "V2", "VI3", "VOUT", "REF"):
+        match = re.search(rf"(?m)^Cw_\w+ {node} VSS ([0-9.]+)f$", text)
+        if not match:
+            raise SimulationError(f"{TOP.name}: no wire load on {node}")
+        wires.append(float(match.group(1)) * 1e-15)
+    return branches, wires[:4], wires[4]
+
+
+def cell_parameters(corner, code, ibias, idbias):
+    """The model's parameters of one cell at one code's bias, from the cell benches."""
+    rx = cell_deck(corner, "rx", code, ibias, idbias)
+    ports = cell_deck(corner, "ports", code, ibias, idbias)
+    cell_deck(corner, "noise", code, ibias, idbias)
+    try:
+        params = {
+            "rx": rx["rx_kohm"] * 1e3, "alpha": rx["alpha"], "beta": rx["beta"], "lag_deg": rx["cell_lag_deg"],
+            "gm": rx["gm_us"] * 1e-6, "gm_lag_deg": rx["gm_lag_deg"],
+            "gz": ports["gz_2meg_us"] * 1e-6, "cz": ports["cz_ff"] * 1e-15,
+            "gz_open": ports["gz_open_2meg_us"] * 1e-6, "cz_open": ports["cz_open_ff"] * 1e-15,
+            "go": ports["go_us"] * 1e-6, "co": ports["co_ff"] * 1e-15,
+            "cy1": ports["cy1_ff"] * 1e-15, "cy2": ports["cy2_ff"] * 1e-15,
+            "iz_rest": ports["iz_rest_na"] * 1e-9, "io_rest": ports["io_rest_na"] * 1e-9,
+        }
+    except KeyError as missing:
+        raise SimulationError(f"cell benches at code {code}: {missing.args[0]} was not printed") from None
+    lossless = read_columns(corner.folder / f"noise_z_{code}", 2)
+    lossy = read_columns(corner.folder / f"noise_zo_{code}", 2)
+    if lossless.shape != lossy.shape or not np.allclose(lossless[:, 0], lossy[:, 0]):
+        raise SimulationError("cell noise: the two densities are on different frequencies")
+    params.update(noise_freq=lossless[:, 0], noise_lossless=lossless[:, 1], noise_lossy=lossy[:, 1])
+    bias = read_columns(corner.folder / f"bias_{code}", 5)
+    params.update(bias_freq=bias[:, 0], iz_bias_re=bias[:, 1], iz_bias_im=bias[:, 2], io_bias_re=bias[:, 3],
+                  io_bias_im=bias[:, 4])
+    return params
+
+
+def bench_model(corner):
+    from ratlaf import model
+    code, reason = trim_part(corner)
+    if code is None:
+        raise SimulationError(f"the trim refused the part, so it has no code to compare at: {reason}")
+    # the transistors at the picked code, to 100 MHz for the datasheet's curve
+    freq, gain = ac_gain(corner, "transistors", [code], "10k", "100meg", 100)[code]
+    fc = measure.cutoff(freq, gain)
+    vn = output_noise(corner, code, "transistor_noise")
+    ib, idd, ibuf = dac_currents(corner, code)
+    ibias, idbias = float(np.mean(ib)), float(np.mean(idd))
+    spread = 100 * (max(ib + idd) - min(ib + idd)) / ibias
+    cell = model.Cell.from_dict(cell_parameters(corner, code, ibias, idbias), "cell")
+    branches, wires, ref_wire = top_passives(corner)
+    top = model.Top.from_dict({"branches": branches, "wires": wires, "rs": RIN, "cload": CLOAD,
+                               "temp": corner.temp, "ref_wire": ref_wire, **ref_port(corner, ibuf),
+                               **dac_noise(corner, code)})
+    lpf = model.Filter([cell] * 4, top)
+    figures = lpf.figures()
+    model_freq = np.logspace(4, 8, 401)
+    np.savetxt(corner.folder / "model_response.dat",
+               np.column_stack([model_freq, lpf.gain_db(model_freq)]), header="frequency gain_db", comments="")
+    noise_freq = np.logspace(3, math.log10(4e6), 183)
+    np.savetxt(corner.folder / "model_noise_density.dat",
+               np.column_stack([noise_freq, lpf.noise_density(noise_freq)]), header="frequency vn_density",
+               comments="")
+    (corner.folder / "model_params.json").write_text(json.dumps(
+        {"corner": corner.name, "code": code, "ibias": ibias, "idbias": idbias, "cell": cell.to_dict(),
+         "top": top.to_dict()}, indent=1))
+    print("# cell benches run at the picked code: " + ", ".join(MODEL_CELL_DECKS) + "; REF from " + REF_PORT.name
+          + ", the DAC's noise from " + DAC_NOISE.name)
+    print(f"# DAC at code {code}: IB {ibias * 1e6:.4f} uA, ID {idbias * 1e6:.4f} uA, outputs within {spread:.3f} %,"
+          f" IBUF {ibuf * 1e6:.3f} uA")
+    print(f"# REF: {top.ref_r:.1f} Ohm + {top.ref_l * 1e6:.2f} uH")
+    print(f"# cell: Rx {cell.rx / 1e3:.4f} kOhm, alpha {cell.alpha:.4f}, beta {cell.beta:.4f}, "
+          f"gm Rx {cell.gm * cell.rx:.4f}, lag {cell.lag_deg:.3f} deg")
+    print(f"code = {code}")
+    print(f"fc_mhz = {fc / 1e6:.4f}")
+    print(f"model_fc_mhz = {figures['fc_hz'] / 1e6:.4f}")
+    print(f"fc_err_pct = {100 * abs(figures['fc_hz'] / fc - 1):.3f}")
+    print(f"gain_db = {measure.gain_at(freq, gain, 100e3):.3f}")
+    print(f"model_gain_db = {figures['gain_db']:.3f}")
+    print(f"peak_db = {measure.peaking(freq, gain):.3f}")
+    print(f"model_peak_db = {figures['peak_db']:.3f}")
+    print(f"atten_4mhz_db = {measure.attenuation(freq, gain, 4e6):.3f}")
+    print(f"model_atten_4mhz_db = {figures['atten_4mhz_db']:.3f}")
+    print(f"vn_uvrms = {vn * 1e6:.2f}")
+    print(f"model_vn_uvrms = {lpf.noise() * 1e6:.2f}")
+    print(f"model_vos_mv = {lpf.offset() * 1e3:.3f}")
+    print(f"gm_rx = {cell.gm * cell.rx:.4f}")
+    return 0
+
+
 BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "tones": bench_tones,
-           "drift": bench_drift, "headroom": bench_headroom}
+           "drift": bench_drift, "headroom": bench_headroom,
+           "model": bench_model}
 
 
 def main(argv=None):
@@ -334,7 +573,7 @@ def main(argv=None):
     try:
         corner = Corner()
         return BENCHES[args.bench](corner)
-    except (SimulationError, measure.MeasureError) as error:
+    except (SimulationError, measure.MeasureError, ValueError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
 

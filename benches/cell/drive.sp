@@ -4,6 +4,10 @@
 .param kdac=23
 .param code=32
 .param ibias={5u*(kdac+code)/(kdac+32)}
+* the ID input takes the same current from the DAC
+.param idbias={ibias}
+* AC share of both bias currents, 1 for a bench that reads the cell's response to its bias
+.param bias_ac=0
 
 * supply through its bond and wiring
 Vsupply vdd_source 0 {vdd}
@@ -15,9 +19,9 @@ Rref ref_source ref 30
 Cw_ref ref 0 50f
 
 * bias currents drawn by the DAC's cascoded NMOS outputs
-Iib ib 0 {ibias}
+Iib ib 0 DC {ibias} AC {bias_ac*ibias}
 Rib ib 0 10Meg
 Cib ib 0 0.1p
-Iid id 0 {ibias}
+Iid id 0 DC {idbias} AC {bias_ac*idbias}
 Rid id 0 10Meg
 Cid id 0 0.1p

@@ -15,7 +15,8 @@ Xdut y1 y2 x z o ref ib id vdd 0 xf xf dvcccta_core
 .control
 set num_threads=1
 set worst = 1e6
-foreach code 0 32 63
+set codes = ( 0 32 63 )
+foreach code $codes
   alterparam code = $code
   reset
 
