@@ -411,8 +411,8 @@ def printed(log):
     return values
 
 
-def cell_deck(corner, bench, code, ibias, idbias):
-    """A cell bench under benches/cell/ at one code, its bias currents set to what the DAC gives there."""
+def cell_deck_text(bench, code, ibias, idbias, header, netlist):
+    """The text of a cell bench under benches/cell/ at one code, its bias currents set to the DAC's there."""
     text = (CELL_BENCHES / f"{bench}.sp").read_text()
     title, _, body = text.partition("\n")
     drive = (CELL_BENCHES / "drive.sp").read_text()
@@ -425,8 +425,13 @@ def cell_deck(corner, bench, code, ibias, idbias):
                              "drive.sp")
     body = replace_once(body, r"^\.include \$ROOT/benches/cell/drive\.sp$", drive, f"{bench}.sp")
     body = replace_once(body, r"^set codes = \( 0 32 63 \)$", f"set codes = ( {code} )", f"{bench}.sp")
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def cell_deck(corner, bench, code, ibias, idbias):
+    """Runs a cell bench at one code's bias; returns its figures at that code, the suffix taken off."""
     deck = corner.folder / f"cell_{bench}.sp"
-    deck.write_text(f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{body}")
+    deck.write_text(cell_deck_text(bench, code, ibias, idbias, corner.header, corner.netlist))
     log = ngspice(corner, deck)
     suffix = f"_{code}"
     return {name[:-len(suffix)]: value for name, value in printed(log).items() if name.endswith(suffix)}
