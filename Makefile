@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/ratlaf.toml
 
-.PHONY: all gmid headers response test check signoff cases headroom crossings clean layout layout-png
+.PHONY: all gmid headers response test check signoff cases headroom crossings clean layout layout-png records datasheet
 
 # main job: the filter at typical, trimmed, its response printed and plotted
 all: gmid headers response layout
@@ -23,6 +23,8 @@ check: test signoff
 
 # every configuration: the filter (kind models) and the drawn core (kind analog)
 signoff: layout
+	mkdir -p build/signoff
+	echo "signoff run of $$(git rev-parse --short HEAD 2>/dev/null || echo 'an unversioned tree') on $$(date -u +%Y-%m-%d)" > build/signoff/ratlaf.run
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/dvcccta.toml
 
@@ -54,3 +56,12 @@ layout:
 
 layout-png: layout
 	$(PYTHON) layout/plot.py build/layout/dvcccta_core.gds doc/dvcccta_layout.png
+
+# the model's long records (THD against level, cutoff against temperature, peaking yield at ss_cold),
+# outside CI, from the last 'make signoff' run; about ten minutes on six cores
+records:
+	$(PYTHON) -m ratlaf.records --run build/signoff/ratlaf/spec --out build/records --jobs 6
+
+# the datasheet's curves in doc/, from that run and the records
+datasheet:
+	$(PYTHON) doc/plots.py --run build/signoff/ratlaf/spec --records build/records --stamp build/signoff/ratlaf.run --out doc

@@ -237,3 +237,21 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
    * - Runs of one bench at several corners started together left no figures.
      - ``signoff sim`` empties the bench's own folder under build/signoff at the start of every run.
      - One corner at a time in a tree, or each corner in its own copy of the tree.
+   * - The first filter model read the cutoff 1.2, 0.8 and 1.9 % above the transistors (tt, ss_cold,
+       ff_hot; model bench, extracted core). A single lossless integrator on its capacitor gave 1.7 % more
+       gain at 1 and 2 MHz than the model built from the same cell's benches.
+     - The cell benches hang a 10 MOhm stand-in for the DAC's output resistance on IB and ID. Fed the DAC
+       current read in the top, which already holds that resistance's share, the bench added about 0.1 uA
+       (2.4 %) to the cell's bias, and Rx fell by 1.4 %.
+     - The model bench drops the two stand-ins when it runs a cell bench at the DAC's measured currents
+       (``test_the_cell_benches_keep_the_lines_the_model_bench_sets``). REF from the reference buffer
+       (85 Ohm and 5.7 uH at 2 MHz at tt) then took the rest: the cutoff error is 0.07, 0.28 and 0.20 %.
+   * - The model's output noise fell 12 % short of the transistors' between 300 kHz and 1 MHz (tt), with
+       every cell's own share within 1 % of its device contributions.
+     - The DAC's noise that all outputs share (its output reference and offset devices) moves every
+       cell's bias together. At 1 kHz a unit share of bias moves the Z current by 0.54 uA (code 32, tt), but
+       by 4.2 uA at 1 MHz: above about 30 kHz the fold's two paths to Z no longer cancel. The DAC gave 24 %
+       of the output noise power at 500 kHz (ngspice's device contributions of the trimmed top).
+     - The ports bench reads the Z and O currents' response to the bias over frequency and a DAC bench its
+       shared and own noise; the model adds them: 163.4 against 164.0 uVrms at tt. The fold's imbalance
+       stays as it is: the noise row holds with 55 uVrms to spare at ff_hot.

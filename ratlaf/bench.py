@@ -411,10 +411,8 @@ def printed(log):
     return values
 
 
-def cell_deck_text(bench, code, ibias, idbias, header, netlist):
-    """The text of a cell bench under benches/cell/ at one code, its bias currents set to the DAC's there."""
-    text = (CELL_BENCHES / f"{bench}.sp").read_text()
-    title, _, body = text.partition("\n")
+def drive_text(ibias, idbias):
+    """The cell benches' drive with its bias currents set to what the DAC gives."""
     drive = (CELL_BENCHES / "drive.sp").read_text()
     drive = replace_once(drive, r"^\.param ibias=.*$", f".param ibias={ibias:.6e}", "drive.sp")
     drive = replace_once(drive, r"^\.param idbias=.*$", f".param idbias={idbias:.6e}", "drive.sp")
@@ -423,6 +421,14 @@ def cell_deck_text(bench, code, ibias, idbias, header, netlist):
     for pin in ("ib", "id"):
         drive = replace_once(drive, rf"^R{pin} {pin} 0 10Meg$", f"* R{pin}: in the measured DAC current",
                              "drive.sp")
+    return drive
+
+
+def cell_deck_text(bench, code, ibias, idbias, header, netlist):
+    """The text of a cell bench under benches/cell/ at one code, its bias currents set to the DAC's there."""
+    text = (CELL_BENCHES / f"{bench}.sp").read_text()
+    title, _, body = text.partition("\n")
+    drive = drive_text(ibias, idbias)
     body = replace_once(body, r"^\.include \$ROOT/benches/cell/drive\.sp$", drive, f"{bench}.sp")
     body = replace_once(body, r"^set codes = \( 0 32 63 \)$", f"set codes = ( {code} )", f"{bench}.sp")
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
@@ -513,15 +519,10 @@ def cell_parameters(corner, code, ibias, idbias):
     return params
 
 
-def bench_model(corner):
+def model_at(corner, code):
+    """The model of the part at one corner and code: the DAC's currents from the top, the cell benches at
+    that bias (one cell for all four), the top's passives, REF and the DAC's noise."""
     from ratlaf import model
-    code, reason = trim_part(corner)
-    if code is None:
-        raise SimulationError(f"the trim refused the part, so it has no code to compare at: {reason}")
-    # the transistors at the picked code, to 100 MHz for the datasheet's curve
-    freq, gain = ac_gain(corner, "transistors", [code], "10k", "100meg", 100)[code]
-    fc = measure.cutoff(freq, gain)
-    vn = output_noise(corner, code, "transistor_noise")
     ib, idd, ibuf = dac_currents(corner, code)
     ibias, idbias = float(np.mean(ib)), float(np.mean(idd))
     spread = 100 * (max(ib + idd) - min(ib + idd)) / ibias
@@ -530,7 +531,19 @@ def bench_model(corner):
     top = model.Top.from_dict({"branches": branches, "wires": wires, "rs": RIN, "cload": CLOAD,
                                "temp": corner.temp, "ref_wire": ref_wire, **ref_port(corner, ibuf),
                                **dac_noise(corner, code)})
-    lpf = model.Filter([cell] * 4, top)
+    return model.Filter([cell] * 4, top), ibias, idbias, ibuf, spread
+
+
+def bench_model(corner):
+    code, reason = trim_part(corner)
+    if code is None:
+        raise SimulationError(f"the trim refused the part, so it has no code to compare at: {reason}")
+    # the transistors at the picked code, to 100 MHz for the datasheet's curve
+    freq, gain = ac_gain(corner, "transistors", [code], "10k", "100meg", 100)[code]
+    fc = measure.cutoff(freq, gain)
+    vn = output_noise(corner, code, "transistor_noise")
+    lpf, ibias, idbias, ibuf, spread = model_at(corner, code)
+    cell, top = lpf.cells[0], lpf.top
     figures = lpf.figures()
     model_freq = np.logspace(4, 8, 401)
     np.savetxt(corner.folder / "model_response.dat",
@@ -563,6 +576,8 @@ def bench_model(corner):
     print(f"model_vn_uvrms = {lpf.noise() * 1e6:.2f}")
     print(f"model_vos_mv = {lpf.offset() * 1e3:.3f}")
     print(f"gm_rx = {cell.gm * cell.rx:.4f}")
+    # a lossy integrator's DC gain is alpha beta / (gm Rx); the ladder's unit terminations want it at one
+    print(f"term_ratio = {cell.gm * cell.rx / (cell.alpha * cell.beta):.4f}")
     return 0
 
 

@@ -1,0 +1,248 @@
+"""Long records from the model, too long for CI: THD against output level, the cutoff against temperature
+after one trim at 27 C, and the peaking yield at ss_cold from mismatch samples of the cell benches.
+
+Each record reads one signoff run of the filter (its model bench's folder at each corner: header, netlist
+with the extracted core, trimmed code and parameters) and writes CSV files for the datasheet. Every task
+runs in its own folder with one ngspice thread, and the mismatch samples use fixed seeds.
+"""
+
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from ratlaf import bench, measure, model, post
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+THD_FREQ = 300e3
+LEVELS_MVPP = (50, 75, 100, 150, 200, 250, 300, 400)
+HARMONICS = 5
+TEMPS = (-20, 0, 27, 50, 85)
+YIELD_CORNER = "ss_cold"
+YIELD_PARTS = 40
+DAC_SEED = 5000     # part p draws its DAC and top at seed DAC_SEED + p
+CELL_SEED = 10000   # and its cell k (1..4) at seed CELL_SEED + 4 p + k
+
+
+class RecordError(RuntimeError):
+    """A record that cannot be made from the run."""
+
+
+def corner_of(run, name, folder, temp=None, seed=None):
+    """A bench corner from the run's model folder, optionally at another temperature or mismatch seed."""
+    source = run / "model" / name
+    header = source / "header.spice"
+    netlist = source / "cells.spice"
+    for path in (header, netlist, source / "model_params.json"):
+        if not path.exists():
+            raise RecordError(f"{path} is missing: run 'signoff run signoff/ratlaf.toml' first")
+    text = header.read_text()
+    vdd = re.search(r"(?m)^\.param vdd=([0-9.]+)", text)
+    base_temp = re.search(r"(?m)^\.temp\s+(\S+)", text)
+    if not vdd or not base_temp:
+        raise RecordError(f"{header}: no vdd or temperature")
+    folder.mkdir(parents=True, exist_ok=True)
+    if temp is not None:
+        text = re.sub(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", text)
+    if seed is not None:
+        text, switched = re.subn(r"(?m)^\.param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1", text)
+        text, seeded = re.subn(r"(?m)^\.option seed=\d+", f".option seed={seed}", text)
+        if switched != 1 or seeded != 1:
+            raise RecordError(f"{header}: cannot switch mismatch on")
+    local = folder / "header.spice"
+    local.write_text(text)
+    environ = {"SIGNOFF_HEADER": str(local), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
+               "SIGNOFF_VDD": vdd.group(1), "SIGNOFF_TEMP": str(temp if temp is not None else base_temp.group(1)),
+               "SIGNOFF_CORNER": name}
+    return bench.Corner(environ)
+
+
+def run_params(run, name):
+    return json.loads((run / "model" / name / "model_params.json").read_text())
+
+
+def filter_of(params):
+    return model.Filter([model.Cell.from_dict(params["cell"])] * 4, model.Top.from_dict(params["top"]))
+
+
+# ---- THD against output level ----
+
+def harmonic_deck(corner, code, ibias, idbias, drives, stop):
+    """Each cell's X stage with its two Y inputs driven as the model's phasors place them (Z and O held at REF),
+    and the lossy cells' transconductors with their Z driven likewise."""
+    lines = ["Ratlaf DVCCCTA cells driven as the filter model places them at 300 kHz",
+             f".include {corner.header}", f".include {corner.netlist}", bench.drive_text(ibias, idbias),
+             f".param code={code}", ".options reltol=1e-4"]
+
+    def sine(name, node, phasor):
+        # Re(P exp(j w t)) = |P| sin(w t + arg P + 90 degrees)
+        return (f"{name} {node} 0 DC {{vcm}} SIN({{vcm}} {abs(phasor):.6e} {THD_FREQ:g} 0 0 "
+                f"{math.degrees(np.angle(phasor)) + 90:.4f})")
+
+    saved = []
+    for k, (y1, y2, z) in enumerate(drives, start=1):
+        # the first cell takes the drive's own bias sources
+        ib, idd = ("ib", "id") if k == 1 else (f"ib_{k}", f"id_{k}")
+        lines += [sine(f"Vy1_{k}", f"y1_{k}", y1),
+                  sine(f"Vy2_{k}", f"y2_{k}", y2) if y2 is not None else f"Vy2_{k} y2_{k} ref 0",
+                  f"Vz_{k} z_{k} ref 0", f"Vo_{k} o_{k} ref 0",
+                  f"Xc_{k} y1_{k} y2_{k} ref z_{k} o_{k} ref {ib} {idd} vdd 0 xf_{k} xf_{k} dvcccta_core"]
+        if k > 1:
+            lines += [f"Iib_{k} ib_{k} 0 {{ibias}}", f"Iid_{k} id_{k} 0 {{idbias}}"]
+        saved.append(f"i(vz_{k})")
+        if z is not None:
+            lines += [sine(f"Vt_{k}", f"zt_{k}", z), f"Vot_{k} ot_{k} ref 0",
+                      f"Xt_{k} ref ref ref zt_{k} ot_{k} ref ibt_{k} idt_{k} vdd 0 xft_{k} xft_{k} dvcccta_core",
+                      f"Iibt_{k} ibt_{k} 0 {{ibias}}", f"Iidt_{k} idt_{k} 0 {{idbias}}"]
+            saved.append(f"i(vot_{k})")
+    control = ["set num_threads=1", "save " + " ".join(s.replace("i(", "").replace(")", "#branch") for s in saved),
+               f"tran 5n {stop:.6g} 0 5n", "set wr_singlescale", "set wr_vecnames",
+               "wrdata harmonics " + " ".join(saved)]
+    deck = corner.folder / "harmonics.sp"
+    deck.write_text("\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    bench.ngspice(corner, deck)
+    return bench.read_columns(corner.folder / "harmonics", 1 + len(saved)), saved
+
+
+def thd_task(run, name, level_mvpp, folder):
+    params = run_params(run, name)
+    lpf = filter_of(params)
+    corner = corner_of(run, name, folder)
+    w = 2 * math.pi * THD_FREQ
+    gain = lpf.response([THD_FREQ])[0]
+    amplitude = level_mvpp / 2000 / abs(gain)
+    source = np.zeros(6, dtype=complex)
+    source[model.VIN] = amplitude / lpf.top.rs
+    nodes = np.linalg.solve(lpf.matrix(1j * w), source)
+    drives = []
+    for k in range(4):
+        plus, minus = model.INPUTS[k]
+        drives.append((nodes[plus], None if minus == model.REF else nodes[minus],
+                       nodes[k + 1] if model.LOSSY[k] else None))
+    periods = 4
+    data, saved = harmonic_deck(corner, params["code"], params["ibias"], params["idbias"], drives,
+                                (periods + 2) / THD_FREQ)
+    time = data[:, 0]
+    injected = {n: np.zeros(6, dtype=complex) for n in range(2, HARMONICS + 1)}
+    column = 1
+    for k in range(4):
+        for _ in range(2 if model.LOSSY[k] else 1):
+            harmonics = post.phasors(time, data[:, column], THD_FREQ, periods, HARMONICS)
+            for n in range(2, HARMONICS + 1):
+                injected[n][k + 1] += harmonics[n - 1]
+            column += 1
+    out = {n: np.linalg.solve(lpf.matrix(1j * n * w), injected[n])[model.VOUT] for n in injected}
+    fundamental = abs(nodes[model.VOUT])
+    distortion = math.sqrt(sum(abs(v) ** 2 for v in out.values()))
+    return {"corner": name, "vout_pp_mv": level_mvpp, "vout_pp_model_mv": 2000 * fundamental,
+            "thd_db": 20 * math.log10(distortion / fundamental),
+            "hd2_db": 20 * math.log10(abs(out[2]) / fundamental), "hd3_db": 20 * math.log10(abs(out[3]) / fundamental)}
+
+
+# ---- cutoff against temperature, trimmed once at 27 C ----
+
+def drift_code(run, name):
+    """The code that the drift bench's trim at 27 C picked at this corner."""
+    folders = sorted((run / "drift").glob(f"{name}_temp_*"))
+    codes = set()
+    for folder in folders:
+        match = re.search(r"(?m)^code = (\d+)$", (folder / "command.log").read_text())
+        if match:
+            codes.add(int(match.group(1)))
+    if len(codes) != 1:
+        raise RecordError(f"drift bench at {name}: expected one code trimmed at 27 C, found {sorted(codes)}")
+    return codes.pop()
+
+
+def drift_task(run, name, temp, code, folder):
+    corner = corner_of(run, name, folder, temp=temp)
+    lpf = bench.model_at(corner, code)[0]
+    fc = lpf.figures()["fc_hz"]
+    return {"corner": name, "temp": temp, "code": code, "fc_mhz": fc / 1e6,
+            "fc_dev_pct": 100 * abs(fc / model.F0 - 1)}
+
+
+# ---- peaking yield at ss_cold from mismatch samples ----
+
+def yield_task(run, part, folder):
+    params = run_params(run, YIELD_CORNER)
+    code, top = params["code"], model.Top.from_dict(params["top"])
+    nominal = params["cell"]
+    top_corner = corner_of(run, YIELD_CORNER, folder / "dac", seed=DAC_SEED + part)
+    ib, idd, _ = bench.dac_currents(top_corner, code)
+    cells = []
+    for k in range(4):
+        corner = corner_of(run, YIELD_CORNER, folder / f"cell{k + 1}", seed=CELL_SEED + 4 * part + k + 1)
+        rx = bench.cell_deck(corner, "rx", code, ib[k], idd[k])
+        ports = bench.cell_deck(corner, "ports", code, ib[k], idd[k])
+        cell = dict(nominal)
+        cell.update(rx=rx["rx_kohm"] * 1e3, alpha=rx["alpha"], beta=rx["beta"], lag_deg=rx["cell_lag_deg"],
+                    gm=rx["gm_us"] * 1e-6, gm_lag_deg=rx["gm_lag_deg"], gz=ports["gz_2meg_us"] * 1e-6,
+                    cz=ports["cz_ff"] * 1e-15, gz_open=ports["gz_open_2meg_us"] * 1e-6,
+                    cz_open=ports["cz_open_ff"] * 1e-15, go=ports["go_us"] * 1e-6, co=ports["co_ff"] * 1e-15,
+                    cy1=ports["cy1_ff"] * 1e-15, cy2=ports["cy2_ff"] * 1e-15)
+        cells.append(model.Cell.from_dict(cell, f"part {part} cell {k + 1}"))
+    figures = model.Filter(cells, top).figures()
+    return {"part": part, "peak_db": figures["peak_db"], "fc_mhz": figures["fc_hz"] / 1e6,
+            "rx_spread_pct": 100 * (max(c.rx for c in cells) / min(c.rx for c in cells) - 1),
+            "lag_max_deg": max(c.lag_deg for c in cells)}
+
+
+def write(path, rows):
+    if not rows:
+        raise RecordError(f"{path.name}: no rows")
+    with path.open("w", newline="") as handle:
+        handle.write(f"# generated by python -m ratlaf.records from {RUN_NOTE}\n")
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+RUN_NOTE = "the filter's signoff run"
+
+
+def call(job):
+    function, args = job
+    return function(*args)
+
+
+def main(argv=None):
+    global RUN_NOTE
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/ratlaf/spec", type=Path)
+    parser.add_argument("--out", default="build/records", type=Path)
+    parser.add_argument("--jobs", default=6, type=int)
+    parser.add_argument("--parts", default=YIELD_PARTS, type=int)
+    parser.add_argument("records", nargs="*", default=["thd", "drift", "yield"])
+    args = parser.parse_args(argv)
+    RUN_NOTE = f"the run in {args.run}"
+    args.out.mkdir(parents=True, exist_ok=True)
+    work = args.out / "runs"
+    jobs = {"thd": [(thd_task, (args.run, name, level, work / f"thd_{name}_{level}"))
+                    for name in CORNERS for level in LEVELS_MVPP]}
+    if "drift" in args.records:
+        jobs["drift"] = [(drift_task, (args.run, name, temp, drift_code(args.run, name), work / f"drift_{name}_{temp}"))
+                         for name in CORNERS for temp in TEMPS]
+    jobs["yield"] = [(yield_task, (args.run, part, work / f"yield_{part}")) for part in range(1, args.parts + 1)]
+    try:
+        with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+            for record in args.records:
+                rows = list(pool.map(call, jobs[record]))
+                write(args.out / f"{record}.csv", rows)
+                print(f"{record}: {len(rows)} rows in {args.out / (record + '.csv')}")
+    except (RecordError, bench.SimulationError, measure.MeasureError, model.ModelError, post.PostError) as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    sys.exit(main())
