@@ -491,6 +491,16 @@ def top_passives(corner):
     return branches, wires[:4], wires[4]
 
 
+def port_tables(folder, code):
+    """The ports bench's admittances over frequency, into each port (the sources read the current out)."""
+    z = read_columns(folder / f"yz_{code}", 5)
+    o = read_columns(folder / f"yo_{code}", 3)
+    if z.shape[0] != o.shape[0] or not np.allclose(z[:, 0], o[:, 0]):
+        raise SimulationError("cell ports: the Z and O admittances are on different frequencies")
+    return {"port_freq": z[:, 0], "yz_re": -z[:, 1], "yz_im": -z[:, 2], "yz_open_re": -z[:, 3],
+            "yz_open_im": -z[:, 4], "yo_re": -o[:, 1], "yo_im": -o[:, 2]}
+
+
 def cell_parameters(corner, code, ibias, idbias):
     """The model's parameters of one cell at one code's bias, from the cell benches."""
     rx = cell_deck(corner, "rx", code, ibias, idbias)
@@ -500,9 +510,6 @@ def cell_parameters(corner, code, ibias, idbias):
         params = {
             "rx": rx["rx_kohm"] * 1e3, "alpha": rx["alpha"], "beta": rx["beta"], "lag_deg": rx["cell_lag_deg"],
             "gm": rx["gm_us"] * 1e-6, "gm_lag_deg": rx["gm_lag_deg"],
-            "gz": ports["gz_2meg_us"] * 1e-6, "cz": ports["cz_ff"] * 1e-15,
-            "gz_open": ports["gz_open_2meg_us"] * 1e-6, "cz_open": ports["cz_open_ff"] * 1e-15,
-            "go": ports["go_us"] * 1e-6, "co": ports["co_ff"] * 1e-15,
             "cy1": ports["cy1_ff"] * 1e-15, "cy2": ports["cy2_ff"] * 1e-15,
             "iz_rest": ports["iz_rest_na"] * 1e-9, "io_rest": ports["io_rest_na"] * 1e-9,
         }
@@ -513,6 +520,7 @@ def cell_parameters(corner, code, ibias, idbias):
     if lossless.shape != lossy.shape or not np.allclose(lossless[:, 0], lossy[:, 0]):
         raise SimulationError("cell noise: the two densities are on different frequencies")
     params.update(noise_freq=lossless[:, 0], noise_lossless=lossless[:, 1], noise_lossy=lossy[:, 1])
+    params.update(port_tables(corner.folder, code))
     bias = read_columns(corner.folder / f"bias_{code}", 5)
     params.update(bias_freq=bias[:, 0], iz_bias_re=bias[:, 1], iz_bias_im=bias[:, 2], io_bias_re=bias[:, 3],
                   io_bias_im=bias[:, 4])

@@ -59,12 +59,6 @@ class Cell:
     lag_deg: float            # excess phase of i(Z) behind v(Y1) - v(Y2) at F_LAG, Z held
     gm: float                 # transconductance from Z to O
     gm_lag_deg: float         # its phase lag at F_LAG
-    gz: float                 # Z port conductance at F_LAG, O held at REF (lossy use)
-    cz: float                 # Z port capacitance at F_LAG, O held at REF
-    gz_open: float            # Z port conductance at F_LAG, O open (lossless use)
-    cz_open: float            # Z port capacitance at F_LAG, O open (its Miller share)
-    go: float                 # O port conductance
-    co: float                 # O port capacitance
     cy1: float                # Y1 gate capacitance
     cy2: float                # Y2 gate capacitance
     iz_rest: float = 0.0      # current leaving Z with every port on REF
@@ -72,6 +66,15 @@ class Cell:
     noise_freq: np.ndarray = field(default_factory=lambda: np.array(NOISE_BAND))
     noise_lossless: np.ndarray = field(default_factory=lambda: np.zeros(2))  # into Z, O open
     noise_lossy: np.ndarray = field(default_factory=lambda: np.zeros(2))     # into Z tied to O
+    # port admittances into the cell, complex over frequency: Z with O held at REF (lossy use), Z with O
+    # open (lossless use, with its transconductor's Miller share), and O with Z held
+    port_freq: np.ndarray = field(default_factory=lambda: np.array(NOISE_BAND))
+    yz_re: np.ndarray = field(default_factory=lambda: np.zeros(2))
+    yz_im: np.ndarray = field(default_factory=lambda: np.zeros(2))
+    yz_open_re: np.ndarray = field(default_factory=lambda: np.zeros(2))
+    yz_open_im: np.ndarray = field(default_factory=lambda: np.zeros(2))
+    yo_re: np.ndarray = field(default_factory=lambda: np.zeros(2))
+    yo_im: np.ndarray = field(default_factory=lambda: np.zeros(2))
     # Z and O currents per unit share of both bias currents, complex over frequency (the DAC's noise path)
     bias_freq: np.ndarray = field(default_factory=lambda: np.array(NOISE_BAND))
     iz_bias_re: np.ndarray = field(default_factory=lambda: np.zeros(2))
@@ -80,10 +83,11 @@ class Cell:
     io_bias_im: np.ndarray = field(default_factory=lambda: np.zeros(2))
 
     POSITIVE = ("rx", "alpha", "beta", "gm")
-    NONNEGATIVE = ("cz", "cz_open", "co", "cy1", "cy2")
-    ARRAYS = ("noise_freq", "noise_lossless", "noise_lossy", "bias_freq", "iz_bias_re", "iz_bias_im",
-              "io_bias_re", "io_bias_im")
-    SIGNED = ("iz_bias_re", "iz_bias_im", "io_bias_re", "io_bias_im")
+    NONNEGATIVE = ("cy1", "cy2")
+    PORTS = ("yz_re", "yz_im", "yz_open_re", "yz_open_im", "yo_re", "yo_im")
+    BIAS = ("iz_bias_re", "iz_bias_im", "io_bias_re", "io_bias_im")
+    ARRAYS = ("noise_freq", "noise_lossless", "noise_lossy", "port_freq") + PORTS + ("bias_freq",) + BIAS
+    SIGNED = PORTS + BIAS
 
     @classmethod
     def from_dict(cls, params, where="cell"):
@@ -98,11 +102,12 @@ class Cell:
             if values[name].shape != values["noise_freq"].shape:
                 raise ModelError(f"{where}: {name} has {values[name].size} points for "
                                  f"{values['noise_freq'].size} frequencies")
-        for name in cls.SIGNED:
-            if values[name].shape != values["bias_freq"].shape:
-                raise ModelError(f"{where}: {name} has {values[name].size} points for "
-                                 f"{values['bias_freq'].size} frequencies")
-        for name in ("noise_freq", "bias_freq"):
+        for names, grid in ((cls.PORTS, "port_freq"), (cls.BIAS, "bias_freq")):
+            for name in names:
+                if values[name].shape != values[grid].shape:
+                    raise ModelError(f"{where}: {name} has {values[name].size} points for "
+                                     f"{values[grid].size} frequencies")
+        for name in ("noise_freq", "port_freq", "bias_freq"):
             freq = values[name]
             if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
                 raise ModelError(f"{where}: {name} is not positive and rising")
@@ -119,8 +124,7 @@ class Cell:
 
     @classmethod
     def ideal(cls, rx=10e3):
-        return cls(rx=rx, alpha=1.0, beta=1.0, lag_deg=0.0, gm=1 / rx, gm_lag_deg=0.0, gz=0.0, cz=0.0,
-                   gz_open=0.0, cz_open=0.0, go=0.0, co=0.0, cy1=0.0, cy2=0.0)
+        return cls(rx=rx, alpha=1.0, beta=1.0, lag_deg=0.0, gm=1 / rx, gm_lag_deg=0.0, cy1=0.0, cy2=0.0)
 
     def transfer(self, s):
         """G(s): current into Z per volt of v(Y1) - v(Y2)."""
@@ -131,19 +135,26 @@ class Cell:
         tau = math.tan(math.radians(self.gm_lag_deg)) / (2 * math.pi * F_LAG)
         return self.gm / (1 + s * tau)
 
+    def _table(self, s, grid, real, imag):
+        """A complex quantity that a bench read over frequency, between its points on a log axis."""
+        at = math.log(max(abs(s) / (2 * math.pi), grid[0]))
+        log_grid = np.log(grid)
+        return complex(np.interp(at, log_grid, real), np.interp(at, log_grid, imag))
+
     def port(self, s, lossy):
-        """Admittance that the cell puts on its own Z node."""
+        """Admittance that the cell puts on its own Z node: the Z port, and in a lossy cell its
+        transconductor and O port as well."""
         if lossy:
-            return self.gz + s * self.cz + self.transconductance(s) + self.go + s * self.co
-        return self.gz_open + s * self.cz_open
+            return (self._table(s, self.port_freq, self.yz_re, self.yz_im) + self.transconductance(s)
+                    + self._table(s, self.port_freq, self.yo_re, self.yo_im))
+        return self._table(s, self.port_freq, self.yz_open_re, self.yz_open_im)
 
     def bias_current(self, freq, lossy):
         """Current into the Z node per unit share of the bias currents (O joins it in a lossy cell)."""
-        at = math.log(freq)
-        log_freq = np.log(self.bias_freq)
-        current = complex(np.interp(at, log_freq, self.iz_bias_re), np.interp(at, log_freq, self.iz_bias_im))
+        s = 2j * math.pi * freq
+        current = self._table(s, self.bias_freq, self.iz_bias_re, self.iz_bias_im)
         if lossy:
-            current += complex(np.interp(at, log_freq, self.io_bias_re), np.interp(at, log_freq, self.io_bias_im))
+            current += self._table(s, self.bias_freq, self.io_bias_re, self.io_bias_im)
         return current
 
     def noise(self, freq, lossy):

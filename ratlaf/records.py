@@ -184,10 +184,8 @@ def yield_task(run, part, folder):
         ports = bench.cell_deck(corner, "ports", code, ib[k], idd[k])
         cell = dict(nominal)
         cell.update(rx=rx["rx_kohm"] * 1e3, alpha=rx["alpha"], beta=rx["beta"], lag_deg=rx["cell_lag_deg"],
-                    gm=rx["gm_us"] * 1e-6, gm_lag_deg=rx["gm_lag_deg"], gz=ports["gz_2meg_us"] * 1e-6,
-                    cz=ports["cz_ff"] * 1e-15, gz_open=ports["gz_open_2meg_us"] * 1e-6,
-                    cz_open=ports["cz_open_ff"] * 1e-15, go=ports["go_us"] * 1e-6, co=ports["co_ff"] * 1e-15,
-                    cy1=ports["cy1_ff"] * 1e-15, cy2=ports["cy2_ff"] * 1e-15)
+                    gm=rx["gm_us"] * 1e-6, gm_lag_deg=rx["gm_lag_deg"], cy1=ports["cy1_ff"] * 1e-15,
+                    cy2=ports["cy2_ff"] * 1e-15, **bench.port_tables(corner.folder, code))
         cells.append(model.Cell.from_dict(cell, f"part {part} cell {k + 1}"))
     figures = model.Filter(cells, top).figures()
     return {"part": part, "peak_db": figures["peak_db"], "fc_mhz": figures["fc_hz"] / 1e6,

@@ -136,7 +136,8 @@ def test_cell_parameters_round_trip():
     assert model.Cell.from_dict(params).to_dict() == params
 
 
-@pytest.mark.parametrize("key", ["rx", "alpha", "beta", "gm", "lag_deg", "cz", "noise_lossy", "bias_freq"])
+@pytest.mark.parametrize("key", ["rx", "alpha", "beta", "gm", "lag_deg", "cy2", "yz_im", "noise_lossy",
+                                 "bias_freq", "port_freq"])
 def test_a_missing_parameter_fails(key):
     params = cell_params()
     del params[key]

@@ -20,6 +20,8 @@ Iid_open id_open 0 {idbias}
 .control
 set num_threads=1
 set codes = ( 0 32 63 )
+set wr_singlescale
+set wr_vecnames
 let w2 = 2*pi*2e6
 foreach code $codes
   alterparam code = $code
@@ -42,8 +44,6 @@ foreach code $codes
   echo "io_bias_na_$code = $&io_bias_na"
   * and over frequency, where the fold's two paths to Z part in phase
   ac dec 10 1k 10meg
-  set wr_singlescale
-  set wr_vecnames
   wrdata bias_$code i(vz) i(vo)
   let iz_bias_2meg_na = abs(i(vz)[33])*1e9
   echo "iz_bias_2meg_na_$code = $&iz_bias_2meg_na"
@@ -78,6 +78,18 @@ foreach code $codes
   ac lin 1 2meg 2meg
   let co_ff = -imag(i(vo))/w2*1e15
   echo "co_ff_$code = $&co_ff"
+  alter vo acmag = 0
+
+  * the three port admittances over frequency, for the model
+  alter vz acmag = 1
+  alter vzl acmag = 1
+  ac dec 10 1k 10meg
+  wrdata yz_$code i(vz) i(vzl)
+  alter vz acmag = 0
+  alter vzl acmag = 0
+  alter vo acmag = 1
+  ac dec 10 1k 10meg
+  wrdata yo_$code i(vo)
   alter vo acmag = 0
 
   * Y1 and Y2 driven in turn at 2 MHz, X, Z and O on REF
