@@ -255,3 +255,11 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
      - The ports bench reads the Z and O currents' response to the bias over frequency and a DAC bench its
        shared and own noise; the model adds them: 163.4 against 164.0 uVrms at tt. The fold's imbalance
        stays as it is: the noise row holds with 55 uVrms to spare at ff_hot.
+   * - A run read the stop tone's rejection as 203, 197 and 186 dB (tt, ss_cold, ff_hot) and the saturation
+       margin as 62 mV, where the run before read 49.4, 48.5 and 50.1 dB.
+     - The testbench's source resistor line became ``Rin vin_source vin 1000`` when its value moved into a
+       constant for the model. The two-tone bench moved that line onto the 8 MHz source's node by a plain
+       text replacement of ``... 1k``, which no longer matched, so the 8 MHz source hung unconnected and
+       no tone reached the filter.
+     - The replacement now fails unless it matches exactly once, and
+       ``test_two_tones_puts_the_8mhz_source_in_series_with_the_1k`` reads the deck. The run was repeated.

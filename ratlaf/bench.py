@@ -219,7 +219,9 @@ def two_tones(corner, netlist=None):
     """The testbench with 100 mVpp at 300 kHz and 100 mVpp at 8 MHz in series at the VIN source."""
     vin = f"DC {{vcm}} SIN({{vcm}} 0.05 {PASS_FREQ:g})"
     body = testbench(corner, vin=vin, netlist=netlist) + f"\nVstop vin_source vin_tone SIN(0 0.05 {STOP_FREQ:g})"
-    return body.replace("Rin vin_source vin 1k", "Rin vin_tone vin 1k")
+    # the 8 MHz source sits between the 300 kHz source and the 1 kOhm; a testbench without that resistor
+    # line would leave it hanging, so the change must happen exactly once
+    return replace_once(body, r"^Rin vin_source vin \S+$", f"Rin vin_tone vin {RIN:g}", "two tones")
 
 
 def bench_tones(corner):

@@ -35,3 +35,23 @@ def test_with_schematic_missing_cell_fails():
         bench.with_schematic(EXTRACTED, "dvcccta_core", "* empty\n")
     with pytest.raises(bench.SimulationError, match="expected one"):
         bench.with_schematic(EXTRACTED + EXTRACTED, "dvcccta_core", SCHEMATIC)
+
+
+class FakeCorner:
+    header = "HEADER"
+    netlist = "NETLIST"
+
+
+def test_two_tones_puts_the_8mhz_source_in_series_with_the_1k():
+    text = bench.two_tones(FakeCorner())
+    assert "Vstop vin_source vin_tone SIN(0 0.05 8e+06)" in text
+    assert "\nRin vin_tone vin 1000\n" in text
+    assert "Rin vin_source vin" not in text
+    # every node of the VIN drive is used twice: the tone source does not hang
+    assert text.count("vin_tone") == 2 and text.count("vin_source") == 2
+
+
+def test_two_tones_fails_without_the_source_resistor(monkeypatch):
+    monkeypatch.setattr(bench, "testbench", lambda *args, **kwargs: "* no source resistor\n")
+    with pytest.raises(bench.SimulationError, match="two tones"):
+        bench.two_tones(FakeCorner())
