@@ -37,6 +37,7 @@ class RecordError(RuntimeError):
 
 def corner_of(run, name, folder, temp=None, seed=None):
     """A bench corner from the run's model folder, optionally at another temperature or mismatch seed."""
+    run, folder = run.resolve(), folder.resolve()
     source = run / "model" / name
     header = source / "header.spice"
     netlist = source / "cells.spice"
@@ -75,14 +76,14 @@ def filter_of(params):
 # ---- THD against output level ----
 
 def harmonic_deck(corner, code, ibias, idbias, drives, stop):
-    """Each cell's X stage with its two Y inputs driven as the model's phasors place them (Z and O held at REF),
-    and the lossy cells' transconductors with their Z driven likewise."""
+    """The four cells with their Y1, Y2 and Z driven as the model's linear solution places them at 300 kHz
+    (O tied to Z in the lossy ones, open in the lossless ones); the Z sources read each cell's current."""
     lines = ["Ratlaf DVCCCTA cells driven as the filter model places them at 300 kHz",
              f".include {corner.header}", f".include {corner.netlist}", bench.drive_text(ibias, idbias),
              f".param code={code}", ".options reltol=1e-4"]
 
     def sine(name, node, phasor):
-        # Re(P exp(j w t)) = |P| sin(w t + arg P + 90 degrees)
+        # Re(P exp(j w t)) = |P| sin(w t + arg P + 90 degrees), about VCM
         return (f"{name} {node} 0 DC {{vcm}} SIN({{vcm}} {abs(phasor):.6e} {THD_FREQ:g} 0 0 "
                 f"{math.degrees(np.angle(phasor)) + 90:.4f})")
 
@@ -90,28 +91,26 @@ def harmonic_deck(corner, code, ibias, idbias, drives, stop):
     for k, (y1, y2, z) in enumerate(drives, start=1):
         # the first cell takes the drive's own bias sources
         ib, idd = ("ib", "id") if k == 1 else (f"ib_{k}", f"id_{k}")
+        out = f"z_{k}" if model.LOSSY[k - 1] else f"o_{k}"
         lines += [sine(f"Vy1_{k}", f"y1_{k}", y1),
                   sine(f"Vy2_{k}", f"y2_{k}", y2) if y2 is not None else f"Vy2_{k} y2_{k} ref 0",
-                  f"Vz_{k} z_{k} ref 0", f"Vo_{k} o_{k} ref 0",
-                  f"Xc_{k} y1_{k} y2_{k} ref z_{k} o_{k} ref {ib} {idd} vdd 0 xf_{k} xf_{k} dvcccta_core"]
+                  sine(f"Vz_{k}", f"z_{k}", z),
+                  f"Xc_{k} y1_{k} y2_{k} ref z_{k} {out} ref {ib} {idd} vdd 0 xf_{k} xf_{k} dvcccta_core"]
         if k > 1:
             lines += [f"Iib_{k} ib_{k} 0 {{ibias}}", f"Iid_{k} id_{k} 0 {{idbias}}"]
         saved.append(f"i(vz_{k})")
-        if z is not None:
-            lines += [sine(f"Vt_{k}", f"zt_{k}", z), f"Vot_{k} ot_{k} ref 0",
-                      f"Xt_{k} ref ref ref zt_{k} ot_{k} ref ibt_{k} idt_{k} vdd 0 xft_{k} xft_{k} dvcccta_core",
-                      f"Iibt_{k} ibt_{k} 0 {{ibias}}", f"Iidt_{k} idt_{k} 0 {{idbias}}"]
-            saved.append(f"i(vot_{k})")
-    control = ["set num_threads=1", "save " + " ".join(s.replace("i(", "").replace(")", "#branch") for s in saved),
+    control = ["set num_threads=1", "save " + " ".join(f"vz_{k}#branch" for k in range(1, 5)),
                f"tran 5n {stop:.6g} 0 5n", "set wr_singlescale", "set wr_vecnames",
                "wrdata harmonics " + " ".join(saved)]
     deck = corner.folder / "harmonics.sp"
     deck.write_text("\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
     bench.ngspice(corner, deck)
-    return bench.read_columns(corner.folder / "harmonics", 1 + len(saved)), saved
+    return bench.read_columns(corner.folder / "harmonics", 1 + len(saved))
 
 
 def thd_task(run, name, level_mvpp, folder):
+    """THD at VOUT at one output level: the cells' harmonic currents, read with every port swinging as the
+    linear ladder has it, pass through the ladder at each harmonic's frequency."""
     params = run_params(run, name)
     lpf = filter_of(params)
     corner = corner_of(run, name, folder)
@@ -124,20 +123,16 @@ def thd_task(run, name, level_mvpp, folder):
     drives = []
     for k in range(4):
         plus, minus = model.INPUTS[k]
-        drives.append((nodes[plus], None if minus == model.REF else nodes[minus],
-                       nodes[k + 1] if model.LOSSY[k] else None))
+        drives.append((nodes[plus], None if minus == model.REF else nodes[minus], nodes[k + 1]))
     periods = 4
-    data, saved = harmonic_deck(corner, params["code"], params["ibias"], params["idbias"], drives,
-                                (periods + 2) / THD_FREQ)
+    data = harmonic_deck(corner, params["code"], params["ibias"], params["idbias"], drives,
+                         (periods + 2) / THD_FREQ)
     time = data[:, 0]
     injected = {n: np.zeros(6, dtype=complex) for n in range(2, HARMONICS + 1)}
-    column = 1
     for k in range(4):
-        for _ in range(2 if model.LOSSY[k] else 1):
-            harmonics = post.phasors(time, data[:, column], THD_FREQ, periods, HARMONICS)
-            for n in range(2, HARMONICS + 1):
-                injected[n][k + 1] += harmonics[n - 1]
-            column += 1
+        harmonics = post.phasors(time, data[:, 1 + k], THD_FREQ, periods, HARMONICS)
+        for n in range(2, HARMONICS + 1):
+            injected[n][k + 1] += harmonics[n - 1]
     out = {n: np.linalg.solve(lpf.matrix(1j * n * w), injected[n])[model.VOUT] for n in injected}
     fundamental = abs(nodes[model.VOUT])
     distortion = math.sqrt(sum(abs(v) ** 2 for v in out.values()))

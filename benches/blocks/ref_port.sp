@@ -30,9 +30,11 @@ let r_ohm = real(v(ref))
 let l_nh = imag(v(ref))/(2*pi*2e6)*1e9
 echo "ref_r_ohm = $&r_ohm"
 echo "ref_l_nh = $&l_nh"
-ac lin 1 20meg 20meg
-let z20 = abs(v(ref))
-echo "ref_z_20meg_ohm = $&z20"
+let z2 = abs(v(ref))
+echo "ref_z_2meg_ohm = $&z2"
+ac lin 1 10meg 10meg
+let z10 = abs(v(ref))
+echo "ref_z_10meg_ohm = $&z10"
 * open-circuit noise at REF, the VCM resistor's included
 alter iprobe acmag = 0
 noise v(ref) vvcm dec 10 1k 10meg

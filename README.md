@@ -36,7 +36,8 @@ near one while a 6-bit DAC moves the bias, and the cutoff follows the square roo
 
 ## Results
 
-The figures below come from one `signoff run signoff/ratlaf.toml` (the report in `build/signoff/ratlaf/`),
+The figures below come from one `signoff run signoff/ratlaf.toml`, RUN_NAME (the report in
+`build/signoff/ratlaf/`; the datasheet takes its figures from the same run),
 with the DVCCCTA core as its drawn layout, extracted with capacitance only (`make layout`), and the DAC and
 reference buffer as schematics. signoff labels these rows "on the schematic" because those two blocks are
 not drawn; the netlists in the run folders carry the core's extraction. The part is trimmed by the
@@ -66,7 +67,8 @@ moved to that temperature and supply, with their res and cap.
 | Cutoff at 85 C and 1.62 V (own row, 1.92 to 2.08 MHz): code, MHz | | 56, 1.993 | 23, 2.017 | trim |
 | Drift after a 27 C trim, -20 / 85 C (stretch, at most 12 %) | 10.8 / 7.4 | 10.8 / 7.6 | 10.9 / 7.2 | drift |
 | Output offset sigma, 40 samples (stretch, at most 8 mV) | 10.9, missed | | | offset |
-| Model cutoff error (at most 3 %) | not built | | | model |
+| Termination gm Rx / (alpha beta) at the trimmed code (own row, 0.94 to 1.06) | 0.976 | 0.974 | 0.982 | model |
+| Model cutoff against the transistors' (at most 3 %) | 0.38 | 0.10 | 0.46 | model |
 
 The headroom bench trims on the extraction and then reads the saturation margins from the core's
 schematic, because the extraction renumbers devices. The drawn core (`signoff run signoff/dvcccta.toml`) has
@@ -78,7 +80,23 @@ The tuning step at ss_cold stays in `signoff/pending` after four recorded attemp
 specification's ranges. `doc/linearity.rst` gives each distortion mechanism's share and `doc/headroom.rst`
 the windows. The cell misses three of the architecture's design budgets while the rows hold: its lag at
 2 MHz (3.3 to 3.4 degrees at code 32 against 2), its X stage's second harmonic at ss_cold (-41 dB against
--55) and the drift of gm Rx over the codes (1.07 to 0.85 against 6 %). The model and the datasheet are not built yet.
+-55) and the drift of gm Rx over the codes (1.07 to 0.85 against 6 %); at the trimmed codes gm Rx / (alpha
+beta), the lossy integrators' termination, holds within 3 % (own row termination).
+
+The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, every characteristic at each
+corner with its source, the model beside the transistors, the typical curves and the trim procedure as a
+tester runs it.
+
+## Model
+
+`ratlaf/model.py` builds the leapfrog from four non-ideal integrators and solves it node by node: each cell's
+Rx, alpha, beta, gm, excess phase (one pole at its 2 MHz lag), port admittances, rest currents and noise
+densities, all read by the cell benches of `benches/cell/` on the extracted core at the trimmed code's bias,
+with REF's impedance and noise and the DAC's noise from `benches/blocks/`. The `model` bench trims the part,
+runs those benches and prints the model's cutoff, gain, peaking, attenuation and noise beside the
+transistors'; row model_cutoff holds the cutoff to 3 %. `make records` (about ten minutes, outside CI) writes
+the long records from the last `make signoff` run: THD against output level, the cutoff over temperature
+after one trim at 27 C, and the peaking of sampled parts at ss_cold; `make datasheet` draws the curves.
 
 ## Use
 
@@ -119,7 +137,7 @@ means that everything that failed is on the pending list, which `.ci/run` prints
 | `benches/` | plain ngspice decks of the filter, the shared pin drive, cell benches under `cell/` and block characterisation decks under `blocks/` |
 | `layout/` | the drawing script of dvcccta_core (gdstk) and its picture |
 | `crossings/` | the configuration of the crossing runs |
-| `ratlaf/` | gm/ID tables, corner headers, trim procedure, measurements, command benches, headroom windows |
+| `ratlaf/` | gm/ID tables, corner headers, trim procedure, measurements, command benches, headroom windows, the filter model and its long records |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `tests/` | Python tests, trim cases in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | headroom, linearity, crossings, design review, design failures and the layout picture |
+| `doc/` | the datasheet and its curves (drawn by `doc/plots.py`), headroom, linearity, crossings, design review, design failures and the layout picture |
