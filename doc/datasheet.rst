@@ -19,9 +19,10 @@ Every figure below names where it comes from:
   extracted core at the same corner and at the trimmed code's bias (the ``model`` bench), or from the
   long records of ``make records``.
 
-All figures come from RUN_NAME (``make signoff``), and the records and curves from ``make records`` and
-``make datasheet`` on that run. signoff's table labels the filter rows "schematic" because the DAC and the
-buffer are not drawn; the netlists of the run carry the core's extraction.
+All figures come from the signoff run of e433430 on 2026-12-24 (``make signoff``), and the records and
+curves from ``make records`` and ``make datasheet`` on that run. signoff's table labels the filter rows
+"schematic" because the DAC and the buffer are not drawn; the netlists of the run carry the core's
+extraction.
 
 Block diagram
 -------------
@@ -98,7 +99,148 @@ Electrical characteristics
 
 Trimmed at each corner (extracted unless the row says model).
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 22
+
+   * - Characteristic
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench (extracted)
+   * - Trim code
+     -
+     - 24
+     - 34
+     - 15
+     - trim
+   * - Cutoff, MHz
+     - 1.92 to 2.08
+     - 2.014
+     - 2.016
+     - 1.986
+     - trim
+   * - Attenuation at 4 MHz, dB
+     - at least 20
+     - 26.0
+     - 25.5
+     - 27.0
+     - trim
+   * - Passband peaking, dB
+     -
+     - 0.51
+     - 0.33
+     - 0.78
+     - trim
+   * - Share of 40 mismatch runs with peaking at most 1 dB
+     - at least 0.95
+     -
+     - 1.00
+     -
+     - trim, ss_cold
+   * - THD, 100 mVpp out at 300 kHz, dB
+     - at most -40
+     - -49.8
+     - -44.9
+     - -42.6
+     - thd
+   * - Output noise, 1 kHz to 4 MHz, uVrms
+     - at most 250
+     - 164
+     - 141
+     - 195
+     - noise
+   * - Supply current at code 32, mA
+     - at most 0.9
+     - 0.615
+     -
+     -
+     - idd, tt
+   * - Tuning span, %
+     - at least 35
+     - 38.0
+     - 39.5
+     - 35.6
+     - tune
+   * - Largest tuning step, %
+     - at most 3
+     - 2.93
+     - 3.13
+     - 2.74
+     - tune
+   * - Pass tone gain, dB
+     - -7 to -5
+     - -6.22
+     - -6.28
+     - -6.22
+     - tones
+   * - Stop tone rejection, dB
+     - at least 40
+     - 49.4
+     - 48.5
+     - 50.1
+     - tones
+   * - X-follower phase margin, deg
+     - at least 60
+     - 71.4
+     - 76.1
+     - 68.0
+     - xloop
+   * - Reference buffer phase margin, deg
+     - at least 60
+     - 65.9
+     - 68.3
+     - 66.6
+     - vcmbuf
+   * - REF - VCM, mV (own row)
+     - within 5
+     - 0.23
+     - -0.43
+     - 1.35
+     - vcmbuf
+   * - Saturation margin, mV (own row)
+     - at least 50
+     -
+     - 61
+     -
+     - headroom, ss_cold
+   * - Cutoff at 85 C and 1.62 V, MHz (own row)
+     - 1.92 to 2.08
+     -
+     - 1.993
+     - 2.017
+     - trim
+   * - gm Rx / (alpha beta) at the trimmed code (own row)
+     - 0.94 to 1.06
+     - 0.976
+     - 0.974
+     - 0.982
+     - model (cell benches on the extracted core)
+   * - Model cutoff against the transistors', %
+     - at most 3
+     - 0.38
+     - 0.10
+     - 0.46
+     - model against extracted
+   * - Cutoff drift after a 27 C trim, at -20 C, % (stretch)
+     - at most 12
+     - 10.8
+     - 10.8
+     - 10.9
+     - drift
+   * - Cutoff drift after a 27 C trim, at 85 C, % (stretch)
+     - at most 12
+     - 7.4
+     - 7.6
+     - 7.2
+     - drift
+   * - Output offset sigma, 40 runs, code 32, mV (stretch)
+     - at most 8
+     - 10.9
+     -
+     -
+     - offset, tt
 
 Model against the transistors
 -----------------------------
@@ -107,18 +249,93 @@ The model bench trims the part, simulates its response and noise at the picked c
 currents at that code from the top, runs the cell benches ``rx``, ``ports`` and ``noise`` of
 ``benches/cell/`` on the extracted core at those currents, the reference buffer's port bench and the DAC's
 noise bench, and solves the leapfrog with them. Each figure stands beside the transistors' at the same corner
-and code (model bench, RUN_NAME):
+and code (model bench, the signoff run of e433430 on 2026-12-24):
 
-MODEL_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12 12
+
+   * - Figure
+     - tt, extracted
+     - tt, model
+     - ss_cold, extracted
+     - ss_cold, model
+     - ff_hot, extracted
+     - ff_hot, model
+   * - Code
+     - 24
+     - 24
+     - 34
+     - 34
+     - 15
+     - 15
+   * - Cutoff, MHz
+     - 2.0139
+     - 2.0062
+     - 2.0164
+     - 2.0144
+     - 1.9856
+     - 1.9765
+   * - Cutoff error (row model_cutoff, at most 3 %)
+     -
+     - 0.38 %
+     -
+     - 0.10 %
+     -
+     - 0.46 %
+   * - Gain at 100 kHz, dB
+     - -6.214
+     - -6.205
+     - -6.245
+     - -6.213
+     - -6.230
+     - -6.223
+   * - Peaking, dB
+     - 0.507
+     - 0.525
+     - 0.331
+     - 0.347
+     - 0.780
+     - 0.789
+   * - Attenuation at 4 MHz, dB
+     - 26.03
+     - 26.11
+     - 25.54
+     - 25.53
+     - 26.97
+     - 27.05
+   * - Output noise, 1 kHz to 4 MHz, uVrms
+     - 164.0
+     - 163.6
+     - 140.6
+     - 140.4
+     - 195.0
+     - 193.9
+   * - Output offset from the cells' rest currents, mV
+     -
+     - 8.6
+     -
+     - -1.4
+     -
+     - 19.4
+   * - gm Rx / (alpha beta) (row termination)
+     -
+     - 0.976
+     -
+     - 0.974
+     -
+     - 0.982
 
 The model solves six nodes (the VIN pin, the four states and REF) at each frequency. Each cell is
-G(s) = alpha beta / Rx / (1 + s tau) from Y1 - Y2 into Z, with tau from the lag of i(Z) at 2 MHz, the Z, O and
-Y port admittances at 2 MHz, the transconductor gm(s), the X current drawn from REF, the rest currents, and its
-noise densities at Z, lossless and lossy. The top adds the kit's capacitor branches (MIM and lead resistor,
-read at the corner), the wire loads, REF's output impedance (R + sL at 2 MHz) and noise, the DAC's shared and
-own noise through each cell's bias response, the 1 kOhm source and the 0.2 pF load. Its peaking reads about
-0.09 dB above the transistors' at every corner: the excess phase is one pole fitted at 2 MHz, and the peak
-lies at 1.5 to 1.8 MHz.
+G(s) = alpha beta / Rx / (1 + s tau) from Y1 - Y2 into Z, with tau from the lag of i(Z) at 2 MHz, the
+transconductor gm(s) with its own lag, the X current drawn from REF, the Z and O port admittances as the ports
+bench reads them over frequency, the Y gates' capacitance at 2 MHz, the rest currents, and the noise densities
+at Z, lossless and lossy. The top adds the kit's capacitor branches (MIM and lead resistor, read at the
+corner), the wire loads, REF's output impedance (R + sL at 2 MHz) and noise, the DAC's noise through each
+cell's response to its bias, the 1 kOhm source and the 0.2 pF load.
+
+The offset row is the model's alone: the offset bench reads the output offset over 40 mismatch runs at code
+32, with a mean of 13.9 mV (standard error 1.7 mV), at another code than the trimmed one.
 
 Typical curves
 --------------
@@ -133,13 +350,20 @@ Cutoff against the code (extracted, tune bench, all 64 codes):
 .. image:: ds_tune.png
 
 THD against the output level at 300 kHz (model, ``make records``, with the transistors' THD row at 100 mVpp
-as circles). The model drives each cell's X stage and transconductor with the waveforms that its linear
-solution places on their inputs, reads their harmonic currents in a transient of the extracted cells, and
-passes them through the ladder:
+as circles). The model drives each extracted cell's Y1, Y2 and Z (O tied to Z in the lossy cells, open in
+the lossless ones) with the waveforms that its linear solution places there, reads the harmonics of the
+current that each cell gives its node in a transient, and passes them through the ladder at their own
+frequencies:
 
 .. image:: ds_thd.png
 
-THD_NOTE
+At 100 mVpp the model reads -51.2, -44.6 and -44.0 dB against the transistors' -49.8, -44.9 and -42.6 dB
+(tt, ss_cold, ff_hot; row thd). In the model the second harmonic leads at ss_cold and ff_hot and the third
+at tt. A one-off run of the thd bench with its level moved (``signoff sim`` at tt in
+a copy of the tree, not kept) read -39.8 dB at 200 mVpp against the model's -40.7 dB. Above about 250 mVpp
+the states reach the cells' limits and the part compresses: 800 mVpp at the input, the bench's first try
+for 400 mVpp out, gave 362 mVpp out and -20.3 dB, where the model, which reads each cell's harmonics with
+the linear solution's waveforms in a single pass, lies near -27 dB. The model's curve is not to be read above 250 mVpp.
 
 Output noise density (extracted, model bench, solid; model, dashed):
 
@@ -150,14 +374,26 @@ Peaking at ss_cold: the 40 trimmed transistor runs of row peaking_yield against 
 
 .. image:: ds_peaking.png
 
-YIELD_NOTE
+Both sets put every part within 1 dB: the model's 40 sampled parts read 0.360 dB of peaking on average with a
+spread (one sigma) of 0.068 dB, from 0.20 to 0.53 dB; the 40 transistor runs read 0.356 dB, 0.062 dB, from
+0.24 to 0.47 dB. A normal tail puts 1 dB 9.4 sigma (model) and 10.4 sigma (transistors) above the mean, so
+both predict a share of one. The means agree within 0.01 dB and the spreads within 0.007 dB. The model's
+parts are drawn apart from the transistor runs: for part p the DAC and top take mismatch seed 5000 + p, and
+cell k seed 10000 + 4p + k, each cell's benches run at its own DAC currents at the ss_cold trimmed code 34
+(the transistor runs trim to codes 28 to 40). Its capacitors, lead resistors and REF stay nominal, and its
+parts are not trimmed; peaking does not move when all four cells scale together. The cells' Rx differ by
+8.3 % on average within a part (largest 16.8 %).
 
 Cutoff over temperature after one trim at 27 C (model, ``make records``; the drift bench's transistor
 runs at -20 and 85 C as circles):
 
 .. image:: ds_drift.png
 
-DRIFT_NOTE
+The model trims nothing here: it takes the code that the drift bench's 27 C trim picked at each corner (24,
+44 and 11), runs the cell benches, the DAC's operating point, REF and the passives at each temperature, and
+solves the ladder. It reads 2.207 and 1.845 MHz at -20 and 85 C at tt against the transistors' 2.216 and
+1.853 MHz, and stays within 0.5 % of them at every corner and both ends. The cutoff falls by about 0.17 %
+a degree, because the cells' Rx rises with temperature while the code holds the bias current.
 
 The drawn DVCCCTA core (9590 um2, DRC clean in the kit's KLayout deck and in Magic, LVS matched):
 
@@ -196,14 +432,14 @@ Limits
 Rows of the specification that the part does not meet, and design budgets of the architecture that it
 misses while its rows hold:
 
-- **Tuning step (row tune_step), out of reach.** The largest step between neighbouring codes is STEP_SS %
+- **Tuning step (row tune_step), out of reach.** The largest step between neighbouring codes is 3.13 %
   at ss_cold between codes 0 and 1 (limit 3 %); tt and ff_hot hold. Four recorded attempts on the DAC's
   always-on offset K are in ``doc/failures.rst``: the cutoff follows the bias with an exponent of 0.75 at the
   lowest codes at ss_cold and 0.58 over the range at ff_hot, so no K holds this row and the tuning span
-  (STEP_SPAN % at ff_hot with K = 23, limit 35 %) together. The row stays in ``signoff/pending``.
-- **Output offset sigma (stretch row offset_sigma), missed.** OFFSET mV over 40 mismatch runs at typical and
+  (35.6 % at ff_hot with K = 23, limit 35 %) together. The row stays in ``signoff/pending``.
+- **Output offset sigma (stretch row offset_sigma), missed.** 10.9 mV over 40 mismatch runs at typical and
   code 32, against 8 mV. The trim does not correct offset. Stretch rows gate nothing.
-- **Cutoff drift (stretch row drift), met**: at most DRIFT_MAX % after one trim at 27 C.
+- **Cutoff drift (stretch row drift), met**: at most 10.9 % after one trim at 27 C.
 - **Integrator excess phase** 3.3 to 3.4 degrees at 2 MHz and code 32 on the drawn cell, against the
   architecture's 2 degrees; the lead resistors in series with the capacitors take back about 1.2 degrees, and
   the peaking rows hold.
@@ -211,10 +447,10 @@ misses while its rows hold:
   holds with 4.9 dB to spare at ss_cold.
 - **gm Rx over the codes** 1.07 at code 0 to 0.85 at code 63, against 6 % of one; at the trimmed codes
   gm Rx / (alpha beta) holds within 3 % (own row termination).
-- **REF impedance**: the reference buffer reads REF_R Ohm plus REF_L uH at 2 MHz (tt, model bench), about
-  REF_Z2 Ohm at 2 MHz and REF_Z10 Ohm at 10 MHz, against the architecture's 100 Ohm up to 10 MHz. REF's
-  error and the buffer's phase margin hold; the model carries this impedance, which moves the cutoff by
-  about 0.6 % and adds about 0.04 dB of peaking.
+- **REF impedance**: the reference buffer reads 85 Ohm plus 5.7 uH at 2 MHz (tt, model bench), 111 Ohm at
+  2 MHz and 376 Ohm at 10 MHz (153 and 438 Ohm at ff_hot), against the architecture's 100 Ohm up to 10 MHz.
+  REF's error and the buffer's phase margin hold. In the model this impedance raises the cutoff by 0.6 to
+  0.7 % and the peaking by 0.03 to 0.07 dB against an ideal REF.
 - **Area**: 9590 um2 for the drawn core against a target of about 6000 um2.
 - **Noise from the DAC**: the DAC's shared noise reaches every Z through the fold's two paths, which stop
   cancelling above about 30 kHz; it gives about a quarter of the output noise power at 500 kHz (tt). The noise

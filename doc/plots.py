@@ -78,7 +78,7 @@ def save(fig, path):
 
 
 def response(run, out, stamp):
-    fig, ax = figure(stamp, "extracted core (lines), ideal Butterworth of the same cutoff (dashed)")
+    fig, ax = figure(stamp, "extracted core (lines); ideal Butterworth, same cutoff and gain (dashed)")
     for corner in CORNERS:
         code = model_code(run, corner)
         data = columns(run / "model" / corner / f"transistors_{code}.dat", 2)
@@ -115,7 +115,7 @@ def tune(run, out, stamp):
 def thd(run, records, out, stamp):
     values = table(run / "values.csv")
     rows = table(records / "thd.csv")
-    fig, ax = figure(stamp, "model from the extracted cell's benches (lines), transistors at 100 mVpp (dots)")
+    fig, ax = figure(stamp, "model on extracted cell benches (lines); transistors, 100 mVpp (circles)")
     for corner in CORNERS:
         mine = [r for r in rows if r["corner"] == corner]
         ax.plot([float(r["vout_pp_mv"]) for r in mine], [float(r["thd_db"]) for r in mine], color=COLOURS[corner],
@@ -173,7 +173,7 @@ def peaking(run, records, out, stamp):
 
 def drift(run, records, out, stamp):
     rows = table(records / "drift.csv")
-    fig, ax = figure(stamp, "model after one trim at 27 C (lines), transistors (dots, drift bench)")
+    fig, ax = figure(stamp, "model, one trim at 27 C (lines); transistors, drift bench (circles)")
     for corner in CORNERS:
         mine = [r for r in rows if r["corner"] == corner]
         ax.plot([float(r["temp"]) for r in mine], [float(r["fc_mhz"]) for r in mine], color=COLOURS[corner],

@@ -75,6 +75,30 @@ def filter_of(params):
 
 # ---- THD against output level ----
 
+def sine_source(name, node, phasor, freq=THD_FREQ):
+    """An ngspice source of VCM plus Re(P exp(j w t)) = |P| sin(w t + arg P + 90 degrees)."""
+    return (f"{name} {node} 0 DC {{vcm}} SIN({{vcm}} {abs(phasor):.6e} {freq:g} 0 0 "
+            f"{math.degrees(np.angle(phasor)) + 90:.4f})")
+
+
+def distortion(lpf, fundamental, currents, freq=THD_FREQ):
+    """THD, HD2 and HD3 in dB at VOUT from each cell's harmonic currents into its node.
+
+    currents maps the harmonic n to four complex peak currents (cells I1..I4); fundamental is VOUT's peak."""
+    out = {}
+    for n, cells in currents.items():
+        if len(cells) != 4:
+            raise RecordError(f"harmonic {n}: {len(cells)} cell currents, expected 4")
+        injected = np.zeros(6, dtype=complex)
+        injected[1:5] = cells
+        out[n] = np.linalg.solve(lpf.matrix(2j * math.pi * n * freq), injected)[model.VOUT]
+    if fundamental <= 0 or 2 not in out or 3 not in out:
+        raise RecordError("distortion needs a fundamental and harmonics 2 and 3")
+    total = math.sqrt(sum(abs(v) ** 2 for v in out.values()))
+    return (20 * math.log10(max(total, 1e-300) / fundamental), 20 * math.log10(max(abs(out[2]), 1e-300) / fundamental),
+            20 * math.log10(max(abs(out[3]), 1e-300) / fundamental))
+
+
 def harmonic_deck(corner, code, ibias, idbias, drives, stop):
     """The four cells with their Y1, Y2 and Z driven as the model's linear solution places them at 300 kHz
     (O tied to Z in the lossy ones, open in the lossless ones); the Z sources read each cell's current."""
@@ -82,19 +106,14 @@ def harmonic_deck(corner, code, ibias, idbias, drives, stop):
              f".include {corner.header}", f".include {corner.netlist}", bench.drive_text(ibias, idbias),
              f".param code={code}", ".options reltol=1e-4"]
 
-    def sine(name, node, phasor):
-        # Re(P exp(j w t)) = |P| sin(w t + arg P + 90 degrees), about VCM
-        return (f"{name} {node} 0 DC {{vcm}} SIN({{vcm}} {abs(phasor):.6e} {THD_FREQ:g} 0 0 "
-                f"{math.degrees(np.angle(phasor)) + 90:.4f})")
-
     saved = []
     for k, (y1, y2, z) in enumerate(drives, start=1):
         # the first cell takes the drive's own bias sources
         ib, idd = ("ib", "id") if k == 1 else (f"ib_{k}", f"id_{k}")
         out = f"z_{k}" if model.LOSSY[k - 1] else f"o_{k}"
-        lines += [sine(f"Vy1_{k}", f"y1_{k}", y1),
-                  sine(f"Vy2_{k}", f"y2_{k}", y2) if y2 is not None else f"Vy2_{k} y2_{k} ref 0",
-                  sine(f"Vz_{k}", f"z_{k}", z),
+        lines += [sine_source(f"Vy1_{k}", f"y1_{k}", y1),
+                  sine_source(f"Vy2_{k}", f"y2_{k}", y2) if y2 is not None else f"Vy2_{k} y2_{k} ref 0",
+                  sine_source(f"Vz_{k}", f"z_{k}", z),
                   f"Xc_{k} y1_{k} y2_{k} ref z_{k} {out} ref {ib} {idd} vdd 0 xf_{k} xf_{k} dvcccta_core"]
         if k > 1:
             lines += [f"Iib_{k} ib_{k} 0 {{ibias}}", f"Iid_{k} id_{k} 0 {{idbias}}"]
@@ -128,17 +147,12 @@ def thd_task(run, name, level_mvpp, folder):
     data = harmonic_deck(corner, params["code"], params["ibias"], params["idbias"], drives,
                          (periods + 2) / THD_FREQ)
     time = data[:, 0]
-    injected = {n: np.zeros(6, dtype=complex) for n in range(2, HARMONICS + 1)}
-    for k in range(4):
-        harmonics = post.phasors(time, data[:, 1 + k], THD_FREQ, periods, HARMONICS)
-        for n in range(2, HARMONICS + 1):
-            injected[n][k + 1] += harmonics[n - 1]
-    out = {n: np.linalg.solve(lpf.matrix(1j * n * w), injected[n])[model.VOUT] for n in injected}
+    phasors = [post.phasors(time, data[:, 1 + k], THD_FREQ, periods, HARMONICS) for k in range(4)]
+    currents = {n: [phasors[k][n - 1] for k in range(4)] for n in range(2, HARMONICS + 1)}
     fundamental = abs(nodes[model.VOUT])
-    distortion = math.sqrt(sum(abs(v) ** 2 for v in out.values()))
+    thd, hd2, hd3 = distortion(lpf, fundamental, currents)
     return {"corner": name, "vout_pp_mv": level_mvpp, "vout_pp_model_mv": 2000 * fundamental,
-            "thd_db": 20 * math.log10(distortion / fundamental),
-            "hd2_db": 20 * math.log10(abs(out[2]) / fundamental), "hd3_db": 20 * math.log10(abs(out[3]) / fundamental)}
+            "thd_db": thd, "hd2_db": hd2, "hd3_db": hd3}
 
 
 # ---- cutoff against temperature, trimmed once at 27 C ----

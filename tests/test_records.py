@@ -1,0 +1,128 @@
+"""The model's records: the drive's phase convention, the harmonics through the ladder, and bad inputs."""
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ratlaf import model, records
+
+ROOT = Path(__file__).resolve().parent.parent
+RX = 10e3
+
+
+def ngspice_sin(line, time):
+    """Evaluates an ngspice SIN(VO VA FREQ TD THETA PHASE) source line, VCM taken as 0."""
+    args = re.search(r"SIN\(\{vcm\} (\S+) (\S+) (\S+) (\S+) (\S+)\)", line).groups()
+    amplitude, freq, delay, _damping, phase = (float(a) for a in args)
+    return amplitude * np.sin(2 * math.pi * freq * (time - delay) + math.radians(phase))
+
+
+@pytest.mark.parametrize("phasor", [0.05, -0.05, 0.03j, 0.02 - 0.04j])
+def test_sine_source_is_the_real_part_of_the_phasor(phasor):
+    time = np.linspace(0, 2 / 300e3, 41)
+    expected = np.real(phasor * np.exp(2j * math.pi * 300e3 * time))
+    line = records.sine_source("V1", "n1", phasor)
+    assert line.startswith("V1 n1 0 DC {vcm} SIN(")
+    assert np.allclose(ngspice_sin(line, time), expected, atol=1e-8)
+
+
+def test_a_harmonic_current_at_vout_reads_through_the_ladder():
+    lpf = model.ideal(RX)
+    # 1 uA of second harmonic into VOUT; at 600 kHz the ladder's impedance there is close to its DC value Rx/2
+    z = abs(np.linalg.inv(lpf.matrix(2j * math.pi * 600e3))[model.VOUT, model.VOUT])
+    thd, hd2, hd3 = records.distortion(lpf, 0.05, {2: [0, 0, 0, 1e-6], 3: [0, 0, 0, 0]})
+    assert hd2 == pytest.approx(20 * math.log10(1e-6 * z / 0.05), abs=1e-9)
+    assert z == pytest.approx(RX / 2, rel=0.02)
+    assert thd == pytest.approx(hd2, abs=1e-9)
+    assert hd3 < -250
+    # twice the current is 6.02 dB more, and a third harmonic of the same size adds its power
+    assert records.distortion(lpf, 0.05, {2: [0, 0, 0, 2e-6], 3: [0, 0, 0, 0]})[1] == pytest.approx(hd2 + 6.0206,
+                                                                                                     abs=1e-3)
+    both = records.distortion(lpf, 0.05, {2: [0, 0, 0, 1e-6], 3: [0, 0, 0, 1e-6]})
+    assert both[0] > hd2 and both[2] > -100
+
+
+def test_equal_and_opposite_currents_in_one_node_cancel():
+    lpf = model.ideal(RX)
+    thd, hd2, _ = records.distortion(lpf, 0.05, {2: [1e-6, 0, 0, 0], 3: [0, 0, 0, 0]})
+    assert hd2 > -100
+    assert records.distortion(lpf, 0.05, {2: [1e-6 - 1e-6, 0, 0, 0], 3: [0, 0, 0, 0]})[1] < -250
+
+
+def test_distortion_refuses_a_short_list_or_no_fundamental():
+    lpf = model.ideal(RX)
+    with pytest.raises(records.RecordError, match="expected 4"):
+        records.distortion(lpf, 0.05, {2: [1e-6, 0, 0], 3: [0, 0, 0, 0]})
+    with pytest.raises(records.RecordError, match="fundamental"):
+        records.distortion(lpf, 0.0, {2: [1e-6, 0, 0, 0], 3: [0, 0, 0, 0]})
+    with pytest.raises(records.RecordError, match="harmonics 2 and 3"):
+        records.distortion(lpf, 0.05, {2: [1e-6, 0, 0, 0]})
+
+
+def test_a_run_without_the_model_bench_fails(tmp_path):
+    with pytest.raises(records.RecordError, match="missing"):
+        records.corner_of(tmp_path, "tt", tmp_path / "work")
+
+
+def model_folder(tmp_path, header):
+    folder = tmp_path / "model" / "ss_cold"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text("* cells\n")
+    (folder / "model_params.json").write_text("{}")
+    return tmp_path
+
+
+HEADER = "* ss_cold\n.param MC_MM_SWITCH=0\n.option seed=1 \n.temp -20\n.param vdd=1.62\n"
+
+
+def test_a_mismatch_sample_switches_mismatch_on_with_its_seed(tmp_path):
+    run = model_folder(tmp_path, HEADER)
+    corner = records.corner_of(run, "ss_cold", tmp_path / "work", temp=85, seed=10007)
+    text = corner.header.read_text()
+    assert ".param MC_MM_SWITCH=1" in text and ".option seed=10007" in text and ".temp 85" in text
+    assert corner.vdd == 1.62 and corner.temp == 85
+
+
+def test_a_header_without_the_mismatch_switch_fails(tmp_path):
+    run = model_folder(tmp_path, HEADER.replace(".param MC_MM_SWITCH=0\n", ""))
+    with pytest.raises(records.RecordError, match="mismatch"):
+        records.corner_of(run, "ss_cold", tmp_path / "work", seed=5)
+
+
+def test_drift_code_needs_one_code_at_both_temperatures(tmp_path):
+    for temp, code in ((-20, 24), (85, 24)):
+        folder = tmp_path / "drift" / f"tt_temp_{temp}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"code = {code}\nfc_mhz = 2.2\n")
+    assert records.drift_code(tmp_path, "tt") == 24
+    (tmp_path / "drift" / "tt_temp_85" / "command.log").write_text("code = 25\n")
+    with pytest.raises(records.RecordError, match="one code"):
+        records.drift_code(tmp_path, "tt")
+    with pytest.raises(records.RecordError, match="one code"):
+        records.drift_code(tmp_path, "ff_hot")
+
+
+def test_an_empty_record_is_not_written(tmp_path):
+    with pytest.raises(records.RecordError, match="no rows"):
+        records.write(tmp_path / "thd.csv", [])
+
+
+def test_the_plots_refuse_a_missing_run(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "doc" / "plots.py"), "--run", str(tmp_path / "none"),
+                             "--records", str(tmp_path), "--stamp", str(tmp_path / "stamp"), "--out", str(tmp_path)],
+                            capture_output=True, text=True, env={"MPLBACKEND": "Agg", "PATH": "/usr/bin:/bin",
+                                                                  "MPLCONFIGDIR": str(tmp_path)})
+    assert result.returncode == 1 and "stamp" in result.stderr
+    (tmp_path / "stamp").write_text("signoff run of test\n")
+    result = subprocess.run([sys.executable, str(ROOT / "doc" / "plots.py"), "--run", str(tmp_path / "none"),
+                             "--records", str(tmp_path), "--stamp", str(tmp_path / "stamp"), "--out", str(tmp_path)],
+                            capture_output=True, text=True, env={"MPLBACKEND": "Agg", "PATH": "/usr/bin:/bin",
+                                                                  "MPLCONFIGDIR": str(tmp_path)})
+    assert result.returncode == 1 and "plots:" in result.stderr and "none" in result.stderr
+    assert not list(tmp_path.glob("*.png"))

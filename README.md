@@ -36,7 +36,7 @@ near one while a 6-bit DAC moves the bias, and the cutoff follows the square roo
 
 ## Results
 
-The figures below come from one `signoff run signoff/ratlaf.toml`, RUN_NAME (the report in
+The figures below come from one `signoff run signoff/ratlaf.toml`, the run of e433430 on 2026-12-24 (the report in
 `build/signoff/ratlaf/`; the datasheet takes its figures from the same run),
 with the DVCCCTA core as its drawn layout, extracted with capacitance only (`make layout`), and the DAC and
 reference buffer as schematics. signoff labels these rows "on the schematic" because those two blocks are
@@ -81,7 +81,9 @@ specification's ranges. `doc/linearity.rst` gives each distortion mechanism's sh
 the windows. The cell misses three of the architecture's design budgets while the rows hold: its lag at
 2 MHz (3.3 to 3.4 degrees at code 32 against 2), its X stage's second harmonic at ss_cold (-41 dB against
 -55) and the drift of gm Rx over the codes (1.07 to 0.85 against 6 %); at the trimmed codes gm Rx / (alpha
-beta), the lossy integrators' termination, holds within 3 % (own row termination).
+beta), the lossy integrators' termination, holds within 3 % (own row termination). REF's impedance
+reads 111 Ohm at 2 MHz and 376 Ohm at 10 MHz at tt (the model bench's reference-port bench), against the
+architecture's 100 Ohm up to 10 MHz; REF's error and the buffer's margin hold, and the model carries it.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, every characteristic at each
 corner with its source, the model beside the transistors, the typical curves and the trim procedure as a
