@@ -112,16 +112,23 @@ def tune(run, out, stamp):
     save(fig, out / "ds_tune.png")
 
 
+def model_curve(ax, rows, corner, x, y, label):
+    """One corner's record as a line, and the circle style of the transistors' points beside it."""
+    mine = [r for r in rows if r["corner"] == corner]
+    if not mine:
+        raise PlotError(f"the record has no rows at {corner}")
+    ax.plot([float(r[x]) for r in mine], [float(r[y]) for r in mine], color=COLOURS[corner], marker=".",
+            label=label(mine))
+    return dict(color=COLOURS[corner], marker="o", linestyle="none", markerfacecolor="none", markersize=8)
+
+
 def thd(run, records, out, stamp):
     values = table(run / "values.csv")
     rows = table(records / "thd.csv")
     fig, ax = figure(stamp, "model on extracted cell benches (lines); transistors, 100 mVpp (circles)")
     for corner in CORNERS:
-        mine = [r for r in rows if r["corner"] == corner]
-        ax.plot([float(r["vout_pp_mv"]) for r in mine], [float(r["thd_db"]) for r in mine], color=COLOURS[corner],
-                marker=".", label=f"{corner}, model")
-        ax.plot([100], [value(values, "thd", corner)], color=COLOURS[corner], marker="o", linestyle="none",
-                markerfacecolor="none", markersize=8)
+        circle = model_curve(ax, rows, corner, "vout_pp_mv", "thd_db", lambda mine: f"{corner}, model")
+        ax.plot([100], [value(values, "thd", corner)], **circle)
     ax.axhline(-40, color="black", linewidth=0.6, linestyle=":")
     ax.set_xlabel("output level at 300 kHz (mVpp)")
     ax.set_ylabel("THD (dB)")
@@ -175,16 +182,13 @@ def drift(run, records, out, stamp):
     rows = table(records / "drift.csv")
     fig, ax = figure(stamp, "model, one trim at 27 C (lines); transistors, drift bench (circles)")
     for corner in CORNERS:
-        mine = [r for r in rows if r["corner"] == corner]
-        ax.plot([float(r["temp"]) for r in mine], [float(r["fc_mhz"]) for r in mine], color=COLOURS[corner],
-                marker=".", label=f"{corner}, code {mine[0]['code']}")
+        circle = model_curve(ax, rows, corner, "temp", "fc_mhz", lambda mine: f"{corner}, code {mine[0]['code']}")
         for temp in (-20, 85):
             log = (run / "drift" / f"{corner}_temp_{temp}" / "command.log")
             match = re.search(r"(?m)^fc_mhz = ([0-9.]+)$", log.read_text()) if log.exists() else None
             if not match:
                 raise PlotError(f"{log}: no fc_mhz")
-            ax.plot([temp], [float(match.group(1))], color=COLOURS[corner], marker="o",
-                    markerfacecolor="none", linestyle="none", markersize=8)
+            ax.plot([temp], [float(match.group(1))], **circle)
     ax.axhline(2.0, color="black", linewidth=0.6, linestyle=":")
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("cutoff (MHz)")

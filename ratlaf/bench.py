@@ -77,16 +77,7 @@ def run(corner, name, body, control):
     """Writes and runs one deck in the bench's folder; returns its log."""
     deck = corner.folder / f"{name}.sp"
     deck.write_text(f"* {name} at {corner.name}\n{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
-    try:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder, capture_output=True,
-                                text=True, timeout=SIM_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice did not finish in {SIM_TIMEOUT} s") from None
-    log = result.stdout + result.stderr
-    (corner.folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|singular matrix", log):
-        raise SimulationError(f"{name}: ngspice failed, see {name}.log")
-    return log
+    return ngspice(corner, deck)
 
 
 def read_columns(path, columns):
