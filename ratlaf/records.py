@@ -10,7 +10,6 @@ import argparse
 import csv
 import json
 import math
-import os
 import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -171,6 +170,7 @@ def drift_code(run, name):
 
 
 def drift_task(run, name, temp, code, folder):
+    """The model's cutoff at one temperature, at the code that the 27 C trim picked."""
     corner = corner_of(run, name, folder, temp=temp)
     lpf = bench.model_at(corner, code)[0]
     fc = lpf.figures()["fc_hz"]
@@ -181,6 +181,7 @@ def drift_task(run, name, temp, code, folder):
 # ---- peaking yield at ss_cold from mismatch samples ----
 
 def yield_task(run, part, folder):
+    """One sampled part at ss_cold: its DAC currents, and each of its four cells from its own seed."""
     params = run_params(run, YIELD_CORNER)
     code, top = params["code"], model.Top.from_dict(params["top"])
     nominal = params["cell"]
@@ -230,26 +231,32 @@ def main(argv=None):
     parser.add_argument("records", nargs="*", default=["thd", "drift", "yield"])
     args = parser.parse_args(argv)
     RUN_NOTE = f"the run in {args.run}"
-    args.out.mkdir(parents=True, exist_ok=True)
     work = args.out / "runs"
-    jobs = {"thd": [(thd_task, (args.run, name, level, work / f"thd_{name}_{level}"))
-                    for name in CORNERS for level in LEVELS_MVPP]}
-    if "drift" in args.records:
-        jobs["drift"] = [(drift_task, (args.run, name, temp, drift_code(args.run, name), work / f"drift_{name}_{temp}"))
-                         for name in CORNERS for temp in TEMPS]
-    jobs["yield"] = [(yield_task, (args.run, part, work / f"yield_{part}")) for part in range(1, args.parts + 1)]
+
+    def jobs(record):
+        if record == "thd":
+            return [(thd_task, (args.run, name, level, work / f"thd_{name}_{level}"))
+                    for name in CORNERS for level in LEVELS_MVPP]
+        if record == "drift":
+            return [(drift_task, (args.run, name, temp, drift_code(args.run, name), work / f"drift_{name}_{temp}"))
+                    for name in CORNERS for temp in TEMPS]
+        if record == "yield":
+            return [(yield_task, (args.run, part, work / f"yield_{part}")) for part in range(1, args.parts + 1)]
+        raise RecordError(f"no record named {record}: thd, drift or yield")
+
     try:
+        args.out.mkdir(parents=True, exist_ok=True)
         with ProcessPoolExecutor(max_workers=args.jobs) as pool:
             for record in args.records:
-                rows = list(pool.map(call, jobs[record]))
+                rows = list(pool.map(call, jobs(record)))
                 write(args.out / f"{record}.csv", rows)
                 print(f"{record}: {len(rows)} rows in {args.out / (record + '.csv')}")
-    except (RecordError, bench.SimulationError, measure.MeasureError, model.ModelError, post.PostError) as error:
-        print(f"records: {error}", file=sys.stderr)
+    except (RecordError, bench.SimulationError, measure.MeasureError, model.ModelError, post.PostError,
+            KeyError, OSError) as error:
+        print(f"records: {error!r}" if isinstance(error, KeyError) else f"records: {error}", file=sys.stderr)
         return 1
     return 0
 
 
 if __name__ == "__main__":
-    os.environ.setdefault("OMP_NUM_THREADS", "1")
     sys.exit(main())

@@ -126,3 +126,10 @@ def test_the_plots_refuse_a_missing_run(tmp_path):
                                                                   "MPLCONFIGDIR": str(tmp_path)})
     assert result.returncode == 1 and "plots:" in result.stderr and "none" in result.stderr
     assert not list(tmp_path.glob("*.png"))
+
+
+def test_records_refuse_an_unknown_record_and_a_missing_run(tmp_path, capsys):
+    assert records.main(["--run", str(tmp_path), "--out", str(tmp_path / "out"), "noise"]) == 1
+    assert "no record named noise" in capsys.readouterr().err
+    assert records.main(["--run", str(tmp_path), "--out", str(tmp_path / "out"), "drift"]) == 1
+    assert "one code" in capsys.readouterr().err
