@@ -1,17 +1,18 @@
 """The filter's model: the leapfrog of four non-ideal DVCCCTA integrators, solved node by node.
 
 Each cell is the linear two-port that its benches measure (Rx, alpha, beta, gm, the excess phase as one pole,
-the Z, O and Y port admittances, the rest currents and the noise densities). The top adds the kit's
-capacitor branches, the wire loads, the 1 kOhm source and the 0.2 pF load. With currents into a node
-positive, integrator k reads
+the Z, O and Y port admittances, the rest currents, the noise densities and the response to its bias). The
+top adds the kit's capacitor branches, the wire loads, REF's impedance, the 1 kOhm source and the 0.2 pF
+load. With currents into a node positive, integrator k reads
 
-    G_k(s) (v(Y1) - v(Y2)) = Y_k(s) v(Z_k) + i_rest,k,
+    G_k(s) (v(Y1) - v(Y2)) + i_rest,k = Y_k(s) v(Z_k) - [gm(s) v(REF) in the two lossy integrators],
 
     G_k(s) = alpha beta / Rx / (1 + s tau),   tau = tan(lag) / (2 pi F_LAG),
-    Y_k(s) = Y_cap,k(s) + s C_wire,k + sum of the Y gates on the node + the Z port
-             (+ gm(s) + the O port in the two lossy integrators, whose O is tied to Z).
+    Y_k(s) = Y_cap,k(s) + s C_wire,k + the Y gates on the node + the Z port
+             (+ gm(s) + the O port in the two lossy integrators, whose O is tied to Z),
 
-The five unknowns are the VIN pin and the four states vI1, V2, vI3, VOUT.
+and REF takes each cell's X current G_k / alpha (v(Y1) - v(Y2)) through the buffer's impedance. The six
+unknowns are the VIN pin, the four states vI1, V2, vI3, VOUT, and REF.
 """
 
 import math
@@ -21,7 +22,7 @@ import numpy as np
 
 from ratlaf import measure
 
-F_LAG = 2e6          # where the cell benches read the excess phase and the port capacitances
+F_LAG = 2e6          # where the cell benches read the excess phase and the gates' capacitance
 F0 = 2.0e6           # the Butterworth prototype's cutoff
 BOLTZMANN = 1.380649e-23
 # doubly terminated Butterworth ladder, Rs = RL = 1: L1, C1, L2, C2 = 2 sin((2k - 1) pi / 8)
