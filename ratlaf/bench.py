@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ratlaf import measure, trim
+from ratlaf import measure, model, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "ratlaf_lpf.sp"
@@ -338,13 +338,23 @@ DAC_BUFFER = "@m.xlpf.xdac.xncb.msky130_fd_pr__nfet_03v3_nvt[id]"
 REF_PORT = ROOT / "benches" / "blocks" / "ref_port.sp"
 
 
+def with_corner(text, header, netlist):
+    """A deck's text with the corner's models and cells included after its title line."""
+    title, _, body = text.partition("\n")
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def run_deck(corner, name, text):
+    """Writes a whole deck, the corner's includes added, into the bench's folder and runs it."""
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text(with_corner(text, corner.header, corner.netlist))
+    return ngspice(corner, deck)
+
+
 def ref_port(corner, ibuf):
     """The reference buffer's output impedance at REF (R + sL at 2 MHz) and its open-circuit noise."""
-    title, _, body = REF_PORT.read_text().partition("\n")
-    body = replace_once(body, r"^\.param ibuf=.*$", f".param ibuf={ibuf:.6e}", REF_PORT.name)
-    deck = corner.folder / "ref_port.sp"
-    deck.write_text(f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{body}")
-    log = ngspice(corner, deck)
+    text = replace_once(REF_PORT.read_text(), r"^\.param ibuf=.*$", f".param ibuf={ibuf:.6e}", REF_PORT.name)
+    log = run_deck(corner, "ref_port", text)
     values = printed(log)
     missing = [name for name in ("ref_r_ohm", "ref_l_nh") if name not in values]
     if missing:
@@ -359,12 +369,9 @@ DAC_NOISE = ROOT / "benches" / "blocks" / "dac_noise.sp"
 
 def dac_noise(corner, code):
     """The DAC's current noise at one code as a share of its current: shared by all outputs, and each one's own."""
-    title, _, body = DAC_NOISE.read_text().partition("\n")
-    body = replace_once(body, r"^\.include \$ROOT/benches/pins\.sp$", f".include {PINS}", DAC_NOISE.name)
-    body = replace_once(body, r"^\.param code=32$", f".param code={code}", DAC_NOISE.name)
-    deck = corner.folder / "dac_noise.sp"
-    deck.write_text(f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{body}")
-    ngspice(corner, deck)
+    text = replace_once(DAC_NOISE.read_text(), r"^\.include \$ROOT/benches/pins\.sp$", f".include {PINS}",
+                        DAC_NOISE.name)
+    run_deck(corner, "dac_noise", replace_once(text, r"^\.param code=32$", f".param code={code}", DAC_NOISE.name))
     whole = read_columns(corner.folder / "dac_noise", 2)
     apart = read_columns(corner.folder / "dac_noise_apart", 2)
     if whole.shape != apart.shape or not np.allclose(whole[:, 0], apart[:, 0]):
@@ -420,11 +427,10 @@ def drive_text(ibias, idbias):
 def cell_deck_text(bench, code, ibias, idbias, header, netlist):
     """The text of a cell bench under benches/cell/ at one code, its bias currents set to the DAC's there."""
     text = (CELL_BENCHES / f"{bench}.sp").read_text()
-    title, _, body = text.partition("\n")
-    drive = drive_text(ibias, idbias)
-    body = replace_once(body, r"^\.include \$ROOT/benches/cell/drive\.sp$", drive, f"{bench}.sp")
-    body = replace_once(body, r"^set codes = \( 0 32 63 \)$", f"set codes = ( {code} )", f"{bench}.sp")
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    text = replace_once(text, r"^\.include \$ROOT/benches/cell/drive\.sp$", drive_text(ibias, idbias),
+                        f"{bench}.sp")
+    text = replace_once(text, r"^set codes = \( 0 32 63 \)$", f"set codes = ( {code} )", f"{bench}.sp")
+    return with_corner(text, header, netlist)
 
 
 def cell_deck(corner, bench, code, ibias, idbias):
@@ -494,11 +500,10 @@ def port_tables(folder, code):
             "yz_open_im": -z[:, 4], "yo_re": -o[:, 1], "yo_im": -o[:, 2]}
 
 
-def cell_parameters(corner, code, ibias, idbias):
-    """The model's parameters of one cell at one code's bias, from the cell benches."""
+def small_signal_parameters(corner, code, ibias, idbias):
+    """The model's parameters of one cell at one code's bias from the rx and ports benches: all but noise."""
     rx = cell_deck(corner, "rx", code, ibias, idbias)
     ports = cell_deck(corner, "ports", code, ibias, idbias)
-    cell_deck(corner, "noise", code, ibias, idbias)
     try:
         params = {
             "rx": rx["rx_kohm"] * 1e3, "alpha": rx["alpha"], "beta": rx["beta"], "lag_deg": rx["cell_lag_deg"],
@@ -508,11 +513,6 @@ def cell_parameters(corner, code, ibias, idbias):
         }
     except KeyError as missing:
         raise SimulationError(f"cell benches at code {code}: {missing.args[0]} was not printed") from None
-    lossless = read_columns(corner.folder / f"noise_z_{code}", 2)
-    lossy = read_columns(corner.folder / f"noise_zo_{code}", 2)
-    if lossless.shape != lossy.shape or not np.allclose(lossless[:, 0], lossy[:, 0]):
-        raise SimulationError("cell noise: the two densities are on different frequencies")
-    params.update(noise_freq=lossless[:, 0], noise_lossless=lossless[:, 1], noise_lossy=lossy[:, 1])
     params.update(port_tables(corner.folder, code))
     bias = read_columns(corner.folder / f"bias_{code}", 5)
     params.update(bias_freq=bias[:, 0], iz_bias_re=bias[:, 1], iz_bias_im=bias[:, 2], io_bias_re=bias[:, 3],
@@ -520,10 +520,21 @@ def cell_parameters(corner, code, ibias, idbias):
     return params
 
 
+def cell_parameters(corner, code, ibias, idbias):
+    """The model's parameters of one cell at one code's bias, from the cell benches."""
+    params = small_signal_parameters(corner, code, ibias, idbias)
+    cell_deck(corner, "noise", code, ibias, idbias)
+    lossless = read_columns(corner.folder / f"noise_z_{code}", 2)
+    lossy = read_columns(corner.folder / f"noise_zo_{code}", 2)
+    if lossless.shape != lossy.shape or not np.allclose(lossless[:, 0], lossy[:, 0]):
+        raise SimulationError("cell noise: the two densities are on different frequencies")
+    params.update(noise_freq=lossless[:, 0], noise_lossless=lossless[:, 1], noise_lossy=lossy[:, 1])
+    return params
+
+
 def model_at(corner, code):
     """The model of the part at one corner and code: the DAC's currents from the top, the cell benches at
     that bias (one cell for all four), the top's passives, REF and the DAC's noise."""
-    from ratlaf import model
     ib, idd, ibuf = dac_currents(corner, code)
     ibias, idbias = float(np.mean(ib)), float(np.mean(idd))
     spread = 100 * (max(ib + idd) - min(ib + idd)) / ibias

@@ -102,8 +102,7 @@ def harmonic_deck(corner, code, ibias, idbias, drives, stop):
     """The four cells with their Y1, Y2 and Z driven as the model's linear solution places them at 300 kHz
     (O tied to Z in the lossy ones, open in the lossless ones); the Z sources read each cell's current."""
     lines = ["Ratlaf DVCCCTA cells driven as the filter model places them at 300 kHz",
-             f".include {corner.header}", f".include {corner.netlist}", bench.drive_text(ibias, idbias),
-             f".param code={code}", ".options reltol=1e-4"]
+             bench.drive_text(ibias, idbias), f".param code={code}", ".options reltol=1e-4"]
 
     saved = []
     for k, (y1, y2, z) in enumerate(drives, start=1):
@@ -120,9 +119,7 @@ def harmonic_deck(corner, code, ibias, idbias, drives, stop):
     control = ["set num_threads=1", "save " + " ".join(f"vz_{k}#branch" for k in range(1, 5)),
                f"tran 5n {stop:.6g} 0 5n", "set wr_singlescale", "set wr_vecnames",
                "wrdata harmonics " + " ".join(saved)]
-    deck = corner.folder / "harmonics.sp"
-    deck.write_text("\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
-    bench.ngspice(corner, deck)
+    bench.run_deck(corner, "harmonics", "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
     return bench.read_columns(corner.folder / "harmonics", 1 + len(saved))
 
 
@@ -190,12 +187,9 @@ def yield_task(run, part, folder):
     cells = []
     for k in range(4):
         corner = corner_of(run, YIELD_CORNER, folder / f"cell{k + 1}", seed=CELL_SEED + 4 * part + k + 1)
-        rx = bench.cell_deck(corner, "rx", code, ib[k], idd[k])
-        ports = bench.cell_deck(corner, "ports", code, ib[k], idd[k])
+        # the sample's own small-signal parameters; noise plays no part in the peaking, so it stays nominal
         cell = dict(nominal)
-        cell.update(rx=rx["rx_kohm"] * 1e3, alpha=rx["alpha"], beta=rx["beta"], lag_deg=rx["cell_lag_deg"],
-                    gm=rx["gm_us"] * 1e-6, gm_lag_deg=rx["gm_lag_deg"], cy1=ports["cy1_ff"] * 1e-15,
-                    cy2=ports["cy2_ff"] * 1e-15, **bench.port_tables(corner.folder, code))
+        cell.update(bench.small_signal_parameters(corner, code, ib[k], idd[k]))
         cells.append(model.Cell.from_dict(cell, f"part {part} cell {k + 1}"))
     figures = model.Filter(cells, top).figures()
     return {"part": part, "peak_db": figures["peak_db"], "fc_mhz": figures["fc_hz"] / 1e6,
