@@ -90,30 +90,17 @@ class Cell:
     ARRAYS = ("noise_freq", "noise_lossless", "noise_lossy", "port_freq") + PORTS + ("bias_freq",) + BIAS
     SIGNED = PORTS + BIAS
 
+    GRIDS = (("noise_freq", ("noise_lossless", "noise_lossy")), ("port_freq", PORTS), ("bias_freq", BIAS))
+
     @classmethod
     def from_dict(cls, params, where="cell"):
         values = {}
+        for grid, names in cls.GRIDS:
+            values.update(_on_grid(params, grid, names, where, signed=cls.SIGNED, cover=NOISE_BAND))
         for item in fields(cls):
-            if item.name in cls.ARRAYS:
-                values[item.name] = _curve(params, item.name, where, signed=item.name in cls.SIGNED)
-            else:
+            if item.name not in cls.ARRAYS:
                 values[item.name] = _number(params, item.name, where, item.name in cls.POSITIVE,
                                             item.name in cls.NONNEGATIVE)
-        for name in ("noise_lossless", "noise_lossy"):
-            if values[name].shape != values["noise_freq"].shape:
-                raise ModelError(f"{where}: {name} has {values[name].size} points for "
-                                 f"{values['noise_freq'].size} frequencies")
-        for names, grid in ((cls.PORTS, "port_freq"), (cls.BIAS, "bias_freq")):
-            for name in names:
-                if values[name].shape != values[grid].shape:
-                    raise ModelError(f"{where}: {name} has {values[name].size} points for "
-                                     f"{values[grid].size} frequencies")
-        for name in ("noise_freq", "port_freq", "bias_freq"):
-            freq = values[name]
-            if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
-                raise ModelError(f"{where}: {name} is not positive and rising")
-            if freq[0] > NOISE_BAND[0] * 1.001 or freq[-1] < NOISE_BAND[1] * 0.999:
-                raise ModelError(f"{where}: {name} does not cover {NOISE_BAND[0]:g} to {NOISE_BAND[1]:g} Hz")
         return cls(**values)
 
     def to_dict(self):
@@ -136,11 +123,11 @@ class Cell:
         tau = math.tan(math.radians(self.gm_lag_deg)) / (2 * math.pi * F_LAG)
         return self.gm / (1 + s * tau)
 
-    def _table(self, s, grid, real, imag):
-        """A complex quantity that a bench read over frequency, between its points on a log axis."""
-        at = math.log(max(abs(s) / (2 * math.pi), grid[0]))
-        log_grid = np.log(grid)
-        return complex(np.interp(at, log_grid, real), np.interp(at, log_grid, imag))
+    @staticmethod
+    def _table(s, grid, real, imag):
+        """A complex quantity that a bench read over frequency, at s."""
+        freq = abs(s) / (2 * math.pi)
+        return complex(_at(freq, grid, real), _at(freq, grid, imag))
 
     def port(self, s, lossy):
         """Admittance that the cell puts on its own Z node: the Z port, and in a lossy cell its
@@ -161,7 +148,30 @@ class Cell:
     def noise(self, freq, lossy):
         """Noise current density into the Z node, A^2/Hz, read log-log between the bench's points."""
         density = self.noise_lossy if lossy else self.noise_lossless
-        return np.exp(np.interp(np.log(freq), np.log(self.noise_freq), np.log(np.maximum(density, 1e-30)) * 2))
+        return math.exp(_at(freq, self.noise_freq, np.log(np.maximum(density, 1e-30)) * 2))
+
+
+def _at(freq, grid, values):
+    """A quantity that a bench read on a frequency grid, at freq, straight between points on a log axis
+    (held at the grid's ends)."""
+    return np.interp(math.log(max(freq, grid[0])), np.log(grid), values)
+
+
+def _on_grid(params, grid, names, where, signed=(), cover=None):
+    """A frequency grid and the curves read on it, checked: the grid positive and rising (and covering a
+    band, if given), each curve one value a point."""
+    values = {grid: _curve(params, grid, where)}
+    for name in names:
+        values[name] = _curve(params, name, where, signed=name in signed)
+    freq = values[grid]
+    for name in names:
+        if values[name].shape != freq.shape:
+            raise ModelError(f"{where}: {name} has {values[name].size} points for {freq.size} frequencies")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise ModelError(f"{where}: {grid} is not positive and rising")
+    if cover and (freq[0] > cover[0] * 1.001 or freq[-1] < cover[1] * 0.999):
+        raise ModelError(f"{where}: {grid} does not cover {cover[0]:g} to {cover[1]:g} Hz")
+    return values
 
 
 def _curve(params, key, where, signed=False):
@@ -225,20 +235,12 @@ class Top:
             raise ModelError(f"{where}: missing or garbled {error}") from None
         if len(branches) != 4 or len(wires) != 4 or not all(math.isfinite(w) and w >= 0 for w in wires):
             raise ModelError(f"{where}: needs four branches and four wire loads")
-        noise_freq = _curve(params, "ref_noise_freq", where)
-        noise = _curve(params, "ref_noise", where)
-        if noise.shape != noise_freq.shape or np.any(np.diff(noise_freq) <= 0) or noise_freq[0] <= 0:
-            raise ModelError(f"{where}: REF noise is not one density a rising frequency")
-        bias_freq = _curve(params, "bias_noise_freq", where)
-        common = _curve(params, "bias_common", where)
-        own = _curve(params, "bias_own", where)
-        if common.shape != bias_freq.shape or own.shape != bias_freq.shape or np.any(np.diff(bias_freq) <= 0) \
-                or bias_freq[0] <= 0:
-            raise ModelError(f"{where}: the DAC's noise is not one density a rising frequency")
+        curves = {**_on_grid(params, "ref_noise_freq", ("ref_noise",), where),
+                  **_on_grid(params, "bias_noise_freq", ("bias_common", "bias_own"), where)}
         return cls(branches, wires, _number(params, "rs", where, positive=True),
                    _number(params, "cload", where, nonnegative=True), _number(params, "temp", where),
                    _number(params, "ref_r", where, nonnegative=True), _number(params, "ref_l", where, nonnegative=True),
-                   _number(params, "ref_wire", where, nonnegative=True), noise_freq, noise, bias_freq, common, own)
+                   _number(params, "ref_wire", where, nonnegative=True), **curves)
 
     def to_dict(self):
         return {"branches": [{"c": b.c, "r": b.r} for b in self.branches], "wires": list(self.wires),
@@ -257,13 +259,12 @@ class Top:
 
     def ref_noise_power(self, freq):
         """Open-circuit noise of REF, V^2/Hz."""
-        return np.interp(math.log(freq), np.log(self.ref_noise_freq), self.ref_noise ** 2)
+        return _at(freq, self.ref_noise_freq, self.ref_noise ** 2)
 
     def bias_noise_power(self, freq):
         """The DAC's shared and own noise, each as a share of the current squared per Hz."""
-        log_freq = np.log(self.bias_noise_freq)
-        return (np.interp(math.log(freq), log_freq, self.bias_common ** 2),
-                np.interp(math.log(freq), log_freq, self.bias_own ** 2))
+        return (_at(freq, self.bias_noise_freq, self.bias_common ** 2),
+                _at(freq, self.bias_noise_freq, self.bias_own ** 2))
 
 
 # nodes: 0 the VIN pin, 1..4 the states vI1, V2, vI3, VOUT, 5 REF
