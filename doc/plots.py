@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ratlaf import measure, model  # noqa: E402
+from ratlaf import bench, measure, model  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "#1f5fa8", "ss_cold": "#2a8f4a", "ff_hot": "#c0392b"}
@@ -39,15 +39,6 @@ def table(path):
     if not rows:
         raise PlotError(f"{path} has no rows")
     return rows
-
-
-def columns(path, count):
-    if not path.exists():
-        raise PlotError(f"{path} is missing")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] < count or data.shape[0] < 2:
-        raise PlotError(f"{path}: {data.shape} values, expected {count} columns")
-    return data
 
 
 def value(values, row, where):
@@ -81,7 +72,7 @@ def response(run, out, stamp):
     fig, ax = figure(stamp, "extracted core (lines); ideal Butterworth, same cutoff and gain (dashed)")
     for corner in CORNERS:
         code = model_code(run, corner)
-        data = columns(run / "model" / corner / f"transistors_{code}.dat", 2)
+        data = bench.read_columns(run / "model" / corner / f"transistors_{code}.dat", 2)
         freq, gain = data[:, 0], data[:, 1]
         fc = measure.cutoff(freq, gain)
         ideal = 20 * np.log10(np.abs(model.butterworth(freq, fc, 10 ** (measure.gain_at(freq, gain, 100e3) / 20))))
@@ -140,8 +131,8 @@ def thd(run, records, out, stamp):
 def noise(run, out, stamp):
     fig, ax = figure(stamp, "transistors, extracted core (lines); model (dashed)")
     for corner in CORNERS:
-        transistor = columns(run / "model" / corner / "transistor_noise_density.dat", 2)
-        mine = columns(run / "model" / corner / "model_noise_density.dat", 2)
+        transistor = bench.read_columns(run / "model" / corner / "transistor_noise_density.dat", 2)
+        mine = bench.read_columns(run / "model" / corner / "model_noise_density.dat", 2)
         ax.loglog(transistor[:, 0], transistor[:, 1] * 1e9, color=COLOURS[corner], label=corner)
         ax.loglog(mine[:, 0], mine[:, 1] * 1e9, color=COLOURS[corner], linestyle="--", linewidth=0.8)
     ax.set_xlabel("frequency (Hz)")
@@ -214,7 +205,7 @@ def main(argv=None):
         thd(args.run, args.records, args.out, stamp)
         peaking(args.run, args.records, args.out, stamp)
         drift(args.run, args.records, args.out, stamp)
-    except (PlotError, measure.MeasureError, OSError, ValueError) as error:
+    except (PlotError, bench.SimulationError, measure.MeasureError, OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0
