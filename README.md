@@ -82,7 +82,7 @@ the windows. The cell misses three of the architecture's design budgets while th
 2 MHz (3.3 to 3.4 degrees at code 32 against 2), its X stage's second harmonic at ss_cold (-41 dB against
 -55) and the drift of gm Rx over the codes (1.07 to 0.85 against 6 %); at the trimmed codes gm Rx / (alpha
 beta), the lossy integrators' termination, holds within 3 % (own row termination). REF's impedance
-reads 111 Ohm at 2 MHz and 376 Ohm at 10 MHz at tt (the model bench's reference-port bench), against the
+reads 111 Ohm at 2 MHz and 376 Ohm at 10 MHz at tt (the model bench's reference-port bench, run of e433430), against the
 architecture's 100 Ohm up to 10 MHz; REF's error and the buffer's margin hold, and the model carries it.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, every characteristic at each
