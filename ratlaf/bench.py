@@ -118,9 +118,10 @@ def trim_part(corner, header=None):
     return result.code, ""
 
 
-def refused(reason):
+def refused(reason, flag="peak_ok"):
+    """A part that the trim refuses is a failed part in every sampled row."""
     print(f"# failed part: {reason}")
-    print("peak_ok = 0")
+    print(f"{flag} = 0")
     return 0
 
 
@@ -155,15 +156,19 @@ def transient(corner, name, code, vin, stop, step, nodes):
 THD_FREQ = 300e3
 THD_OUT_PP = 0.100
 THD_TRIES = 4
+THD_LIMIT_DB = -40.0
 
 
 def bench_thd(corner):
     code, reason = trim_part(corner)
     if code is None:
-        return refused(reason)
+        return refused(reason, "thd_ok")
     periods = 4
     stop = 9 / THD_FREQ
-    amplitude = THD_OUT_PP  # 200 mVpp at the input for the nominal -6 dB
+
+    # first amplitude from the part's own small-signal gain, so one transient mostly lands within 1%
+    freq, gain = ac_gain(corner, "thd_gain", [code], "200k", "450k", 50)[code]
+    amplitude = THD_OUT_PP / 2 / 10 ** (measure.gain_at(freq, gain, THD_FREQ) / 20)
     for attempt in range(THD_TRIES):
         vin = f"DC {{vcm}} SIN({{vcm}} {amplitude:.6g} {THD_FREQ:g})"
         time, (vout,) = transient(corner, f"thd_{attempt}", code, vin, stop, 5e-9, ["vout"])
@@ -172,7 +177,10 @@ def bench_thd(corner):
             print(f"code = {code}")
             print(f"vin_pp_mv = {2000 * amplitude:.2f}")
             print(f"vout_pp_mv = {2000 * out:.2f}")
-            print(f"thd_db = {measure.thd(time, vout, THD_FREQ, periods):.2f}")
+            thd = measure.thd(time, vout, THD_FREQ, periods)
+            print(f"thd_db = {thd:.2f}")
+            print(f"thd_ok = {1 if thd <= THD_LIMIT_DB else 0}")
+            print(f"thd_runs = {attempt + 1}")
             return 0
         amplitude *= THD_OUT_PP / (2 * out)
     raise SimulationError(f"output did not reach {1000 * THD_OUT_PP:g} mVpp within 1% in {THD_TRIES} runs")
