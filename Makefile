@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/ratlaf.toml
 
-.PHONY: all gmid headers response test check signoff cases headroom crossings clean layout layout-png records datasheet
+.PHONY: all gmid headers response test check signoff cases headroom crossings clean layout layout-png records datasheet yield
 
 # main job: the filter at typical, trimmed, its response printed and plotted
 all: gmid headers response layout
@@ -65,3 +65,16 @@ records:
 # the datasheet's curves in doc/, from that run and the records
 datasheet:
 	$(PYTHON) doc/plots.py --run build/signoff/ratlaf/spec --records build/records --stamp build/signoff/ratlaf.run --out doc
+
+# the thd bench over 20 fixed-seed mismatch samples at tt and ff_hot, outside CI; the share and spread go
+# into doc/thd_yield.rst, which doc/linearity.rst includes
+YIELD_CORNERS = tt ff_hot
+
+yield: layout
+	mkdir -p build/yield
+	echo "signoff sim of $$(git rev-parse --short HEAD 2>/dev/null || echo 'an unversioned tree') on $$(date -u +%Y-%m-%d)" > build/yield/run
+	for corner in $(YIELD_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) thd --corner $$corner --samples 20 --out build/yield/$$corner \
+	    > build/yield/$$corner.log 2>&1 || { tail -n 20 build/yield/$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) -m ratlaf.yields --runs build/yield --corners $(YIELD_CORNERS) --stamp build/yield/run --out doc/thd_yield.rst
