@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ratlaf import measure, model, trim
+from ratlaf import measure, model, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "ratlaf_lpf.sp"
@@ -385,8 +385,7 @@ def dac_noise(corner, code):
 def ngspice(corner, deck):
     """Runs a finished deck in the bench's folder and returns its log."""
     try:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder, capture_output=True,
-                                text=True, timeout=SIM_TIMEOUT)
+        result = spice.run(deck, corner.folder, SIM_TIMEOUT)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{deck.name}: ngspice did not finish in {SIM_TIMEOUT} s") from None
     log = result.stdout + result.stderr

@@ -4,13 +4,13 @@ import argparse
 import csv
 import functools
 import math
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
+from ratlaf import spice
 from ratlaf.corners import CORNERS, header
 
 # polarity, gate sweep start, lengths (um)
@@ -82,8 +82,7 @@ def run_sweep(name, corner, workdir, make_deck):
     text, probes = make_deck(name, corner, outfile)
     deckfile = Path(workdir) / f"{name}_{corner}.sp"
     deckfile.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deckfile)], cwd=workdir, capture_output=True, text=True,
-                            timeout=600)
+    result = spice.run(deckfile, workdir, 600)
     if result.returncode != 0 or not outfile.exists():
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
         raise RuntimeError(f"ngspice sweep of {name} at {corner} failed")
