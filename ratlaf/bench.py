@@ -124,11 +124,19 @@ def refused(reason):
     return 0
 
 
+# the trimmed part's response that rows cutoff, atten_4mhz and peaking read
+TRIMMED_SWEEP = ("10k", "20meg", 100)
+
+
+def trimmed_response(corner, code):
+    return ac_gain(corner, "trimmed", [code], *TRIMMED_SWEEP)[code]
+
+
 def bench_trim(corner):
     code, reason = trim_part(corner)
     if code is None:
         return refused(reason)
-    freq, gain = ac_gain(corner, "trimmed", [code], "10k", "20meg", 100)[code]
+    freq, gain = trimmed_response(corner, code)
     try:
         fc = measure.cutoff(freq, gain)
     except measure.MeasureError as error:
