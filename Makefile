@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/ratlaf.toml
 
-.PHONY: all gmid headers response test check signoff cases headroom crossings clean layout layout-png records datasheet
+.PHONY: all gmid headers response test check signoff cases trim-tables headroom crossings clean layout layout-png records datasheet
 
 # main job: the filter at typical, trimmed, its response printed and plotted
 all: gmid headers response layout
@@ -30,6 +30,11 @@ signoff: layout
 
 cases:
 	PYTHONPATH=. $(PYTHON) tests/cases/make_trim_cases.py
+
+# the trim bench's tables at the corners with 40 samples each and at the crossings: the extremes copied into
+# tests/cases/trim/, the figures behind the trim's windows printed; outside CI, about ten minutes on two cores
+trim-tables: layout
+	PYTHONPATH=. $(PYTHON) tests/cases/collect_trim_tables.py --simulate
 
 clean:
 	rm -rf build

@@ -6,10 +6,11 @@ import io
 import math
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from ratlaf.measure import MeasureError, cutoff
+from ratlaf.measure import MeasureError, cutoff, gain_at
 
 TARGET_HZ = 2.0e6
 REFERENCE_HZ = 100e3
@@ -27,9 +28,33 @@ GUARD_PCT = 1.5
 
 HEADER = ["code", "freq_hz", "gain_db"]
 
+# shape windows at the picked code
+# Each figure is read at the three codes and carried to the picked one. The corners alone lie within 0.02 dB
+# in passband gain, while a mismatch sample moves it by 0.2 dB rms, so we set the windows on 130 tables of
+# the trim bench on the extracted core (the runs in tests/cases/collect_trim_tables.py: 40 samples and the
+# nominal part at tt, ss_cold and ff_hot, those corners at 85 C and 1.62 V, and the four crossings).
+# Passband gain: corners -6.248 to -6.231 dB, all -6.719 to -5.754 dB. The window stands 0.6 dB beyond the
+# corners, which leaves 0.13 dB to the ss_cold_rc_low and ff_hot_rc_high crossings and 0.18 dB to the
+# samples. Every table with its gain column scaled by 1.2 reads -6.87 dB or lower, so it is refused; scaled
+# by 1/1.2 it reads -5.63 dB or higher, just at the edge.
+# Attenuation at twice the cutoff: all 25.0 to 27.3 dB, 24.1 dB for an ideal Butterworth. Every table
+# scaled by 1.2 reads 29.1 dB or more and by 1/1.2 23.4 dB or less, so the slope refuses both on its own.
+# Gain at half the cutoff over the passband: all 0.08 to 0.51 dB (ff_hot, where peaking nears the 1 dB
+# limit), -0.02 dB for an ideal Butterworth and -0.26 dB for a second-order one.
+PASSBAND_WINDOW_DB = (-6.85, -5.63)
+ATTEN_WINDOW_DB = (23.5, 28.5)
+RISE_WINDOW_DB = (-0.2, 0.8)
+
 
 class TrimError(ValueError):
     """A measurement that the trim refuses."""
+
+
+@dataclass
+class Shape:
+    passband_db: float
+    rise_db: float
+    atten_db: float
 
 
 @dataclass
@@ -39,6 +64,7 @@ class TrimResult:
     offset: float
     cutoffs: dict
     residual_pct: float
+    shape: Shape
 
 
 def read_table(text):
@@ -102,8 +128,44 @@ def fit(codes, cutoffs):
     return float(slope), float(offset), residual
 
 
+def shape(freq, gain, fc):
+    """Gain at 100 kHz, the gain at half the cutoff over it, and the attenuation at twice the cutoff."""
+    passband = gain_at(freq, gain, REFERENCE_HZ)
+    return Shape(passband, gain_at(freq, gain, fc / 2) - passband, passband - gain_at(freq, gain, 2 * fc))
+
+
+def shape_at(code, shapes):
+    """The read codes' shapes carried to another code, each figure on the parabola through the three."""
+    codes = sorted(shapes)
+    figures = {}
+    for name in ("passband_db", "rise_db", "atten_db"):
+        values = [getattr(shapes[read], name) for read in codes]
+        figures[name] = float(np.polyval(np.polyfit(codes, values, len(codes) - 1), code))
+    return Shape(**figures)
+
+
+def check_shape(code, figures):
+    checks = [
+        ("passband gain", figures.passband_db, PASSBAND_WINDOW_DB, "dB", "gain column scaled or offset?"),
+        ("attenuation at twice the cutoff", figures.atten_db, ATTEN_WINDOW_DB, "dB", "not this filter's slope"),
+        ("gain at half the cutoff over the passband", figures.rise_db, RISE_WINDOW_DB, "dB",
+         "not this filter's passband"),
+    ]
+    for name, value, (low, high), unit, hint in checks:
+        if not low <= value <= high:
+            raise TrimError(f"{name} at code {code} is {value:.2f} {unit}, outside {low:g} to {high:g} {unit} "
+                            f"({hint})")
+
+
 def trim(text):
     """The code for a 2.0 MHz cutoff from a tester table, or TrimError with the reason."""
+    result = fit_table(text)
+    check_shape(result.code, result.shape)
+    return result
+
+
+def fit_table(text):
+    """The picked code and the shape there, every check made but the shape's windows."""
     table = read_table(text)
     check_codes(table)
     cutoffs = {}
@@ -126,7 +188,14 @@ def trim(text):
     code = round((TARGET_HZ ** 2 - offset) / slope)
     if not CODE_RANGE[0] <= code <= CODE_RANGE[1]:
         raise TrimError(f"code {code} is outside {CODE_RANGE[0]}..{CODE_RANGE[1]}")
-    return TrimResult(code, slope, offset, cutoffs, residual)
+    shapes = {}
+    for read in CODES:
+        freq, gain = table[read]
+        if 2 * cutoffs[read] > GRID_HZ[-1]:
+            raise TrimError(f"code {read}: twice the cutoff, {2 * cutoffs[read] / 1e6:.2f} MHz, is beyond the "
+                            f"tester grid")
+        shapes[read] = shape(freq, gain, cutoffs[read])
+    return TrimResult(code, slope, offset, cutoffs, residual, shape_at(code, shapes))
 
 
 def write_table(responses):
@@ -137,13 +206,31 @@ def write_table(responses):
     return "\n".join(lines) + "\n"
 
 
+def read_file(path):
+    """A tester table's text, or TrimError naming the file and why it cannot be read."""
+    try:
+        data = Path(path).read_bytes()
+    except FileNotFoundError:
+        raise TrimError(f"{path}: no such file") from None
+    except IsADirectoryError:
+        raise TrimError(f"{path}: is a folder, not a table") from None
+    except OSError as error:
+        raise TrimError(f"{path}: cannot be read ({error.strerror or error})") from None
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise TrimError(f"{path}: not a text file (byte {error.start} is not UTF-8)") from None
+    if "\0" in text:
+        raise TrimError(f"{path}: not a text file (it holds NUL bytes)")
+    return text
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", help="tester table: code,freq_hz,gain_db")
     args = parser.parse_args(argv)
-    with open(args.table) as handle:
-        text = handle.read()
     try:
+        text = read_file(args.table)
         result = trim(text)
     except TrimError as error:
         print(f"trim refused: {error}", file=sys.stderr)
@@ -151,6 +238,8 @@ def main(argv=None):
     for code, value in result.cutoffs.items():
         print(f"code {code}: fc = {value / 1e6:.4f} MHz")
     print(f"fit residual {result.residual_pct:.2f}%")
+    print(f"at the picked code: passband {result.shape.passband_db:.2f} dB, {result.shape.rise_db:+.2f} dB at half "
+          f"the cutoff, {result.shape.atten_db:.1f} dB down at twice it")
     print(f"code = {result.code}")
     return 0
 

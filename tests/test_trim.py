@@ -1,10 +1,17 @@
+import re
+import subprocess
+import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from ratlaf.trim import CODES, TrimError, fit, trim
+from ratlaf import trim as procedure
+from ratlaf.trim import CODES, GRID_HZ, Shape, TrimError, fit, main, shape, shape_at, trim
 
 CASES = Path(__file__).parent / "cases" / "trim"
+ROOT = Path(__file__).resolve().parents[1]
+SIMULATED = sorted(CASES.glob("sim_*.csv"))
 
 
 def load(name):
@@ -58,3 +65,119 @@ def test_garbled_table_is_refused(name, reason):
 def test_empty_table_is_refused():
     with pytest.raises(TrimError, match="empty"):
         trim("")
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("gain_scaled_120", "passband gain at code 30 is -7.22 dB"),
+    ("gain_scaled_120_tt", "passband gain"),
+    ("gain_scaled_083_tt", "passband gain"),
+    ("gain_offset_1db", "passband gain at code 27 is -5.02 dB"),
+    ("second_order", "attenuation at twice the cutoff at code 27 is 12.30 dB"),
+    ("sixth_order", "attenuation at twice the cutoff at code 27 is 36.09 dB"),
+    ("passband_bump", "gain at half the cutoff over the passband"),
+    ("passband_dip", "gain at half the cutoff over the passband"),
+])
+def test_curve_not_this_filter_is_refused(name, reason):
+    with pytest.raises(TrimError, match=reason):
+        trim(load(name))
+
+
+def test_simulated_cases_are_there():
+    names = {path.stem for path in SIMULATED}
+    corners = {"sim_tt", "sim_ss_cold", "sim_ff_hot", "sim_ss_hot_low", "sim_ff_hot_low", "sim_ss_cold_rc_low",
+               "sim_ff_hot_rc_high"}
+    assert corners <= names
+    roles = " ".join(path.read_text().split("\ncode,")[0] for path in SIMULATED)
+    for role in ("lowest passband gain", "highest passband gain", "lowest code", "highest code"):
+        assert role in roles
+
+
+@pytest.mark.parametrize("path", SIMULATED, ids=lambda path: path.stem)
+def test_simulated_table_trims_to_its_code(path):
+    text = path.read_text()
+    expected = int(re.search(r"trims to code (\d+)", text).group(1))
+    assert trim(text).code == expected
+
+
+def scaled_gains(text, factor):
+    lines = []
+    for line in text.splitlines():
+        if line[:1].isdigit():
+            code, freq, gain = line.split(",")
+            line = f"{code},{freq},{float(gain) * factor:.6f}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("factor", [1.2, 1 / 1.2])
+@pytest.mark.parametrize("path", SIMULATED, ids=lambda path: path.stem)
+def test_scaled_gain_column_is_refused(path, factor):
+    with pytest.raises(TrimError, match="passband gain"):
+        trim(scaled_gains(path.read_text(), factor))
+
+
+@pytest.mark.parametrize("factor", [1.2, 1 / 1.2])
+@pytest.mark.parametrize("path", SIMULATED, ids=lambda path: path.stem)
+def test_slope_alone_refuses_a_scaled_gain_column(path, factor, monkeypatch):
+    monkeypatch.setattr(procedure, "PASSBAND_WINDOW_DB", (-99.0, 99.0))
+    with pytest.raises(TrimError, match="attenuation at twice the cutoff"):
+        trim(scaled_gains(path.read_text(), factor))
+
+
+def test_shape_of_a_butterworth():
+    gain = -6.0206 - 10 * np.log10(1 + (GRID_HZ / 2e6) ** 8)
+    figures = shape(GRID_HZ, gain, 2e6)
+    assert figures.passband_db == pytest.approx(-6.0206, abs=1e-3)
+    # 10 log10(1 + 2^-8) under the passband at half the cutoff, 10 log10(1 + 2^8) at twice it
+    assert figures.rise_db == pytest.approx(-0.0169, abs=2e-3)
+    assert figures.atten_db == pytest.approx(24.10, abs=0.02)
+
+
+def test_shape_carried_to_the_picked_code():
+    # each figure a parabola in the code: the three read codes give it exactly at any other code
+    def at(code):
+        return Shape(-7.0 + 0.04 * code - 3e-4 * code ** 2, 0.5 - 0.01 * code, 25.0 + 0.02 * code)
+
+    figures = shape_at(20, {code: at(code) for code in CODES})
+    assert figures.passband_db == pytest.approx(at(20).passband_db, abs=1e-9)
+    assert figures.rise_db == pytest.approx(0.3, abs=1e-9)
+    assert figures.atten_db == pytest.approx(25.4, abs=1e-9)
+
+
+def test_cutoff_beyond_half_the_grid_is_refused():
+    # fc^2 on a straight line from 1 MHz at code 8 to 5.1 MHz at code 56, so the fit holds and picks code 14
+    squares = {code: 1e12 + (code - 8) * (5.1e6 ** 2 - 1e12) / 48 for code in CODES}
+    table = {code: (GRID_HZ, -6.0206 - 10 * np.log10(1 + (GRID_HZ ** 2 / squares[code]) ** 4)) for code in CODES}
+    with pytest.raises(TrimError, match=r"code 56: twice the cutoff, 10\.\d+ MHz, is beyond the tester grid"):
+        trim(procedure.write_table(table))
+
+
+@pytest.mark.parametrize("content, reason", [
+    (None, "no such file"),
+    (b"\x89PNG\r\n\x1a\n\xff\xfe", "not a text file"),
+    (b"code,freq_hz,gain_db\n8,1e5,\x00\n", "not a text file"),
+])
+def test_unreadable_file_gives_one_line(tmp_path, capsys, content, reason):
+    path = tmp_path / "table.csv"
+    if content is not None:
+        path.write_bytes(content)
+    assert main([str(path)]) != 0
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1
+    assert str(path) in lines[0] and reason in lines[0]
+
+
+def test_folder_given_as_table(tmp_path, capsys):
+    assert main([str(tmp_path)]) != 0
+    assert "is a folder" in capsys.readouterr().err
+
+
+def test_command_line_without_a_traceback(tmp_path):
+    binary = tmp_path / "table.bin"
+    binary.write_bytes(bytes(range(256)))
+    for path in (tmp_path / "missing.csv", binary):
+        result = subprocess.run([sys.executable, "-m", "ratlaf.trim", str(path)], cwd=ROOT, capture_output=True,
+                                text=True, timeout=60)
+        assert result.returncode != 0
+        assert "Traceback" not in result.stderr
+        assert result.stderr.count("\n") == 1 and str(path) in result.stderr

@@ -1,0 +1,136 @@
+"""Copies simulated trim tables that must trim into tests/cases/trim/ and prints the figures behind the windows.
+
+With --simulate it first runs the trim bench (the commands in RUNS, about ten minutes on two cores): the three
+corners with 40 mismatch samples each and the four crossings, each into its own --out folder.
+"""
+
+import argparse
+import re
+import shlex
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ratlaf import trim
+
+ROOT = Path(__file__).resolve().parents[2]
+OUT = Path(__file__).resolve().parent / "trim"
+
+RUNS = [
+    f"signoff sim signoff/ratlaf.toml trim --corner {corner} --samples 40 -j 2 "
+    f"--out build/signoff/ratlaf.sim.trim.{corner}"
+    for corner in ("tt", "ss_cold", "ff_hot")
+] + [
+    f"signoff sim crossings/crossings.toml trim --corner {corner} --samples 0 -j 2 "
+    f"--out build/signoff/crossings.sim.trim.{corner}"
+    for corner in ("ss_hot_low", "ff_hot_low", "ss_cold_rc_low", "ff_hot_rc_high")
+]
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+FIGURES = ("passband_db", "rise_db", "atten_db")
+
+
+def run_folder(command):
+    return ROOT / re.search(r"--out (\S+)", command).group(1) / "spec" / "trim"
+
+
+def tables():
+    """Every run's trim table as (command, run name, text, result without the shape windows)."""
+    found = []
+    for command in RUNS:
+        folder = run_folder(command)
+        paths = sorted(folder.glob("*/trim_table.csv"))
+        if not paths:
+            raise SystemExit(f"no trim tables in {folder}: run '{command}' first")
+        for path in paths:
+            text = path.read_text()
+            found.append((command, path.parent.name, text, trim.fit_table(text)))
+    return found
+
+
+def roles(found):
+    """The tables to keep, by run name, each with what makes it one: corner, crossing or extreme sample."""
+    kept = {}
+    for _, run, _, _ in found:
+        if "sample" in run:
+            continue
+        if "_temp_" in run:
+            kept[run] = ["corner at 85 C and 1.62 V (row cutoff_hot_low)"]
+        elif run in CORNERS:
+            kept[run] = ["corner"]
+        else:
+            kept[run] = ["crossing"]
+    samples = [(run, result) for _, run, _, result in found if "sample" in run]
+    extremes = [
+        ("lowest passband gain", min, lambda result: result.shape.passband_db),
+        ("highest passband gain", max, lambda result: result.shape.passband_db),
+        ("lowest code", min, lambda result: result.code),
+        ("highest code", max, lambda result: result.code),
+        ("least attenuation at twice the cutoff", min, lambda result: result.shape.atten_db),
+        ("most attenuation at twice the cutoff", max, lambda result: result.shape.atten_db),
+        ("least gain at half the cutoff", min, lambda result: result.shape.rise_db),
+        ("most gain at half the cutoff", max, lambda result: result.shape.rise_db),
+    ]
+    for role, pick, key in extremes:
+        run = pick(samples, key=lambda entry: key(entry[1]))[0]
+        kept.setdefault(run, []).append(f"{role} of the samples")
+    return kept
+
+
+def save(run, roles_of_run, command, text, result):
+    note = (f"# copied by collect_trim_tables.py from the trim bench (extracted dvcccta_core; bias_dac and\n"
+            f"# vcm_buf schematics): {command}, run {run}\n"
+            f"# {', '.join(roles_of_run)}; trims to code {result.code} and must trim\n")
+    (OUT / f"sim_{run.replace('.', '')}.csv").write_text(note + text)
+
+
+def summary(found):
+    results = [(run, result) for _, run, _, result in found]
+    corners = [result for run, result in results if run in CORNERS]
+    print(f"{len(results)} tables, codes {min(r.code for _, r in results)} to {max(r.code for _, r in results)}")
+    for figure in FIGURES:
+        values = np.array([getattr(result.shape, figure) for _, result in results])
+        corner_values = [getattr(result.shape, figure) for result in corners]
+        print(f"{figure}: corners {min(corner_values):.3f} to {max(corner_values):.3f}, all {values.min():.3f} to "
+              f"{values.max():.3f}, sigma {values.std():.3f}")
+
+
+def simulate():
+    for command in RUNS:
+        print(command, flush=True)
+        result = subprocess.run(shlex.split(command), cwd=ROOT)
+        if result.returncode != 0:
+            raise SystemExit(f"failed: {command}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--simulate", action="store_true", help="run the trim bench first")
+    args = parser.parse_args(argv)
+    if args.simulate:
+        simulate()
+    found = tables()
+    kept = roles(found)
+    for old in OUT.glob("sim_*.csv"):
+        old.unlink()
+    for command, run, text, result in found:
+        if run in kept:
+            save(run, kept[run], command, text, result)
+            print(f"{run}: code {result.code}, {', '.join(kept[run])}")
+    summary(found)
+    refused = []
+    for _, run, text, _ in found:
+        try:
+            trim.trim(text)
+        except trim.TrimError as error:
+            refused.append(f"{run}: {error}")
+    if refused:
+        print(f"{len(refused)} tables refused by the windows:\n" + "\n".join(refused), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
