@@ -411,10 +411,48 @@ The tester measures the gain from VIN to VOUT at three codes and hands the table
 3. Write one CSV table: a header line ``code,freq_hz,gain_db``, then one line a point. Lines starting with
    ``#`` are skipped.
 4. The trim finds each cutoff 3.01 dB under the gain at 100 kHz, fits fc^2 = A code + B through the three
-   cutoffs, and prints each cutoff, the fit residual and the code round(((2.0 MHz)^2 - B) / A); set that code.
+   cutoffs, and picks the code round(((2.0 MHz)^2 - B) / A).
+5. At each read code it also takes three figures of the curve's shape: the gain at 100 kHz, the gain at half
+   the cutoff over it, and the attenuation at twice the cutoff. Each figure is carried to the picked code
+   on the parabola through the three codes and held to what this filter produces there (below). The trim
+   prints each cutoff, the fit residual, the three figures and the code; set that code.
+
+The windows come from 130 simulated tables of the trim bench on the extracted core: 40 fixed-seed mismatch
+samples and the nominal part at each of the three corners, the three corners at 85 C and 1.62 V, and the four
+crossings (the runs are listed in ``tests/cases/collect_trim_tables.py``, and ``make trim-tables`` repeats them).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure at the picked code
+     - Corners
+     - All 130 tables
+     - Window
+   * - Passband gain at 100 kHz (dB)
+     - -6.25 to -6.23
+     - -6.72 to -5.75
+     - -6.85 to -5.63
+   * - Gain at half the cutoff over the passband (dB)
+     - 0.20 to 0.45
+     - 0.08 to 0.51
+     - -0.2 to 0.8
+   * - Attenuation at twice the cutoff (dB)
+     - 25.8 to 26.7
+     - 25.0 to 27.3
+     - 23.5 to 28.5
+
+The corners alone would give a passband window 0.02 dB wide, while mismatch moves a part's gain by about
+0.2 dB rms, so the passband window stands 0.6 dB beyond the corners. That leaves 0.13 dB to the lowest and
+highest crossings and 0.18 dB to the nearest sample. Whenever the DVCCCTA is re-sized, ``make trim-tables``
+reads the new cell's tables and prints these ranges again, and the windows are checked against them. A gain column scaled by 1.2
+(for example a tester that reads the wrong range) reads -6.87 dB or lower in every table and 29.1 dB or more
+at twice the cutoff, so both checks refuse it. An ideal Butterworth reads -0.02 dB at half the cutoff and
+24.1 dB at twice it, and passes.
 
 The trim refuses the table, with the reason, and the part fails when:
 
+- the file is missing, is a folder or is not text (one line naming the file);
 - the table is empty, or its header is not ``code,freq_hz,gain_db``;
 - a line has other than three fields, a field is not a number, NaN or infinite, or a code is not whole;
 - a code and frequency are repeated;
@@ -424,7 +462,10 @@ The trim refuses the table, with the reason, and the part fails when:
 - a code has no point 3.01 dB under its 100 kHz gain;
 - the fitted slope A is not positive, or the cutoff does not rise from code 8 to 32 to 56 (codes swapped);
 - the fit residual is above 1.5 % of the cutoff (a garbled curve);
-- the code falls outside 0..63.
+- the code falls outside 0..63;
+- twice a read code's cutoff lies beyond the grid's 10 MHz;
+- a shape figure at the picked code falls outside its window (a gain column scaled or offset, a curve of
+  another order, a bump or a dip in the passband).
 
 Limits
 ------

@@ -263,3 +263,25 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
        no tone reached the filter.
      - The replacement now fails unless it matches exactly once, and
        ``test_two_tones_puts_the_8mhz_source_in_series_with_the_1k`` reads the deck. The run was repeated.
+   * - ``make`` on a fresh clone printed trim code 21, -5.32 dB and 1.989 MHz at tt, where signoff's ``trim``
+       bench on the same schematics picks code 25 at 2.012 MHz.
+     - signoff starts ngspice with the kit's settings in its own ``.spiceinit`` (``ngbehavior=hsa`` among
+       them); the project's own runs started without them. A two-finger nfet_01v8_lvt (W 8, L 2, the DVCC
+       pair) then carries 12.84 uA at VGS = VDS = 0.6 V against 12.04 uA with them (tt).
+     - Every own ngspice run goes through ``ratlaf/spice.py``, which points ``SPICE_USERINIT_DIR`` at those
+       settings unless signoff already has (``tests/test_spice.py`` runs that device both ways). ``make`` now
+       prints code 25 and 2.0119 MHz, as the bench does.
+   * - With the settings in place, ``make`` printed 2.0118 MHz where the trim bench printed 2.0119 MHz for the
+       same code.
+     - ``make`` read the cutoff from a sweep to 100 MHz, the bench from one to 20 MHz. ngspice spreads a
+       sweep's points over its whole span, so the two grids differ by up to 0.24 % and the interpolated
+       crossing moves by 2.5e-5.
+     - ``make`` reads its figures from the bench's own sweep and plots the wide one.
+   * - A tester table whose gains were all scaled by 1.2 trimmed without a complaint: code 30 for a part
+       that trims to 27, and 25 for the tt corner's table, which trims to 24.
+     - The trim checked the table's form, the grid and the fit, but nothing that only this filter's curve
+       can give.
+     - The passband gain, the gain at half the cutoff and the attenuation at twice the cutoff are carried to
+       the picked code and held to windows from 130 simulated tables (the datasheet, section Trim
+       procedure). Every simulated table scaled by 1.2 is now refused by the passband and, on its own, by
+       the slope.

@@ -111,6 +111,9 @@ make check    # the Python tests, then signoff run on signoff/ratlaf.toml and si
 ```
 
 `make` also draws the core into `build/layout/` and leaves the plot in `build/response/response_tt.png`.
+Its trim code and cutoff are those of signoff's `trim` bench on the schematic at tt, because every own
+ngspice run (gm/ID sweeps, `make`'s response, the records) goes through `ratlaf/spice.py`, which starts
+ngspice with the kit's settings that signoff writes into its own `.spiceinit`.
 `make crossings` runs each block's shortest bench at the four crossings, and `make headroom` writes the
 windows of `doc/headroom_windows.rst` from the gm/ID tables. The trim procedure runs on its own on a tester's
 table of code, frequency and gain in dB at codes 8, 32 and 56, on the grid of 100 kHz to 10 MHz at 50 points a
@@ -120,7 +123,10 @@ decade:
 python3 -m ratlaf.trim table.csv
 ```
 
-It prints each cutoff, the fit residual and the picked code, or refuses the table with the reason.
+It prints each cutoff, the fit residual, the shape of the curve at the picked code and the code, or refuses
+the table with the reason. The shape's windows come from the trim bench's tables at the corners, their
+mismatch samples and the crossings; `make trim-tables` reruns those and copies the extremes into
+`tests/cases/trim/`.
 
 ## Sign-off
 
