@@ -417,38 +417,46 @@ The tester measures the gain from VIN to VOUT at three codes and hands the table
    on the parabola through the three codes and held to what this filter produces there (below). The trim
    prints each cutoff, the fit residual, the three figures and the code; set that code.
 
-The windows come from 130 simulated tables of the trim bench on the extracted core: 40 fixed-seed mismatch
-samples and the nominal part at each of the three corners, the three corners at 85 C and 1.62 V, and the four
-crossings (the runs are listed in ``tests/cases/collect_trim_tables.py``, and ``make trim-tables`` repeats them).
+The windows come from 253 simulated tables of the trim bench on the extracted core. There are 40
+fixed-seed mismatch samples and the nominal part at each of the three corners, at ss and ff trimmed at 27 C
+(where a tester trims, and where ff reads the lowest gains), and at ff at 27 C and 1.62 V, then the three
+corners at 85 C and 1.62 V and the four crossings. The runs are listed in
+``tests/cases/collect_trim_tables.py``, and ``make trim-tables`` repeats them.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
    * - Figure at the picked code
-     - Corners
-     - All 130 tables
+     - Nominal parts and crossings
+     - All 253 tables
      - Window
    * - Passband gain at 100 kHz (dB)
-     - -6.25 to -6.23
      - -6.72 to -5.75
-     - -6.85 to -5.63
+     - -7.13 to -5.70
+     - -7.32 to -5.15
    * - Gain at half the cutoff over the passband (dB)
-     - 0.20 to 0.45
+     - 0.08 to 0.45
      - 0.08 to 0.51
      - -0.2 to 0.8
    * - Attenuation at twice the cutoff (dB)
-     - 25.8 to 26.7
+     - 25.7 to 26.7
      - 25.0 to 27.3
-     - 23.5 to 28.5
+     - 23.8 to 28.6
 
-The corners alone would give a passband window 0.02 dB wide, while mismatch moves a part's gain by about
-0.2 dB rms, so the passband window stands 0.6 dB beyond the corners. That leaves 0.13 dB to the lowest and
-highest crossings and 0.18 dB to the nearest sample. Whenever the DVCCCTA is re-sized, ``make trim-tables``
-reads the new cell's tables and prints these ranges again, and the windows are checked against them. A gain column scaled by 1.2
-(for example a tester that reads the wrong range) reads -6.87 dB or lower in every table and 29.1 dB or more
-at twice the cutoff, so both checks refuse it. An ideal Butterworth reads -0.02 dB at half the cutoff and
-24.1 dB at twice it, and passes.
+The three corners alone lie within 0.02 dB in passband gain, but the gain moves by about 1 dB with the
+conditions of the trim and by about 0.2 dB rms with mismatch. The passband window stands 0.6 dB beyond the
+nominal parts and crossings, which leaves 0.19 dB below the lowest sample (ff at 27 C and 1.62 V) and 0.55 dB
+above the highest. A window 0.6 dB beyond the three corners alone (-6.85 to -5.63 dB) would refuse 7 of the
+40 samples at ff trimmed at 27 C and 13 of 40 at ff at 27 C and 1.62 V.
+
+A gain column scaled by 1.2 (a tester that reads the wrong range, for example) reads 29.1 dB or more at
+twice the cutoff in every one of the 253 tables, and one scaled by 1/1.2 reads 23.4 dB or less, so the
+slope refuses both by itself. The passband window refuses a column scaled by 1.2 as well when the part's gain
+is below -6.1 dB, as at tt. An ideal Butterworth reads -0.02 dB at half the cutoff and 24.1 dB at twice it
+and passes. Scaled by 1.2 it reads -7.22 dB and 27.6 dB, inside this filter's spread, so the trim cannot
+tell it from a real part. Whenever the DVCCCTA is re-sized, ``make trim-tables`` reads the new cell's tables
+and prints these ranges again, and the windows are checked against them.
 
 The trim refuses the table, with the reason, and the part fails when:
 

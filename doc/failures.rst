@@ -277,11 +277,19 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
        sweep's points over its whole span, so the two grids differ by up to 0.24 % and the interpolated
        crossing moves by 2.5e-5.
      - ``make`` reads its figures from the bench's own sweep and plots the wide one.
-   * - A tester table whose gains were all scaled by 1.2 trimmed without a complaint: code 30 for a part
-       that trims to 27, and 25 for the tt corner's table, which trims to 24.
+   * - A tester table whose gains were all scaled by 1.2 trimmed without a complaint: the tt corner's table
+       (extracted core), which trims to code 24, gave code 25.
      - The trim checked the table's form, the grid and the fit, but nothing that only this filter's curve
        can give.
      - The passband gain, the gain at half the cutoff and the attenuation at twice the cutoff are carried to
-       the picked code and held to windows from 130 simulated tables (the datasheet, section Trim
-       procedure). Every simulated table scaled by 1.2 is now refused by the passband and, on its own, by
-       the slope.
+       the picked code and held to windows from 253 simulated tables (the datasheet, section Trim
+       procedure). Every simulated table scaled by 1.2 is now refused by the slope, and by the passband
+       too when its gain is below -6.1 dB.
+   * - A passband window 0.6 dB beyond the three corners' trimmed gains (-6.85 to -5.63 dB) refused 7 of 40
+       mismatch samples at ff trimmed at 27 C and 1.98 V, and 13 of 40 at 27 C and 1.62 V (trim bench,
+       extracted core, ``--at temp=27``).
+     - The passband gain moves with the trim's conditions: the nominal part reads -6.25 dB at ff_hot, -6.52
+       dB at ff at 27 C and -6.72 dB at ff at 27 C and 1.62 V. A tester trims at 27 C, which no sampled
+       row covers.
+     - The window stands 0.6 dB beyond the nominal parts and crossings (-7.32 to -5.15 dB), and the
+       attenuation at twice the cutoff refuses a scaled gain column by itself.

@@ -29,20 +29,21 @@ GUARD_PCT = 1.5
 HEADER = ["code", "freq_hz", "gain_db"]
 
 # shape windows at the picked code
-# Each figure is read at the three codes and carried to the picked one. The corners alone lie within 0.02 dB
-# in passband gain, while a mismatch sample moves it by 0.2 dB rms, so we set the windows on 130 tables of
-# the trim bench on the extracted core (the runs in tests/cases/collect_trim_tables.py: 40 samples and the
-# nominal part at tt, ss_cold and ff_hot, those corners at 85 C and 1.62 V, and the four crossings).
-# Passband gain: corners -6.248 to -6.231 dB, all -6.719 to -5.754 dB. The window stands 0.6 dB beyond the
-# corners, which leaves 0.13 dB to the ss_cold_rc_low and ff_hot_rc_high crossings and 0.18 dB to the
-# samples. Every table with its gain column scaled by 1.2 reads -6.87 dB or lower, so it is refused; scaled
-# by 1/1.2 it reads -5.63 dB or higher, just at the edge.
-# Attenuation at twice the cutoff: all 25.0 to 27.3 dB, 24.1 dB for an ideal Butterworth. Every table
-# scaled by 1.2 reads 29.1 dB or more and by 1/1.2 23.4 dB or less, so the slope refuses both on its own.
-# Gain at half the cutoff over the passband: all 0.08 to 0.51 dB (ff_hot, where peaking nears the 1 dB
+# Each figure is read at the three codes and carried to the picked one. The three corners alone lie within
+# 0.02 dB in passband gain, but the gain moves with the conditions of the trim and by about 0.2 dB rms with
+# mismatch, so we set the windows on 253 tables of the trim bench on the extracted core (the runs of
+# tests/cases/collect_trim_tables.py): 40 samples and the nominal part at tt, ss_cold and ff_hot, at ss and
+# ff trimmed at 27 C, and at ff at 27 C and 1.62 V, the corners at 85 C and 1.62 V, and the four crossings.
+# Passband gain: nominal parts and crossings -6.72 to -5.75 dB, samples -7.13 to -5.70 dB. The window stands
+# 0.6 dB beyond the nominal range, which leaves 0.19 dB below the lowest sample (ff at 27 C and 1.62 V) and
+# 0.55 dB above the highest.
+# Attenuation at twice the cutoff: all 25.0 to 27.3 dB, 24.1 dB for an ideal Butterworth. With its gain
+# column scaled by 1.2 every table reads 29.1 dB or more, and by 1/1.2 23.4 dB or less, so the slope refuses
+# a scaled column by itself; the passband window refuses it too when the part's gain is below -6.1 dB.
+# Gain at half the cutoff over the passband: all 0.08 to 0.51 dB (ff, where peaking nears the 1 dB
 # limit), -0.02 dB for an ideal Butterworth and -0.26 dB for a second-order one.
-PASSBAND_WINDOW_DB = (-6.85, -5.63)
-ATTEN_WINDOW_DB = (23.5, 28.5)
+PASSBAND_WINDOW_DB = (-7.32, -5.15)
+ATTEN_WINDOW_DB = (23.8, 28.6)
 RISE_WINDOW_DB = (-0.2, 0.8)
 
 

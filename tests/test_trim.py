@@ -68,9 +68,9 @@ def test_empty_table_is_refused():
 
 
 @pytest.mark.parametrize("name, reason", [
-    ("gain_scaled_120", "passband gain at code 30 is -7.22 dB"),
-    ("gain_scaled_120_tt", "passband gain"),
-    ("gain_scaled_083_tt", "passband gain"),
+    ("gain_scaled_120_tt", "passband gain at code 25 is -7.45 dB"),
+    ("gain_scaled_083_tt", "attenuation at twice the cutoff at code 22 is 22.54 dB"),
+    ("gain_scaled_120_highest_gain", "attenuation at twice the cutoff at code 44 is 30.56 dB"),
     ("gain_offset_1db", "passband gain at code 27 is -5.02 dB"),
     ("second_order", "attenuation at twice the cutoff at code 27 is 12.30 dB"),
     ("sixth_order", "attenuation at twice the cutoff at code 27 is 36.09 dB"),
@@ -112,7 +112,7 @@ def scaled_gains(text, factor):
 @pytest.mark.parametrize("factor", [1.2, 1 / 1.2])
 @pytest.mark.parametrize("path", SIMULATED, ids=lambda path: path.stem)
 def test_scaled_gain_column_is_refused(path, factor):
-    with pytest.raises(TrimError, match="passband gain"):
+    with pytest.raises(TrimError, match="passband gain|attenuation at twice the cutoff"):
         trim(scaled_gains(path.read_text(), factor))
 
 

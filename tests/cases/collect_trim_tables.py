@@ -23,12 +23,19 @@ RUNS = [
     f"--out build/signoff/ratlaf.sim.trim.{corner}"
     for corner in ("tt", "ss_cold", "ff_hot")
 ] + [
+    # the tester trims at 27 C (the drift bench's premise), where ff reads the lowest gains
+    f"signoff sim signoff/ratlaf.toml trim --corner {corner} --samples 40 --at temp=27 -j 2 "
+    f"--out build/signoff/ratlaf.sim.trim.{corner}_27c"
+    for corner in ("ss_cold", "ff_hot")
+] + [
+    "signoff sim signoff/ratlaf.toml trim --corner ff_hot --samples 40 --at temp=27 --at vdd=1.62 -j 2 "
+    "--out build/signoff/ratlaf.sim.trim.ff_hot_27c_low",
+] + [
     f"signoff sim crossings/crossings.toml trim --corner {corner} --samples 0 -j 2 "
     f"--out build/signoff/crossings.sim.trim.{corner}"
     for corner in ("ss_hot_low", "ff_hot_low", "ss_cold_rc_low", "ff_hot_rc_high")
 ]
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
 FIGURES = ("passband_db", "rise_db", "atten_db")
 
 
@@ -37,8 +44,9 @@ def run_folder(command):
 
 
 def tables():
-    """Every run's trim table as (command, run name, text, result without the shape windows)."""
+    """Every run's trim table as (command, run name, text, result without the shape windows), each once."""
     found = []
+    seen = set()
     for command in RUNS:
         folder = run_folder(command)
         paths = sorted(folder.glob("*/trim_table.csv"))
@@ -46,6 +54,10 @@ def tables():
             raise SystemExit(f"no trim tables in {folder}: run '{command}' first")
         for path in paths:
             text = path.read_text()
+            # a row at another supply or temperature can land on a run's own conditions
+            if text in seen:
+                continue
+            seen.add(text)
             found.append((command, path.parent.name, text, trim.fit_table(text)))
     return found
 
@@ -53,15 +65,9 @@ def tables():
 def roles(found):
     """The tables to keep, by run name, each with what makes it one: corner, crossing or extreme sample."""
     kept = {}
-    for _, run, _, _ in found:
-        if "sample" in run:
-            continue
-        if "_temp_" in run:
-            kept[run] = ["corner at 85 C and 1.62 V (row cutoff_hot_low)"]
-        elif run in CORNERS:
-            kept[run] = ["corner"]
-        else:
-            kept[run] = ["crossing"]
+    for command, run, _, _ in found:
+        if "sample" not in run:
+            kept[run] = ["crossing" if "crossings" in command else "nominal part"]
     samples = [(run, result) for _, run, _, result in found if "sample" in run]
     extremes = [
         ("lowest passband gain", min, lambda result: result.shape.passband_db),
@@ -83,17 +89,17 @@ def save(run, roles_of_run, command, text, result):
     note = (f"# copied by collect_trim_tables.py from the trim bench (extracted dvcccta_core; bias_dac and\n"
             f"# vcm_buf schematics): {command}, run {run}\n"
             f"# {', '.join(roles_of_run)}; trims to code {result.code} and must trim\n")
-    (OUT / f"sim_{run.replace('.', '')}.csv").write_text(note + text)
+    (OUT / f"sim_{run.replace('temp_27.0', 'temp_27').replace('.', '')}.csv").write_text(note + text)
 
 
 def summary(found):
     results = [(run, result) for _, run, _, result in found]
-    corners = [result for run, result in results if run in CORNERS]
+    corners = [result for command, run, _, result in found if "sample" not in run and "crossings" not in command]
     print(f"{len(results)} tables, codes {min(r.code for _, r in results)} to {max(r.code for _, r in results)}")
     for figure in FIGURES:
         values = np.array([getattr(result.shape, figure) for _, result in results])
         corner_values = [getattr(result.shape, figure) for result in corners]
-        print(f"{figure}: corners {min(corner_values):.3f} to {max(corner_values):.3f}, all {values.min():.3f} to "
+        print(f"{figure}: nominal parts {min(corner_values):.3f} to {max(corner_values):.3f}, all {values.min():.3f} to "
               f"{values.max():.3f}, sigma {values.std():.3f}")
 
 
