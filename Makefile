@@ -31,8 +31,9 @@ signoff: layout
 cases:
 	PYTHONPATH=. $(PYTHON) tests/cases/make_trim_cases.py
 
-# the trim bench's tables at the corners with 40 samples each and at the crossings: the extremes copied into
-# tests/cases/trim/, the figures behind the trim's windows printed; outside CI, about ten minutes on two cores
+# the trim bench's tables at the corners and the 27 C trims with 40 samples each and at the crossings: the
+# extremes copied into tests/cases/trim/, the figures behind the trim's windows printed; outside CI, about
+# twenty minutes on two cores
 trim-tables: layout
 	PYTHONPATH=. $(PYTHON) tests/cases/collect_trim_tables.py --simulate
 

@@ -293,3 +293,8 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
        row covers.
      - The window stands 0.6 dB beyond the nominal parts and crossings (-7.32 to -5.15 dB), and the
        attenuation at twice the cutoff refuses a scaled gain column by itself.
+   * - One of 40 mismatch samples at ff trimmed at 27 C and 1.98 V peaked by 1.01 dB (trim bench, extracted
+       core, ``--at temp=27``), over the 1 dB that row peaking_yield holds at ss_cold.
+     - Not analysed. Peaking is highest at ff: the nominal part reads 0.72 dB there at 27 C against 0.51 dB
+       at ff_hot, and no sampled row runs at ff.
+     - None yet; the peaking of sampled parts at ff is to be read again on the re-sized cell.

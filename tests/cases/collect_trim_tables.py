@@ -1,7 +1,8 @@
 """Copies simulated trim tables that must trim into tests/cases/trim/ and prints the figures behind the windows.
 
-With --simulate it first runs the trim bench (the commands in RUNS, about ten minutes on two cores): the three
-corners with 40 mismatch samples each and the four crossings, each into its own --out folder.
+With --simulate it first runs the trim bench (the commands in RUNS, about twenty minutes on two cores): 40
+mismatch samples at the three corners and at the 27 C trims, and the four crossings, each into its own --out
+folder.
 """
 
 import argparse
@@ -63,7 +64,7 @@ def tables():
 
 
 def roles(found):
-    """The tables to keep, by run name, each with what makes it one: corner, crossing or extreme sample."""
+    """The tables to keep, by run name, each with what makes it one: nominal part, crossing or extreme sample."""
     kept = {}
     for command, run, _, _ in found:
         if "sample" not in run:
@@ -94,13 +95,13 @@ def save(run, roles_of_run, command, text, result):
 
 def summary(found):
     results = [(run, result) for _, run, _, result in found]
-    corners = [result for command, run, _, result in found if "sample" not in run and "crossings" not in command]
+    nominal = [result for command, run, _, result in found if "sample" not in run and "crossings" not in command]
     print(f"{len(results)} tables, codes {min(r.code for _, r in results)} to {max(r.code for _, r in results)}")
     for figure in FIGURES:
         values = np.array([getattr(result.shape, figure) for _, result in results])
-        corner_values = [getattr(result.shape, figure) for result in corners]
-        print(f"{figure}: nominal parts {min(corner_values):.3f} to {max(corner_values):.3f}, all {values.min():.3f} to "
-              f"{values.max():.3f}, sigma {values.std():.3f}")
+        nominal_values = [getattr(result.shape, figure) for result in nominal]
+        print(f"{figure}: nominal parts {min(nominal_values):.3f} to {max(nominal_values):.3f}, "
+              f"all {values.min():.3f} to {values.max():.3f}, sigma {values.std():.3f}")
 
 
 def simulate():

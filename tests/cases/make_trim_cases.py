@@ -124,6 +124,7 @@ def main():
     save("sixth_order", write_table(responses(order=6)))
     save("passband_bump", write_table(responses(bump=1.5)))
     save("passband_dip", write_table(responses(bump=-1.0)))
+
     # simulated tables with their gain column scaled
     for source, name, factor, words in [
         (OUT / "sim_tt.csv", "gain_scaled_120_tt", 1.2, "times 1.2"),
