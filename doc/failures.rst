@@ -295,6 +295,6 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
        attenuation at twice the cutoff refuses a scaled gain column by itself.
    * - One of 40 mismatch samples at ff trimmed at 27 C and 1.98 V peaked by 1.01 dB (trim bench, extracted
        core, ``--at temp=27``), over the 1 dB that row peaking_yield holds at ss_cold.
-     - Not analysed. Peaking is highest at ff: the nominal part reads 0.72 dB there at 27 C against 0.51 dB
-       at ff_hot, and no sampled row runs at ff.
+     - Not analysed. Peaking is highest at ff: the nominal part reads 0.78 dB at ff_hot and 0.72 dB at ff
+       at 27 C, the 40 samples at ff_hot reach 0.999 dB, and no sampled row runs at ff.
      - None yet; the peaking of sampled parts at ff is to be read again on the re-sized cell.
