@@ -289,8 +289,8 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
        mismatch samples at ff trimmed at 27 C and 1.98 V, and 13 of 40 at 27 C and 1.62 V (trim bench,
        extracted core, ``--at temp=27``).
      - The passband gain moves with the trim's conditions: the nominal part reads -6.25 dB at ff_hot, -6.52
-       dB at ff at 27 C and -6.72 dB at ff at 27 C and 1.62 V. A tester trims at 27 C, which no sampled
-       row covers.
+       dB at ff at 27 C and -6.72 dB at ff at 27 C and 1.62 V. The drift bench trims at 27 C, as a tester
+       would, and no sampled row runs there.
      - The window stands 0.6 dB beyond the nominal parts and crossings (-7.32 to -5.15 dB), and the
        attenuation at twice the cutoff refuses a scaled gain column by itself.
    * - One of 40 mismatch samples at ff trimmed at 27 C and 1.98 V peaked by 1.01 dB (trim bench, extracted
