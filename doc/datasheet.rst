@@ -418,9 +418,9 @@ The tester measures the gain from VIN to VOUT at three codes and hands the table
    prints each cutoff, the fit residual, the three figures and the code; set that code.
 
 The windows come from 253 simulated tables of the trim bench on the extracted core. There are 40
-fixed-seed mismatch samples and the nominal part at each of the three corners, at ss and ff trimmed at 27 C
-(the drift bench's trim temperature, where ff reads the lowest gains), and at ff at 27 C and 1.62 V, then the three
-corners at 85 C and 1.62 V and the four crossings. The runs are listed in
+fixed-seed mismatch samples and the nominal part at each of the three corners, at ss and ff trimmed at
+27 C (the drift bench's trim temperature, where ff reads the lowest gains), and at ff at 27 C and 1.62 V,
+then the three corners at 85 C and 1.62 V and the four crossings. The runs are listed in
 ``tests/cases/collect_trim_tables.py``, and ``make trim-tables`` repeats them.
 
 .. list-table::
