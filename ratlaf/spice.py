@@ -1,8 +1,6 @@
 """ngspice as the project runs it outside signoff: with the kit's start-up settings that signoff uses."""
 
-import atexit
 import os
-import shutil
 import subprocess
 import tempfile
 from pathlib import Path
@@ -17,18 +15,19 @@ KIT_SETTINGS = (
     "set ngbehavior=hsa",
 )
 
-_init_folder = None
-
 
 def init_folder():
-    """A folder holding a .spiceinit with the kit's settings, made once for this process."""
-    global _init_folder
-    if _init_folder is None:
-        folder = Path(tempfile.mkdtemp(prefix="ratlaf-spiceinit-"))
-        (folder / ".spiceinit").write_text("\n".join(KIT_SETTINGS) + "\n")
-        atexit.register(shutil.rmtree, folder, True)
-        _init_folder = folder
-    return _init_folder
+    """The folder holding a .spiceinit with the kit's settings, written when it is missing or differs."""
+    folder = Path(tempfile.gettempdir()) / f"ratlaf-spiceinit-{os.getuid()}"
+    folder.mkdir(mode=0o700, exist_ok=True)
+    text = "\n".join(KIT_SETTINGS) + "\n"
+    path = folder / ".spiceinit"
+    if not path.exists() or path.read_text() != text:
+        # worker processes may write it at once: each writes its own file and renames it into place
+        scratch = folder / f".spiceinit.{os.getpid()}"
+        scratch.write_text(text)
+        os.replace(scratch, path)
+    return folder
 
 
 def environment(base=None):
