@@ -411,10 +411,56 @@ The tester measures the gain from VIN to VOUT at three codes and hands the table
 3. Write one CSV table: a header line ``code,freq_hz,gain_db``, then one line a point. Lines starting with
    ``#`` are skipped.
 4. The trim finds each cutoff 3.01 dB under the gain at 100 kHz, fits fc^2 = A code + B through the three
-   cutoffs, and prints each cutoff, the fit residual and the code round(((2.0 MHz)^2 - B) / A); set that code.
+   cutoffs, and picks the code round(((2.0 MHz)^2 - B) / A).
+5. At each read code it also takes three figures of the curve's shape: the gain at 100 kHz, the gain at half
+   the cutoff over it, and the attenuation at twice the cutoff. Each figure is carried to the picked code
+   on the parabola through the three codes and held to what this filter produces there (below). The trim
+   prints each cutoff, the fit residual, the three figures and the code; set that code.
+
+The windows come from 253 simulated tables of the trim bench on the extracted core. There are 40
+fixed-seed mismatch samples and the nominal part at each of the three corners, at ss and ff trimmed at
+27 C (the drift bench's trim temperature, where ff reads the lowest gains), and at ff at 27 C and 1.62 V,
+then the three corners at 85 C and 1.62 V and the four crossings. The runs are listed in
+``tests/cases/collect_trim_tables.py``, and ``make trim-tables`` repeats them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure at the picked code
+     - Nominal parts and crossings
+     - All 253 tables
+     - Window
+   * - Passband gain at 100 kHz (dB)
+     - -6.72 to -5.75
+     - -7.13 to -5.70
+     - -7.32 to -5.15
+   * - Gain at half the cutoff over the passband (dB)
+     - 0.08 to 0.45
+     - 0.08 to 0.51
+     - -0.2 to 0.8
+   * - Attenuation at twice the cutoff (dB)
+     - 25.7 to 26.7
+     - 25.0 to 27.3
+     - 23.8 to 28.6
+
+The three corners alone lie within 0.02 dB in passband gain, but the gain moves by about 1 dB with the
+conditions of the trim and by about 0.2 dB rms with mismatch. The passband window stands 0.6 dB beyond the
+nominal parts and crossings, which leaves 0.19 dB below the lowest sample (ff at 27 C and 1.62 V) and 0.55 dB
+above the highest. A window 0.6 dB beyond the three corners alone (-6.85 to -5.63 dB) would refuse 7 of the
+40 samples at ff trimmed at 27 C and 13 of 40 at ff at 27 C and 1.62 V.
+
+A gain column scaled by 1.2 (a tester that reads the wrong range, for example) reads 29.1 dB or more at
+twice the cutoff in every one of the 253 tables, and one scaled by 1/1.2 reads 23.4 dB or less, so the
+slope refuses both by itself. The passband window refuses a column scaled by 1.2 as well when the part's gain
+is below -6.1 dB, as at tt. An ideal Butterworth reads -0.02 dB at half the cutoff and 24.1 dB at twice it
+and passes. Scaled by 1.2 it reads -7.22 dB and 27.6 dB, inside this filter's spread, so the trim cannot
+tell it from a real part. Whenever the DVCCCTA is re-sized, ``make trim-tables`` reads the new cell's tables
+and prints these ranges again, and the windows are checked against them.
 
 The trim refuses the table, with the reason, and the part fails when:
 
+- the file is missing, is a folder or is not text (one line naming the file);
 - the table is empty, or its header is not ``code,freq_hz,gain_db``;
 - a line has other than three fields, a field is not a number, NaN or infinite, or a code is not whole;
 - a code and frequency are repeated;
@@ -424,7 +470,10 @@ The trim refuses the table, with the reason, and the part fails when:
 - a code has no point 3.01 dB under its 100 kHz gain;
 - the fitted slope A is not positive, or the cutoff does not rise from code 8 to 32 to 56 (codes swapped);
 - the fit residual is above 1.5 % of the cutoff (a garbled curve);
-- the code falls outside 0..63.
+- the code falls outside 0..63;
+- twice a read code's cutoff lies beyond the grid's 10 MHz;
+- a shape figure at the picked code falls outside its window (a gain column scaled or offset, a curve of
+  another order, a bump or a dip in the passband).
 
 Limits
 ------

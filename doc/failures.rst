@@ -263,3 +263,38 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
        no tone reached the filter.
      - The replacement now fails unless it matches exactly once, and
        ``test_two_tones_puts_the_8mhz_source_in_series_with_the_1k`` reads the deck. The run was repeated.
+   * - ``make`` on a fresh clone printed trim code 21, -5.32 dB and 1.989 MHz at tt, where signoff's ``trim``
+       bench on the same schematics picks code 25 at 2.012 MHz.
+     - signoff starts ngspice with the kit's settings in its own ``.spiceinit`` (``ngbehavior=hsa`` among
+       them); the project's own runs started without them. A two-finger nfet_01v8_lvt (W 8, L 2, the DVCC
+       pair) then carries 12.84 uA at VGS = VDS = 0.6 V against 12.04 uA with them (tt).
+     - Every own ngspice run goes through ``ratlaf/spice.py``, which points ``SPICE_USERINIT_DIR`` at those
+       settings unless signoff already has (``tests/test_spice.py`` runs that device both ways). ``make`` now
+       prints code 25 and 2.0119 MHz, as the bench does.
+   * - With the settings in place, ``make`` printed 2.0118 MHz where the trim bench printed 2.0119 MHz for the
+       same code.
+     - ``make`` read the cutoff from a sweep to 100 MHz, the bench from one to 20 MHz. ngspice spreads a
+       sweep's points over its whole span, so the two grids differ by up to 0.24 % and the interpolated
+       crossing moves by 2.5e-5.
+     - ``make`` reads its figures from the bench's own sweep and plots the wide one.
+   * - A tester table whose gains were all scaled by 1.2 trimmed without a complaint: the tt corner's table
+       (extracted core), which trims to code 24, gave code 25.
+     - The trim checked the table's form, the grid and the fit, but nothing that only this filter's curve
+       can give.
+     - The passband gain, the gain at half the cutoff and the attenuation at twice the cutoff are carried to
+       the picked code and held to windows from 253 simulated tables (the datasheet, section Trim
+       procedure). Every simulated table scaled by 1.2 is now refused by the slope, and by the passband
+       too when its gain is below -6.1 dB.
+   * - A passband window 0.6 dB beyond the three corners' trimmed gains (-6.85 to -5.63 dB) refused 7 of 40
+       mismatch samples at ff trimmed at 27 C and 1.98 V, and 13 of 40 at 27 C and 1.62 V (trim bench,
+       extracted core, ``--at temp=27``).
+     - The passband gain moves with the trim's conditions: the nominal part reads -6.25 dB at ff_hot, -6.52
+       dB at ff at 27 C and -6.72 dB at ff at 27 C and 1.62 V. The drift bench trims at 27 C, as a tester
+       would, and no sampled row runs there.
+     - The window stands 0.6 dB beyond the nominal parts and crossings (-7.32 to -5.15 dB), and the
+       attenuation at twice the cutoff refuses a scaled gain column by itself.
+   * - One of 40 mismatch samples at ff trimmed at 27 C and 1.98 V peaked by 1.01 dB (trim bench, extracted
+       core, ``--at temp=27``), over the 1 dB that row peaking_yield holds at ss_cold.
+     - Not analysed. Peaking is highest at ff: the nominal part reads 0.78 dB at ff_hot and 0.72 dB at ff
+       at 27 C, the 40 samples at ff_hot reach 0.999 dB, and no sampled row runs at ff.
+     - None yet; the peaking of sampled parts at ff is to be read again on the re-sized cell.

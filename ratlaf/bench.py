@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ratlaf import measure, model, trim
+from ratlaf import measure, model, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "ratlaf_lpf.sp"
@@ -125,11 +125,19 @@ def refused(reason, flag="peak_ok"):
     return 0
 
 
+# the trimmed part's response that rows cutoff, atten_4mhz and peaking read
+TRIMMED_SWEEP = ("10k", "20meg", 100)
+
+
+def trimmed_response(corner, code):
+    return ac_gain(corner, "trimmed", [code], *TRIMMED_SWEEP)[code]
+
+
 def bench_trim(corner):
     code, reason = trim_part(corner)
     if code is None:
         return refused(reason)
-    freq, gain = ac_gain(corner, "trimmed", [code], "10k", "20meg", 100)[code]
+    freq, gain = trimmed_response(corner, code)
     try:
         fc = measure.cutoff(freq, gain)
     except measure.MeasureError as error:
@@ -393,8 +401,7 @@ def dac_noise(corner, code):
 def ngspice(corner, deck):
     """Runs a finished deck in the bench's folder and returns its log."""
     try:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder, capture_output=True,
-                                text=True, timeout=SIM_TIMEOUT)
+        result = spice.run(deck, corner.folder, SIM_TIMEOUT)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{deck.name}: ngspice did not finish in {SIM_TIMEOUT} s") from None
     log = result.stdout + result.stderr
