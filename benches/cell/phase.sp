@@ -41,6 +41,7 @@ let lag = -90 - 180 / pi * ph(v(z) / v(y1))
 echo "lag_code32_deg = $&lag"
 let dvcc = -180 / pi * ph(v(xf) / v(y1))
 echo "dvcc_lag_code32_deg = $&dvcc"
+set dvcc_32 = $&dvcc
 set lag_32 = $&lag
 
 alterparam code = 63
@@ -62,5 +63,8 @@ if other > worst
   let worst = other
 end
 echo "lag_deg = $&worst"
+
+* the DVCC's own lag at mid code, held apart from the cell's
+echo "dvcc_lag_deg = $dvcc_32"
 .endc
 .end
