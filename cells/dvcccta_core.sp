@@ -30,31 +30,39 @@ XMP_id ID ID VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=18.56 as=18.56
 XMP_idref id_stack ID VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 XMN_idstack id_stack id_stack id_ref VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN_idref id_ref id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMN_taila tail_a id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
-XMN_tailb tail_b id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+* DVCC pair sources, 3 ID on each side of each pair
+* A source of its own on each side lets a resistor degenerate the pair without a DC drop.
+XMN_taila1 tail_a1 id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XMN_taila2 tail_a2 id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XMN_tailb1 tail_b1 id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XMN_tailb2 tail_b2 id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
 * XF sink, 5.5 ID
 * L 2 with 11 fingers instead of L 4 with 24, because its drain stripes were most of XF's load.
 * The whole ID family moved to L 2 with it, so the sink keeps its ratio at every corner.
 XMN_sink XF id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=88 l=2 nf=11 ad=25.52 as=25.52 pd=182.4 ps=182.4
 
-* DVCC input pairs, 5.2 uA each (gm/ID 16 at L 2, W L 16 um2 for offset)
-XM_y1 dvcc_out Y1 tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XM_xf dvcc_diode FB tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XM_y2 dvcc_diode Y2 tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XM_ref dvcc_out REF tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* DVCC input pairs, 15 uA a side (gm/ID 11 at L 2, W L 16 um2 for offset)
+* The loop holds the two pairs' currents equal, so a load mismatch current becomes an offset on the FB
+* pair and its curvature gives XF a second harmonic. The 10 kOhm between the sources widens each
+* pair's range about twice at the gm/ID 16 pair's Gm (90 uS at tt), and the curvature falls as the cube.
+XM_y1 dvcc_out Y1 tail_a1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XM_xf dvcc_diode FB tail_a2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XM_y2 dvcc_diode Y2 tail_b1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XM_ref dvcc_out REF tail_b2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XR_dega tail_a1 tail_a2 VSS sky130_fd_pr__res_high_po w=0.35 l=10
+XR_degb tail_b1 tail_b2 VSS sky130_fd_pr__res_high_po w=0.35 l=10
 
-* DVCC mirror load, 10 uA each (gm/ID 6 at L 0.5)
-* Narrow to take gate capacitance off dvcc_out and the mirror node, which set the loop's second and
-* third poles once the drawn wiring is on them. L 0.35 gained 4 degrees more but cost the loop its
-* gain at ff_hot, where the filter's THD fell by 5 dB.
-XMP_load1 dvcc_diode dvcc_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XMP_load2 dvcc_out dvcc_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* DVCC mirror load, 30 uA each, a copy of the output stage (gm/ID 6 at L 0.5)
+* L 1 would halve its current mismatch, but the output stage and the zero's replica must follow it, and
+* the loop margin fell to 38 degrees at ff_hot.
+XMP_load1 dvcc_diode dvcc_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.5 nf=3 ad=1.827 as=1.827 pd=14.34 ps=14.34
+XMP_load2 dvcc_out dvcc_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.5 nf=3 ad=1.827 as=1.827 pd=14.34 ps=14.34
 
 * DVCC output stage, 6 ID at the load's current density
 XMP_out XF dvcc_out VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.5 nf=3 ad=1.827 as=1.827 pd=14.34 ps=14.34
 
-* Miller compensation, about 140 fF
-XC_comp comp dvcc_out sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* Miller compensation, about 110 fF, for the DVCC's lag at the degenerated pairs' Gm
+XC_comp comp dvcc_out sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * Zero resistor in triode, about 3.3/gm of the output stage at every code and corner
 * A fixed resistor either left code 0 at ff_hot without margin or gave code 63 a second crossing.
 * The device sits on the XF side of the capacitor, where the replica can hang from XF (held at REF)
@@ -66,18 +74,19 @@ XMN_zbias zgate id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.
 
 * translinear input branch, 4.4 uA, Rx 9.3 kOhm
 * The native half is three L 0.9 devices in series, sized as one L 2.7 device from the stack's table
-* (gm/ID 11.5). The PMOS width sets the second harmonic's null, which moves with corner and code. W 8.6
-* gives the same trimmed THD at ss_cold (code 35) and ff_hot (code 16).
+* (gm/ID 11.5). The PMOS width sets the second harmonic's null, which moves with corner and code. W 8
+* leaves the trimmed THD 3.5 dB inside the row at ff_hot and gives the rest to ss_cold, where the samples
+* of the thd bench spread most.
 XMN_diode ngate ngate nd1 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN_diodeb nd1 ngate nd2 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN_diodec nd2 ngate XF VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP_diode pgate pgate XF XF sky130_fd_pr__pfet_01v8_lvt w=8.6 l=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
+XMP_diode pgate pgate XF XF sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * followers to X, copies of the diodes
 XMN_follow ndrain ngate nf1 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN_followb nf1 ngate nf2 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN_followc nf2 ngate X VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP_follow pdrain pgate X X sky130_fd_pr__pfet_01v8_lvt w=8.6 l=1 ad=2.494 as=2.494 pd=17.78 ps=17.78
+XMP_follow pdrain pgate X X sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * fold of the NMOS follower's drain
 * sources 4 fingers of the reference's one, 16 uA (gm/ID 13 at L 2)
@@ -92,9 +101,11 @@ XMP_fold2 Z vfold VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4 ad=18.56 as=18.5
 * L 0.35 keeps its capacitance off ndrain and ncg (0.3 degree of lag at 2 MHz against W 128 L 0.5).
 * A diode bias branch in strong inversion tracked temperature worse. Well on its source (no body effect).
 XMP_cg ncg vfold ndrain ndrain sky130_fd_pr__pfet_01v8 w=64 l=0.35 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
-* fold mirror, gm/ID 8 at L 2 (noise, speed)
-XMN_fd ncg ncg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_fz Z ncg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* fold mirror, gm/ID 7 at L 2.5
+* Its gain error leaves part of the followers' even-order current in Z. At W 2.5 L 2.5 its pole sits
+* within 10 % of the bottom mirror's (mirrors cell bench), so the two halves stay in phase.
+XMN_fd ncg ncg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMN_fz Z ncg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * PMOS follower's drain into Z (gm/ID 10 at L 2)
 XMN_bot1 pdrain pdrain VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

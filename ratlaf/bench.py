@@ -267,7 +267,8 @@ HEADROOM_DEVICES = {
     "xmn_bot1": "nfet_01v8_lvt", "xmn_bot2": "nfet_01v8_lvt",
     "xm_y1": "nfet_01v8_lvt", "xm_xf": "nfet_01v8_lvt", "xm_y2": "nfet_01v8_lvt", "xm_ref": "nfet_01v8_lvt",
     "xmp_load1": "pfet_01v8_lvt", "xmp_load2": "pfet_01v8_lvt", "xmp_out": "pfet_01v8_lvt",
-    "xmn_taila": "nfet_01v8_lvt", "xmn_tailb": "nfet_01v8_lvt", "xmn_sink": "nfet_01v8_lvt",
+    "xmn_taila1": "nfet_01v8_lvt", "xmn_taila2": "nfet_01v8_lvt", "xmn_tailb1": "nfet_01v8_lvt",
+    "xmn_tailb2": "nfet_01v8_lvt", "xmn_sink": "nfet_01v8_lvt",
     "xmp_idref": "pfet_01v8_lvt", "xmp_zrep": "pfet_01v8_lvt", "xmn_zbias": "nfet_01v8_lvt",
 }
 HEADROOM_CODE = 63

@@ -19,13 +19,13 @@ STACK_VSB = 1.0
 
 # (code, XF swing, Z swing, common-mode swing of I1's first DVCC pair), in V
 CASES = {
-    "trimmed code 34, signal peaks": (34, 0.075, 0.050, 0.090),
+    "trimmed code 37, signal peaks": (37, 0.075, 0.050, 0.090),
     "code 63, small signals": (63, 0.0, 0.0, 0.0),
 }
 
 # drain current of each device per unit of IB (or ID), from the cell's operating point at 5 uA
-SHARE = {"ib1": 0.87, "pdiode": 0.9, "follower": 0.88, "fold": 3.2, "out": 6.0, "tail": 2.1,
-         "pair": 1.04, "load": 2.1, "ta_side": 2.7, "ta_tail": 5.4}
+SHARE = {"ib1": 0.87, "pdiode": 0.9, "follower": 0.88, "fold": 3.2, "out": 6.0, "tail": 3.0,
+         "pair": 3.0, "load": 6.0, "ta_side": 2.7, "ta_tail": 5.4}
 
 
 def windows(ib, swing_xf, swing_z, swing_cm, folder, vcm=VCM):
@@ -41,23 +41,24 @@ def windows(ib, swing_xf, swing_z, swing_cm, folder, vcm=VCM):
 
     ib1 = at("pfet_01v8_lvt", 2.0, 0.0, SHARE["ib1"], 56)
     native = at(STACK, STACK_LENGTH, STACK_VSB, SHARE["ib1"], 4)
-    pdiode = at("pfet_01v8_lvt", 1.0, 0.0, SHARE["pdiode"], 8.6)
+    pdiode = at("pfet_01v8_lvt", 1.0, 0.0, SHARE["pdiode"], 8)
     nsink = at("nfet_01v8_lvt", 4.0, 0.0, SHARE["pdiode"], 56)
     follower = at(STACK, STACK_LENGTH, STACK_VSB, SHARE["follower"] * peak, 4)
-    pfollower = at("pfet_01v8_lvt", 1.0, 0.0, SHARE["follower"] * peak, 8.6)
+    pfollower = at("pfet_01v8_lvt", 1.0, 0.0, SHARE["follower"] * peak, 8)
     bot = at("nfet_01v8_lvt", 2.0, 0.0, SHARE["follower"] * peak, 2)
 
     # the fold: ndrain sits a common gate's VSG above vfold, lowest when the follower takes most
     source = at("pfet_01v8", 2.0, 0.0, SHARE["fold"], 64)
     cg_low = at("pfet_01v8", 0.35, 0.0, SHARE["fold"] - SHARE["follower"] * peak, 64)
     cg_high = at("pfet_01v8", 0.35, 0.0, SHARE["fold"] - SHARE["follower"] * valley, 64)
-    fold_mirror = at("nfet_01v8_lvt", 2.0, 0.0, SHARE["fold"] - SHARE["follower"] * valley, 2)
+    # the fold mirror is L 2.5, read at the nearest sweep
+    fold_mirror = at("nfet_01v8_lvt", 2.0, 0.0, SHARE["fold"] - SHARE["follower"] * valley, 2.5)
     ndrain_low = VDD - source["vgs"] + cg_low["vgs"]
     ndrain_high = VDD - source["vgs"] + cg_high["vgs"]
 
     pair = at("nfet_01v8_lvt", 2.0, 0.4, SHARE["pair"], 8)
-    tail = at("nfet_01v8_lvt", 2.0, 0.0, SHARE["tail"], 32)
-    load = at("pfet_01v8_lvt", 0.5, 0.0, SHARE["load"], 2.1)
+    tail = at("nfet_01v8_lvt", 2.0, 0.0, SHARE["tail"], 48)
+    load = at("pfet_01v8_lvt", 0.5, 0.0, SHARE["load"], 6.3)
     out = at("pfet_01v8_lvt", 0.5, 0.0, SHARE["out"], 6.3)
     ta = at("nfet_01v8_lvt", 2.0, 0.4, SHARE["ta_side"], 3.2)
     ta_tail = at("nfet_01v8_lvt", 4.0, 0.0, SHARE["ta_tail"], 336)
