@@ -6,14 +6,14 @@ computed by ``ratlaf/headroom.py`` from the project's gm/ID tables at ss_cold (`
 saturation margins that the ``headroom`` bench simulates in the whole ladder are given beside them. The
 tables are the design estimate and the bench is the figure that counts.
 
-We size every window twice. With the part trimmed (code 34 at ss_cold, from the trim bench on the
-extracted core) the signal peaks are those of the THD tone and the two tones. XF of I1 swings up to 75 mV,
+We size every window twice. With the part trimmed (code 37 at ss_cold, from the trim bench on the
+re-sized core's schematic) the signal peaks are those of the THD tone and the two tones. XF of I1 swings up to 75 mV,
 each state 50 mV, and the common mode of I1's first DVCC pair 90 mV. At code 63 the bias is highest
 (IB = ID = 7.6 uA) and the signals are the small ones of the ``tune`` bench. A window must leave 50 mV.
 
 VCM moved once, from 0.95 V to 1.015 V, the centre of the windows at ss_cold when the fold was first
-sized. With the final sizes ``make headroom`` puts the centre at 1.005 V, where the tightest window that
-VCM moves keeps 83 mV, so VCM stays at 1.015 V. Its floor is the TA pair and tail under the lowest Z and the
+sized. With the final sizes ``make headroom`` puts the centre at 1.007 V, where the tightest window that
+VCM moves keeps 78 mV, so VCM stays at 1.015 V. Its floor is the TA pair and tail under the lowest Z and the
 PMOS follower over the bottom mirror's diode, and its ceiling the native stack above XF. The same VCM
 serves every supply.
 
@@ -45,9 +45,11 @@ for its extraction and says so in its log. The lower two devices of each native 
 design and are left out, as is the DVCC's zero device, and so is the TA of a lossless cell, whose output
 is open.
 
-At ss_cold the bench reads 61 mV (``signoff run signoff/ratlaf.toml``, row headroom). The tightest devices
-are the sink of the DVCC zero device's replica XMN_zbias, in I1 under the two tones (61 mV) and at rest at
-code 63 (62 mV), and I1's fold source XMP_fold1 with the THD tone (73 mV).
+At ss_cold the bench reads 54.1 mV on the re-sized core's schematic (``signoff sim signoff/ratlaf.toml
+headroom --corner ss_cold --samples 0 --schematic -j 3``, row headroom). The tightest devices are the sink
+of the DVCC zero device's replica XMN_zbias, in I1 under the two tones (54.1 mV) and in I2 at rest at code
+63 (61.8 mV), and I4's fold source XMP_fold1 with the THD tone (70.9 mV). Before the re-size the drawn core
+read 61 mV (``signoff run signoff/ratlaf.toml``).
 
 The first fold left 45 mV to I1's native follower under the two tones. At the follower's current peak the
 common gate carries little, its VSG drops and the follower's drain falls with it. Four source fingers
