@@ -25,7 +25,7 @@ XMN_ib2 ta_tail ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=336 l=4 nf=42 ad=97
 XMN_fold vfold ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=4 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
 
 * bias from ID, 8 um fingers at L 2
-* The reference branch takes ID/2, so each tail carries 2 ID. The sink and the zero's replica share 6 ID.
+* The reference branch takes ID/2. The sink and the zero's replica share 6 ID.
 XMP_id ID ID VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
 XMP_idref id_stack ID VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 XMN_idstack id_stack id_stack id_ref VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -101,7 +101,7 @@ XMP_fold2 Z vfold VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4 ad=18.56 as=18.5
 * L 0.35 keeps its capacitance off ndrain and ncg (0.3 degree of lag at 2 MHz against W 128 L 0.5).
 * A diode bias branch in strong inversion tracked temperature worse. Well on its source (no body effect).
 XMP_cg ncg vfold ndrain ndrain sky130_fd_pr__pfet_01v8 w=64 l=0.35 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
-* fold mirror, gm/ID 7 at L 2.5
+* fold mirror, W L 6.25 um2
 * Its gain error leaves part of the followers' even-order current in Z. At W 2.5 L 2.5 its pole sits
 * within 10 % of the bottom mirror's (mirrors cell bench), so the two halves stay in phase.
 XMN_fd ncg ncg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
