@@ -57,6 +57,19 @@ def peaking(freq, gain_db, reference=100e3):
     return max(0.0, float(np.max(gain_db[freq >= reference]) - base))
 
 
+def supply_rejection(freq, supply_db, passband_db, low, high):
+    """Least rejection in dB over low..high: the passband gain less the supply-to-output gain at its highest."""
+    freq, supply_db = _checked(freq, supply_db, "supply_rejection")
+    if not math.isfinite(passband_db):
+        raise MeasureError("supply_rejection: passband gain is not a number")
+    if not 0 < low <= high:
+        raise MeasureError(f"supply_rejection: band {low:g} to {high:g} Hz is empty")
+    inside = supply_db[(freq >= low) & (freq <= high)]
+    # the band's ends read on the log axis, so a coarse grid still covers them
+    edges = [gain_at(freq, supply_db, low), gain_at(freq, supply_db, high)]
+    return float(passband_db - max(np.max(inside, initial=-np.inf), *edges))
+
+
 def tone(time, signal, frequency, periods):
     """Peak amplitude and phase of one tone over the last whole `periods` of a waveform."""
     time = np.asarray(time, dtype=float)

@@ -212,3 +212,58 @@ def test_dac_steps_garbled_inputs_fail():
         measure.dac_steps(DAC_CODES, currents[::-1])
     with pytest.raises(MeasureError, match="each"):
         measure.dac_steps(DAC_CODES, currents[:-1])
+
+
+def supply_path(freq, low_db=-40.0, corner=300e3):
+    # flat at low frequency, then rising 20 dB a decade, as a capacitive path does
+    return low_db + 10 * np.log10(1 + (freq / corner) ** 2)
+
+
+PSRR_FREQ = np.logspace(4, math.log10(2e7), 301)
+
+
+def test_supply_rejection_known_answer():
+    supply = supply_path(PSRR_FREQ)
+    # the worst point in 10 kHz to 2 MHz is 2 MHz: -40 + 10 log10(1 + (2/0.3)^2) = -23.43 dB
+    expected = -6.0 - (-40.0 + 10 * math.log10(1 + (2e6 / 300e3) ** 2))
+    assert measure.supply_rejection(PSRR_FREQ, supply, -6.0, 10e3, 2e6) == pytest.approx(expected, abs=0.02)
+    assert expected == pytest.approx(17.43, abs=0.01)
+    # one frequency alone reads the curve there
+    at_10mhz = -6.0 - (-40.0 + 10 * math.log10(1 + (10e6 / 300e3) ** 2))
+    assert measure.supply_rejection(PSRR_FREQ, supply, -6.0, 10e6, 10e6) == pytest.approx(at_10mhz, abs=0.02)
+
+
+def test_supply_rejection_sign_and_factor_two():
+    flat = np.full(PSRR_FREQ.size, -40.0)
+    assert measure.supply_rejection(PSRR_FREQ, flat, -6.0, 10e3, 2e6) == pytest.approx(34.0)
+    # twice the supply path (6 dB more) is 6 dB less rejection, not more
+    assert measure.supply_rejection(PSRR_FREQ, flat + 20 * math.log10(2), -6.0, 10e3, 2e6) == pytest.approx(
+        34.0 - 6.02, abs=0.01)
+
+
+def test_supply_rejection_picks_the_worst_point_either_way():
+    rising = supply_path(PSRR_FREQ)
+    falling = rising[::-1] - rising[-1] + rising[0]
+    band = (PSRR_FREQ >= 10e3) & (PSRR_FREQ <= 2e6)
+    for supply in (rising, falling):
+        assert measure.supply_rejection(PSRR_FREQ, supply, -6.0, 10e3, 2e6) == pytest.approx(
+            -6.0 - np.max(supply[band]), abs=0.05)
+    # a peak inside the band counts, and one outside it does not
+    peaked = np.full(PSRR_FREQ.size, -40.0)
+    peaked[np.argmin(np.abs(PSRR_FREQ - 500e3))] = -20.0
+    peaked[np.argmin(np.abs(PSRR_FREQ - 8e6))] = -10.0
+    assert measure.supply_rejection(PSRR_FREQ, peaked, -6.0, 10e3, 2e6) == pytest.approx(14.0)
+
+
+def test_supply_rejection_garbled_inputs_fail():
+    supply = supply_path(PSRR_FREQ)
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.supply_rejection(PSRR_FREQ, np.where(PSRR_FREQ > 1e6, np.nan, supply), -6.0, 10e3, 2e6)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.supply_rejection(PSRR_FREQ[PSRR_FREQ > 20e3], supply[PSRR_FREQ > 20e3], -6.0, 10e3, 2e6)
+    with pytest.raises(MeasureError, match="values"):
+        measure.supply_rejection(PSRR_FREQ, supply[:-1], -6.0, 10e3, 2e6)
+    with pytest.raises(MeasureError, match="passband"):
+        measure.supply_rejection(PSRR_FREQ, supply, float("nan"), 10e3, 2e6)
+    with pytest.raises(MeasureError, match="empty"):
+        measure.supply_rejection(PSRR_FREQ, supply, -6.0, 2e6, 10e3)
