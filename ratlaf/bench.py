@@ -251,6 +251,48 @@ def bench_drift(corner):
     return 0
 
 
+PSRR_BAND = (10e3, 2e6)
+PSRR_HIGH = 10e6
+
+
+def bench_psrr(corner):
+    code, reason = trim_part(corner)
+    if code is None:
+        raise SimulationError(f"the trim refused the part, so it has no trimmed code: {reason}")
+    freq, gain = ac_gain(corner, "psrr_signal", [code], "10k", "20meg", 50)[code]
+    passband = measure.gain_at(freq, gain, 100e3)
+
+    # the supply source alone carries the AC, VIN sits at VCM
+    control = ["set wr_singlescale", "set wr_vecnames", f"alterparam code={code}", "reset",
+               "alter vsupply acmag = 1", "ac dec 50 10k 20meg",
+               "let supply = vdb(vout) - vdb(vdd_source)", "wrdata psrr_supply.dat supply"]
+    run(corner, "psrr_supply", testbench(corner, vin="DC {vcm}"), "\n".join(control))
+    data = read_columns(corner.folder / "psrr_supply.dat", 2)
+    supply_freq, supply = data[:, 0], data[:, 1]
+
+    print(f"code = {code}")
+    print(f"gain_db = {passband:.3f}")
+    print(f"supply_10khz_db = {measure.gain_at(supply_freq, supply, 10e3):.2f}")
+    print(f"psrr_db = {measure.supply_rejection(supply_freq, supply, passband, *PSRR_BAND):.2f}")
+    print(f"psrr_10mhz_db = {measure.supply_rejection(supply_freq, supply, passband, PSRR_HIGH, PSRR_HIGH):.2f}")
+    return 0
+
+
+def bench_offset(corner):
+    code, reason = trim_part(corner)
+    if code is None:
+        raise SimulationError(f"the trim refused the part, so it has no trimmed code: {reason}")
+    control = [f"alterparam code={code}", "reset", "op", "let vos_mv = (v(vout) - v(vcm)) * 1000",
+               'echo "vos_mv = $&vos_mv"']
+    log = run(corner, "offset_op", testbench(corner, vin="DC {vcm}"), "\n".join(control))
+    values = printed(log)
+    if "vos_mv" not in values:
+        raise SimulationError("offset_op: vos_mv was not printed")
+    print(f"code = {code}")
+    print(f"vos_mv = {values['vos_mv']:.3f}")
+    return 0
+
+
 # devices of each cell that must stay saturated; the lower two of each native stack and the DVCC's zero
 # device run in triode by design and are left out, and so does the TA of a lossless cell, whose output is open
 TA_DEVICES = {"xm_taz": "nfet_01v8_lvt", "xm_taref": "nfet_01v8_lvt", "xmp_ta1": "pfet_01v8_lvt",
@@ -595,7 +637,7 @@ def bench_model(corner):
 
 BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "tones": bench_tones,
            "drift": bench_drift, "headroom": bench_headroom,
-           "model": bench_model}
+           "model": bench_model, "psrr": bench_psrr, "offset": bench_offset}
 
 
 def main(argv=None):
