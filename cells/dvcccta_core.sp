@@ -86,26 +86,61 @@ XMP_follow pdrain pgate X X sky130_fd_pr__pfet_01v8_lvt w=8.6 l=1 ad=2.494 as=2.
 * at 85 C and 1.62 V and the trim refused the part, so they run wide, for 5 uVrms more noise at ff_hot.
 XMP_fref vfold vfold VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP_fold1 ndrain vfold VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4 ad=18.56 as=18.56 pd=130.3 ps=130.3
-XMP_fold2 Z vfold VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4 ad=18.56 as=18.56 pd=130.3 ps=130.3
-* The common gate shares vfold. In weak inversion its VSG sits below the sources' by their Vdsat and
-* 60 to 100 mV, so ndrain needs no bias branch of its own. W/L 183 sets that margin at ss_cold, and
-* L 0.35 keeps its capacitance off ndrain and ncg (0.3 degree of lag at 2 MHz against W 128 L 0.5).
-* A diode bias branch in strong inversion tracked temperature worse. Well on its source (no body effect).
-XMP_cg ncg vfold ndrain ndrain sky130_fd_pr__pfet_01v8 w=64 l=0.35 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
+XMP_fold2 zfold vfold VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4 ad=18.56 as=18.56 pd=130.3 ps=130.3
+* The common gate and fold2's cascode share vcas, so fold2's drain sits at fold1's and fold2 carries
+* exactly fold1's current. vcas follows ngate, so ndrain sits within 0.1 V of ngate at every supply.
+* With vfold on this gate ndrain followed VDD, and the NMOS follower put 1.5 uA/V of the supply on Z.
+* W/L 183 and L 0.35 keep its capacitance off ndrain and ncg. Well on its source (no body effect).
+XMP_cg ncg vcas ndrain ndrain sky130_fd_pr__pfet_01v8 w=64 l=0.35 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
+* fold2's cascode, at the common gate's current density (16 against 11.6 uA)
+XMP_fc Z vcas zfold zfold sky130_fd_pr__pfet_01v8 w=88 l=0.35 nf=11 ad=25.52 as=25.52 pd=182.4 ps=182.4
+
+* cascode bias for the fold, ngate less a native VGS less a replica of the common gate's VSG
+* vtop follows ngate with the signal on purpose: a static copy of ngate left the NMOS follower in triode
+* at the two tones' peaks at ff_hot. ngate takes one small native gate, so the X loop keeps its margin.
+XMN_cgsf VDD ngate vtop VSS sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMP_cgr vcas vcas vtop vtop sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMN_cgs vcas ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * fold mirror, gm/ID 8 at L 2 (noise, speed)
-XMN_fd ncg ncg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_fz Z ncg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_fd nfd ncg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_fz nfz ncg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS follower's drain into Z (gm/ID 10 at L 2)
 XMN_bot1 pdrain pdrain VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_bot2 Z pdrain VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_bot2 nb2 pdrain VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fold mirror cascodes on REF, wide-swing: the diode's gate is taken above its cascode, so the diode and
+* its copy at Z share one drain voltage (REF less a cascode VGS) at any mirror size, with the signal too
+XMN_fdc ncg REF nfd VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN_fzc Z REF nfz VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* bottom mirror output cascode, native, on a replica stack of bot1 and itself, so bot2's drain sits at
+* bot1's VGS. The class-AB follower's current nearly stops at its valley, where a wide-swing diode side
+* left saturation at ff_hot. The replicas are bot1's L at its current density and must follow it.
+* The cascode is kept small: at W 16 its source node added 0.1 degree to the integrator's lag.
+XMN_b2c Z nbg nb2 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMP_bsi nbg IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMN_bcr nbg nbg nbr VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN_bdr nbr nbr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.57 l=2 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
 
 * transconductor, 13 uA a side (gm/ID 7.6 at L 2), 100 uS from the 42-finger tail
-* The mirror is L 1 so its pole stays near 150 MHz and the lossy cells keep their phase.
 * two fingers each, so the pair can be drawn common-centroid
-XM_taz O Z ta_tail VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 nf=2 ad=0.928 as=0.928 pd=7.56 ps=7.56
-XM_taref ta_diode REF ta_tail VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 nf=2 ad=0.928 as=0.928 pd=7.56 ps=7.56
-XMP_ta1 ta_diode ta_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-XMP_ta2 O ta_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XM_taz ta_sz Z ta_tail VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 nf=2 ad=0.928 as=0.928 pd=7.56 ps=7.56
+XM_taref ta_sr REF ta_tail VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 nf=2 ad=0.928 as=0.928 pd=7.56 ps=7.56
+* pair cascodes on vtop, so both drains sit at one voltage, away from O and VDD
+XMN_tacz O vtop ta_sz VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMN_tacr ta_diode vtop ta_sr VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* wide-swing mirror: both drains at vcp plus a cascode VSG, which tracks VDD
+* The mirror is L 1 so its pole stays near 150 MHz and the lossy cells keep their phase.
+XMP_ta1 ta_p1 ta_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMP_ta2 ta_p2 ta_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMP_tac1 ta_diode vcp ta_p1 ta_p1 sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=16 ad=37.12 as=37.12 pd=265.3 ps=265.3
+XMP_tac2 O vcp ta_p2 ta_p2 sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=16 ad=37.12 as=37.12 pd=265.3 ps=265.3
+* mirror cascode bias, a long pfet_01v8 diode that leaves the mirror 0.25 V of VSD at ss_cold
+* The VSD grows to 0.37 V at ff_hot, where the diode-side cascode XMP_tac1 keeps only 9 to 13 mV under
+* the tones. A shorter diode takes the ss_cold row's margin from XMP_ta2 instead.
+XMP_tacb vcp vcp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_tacs vcp ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends dvcccta_core

@@ -294,9 +294,12 @@ def bench_offset(corner):
 
 
 # devices of each cell that must stay saturated; the lower two of each native stack and the DVCC's zero
-# device run in triode by design and are left out, and so does the TA of a lossless cell, whose output is open
+# device run in triode by design and are left out, and so does the TA of a lossless cell, whose output is open.
+# The native diode of the bottom Z cascode's replica stack is left out too: a diode-connected native reads
+# as triode once its VT goes negative (ff_hot), which only moves the copy's drain by a few mV.
 TA_DEVICES = {"xm_taz": "nfet_01v8_lvt", "xm_taref": "nfet_01v8_lvt", "xmp_ta1": "pfet_01v8_lvt",
-              "xmp_ta2": "pfet_01v8_lvt"}
+              "xmp_ta2": "pfet_01v8_lvt", "xmn_tacz": "nfet_01v8_lvt", "xmn_tacr": "nfet_01v8_lvt",
+              "xmp_tac1": "pfet_01v8", "xmp_tac2": "pfet_01v8"}
 LOSSY_CELLS = (1, 4)
 HEADROOM_DEVICES = {
     "xmp_ib": "pfet_01v8_lvt", "xmp_ib1": "pfet_01v8_lvt", "xmp_ibref": "pfet_01v8_lvt",
@@ -307,6 +310,10 @@ HEADROOM_DEVICES = {
     "xmp_fref": "pfet_01v8", "xmp_fold1": "pfet_01v8", "xmp_fold2": "pfet_01v8", "xmp_cg": "pfet_01v8",
     "xmn_fd": "nfet_01v8_lvt", "xmn_fz": "nfet_01v8_lvt",
     "xmn_bot1": "nfet_01v8_lvt", "xmn_bot2": "nfet_01v8_lvt",
+    "xmp_fc": "pfet_01v8", "xmn_cgsf": "nfet_03v3_nvt", "xmp_cgr": "pfet_01v8", "xmn_cgs": "nfet_01v8_lvt",
+    "xmn_fdc": "nfet_01v8_lvt", "xmn_fzc": "nfet_01v8_lvt",
+    "xmn_b2c": "nfet_03v3_nvt", "xmp_bsi": "pfet_01v8_lvt", "xmn_bdr": "nfet_01v8_lvt",
+    "xmp_tacb": "pfet_01v8", "xmn_tacs": "nfet_01v8_lvt",
     "xm_y1": "nfet_01v8_lvt", "xm_xf": "nfet_01v8_lvt", "xm_y2": "nfet_01v8_lvt", "xm_ref": "nfet_01v8_lvt",
     "xmp_load1": "pfet_01v8_lvt", "xmp_load2": "pfet_01v8_lvt", "xmp_out": "pfet_01v8_lvt",
     "xmn_taila": "nfet_01v8_lvt", "xmn_tailb": "nfet_01v8_lvt", "xmn_sink": "nfet_01v8_lvt",
