@@ -12,10 +12,10 @@ each state 50 mV, and the common mode of I1's first DVCC pair 90 mV. At code 63 
 (IB = ID = 7.6 uA) and the signals are the small ones of the ``tune`` bench. A window must leave 50 mV.
 
 VCM moved once, from 0.95 V to 1.015 V, the centre of the windows at ss_cold when the fold was first
-sized. With the final sizes ``make headroom`` puts the centre at 1.005 V, where the tightest window that
-VCM moves keeps 83 mV, so VCM stays at 1.015 V. Its floor is the TA pair and tail under the lowest Z and the
-PMOS follower over the bottom mirror's diode, and its ceiling the native stack above XF. The same VCM
-serves every supply.
+sized. With the Z node's cascodes ``make headroom`` puts the centre at 1.022 V, where the tightest window
+that VCM moves keeps 69 mV, so VCM stays at 1.015 V. Its floor is now the fold mirror under its cascodes on
+REF, and its ceiling the native stack above XF and the fold sources under ndrain, which follows ngate and so
+VCM. The same VCM serves every supply.
 
 Reading the tables
 ------------------
@@ -28,9 +28,15 @@ the lower devices drop in triode, so the follower rows need no correction.
 
 The followers' currents move with the signal, since the class-AB loop carries the X current on top of its
 quiescent current. The table takes i = Iq (1 +- ix / 4 Iq)^2, the square-law form, with ix the XF swing over
-Rx. The fold's common gate shares the sources' gate, so the follower's drain sits the sources' VSG less the
-common gate's VSG under VDD. It is lowest at the follower's current peak, which is the follower's case, and
-highest at its valley, which is the source's case.
+Rx. The fold's common gate and fold2's cascode sit on vcas, which a native follower on ngate and a replica
+of the common gate's VSG hang under ngate. ndrain therefore sits near ngate and follows XF. At the peak of
+XF the follower carries its peak current and the common gate its least, and the other way round, so the
+follower's window is read at XF's peak and the fold sources' at whichever end leaves ndrain higher.
+
+The Z node's copies are cascoded. The fold mirror's cascodes sit on REF and take both its drains to REF
+less a cascode VGS, which sets the floor of VCM. The bottom mirror's copy has a native cascode on a replica
+stack fed from the IB diode, so its drain sits at the diode's VGS. The TA pair's cascodes sit on vtop, and
+the TA mirror's drains sit a pfet_01v8 cascode's VSG above vcp, a long pfet_01v8 diode's VSG under VDD.
 
 .. include:: headroom_windows.rst
 
@@ -45,9 +51,19 @@ for its extraction and says so in its log. The lower two devices of each native 
 design and are left out, as is the DVCC's zero device, and so is the TA of a lossless cell, whose output
 is open.
 
-At ss_cold the bench reads 61 mV (``signoff run signoff/ratlaf.toml``, row headroom). The tightest devices
-are the sink of the DVCC zero device's replica XMN_zbias, in I1 under the two tones (61 mV) and at rest at
-code 63 (62 mV), and I1's fold source XMP_fold1 with the THD tone (73 mV).
+At ss_cold the bench reads 61 mV on the extracted core (``signoff run signoff/ratlaf.toml``, row headroom).
+The tightest devices are the sink of the DVCC zero device's replica XMN_zbias, in I1 under the two tones
+(61 mV) and at rest at code 63 (62 mV), and I1's fold source XMP_fold1 with the THD tone (73 mV).
+
+With the Z node's cascodes the schematic reads 54.7 mV at ss_cold (``signoff sim signoff/ratlaf.toml
+headroom --corner ss_cold --schematic``, code 36), again at XMN_zbias: I1 under the two tones, 76.8 mV in
+I4 with the THD tone and 64.9 mV in I2 at code 63. The same core before the change read 58.8 mV there at
+code 35. At ff_hot, which the row does not hold, the TA mirror's diode-side cascode XMP_tac1 keeps 9.0 mV
+under the two tones and 13.1 mV with the THD tone. Its bias leaves the mirror 0.25 V of VSD at ss_cold and
+0.37 V at ff_hot, while the lvt mirror's VSG falls to 0.48 V there, so the two ends trade that margin.
+
+The native diodes of the bottom cascode's replica stack are not in the bench's list. A diode-connected
+native reads as triode once its VT turns negative, which moves the copy's drain by a few mV only.
 
 The first fold left 45 mV to I1's native follower under the two tones. At the follower's current peak the
 common gate carries little, its VSG drops and the follower's drain falls with it. Four source fingers

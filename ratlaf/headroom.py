@@ -25,7 +25,7 @@ CASES = {
 
 # drain current of each device per unit of IB (or ID), from the cell's operating point at 5 uA
 SHARE = {"ib1": 0.87, "pdiode": 0.9, "follower": 0.88, "fold": 3.2, "out": 6.0, "tail": 2.1,
-         "pair": 1.04, "load": 2.1, "ta_side": 2.7, "ta_tail": 5.4}
+         "pair": 1.04, "load": 2.1, "ta_side": 2.7, "ta_tail": 5.4, "unit": 0.125}
 
 
 def windows(ib, swing_xf, swing_z, swing_cm, folder, vcm=VCM):
@@ -47,13 +47,37 @@ def windows(ib, swing_xf, swing_z, swing_cm, folder, vcm=VCM):
     pfollower = at("pfet_01v8_lvt", 1.0, 0.0, SHARE["follower"] * peak, 8.6)
     bot = at("nfet_01v8_lvt", 2.0, 0.0, SHARE["follower"] * peak, 2)
 
-    # the fold: ndrain sits a common gate's VSG above vfold, lowest when the follower takes most
+    # the fold: ndrain and fold2's drain sit near ngate, because vcas hangs a native VGS and a replica of
+    # the common gate's VSG under ngate; they follow XF, and ndrain moves with the common gate's current
+    ngate = vcm + native["vgs"]
+    vtop = ngate - at("nfet_03v3_nvt", 0.9, 0.8, SHARE["unit"], 16)["vgs"]
+    cg_replica = at("pfet_01v8", 0.35, 0.0, SHARE["unit"], 16)
     source = at("pfet_01v8", 2.0, 0.0, SHARE["fold"], 64)
     cg_low = at("pfet_01v8", 0.35, 0.0, SHARE["fold"] - SHARE["follower"] * peak, 64)
     cg_high = at("pfet_01v8", 0.35, 0.0, SHARE["fold"] - SHARE["follower"] * valley, 64)
+    fold_cascode = at("pfet_01v8", 0.35, 0.0, SHARE["fold"], 88)
     fold_mirror = at("nfet_01v8_lvt", 2.0, 0.0, SHARE["fold"] - SHARE["follower"] * valley, 2)
-    ndrain_low = VDD - source["vgs"] + cg_low["vgs"]
-    ndrain_high = VDD - source["vgs"] + cg_high["vgs"]
+    vcas = vtop - cg_replica["vgs"]
+    # XF at its peak is the follower's peak and the common gate's least current, and the other way round
+    ndrain_peak = vcas + swing_xf + cg_low["vgs"]
+    ndrain_trough = vcas - swing_xf + cg_high["vgs"]
+    ndrain_low, ndrain_high = min(ndrain_peak, ndrain_trough), max(ndrain_peak, ndrain_trough)
+
+    # fold mirror cascodes on REF (wide-swing), and the bottom mirror's native cascode on its replica stack
+    fold_cascode_n = at("nfet_01v8_lvt", 0.5, 0.4, SHARE["fold"] - SHARE["follower"] * valley, 8)
+    fold_mirror_drain = vcm - fold_cascode_n["vgs"]
+    bot_rest = at("nfet_01v8_lvt", 2.0, 0.0, SHARE["follower"], 2)
+    bot_cascode = at("nfet_03v3_nvt", 0.9, 0.4, SHARE["follower"] * peak, 16)
+    bot_replica = at("nfet_03v3_nvt", 0.9, 0.4, 2 * SHARE["unit"], 8)
+    replica_source = at("pfet_01v8_lvt", 2.0, 0.0, 2 * SHARE["unit"], 16)
+
+    # TA: the mirror's drains sit a cascode VSG above vcp, a pfet_01v8 diode's VSG under VDD
+    ta_bias = at("pfet_01v8", 4.0, 0.0, SHARE["unit"], 1)
+    ta_cascode = at("pfet_01v8", 0.5, 0.0, SHARE["ta_side"], 128)
+    ta_vsd = ta_bias["vgs"] - ta_cascode["vgs"]
+    # the pair's cascodes hang from vtop too
+    ta_pair_cascode = at("nfet_01v8_lvt", 1.0, 0.4, SHARE["ta_side"], 16)
+    ta_pair_drain = vtop - ta_pair_cascode["vgs"]
 
     pair = at("nfet_01v8_lvt", 2.0, 0.4, SHARE["pair"], 8)
     tail = at("nfet_01v8_lvt", 2.0, 0.0, SHARE["tail"], 32)
@@ -77,18 +101,26 @@ def windows(ib, swing_xf, swing_z, swing_cm, folder, vcm=VCM):
          VDD - ib1["vdsat"] - native["vgs"] - (vcm + swing_xf)),
         ("X input branch, bottom: PMOS diode and XMN_ib1 below XF",
          (vcm - swing_xf) - pdiode["vgs"] - nsink["vdsat"]),
-        ("NMOS follower stack: X to its folded drain at the follower's peak", ndrain_low - vcm - follower["vdsat"]),
-        ("fold source XMP_fold1 at the follower's lowest current", VDD - ndrain_high - source["vdsat"]),
+        ("NMOS follower stack: X to its drain at ngate at the follower's peak", ndrain_peak - vcm - follower["vdsat"]),
+        ("fold sources XMP_fold1 and XMP_fold2 under ndrain", VDD - ndrain_high - source["vdsat"]),
         ("common gate XMP_cg over the fold mirror's diode", ndrain_low - fold_mirror["vgs"] - cg_high["vdsat"]),
+        ("fold2's cascode XMP_fc over Z", vcas + fold_cascode["vgs"] - (vcm + swing_z) - fold_cascode["vdsat"]),
         ("PMOS follower: X over the bottom mirror diode", vcm - bot["vgs"] - pfollower["vdsat"]),
-        ("Z node, top: XMP_fold2", VDD - source["vdsat"] - (vcm + swing_z)),
-        ("Z node, bottom: XMN_fz and XMN_bot2", (vcm - swing_z) - fold_mirror["vdsat"]),
+        ("fold mirror XMN_fd and XMN_fz under their cascodes on REF", fold_mirror_drain - fold_mirror["vdsat"]),
+        ("fold mirror cascode XMN_fzc over its drain", (vcm - swing_z) - fold_mirror_drain - fold_cascode_n["vdsat"]),
+        ("bottom mirror cascode XMN_b2c over bot1's VGS", (vcm - swing_z) - bot_rest["vgs"] - bot_cascode["vdsat"]),
+        ("bottom cascode replica stack under XMP_bsi",
+         VDD - bot_rest["vgs"] - bot_replica["vgs"] - replica_source["vdsat"]),
         ("DVCC pair and tail under the lowest common mode", (vcm - swing_cm) - pair["vgs"] - tail["vdsat"]),
         ("DVCC pair drain under its PMOS load",
          VDD - load["vgs"] - (vcm + swing_cm - pair["vgs"]) - pair["vdsat"]),
         ("DVCC output stage XMP_out over XF", VDD - out["vdsat"] - (vcm + swing_xf)),
         ("TA pair and tail under the lowest Z", (vcm - swing_z) - ta["vgs"] - ta_tail["vdsat"]),
-        ("TA output in a lossy cell (O on Z) under its PMOS load", VDD - ta_load["vdsat"] - (vcm + swing_z)),
+        ("TA pair under its cascode on vtop", ta_pair_drain - ((vcm - swing_z) - ta["vgs"]) - ta["vdsat"]),
+        ("TA pair cascode XMN_tacz under O in a lossy cell", (vcm - swing_z) - ta_pair_drain - ta_pair_cascode["vdsat"]),
+        ("TA mirror XMP_ta2 under its cascode", ta_vsd - ta_load["vdsat"]),
+        ("TA cascode XMP_tac2 over O in a lossy cell", VDD - ta_vsd - (vcm + swing_z) - ta_cascode["vdsat"]),
+        ("TA diode-side cascode XMP_tac1", ta_load["vgs"] - ta_vsd - ta_cascode["vdsat"]),
         ("DAC output: cell's IB diode over the cascoded sink",
          VDD - cell_diode["vgs"] - dac_cascode["vdsat"] - dac_unit["vdsat"]),
         ("buffer input pair and tail under VCM", vcm - buffer_pair["vgs"] - buffer_tail["vdsat"]),
