@@ -263,3 +263,59 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
        no tone reached the filter.
      - The replacement now fails unless it matches exactly once, and
        ``test_two_tones_puts_the_8mhz_source_in_series_with_the_1k`` reads the deck. The run was repeated.
+   * - Without mismatch the output sat 8.8, -0.9 and 19.4 mV off VCM at the trimmed codes, and the supply
+       reached VOUT 16.4, 14.8 and 16.6 dB under the passband gain (tt, ss_cold, ff_hot; the offset and psrr
+       benches on the schematic, before the change). On the cell alone Z took 1.8 uA and O 2.9 uA per volt of
+       VDD at tt.
+     - Each PMOS source at Z and O had its drain at VCM while its twin's drain followed VDD. fold2 carried
+       0.3 uA more than fold1, and the TA mirror's output 0.3 uA (tt) to 1.0 uA (ff_hot) more than its diode.
+       The common gate sat on vfold, so ndrain followed VDD, and the native follower's drain conductance put
+       1.3 uA/V of the supply on Z through the X current.
+     - fold2 has a cascode on the common gate's bias, so its drain sits at fold1's. That bias now hangs from
+       ngate, so ndrain no longer follows VDD. The TA pair and mirror are cascoded on both sides. The cell
+       alone now reads 0.41 uA/V at Z and 0.07 uA/V at O (tt).
+   * - With ndrain moved off VDD, the cell's standing current at Z went from +0.28 to -0.35 uA (tt), about
+       -6 mV at VOUT.
+     - The copies of the two Z mirrors had their drains at Z, 0.25 to 0.4 V above their diodes, and took
+       0.3 uA more than the diodes. That had cancelled the NMOS follower's excess current, which the VDD-borne
+       ndrain gave it.
+     - Both copies are cascoded so that their drains sit at their diodes'. The copies' drain error no longer
+       depends on the mirrors' size.
+   * - Wide-swing cascodes on REF on both Z mirrors left the bottom mirror's diode-side cascode 38 mV out of
+       saturation at ff_hot under the two tones (headroom bench).
+     - The class-AB PMOS follower's current nearly stops at its valley, and pdrain falls with it.
+     - The bottom mirror keeps its diode and has a native output cascode on a replica stack of bot1 and
+       itself. The fold mirror, whose current never stops, keeps the wide-swing cascodes.
+   * - The bottom cascode's gate taken from pdrain by a PMOS follower left that follower's current source
+       114 mV out of saturation at ss_cold and code 63, and its drain 0.15 V off bot1's at ff_hot.
+     - An lvt NMOS cascode's VGS plus the mirror's VGS is 1.55 V at -20 C, and a PMOS VSG does not track an
+       NMOS VGS over the corners.
+     - A replica stack of NMOS devices, with a native cascode (VGS about 0.2 V), fed from the IB diode.
+   * - The TA pair's cascodes on REF left the pair in triode at ss_cold (VDS 0.16 V, Vdsat 0.20 V).
+     - An lvt cascode's VGS is 0.62 V at -20 C.
+     - The pair's cascodes sit on vtop, about 1.2 V.
+   * - The TA mirror's cascodes on a bias under ngate turned the diode-side cascode round at ff_hot.
+     - The mirror's gate sits a VSG under VDD, and a bias that does not follow VDD cannot keep its cascode
+       above it at 1.98 V.
+     - The cascodes sit on vcp, a long pfet_01v8 diode's VSG under VDD.
+   * - With vcp's diode at L 3 the headroom bench read 41.7 mV at I1.xmp_ta2 at ss_cold under the two tones.
+       At L 4 the diode-side cascode XMP_tac1 keeps 9 mV at ff_hot under the two tones.
+     - The bias's VSG less the cascode's grows from 0.25 V at ss_cold to 0.37 V at ff_hot, while the lvt
+       mirror's VSG falls to 0.48 V, which leaves about 0.2 V for both margins at ff_hot.
+     - L 4, because row headroom holds at ss_cold. The margin at ff_hot is listed here. THD at ff_hot reads
+       -47.1 dB.
+   * - A static copy of ngate (a native stack on REF) for the fold's bias left the output 4.2 mV off VCM at
+       ff_hot, the NMOS follower 41 mV out of saturation there under the two tones, and the trim 2 to 5
+       codes higher.
+     - With ndrain fixed at ngate the follower has no drain room at its peak. The offset is the X stage's own
+       standing current (-0.27 uA at ff_hot, +0.21 uA at ss_cold), from its two bias sources and the PMOS
+       follower's drain.
+     - vtop comes from a native follower on ngate, so ndrain follows the signal: -1.3, -0.3 and -1.6 mV
+       (tt, ss_cold, ff_hot, offset_trimmed bench). The X stage's standing current is now what sets the
+       offset, and it is left to the X stage.
+   * - Row psrr stays at 19.5 to 20.4 dB (tt, ss_cold, ff_hot) after the fix. At 10 kHz the supply reads
+       -40.5, -33.0 and -39.6 dB at VOUT, and the least rejection sits at 1.3 MHz at every corner.
+     - The rest is the X current. On the cell alone it takes 0.41 uA/V of the supply at 10 kHz and 2.0 uA/V at
+       1 MHz (tt), because XF moves 11 mV/V at 1 MHz (the DVCC's output stage), and at ss_cold 1.1 uA/V at
+       10 kHz, where XMP_ib1 runs near its Vdsat and its current follows VDD.
+     - None in the Z node. The row stands in signoff/pending.
