@@ -319,3 +319,18 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
        1 MHz (tt), because XF moves 11 mV/V at 1 MHz (the DVCC's output stage), and at ss_cold 1.1 uA/V at
        10 kHz, where XMP_ib1 runs near its Vdsat and its current follows VDD.
      - None in the Z node. The row stands in signoff/pending.
+   * - After the Z node's cascodes the tuning step read 3.14, 3.25 and 2.92 % (tt, ss_cold, ff_hot; tune bench
+       on the schematic), against 2.93 and 3.13 % for the same core before the change (tt, ss_cold). The span
+       rose to 39.8, 40.7 and 37.9 %.
+     - The old common gate on vfold left the NMOS follower 0.30 V of extra drain at code 0 and 0.18 V at
+       code 63, so it carried 10.6 % more than its diode at code 0 and 4 % more at code 63. That lifted the
+       cell's speed most at the lowest codes and flattened the cutoff's exponent there. With ndrain at ngate
+       the follower carries its diode's current at every code.
+     - None in the cell. With the span's new room, K = 26 in a scratch copy of the tree read steps of 2.75,
+       2.83 and 2.57 % and spans of 37.3, 38.1 and 35.5 % (tune bench, schematic). That run did not check
+       the trim, headroom or THD at K = 26, and K stays 23 here.
+   * - The output offset's sigma over 40 samples at tt rose from 10.6 to 11.6 mV (offset bench, schematic,
+       row offset_sigma, a stretch row already missed).
+     - Not traced. The lossy cells' terminations are about 4 % lighter now that Z and O have high output
+       resistance, and the new devices add their own mismatch.
+     - None yet.
