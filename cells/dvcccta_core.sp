@@ -98,7 +98,9 @@ XMP_fc Z vcas zfold zfold sky130_fd_pr__pfet_01v8 w=88 l=0.35 nf=11 ad=25.52 as=
 * cascode bias for the fold, ngate less a native VGS less a replica of the common gate's VSG
 * vtop follows ngate with the signal on purpose: a static copy of ngate left the NMOS follower in triode
 * at the two tones' peaks at ff_hot. ngate takes one small native gate, so the X loop keeps its margin.
+* native follower in weak inversion, one IB/8 unit
 XMN_cgsf VDD ngate vtop VSS sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* the common gate's replica, at a quarter of its density
 XMP_cgr vcas vcas vtop vtop sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XMN_cgs vcas ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -112,6 +114,7 @@ XMN_bot2 nb2 pdrain VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 
 
 * fold mirror cascodes on REF, wide-swing: the diode's gate is taken above its cascode, so the diode and
 * its copy at Z share one drain voltage (REF less a cascode VGS) at any mirror size, with the signal too
+* W 8 for a low VGS, so the fold mirror keeps about 60 mV at code 63 at ss_cold
 XMN_fdc ncg REF nfd VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN_fzc Z REF nfz VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -120,8 +123,11 @@ XMN_fzc Z REF nfz VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=1
 * left saturation at ff_hot. The replicas are bot1's L at its current density and must follow it.
 * The cascode is kept small: at W 16 its source node added 0.1 degree to the integrator's lag.
 XMN_b2c Z nbg nb2 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* two IB/8 units from the IB diode, whose low Vdsat keeps the stack under VDD
 XMP_bsi nbg IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* replica cascode at about half the cascode's density, bot2's drain within 0.03 V of bot1's
 XMN_bcr nbg nbg nbr VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bot1's replica, its L at its density
 XMN_bdr nbr nbr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.57 l=2 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
 
 * transconductor, 13 uA a side (gm/ID 7.6 at L 2), 100 uS from the 42-finger tail
@@ -129,12 +135,14 @@ XMN_bdr nbr nbr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.57 l=2 ad=0.1653 as=0.16
 XM_taz ta_sz Z ta_tail VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 nf=2 ad=0.928 as=0.928 pd=7.56 ps=7.56
 XM_taref ta_sr REF ta_tail VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 nf=2 ad=0.928 as=0.928 pd=7.56 ps=7.56
 * pair cascodes on vtop, so both drains sit at one voltage, away from O and VDD
+* W 16 L 1 for a low VGS: the pair keeps about 0.13 V over its Vdsat at ss_cold
 XMN_tacz O vtop ta_sz VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XMN_tacr ta_diode vtop ta_sr VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 * wide-swing mirror: both drains at vcp plus a cascode VSG, which tracks VDD
 * The mirror is L 1 so its pole stays near 150 MHz and the lossy cells keep their phase.
 XMP_ta1 ta_p1 ta_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XMP_ta2 ta_p2 ta_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* cascodes at W/L 256, weak inversion, for a low VSG
 XMP_tac1 ta_diode vcp ta_p1 ta_p1 sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=16 ad=37.12 as=37.12 pd=265.3 ps=265.3
 XMP_tac2 O vcp ta_p2 ta_p2 sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=16 ad=37.12 as=37.12 pd=265.3 ps=265.3
 * mirror cascode bias, a long pfet_01v8 diode that leaves the mirror 0.25 V of VSD at ss_cold
