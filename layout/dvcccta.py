@@ -19,30 +19,32 @@ DEVICES = {
     "MP_idref": ("plvt", 32, 2, 4, "id_stack", "ID", "VDD", "VDD"),
     "MN_idstack": ("nlvt", 8, 2, 1, "id_stack", "id_stack", "id_ref", "VSS"),
     "MN_idref": ("nlvt", 8, 2, 1, "id_ref", "id_ref", "VSS", "VSS"),
-    "MN_taila": ("nlvt", 32, 2, 4, "tail_a", "id_ref", "VSS", "VSS"),
-    "MN_tailb": ("nlvt", 32, 2, 4, "tail_b", "id_ref", "VSS", "VSS"),
+    "MN_taila1": ("nlvt", 48, 2, 6, "tail_a1", "id_ref", "VSS", "VSS"),
+    "MN_taila2": ("nlvt", 48, 2, 6, "tail_a2", "id_ref", "VSS", "VSS"),
+    "MN_tailb1": ("nlvt", 48, 2, 6, "tail_b1", "id_ref", "VSS", "VSS"),
+    "MN_tailb2": ("nlvt", 48, 2, 6, "tail_b2", "id_ref", "VSS", "VSS"),
     "MN_sink": ("nlvt", 88, 2, 11, "XF", "id_ref", "VSS", "VSS"),
-    "M_y1": ("nlvt", 8, 2, 2, "dvcc_out", "Y1", "tail_a", "VSS"),
-    "M_xf": ("nlvt", 8, 2, 2, "dvcc_diode", "FB", "tail_a", "VSS"),
-    "M_y2": ("nlvt", 8, 2, 2, "dvcc_diode", "Y2", "tail_b", "VSS"),
-    "M_ref": ("nlvt", 8, 2, 2, "dvcc_out", "REF", "tail_b", "VSS"),
-    "MP_load1": ("plvt", 2.1, 0.5, 1, "dvcc_diode", "dvcc_diode", "VDD", "VDD"),
-    "MP_load2": ("plvt", 2.1, 0.5, 1, "dvcc_out", "dvcc_diode", "VDD", "VDD"),
+    "M_y1": ("nlvt", 8, 2, 2, "dvcc_out", "Y1", "tail_a1", "VSS"),
+    "M_xf": ("nlvt", 8, 2, 2, "dvcc_diode", "FB", "tail_a2", "VSS"),
+    "M_y2": ("nlvt", 8, 2, 2, "dvcc_diode", "Y2", "tail_b1", "VSS"),
+    "M_ref": ("nlvt", 8, 2, 2, "dvcc_out", "REF", "tail_b2", "VSS"),
+    "MP_load1": ("plvt", 6.3, 0.5, 3, "dvcc_diode", "dvcc_diode", "VDD", "VDD"),
+    "MP_load2": ("plvt", 6.3, 0.5, 3, "dvcc_out", "dvcc_diode", "VDD", "VDD"),
     "MP_out": ("plvt", 6.3, 0.5, 3, "XF", "dvcc_out", "VDD", "VDD"),
     "MN_diode": ("nnat", 4, 0.9, 1, "ngate", "ngate", "nd1", "VSS"),
     "MN_diodeb": ("nnat", 4, 0.9, 1, "nd1", "ngate", "nd2", "VSS"),
     "MN_diodec": ("nnat", 4, 0.9, 1, "nd2", "ngate", "XF", "VSS"),
-    "MP_diode": ("plvt", 8.6, 1, 1, "pgate", "pgate", "XF", "XF"),
+    "MP_diode": ("plvt", 8, 1, 1, "pgate", "pgate", "XF", "XF"),
     "MN_follow": ("nnat", 4, 0.9, 1, "ndrain", "ngate", "nf1", "VSS"),
     "MN_followb": ("nnat", 4, 0.9, 1, "nf1", "ngate", "nf2", "VSS"),
     "MN_followc": ("nnat", 4, 0.9, 1, "nf2", "ngate", "X", "VSS"),
-    "MP_follow": ("plvt", 8.6, 1, 1, "pdrain", "pgate", "X", "X"),
+    "MP_follow": ("plvt", 8, 1, 1, "pdrain", "pgate", "X", "X"),
     "MP_fref": ("pfet", 16, 2, 1, "vfold", "vfold", "VDD", "VDD"),
     "MP_fold1": ("pfet", 64, 2, 4, "ndrain", "vfold", "VDD", "VDD"),
     "MP_fold2": ("pfet", 64, 2, 4, "Z", "vfold", "VDD", "VDD"),
     "MP_cg": ("pfet", 64, 0.35, 8, "ncg", "vfold", "ndrain", "ndrain"),
-    "MN_fd": ("nlvt", 2, 2, 1, "ncg", "ncg", "VSS", "VSS"),
-    "MN_fz": ("nlvt", 2, 2, 1, "Z", "ncg", "VSS", "VSS"),
+    "MN_fd": ("nlvt", 2.5, 2.5, 1, "ncg", "ncg", "VSS", "VSS"),
+    "MN_fz": ("nlvt", 2.5, 2.5, 1, "Z", "ncg", "VSS", "VSS"),
     "MN_bot1": ("nlvt", 2, 2, 1, "pdrain", "pdrain", "VSS", "VSS"),
     "MN_bot2": ("nlvt", 2, 2, 1, "Z", "pdrain", "VSS", "VSS"),
     "MP_zero": ("plvt", 2.6, 0.5, 1, "comp", "zgate", "XF", "XF"),
@@ -53,8 +55,12 @@ DEVICES = {
     "MP_ta1": ("plvt", 16, 1, 2, "ta_diode", "ta_diode", "VDD", "VDD"),
     "MP_ta2": ("plvt", 16, 1, 2, "O", "ta_diode", "VDD", "VDD"),
 }
-# MIM: top plate, bottom plate, w, l
-CAPS = {"C_comp": ("comp", "dvcc_out", 8, 8)}
+# MIM: top plate, bottom plate, w, l; poly resistor: ends, body, w, l
+CAPS = {"C_comp": ("comp", "dvcc_out", 7, 7)}
+RESISTORS = {
+    "R_dega": ("tail_a1", "tail_a2", "VSS", 0.35, 10),
+    "R_degb": ("tail_b1", "tail_b2", "VSS", 0.35, 10),
+}
 PORTS = ["Y1", "Y2", "X", "Z", "O", "REF", "IB", "ID", "VDD", "VSS", "XF", "FB"]
 RAILS = {"nlvt": "VSS", "nnat": "VSS", "plvt": "VDD", "pfet": "VDD"}
 PMOS = ("plvt", "pfet")
@@ -103,23 +109,30 @@ def ends(pattern):
 
 # sink and tails share two rows, so the tails' pairs sit under the DVCC pairs and the sink under the loop
 SINK_SPLIT = (fingers("MN_sink") + 1) // 2
-TAIL_SPLIT = fingers("MN_taila") // 2
+TAIL_SPLIT = fingers("MN_taila1") // 2
 
-# placement, bottom row first; "dummy" is a finger tied to the strip's bulk, and (name, x) lays the MIM
-# over a row at x
+# DVCC tails, half of each in one row and the rest mirrored in the next, so the four share one centroid
+TAILS = centroid("MN_taila1", "MN_tailb1", TAIL_SPLIT) + centroid("MN_tailb2", "MN_taila2", TAIL_SPLIT)
+
+# DVCC loads and output stage, three fingers each on one centroid (at 0 4 8, 1 5 6 and 2 3 7)
+LOADS = rep("MP_load1", "MP_load2", ("MP_out", 2), "MP_load1", ("MP_load2", 2), "MP_out", "MP_load1")
+
+# placement, bottom row first; "dummy" is a finger tied to the strip's bulk, a bare name places a poly
+# resistor in the row, and (name, x) lays the MIM over a row at x
 ROWS = [
     [ends(mix(("MN_ib2", 14), ("MN_ib1", 3), ("MN_fold", 2), ("MN_ibref", 1)))],
     [ends(mix(("MN_ib2", 14), ("MN_ib1", 2), ("MN_fold", 2)) + ["MN_ibstack"])],
     [ends(mix(("MN_ib2", 14), ("MN_ib1", 2), ("MN_fold", 2)))],
-    [ends(rep("MN_idref", "MN_zbias") + centroid("MN_taila", "MN_tailb", TAIL_SPLIT)
-          + rep(("MN_sink", SINK_SPLIT)))],
-    [ends(rep("MN_idstack") + centroid("MN_tailb", "MN_taila", fingers("MN_taila") - TAIL_SPLIT)
-          + rep(("MN_sink", fingers("MN_sink") - SINK_SPLIT)))],
-    [ends(rep("M_y1", "M_xf", "M_xf", "M_y1", "M_ref", "M_y2", "M_y2", "M_ref")),
+    [ends(rep("MN_idref", "MN_zbias") + TAILS + rep(("MN_sink", SINK_SPLIT)))],
+    [ends(rep("MN_idstack") + TAILS[::-1] + rep(("MN_sink", fingers("MN_sink") - SINK_SPLIT))),
+     "R_dega",
+     "R_degb"],
+    [ends(rep("M_y1", "M_xf", "M_y2", "M_ref", "M_ref", "M_y2", "M_xf", "M_y1")),
      ends(rep("M_taz", "M_taref", "M_taref", "M_taz")),
-     ends(rep("MN_fd", "MN_fz", "MN_bot2", "MN_bot1")),
+     ends(rep("MN_fd", "MN_fz")),
+     ends(rep("MN_bot2", "MN_bot1")),
      rep("MN_diode", "MN_diodeb", "MN_diodec", "MN_followc", "MN_followb", "MN_follow")],
-    [ends(rep("MP_load1", "MP_load2", ("MP_out", fingers("MP_out")))),
+    [ends(LOADS),
      ends(rep("MP_ta1", ("MP_ta2", 2), "MP_ta1")),
      ends(rep("MP_fold1", ("MP_fold2", 2), "MP_fold1", "MP_fref", "MP_fold1", ("MP_fold2", 2), "MP_fold1")),
      rep(("MP_cg", fingers("MP_cg"))),
@@ -135,7 +148,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "hvi": (75, 20),
-    "lvid": (81, 60), "met2pin": (69, 16), "boundary": (235, 4),
+    "lvid": (81, 60), "rpm": (86, 20), "polyres": (66, 13), "met2pin": (69, 16), "boundary": (235, 4),
 }
 
 # rules and pitches, um
@@ -369,11 +382,45 @@ class Capacitor:
         self.kind = "mim"
 
 
+class Resistor:
+    """High-resistance poly resistor as two equal bars in series, joined by metal at their right heads."""
+
+    def __init__(self, name):
+        plus, minus, _, w, l = RESISTORS[name]
+        s = self.shapes = Shapes()
+        head = 2.08
+        bar = l / 2
+        total = 2 * head + bar
+        shift = 2.5
+        rows = ((0.7, 0.0, plus), (2.3, shift, minus))
+        self.stripes = []
+        for y0, x0, net in rows:
+            s.add("poly", x0, y0, x0 + total, y0 + w)
+            s.add("polyres", x0 + head, y0, x0 + head + bar, y0 + w)
+            for lo, hi in ((x0 + 0.08, x0 + 2.08), (x0 + head + bar, x0 + head + bar + 2.0)):
+                s.add("licon", lo, y0 + (w - 0.19) / 2, hi, y0 + (w + 0.19) / 2)
+                s.add("li", lo - 0.08, y0, hi + 0.08, y0 + w)
+                for index in range(4):
+                    xm = lo + 0.165 + index * 0.5
+                    s.add("mcon", xm, y0 + (w - CUT) / 2, xm + CUT, y0 + (w + CUT) / 2)
+                s.add("met1", lo - 0.05, y0 + 0.05, hi + 0.05, y0 + w - 0.05)
+            self.stripes.append((x0 + 1.08, net, "met1", [], (y0 + 0.05, y0 + w - 0.05)))
+        (y_low, x_low, _), (y_high, x_high, _) = rows
+        s.add("met1", x_low + head + bar + 1.5, y_low + 0.05, x_high + head + bar + 0.5, y_high + w - 0.05)
+        s.add("rpm", -0.2, y_low - 0.46, shift + total + 0.2, y_high + w + 0.46)
+        s.add("psdm", -0.11, y_low - 0.11, shift + total + 0.11, y_high + w + 0.11)
+        s.add("npc", -0.095, y_low - 0.095, shift + total + 0.095, y_high + w + 0.095)
+        self.span = shift + total
+        self.left_edge = 0.0
+        self.height = y_high + w + 0.6
+        self.kind = "res"
+
+
 def element(item):
     if isinstance(item, tuple):
         item = item[0]
     if isinstance(item, str):
-        return Capacitor(item)
+        return Capacitor(item) if item in CAPS else Resistor(item)
     return Strip(item)
 
 
@@ -386,6 +433,10 @@ def check_devices():
                     counts[name] = counts.get(name, 0) + 1
     for name, spec in DEVICES.items():
         assert counts.get(name) == spec[3], f"{name}: {counts.get(name)} fingers placed, nf={spec[3]}"
+    placed = [entry[0] if isinstance(entry, tuple) else entry for row in ROWS for entry in row
+              if not isinstance(entry, list)]
+    for name in list(CAPS) + list(RESISTORS):
+        assert placed.count(name) == 1, f"{name}: placed {placed.count(name)} times"
 
 
 def build(path):
@@ -405,7 +456,7 @@ def build(path):
                 wells = {getattr(e, "bulk", None) for e in (previous, item) if e.kind in PMOS}
                 if len(wells) == 2:
                     gap = WELL_GAP + 0.36
-                if "mim" in (previous.kind, item.kind):
+                if "mim" in (previous.kind, item.kind) or "res" in (previous.kind, item.kind):
                     gap = 2.0
                 if "nnat" in (previous.kind, item.kind) and previous.kind != item.kind:
                     gap = 2.0
