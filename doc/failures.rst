@@ -334,3 +334,11 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
        DVCC 41 % of the output noise power: mirror loads 14.4 %, pairs 12.4 %, their four sources 9.2 % and
        the degeneration resistors 5.2 %.
      - Open. The row keeps 46 uVrms.
+   * - The planted fault ``ta_tail_row_short`` was not caught: ``signoff run signoff/ratlaf.toml --only faults``
+       read no termination figure at any corner, an error where the check needs a row to go from pass to fail.
+     - With 28 of the 42 tail fingers the trim's shape check refuses the part (passband gain -4.76 dB at code 20
+       at tt against the window of -7.32 to -5.15 dB), so the model bench exits without a code to compare at.
+       The refusal comes from the trim, not from the drawing, and the clean run's termination read 0.985 to
+       0.988 on the schematic.
+     - Open. The fault must move gm Rx past 6 % while the trim still accepts the part, or name a check that
+       fails on a refused trim.
