@@ -1,5 +1,5 @@
 * bias_dac: reference mirror, 6-bit trim DAC and the eight cell bias outputs
-.subckt bias_dac IREF D0 D1 D2 D3 D4 D5 IB1 IB2 IB3 IB4 ID1 ID2 ID3 ID4 IBUF VDD VSS K=23
+.subckt bias_dac IREF D0 D1 D2 D3 D4 D5 IB1 IB2 IB3 IB4 ID1 ID2 ID3 ID4 IBUF VDD VSS K=26
 
 * reference diode
 * The unit is one 7 um finger: narrower fingers fall in other model bins once fingered.
@@ -17,7 +17,9 @@ XNBUF RBUF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w={14*(K+32)} l=4 nf={2*(K+3
 XNCD SUM IREF SUMLO VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * always-on offset, K units
-* Iu 88 nA, 12.6 nA/um, weak inversion, tt
+* Iu 86 nA, 12.3 nA/um, weak inversion, tt
+* K = 26 once the fold's common gate followed ngate: the step at ss_cold and the span at ff_hot then
+* both hold, with about half a percent to spare on each.
 * L 4 for every unit: at L 2 the cascode's falling VDS over the code made the lowest steps 2 % larger
 * K is a whole number of units here; a half-width finger beside them would give K + 0.5
 XUK SUMLO IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w={7*K} l=4 nf={K} ad={2.03*K} as={2.03*K} pd={14.58*K} ps={14.58*K}
