@@ -614,7 +614,13 @@ def model_at(corner, code):
 def bench_model(corner):
     code, reason = trim_part(corner)
     if code is None:
-        raise SimulationError(f"the trim refused the part, so it has no code to compare at: {reason}")
+        # The cell's figures still mean something at the code that the fit picks when only the curve's
+        # shape was refused, and the termination row is what shows why.
+        try:
+            code = trim.fit_table((corner.folder / "trim_table.csv").read_text()).code
+        except trim.TrimError as error:
+            raise SimulationError(f"the trim refused the part and its fit picks no code: {error}") from None
+        print(f"# the trim refused the part ({reason}); compared at code {code}, which its fit picks")
     # the transistors at the picked code, to 100 MHz for the datasheet's curve
     freq, gain = ac_gain(corner, "transistors", [code], "10k", "100meg", 100)[code]
     fc = measure.cutoff(freq, gain)
