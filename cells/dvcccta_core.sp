@@ -96,8 +96,13 @@ XMP_follow pdrain pgate X X sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 
 XMP_fref vfold vfold VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP_fold1 ndrain vfold VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4 ad=18.56 as=18.56 pd=130.3 ps=130.3
 XMP_fold2 zfold vfold VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4 ad=18.56 as=18.56 pd=130.3 ps=130.3
+* offset trim beside fold2, about 0.1 uA
+* With equal sources the Z node's cascoded mirrors leave a standing current that puts VOUT at -2.9, -4.4
+* and +0.2 mV (tt, ss_cold, ff_hot); this one moves it by +2.1 mV at each. A long narrow device of its
+* own keeps fold1 and fold2 identical fingers (at L 2 the same width gave four times the current).
+XMP_ftrim zfold vfold VDD VDD sky130_fd_pr__pfet_01v8 w=0.46 l=8 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
 * The common gate and fold2's cascode share vcas, so fold2's drain sits at fold1's and fold2 carries
-* exactly fold1's current. vcas follows ngate, so ndrain sits within 0.1 V of ngate at every supply.
+* fold1's current. vcas follows ngate, so ndrain sits within 0.1 V of ngate at every supply.
 * With vfold on this gate ndrain followed VDD, and the NMOS follower put 1.5 uA/V of the supply on Z.
 * W/L 183 and L 0.35 keep its capacitance off ndrain and ncg. Well on its source (no body effect).
 XMP_cg ncg vcas ndrain ndrain sky130_fd_pr__pfet_01v8 w=64 l=0.35 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
