@@ -399,7 +399,10 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
        the follower carries its diode's current at every code.
      - None in the cell. With the span's new room, K = 26 in a scratch copy of the tree read steps of 2.75,
        2.83 and 2.57 % and spans of 37.3, 38.1 and 35.5 % (tune bench, schematic). That run did not check
-       the trim, headroom or THD at K = 26, and K stays 23 here.
+       the trim, headroom or THD at K = 26. Once the re-sized DVCC and the cascodes were merged, K = 26
+       read steps of 2.77, 2.94 and 2.58 % and spans of 37.8, 39.2 and 35.5 % (tune bench, schematic, run
+       of the merged cell), with trim, THD, headroom and the cutoff at 85 C and 1.62 V met at the same
+       codes, so the DAC now takes K = 26.
    * - The output offset's sigma over 40 samples at tt rose from 10.6 to 11.6 mV (offset bench, schematic,
        row offset_sigma, a stretch row already missed).
      - Not traced. The lossy cells' terminations are about 4 % lighter now that Z and O have high output
@@ -413,3 +416,13 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
        0.988 on the schematic.
      - Open. The fault must move gm Rx past 6 % while the trim still accepts the part, or name a check that
        fails on a refused trim.
+   * - With the re-sized DVCC and the Z node's cascodes merged, the trimmed offset read -2.9, -4.4 and +0.2 mV
+       (tt, ss_cold, ff_hot; offset_trimmed bench, schematic), outside row offset_nominal at ss_cold. Each
+       part alone had held the row.
+     - At DC the lossless cells null their own inputs, and what is left at VOUT is about twice a lossy
+       cell's standing Z current times Rx, plus its TA's offset. The merged cell's mirrors leave that
+       current about 0.1 uA short at every corner, with a spread of 4.6 mV between ss_cold and ff_hot.
+     - A long narrow source beside fold2 (XMP_ftrim, pfet_01v8 W 0.46 L 8) adds about 0.1 uA at Z and moves
+       the offset by +2.1 mV at each corner: -0.85, -2.25 and +2.34 mV. At L 2 the same width moved it by
+       +8.5 mV, far more than its share of fold2's width, so the device is long rather than wider fingers in
+       the matched fold.
