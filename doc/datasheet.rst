@@ -395,7 +395,7 @@ solves the ladder. It reads 2.207 and 1.845 MHz at -20 and 85 C at tt against th
 1.853 MHz, and stays within 0.5 % of them at every corner and both ends. The cutoff falls by about 0.17 %
 a degree, because the cells' Rx rises with temperature while the code holds the bias current.
 
-The drawn DVCCCTA core (9590 um2, DRC clean in the kit's KLayout deck and in Magic, LVS matched):
+The drawn DVCCCTA core (10807 um2, DRC clean in the kit's KLayout deck and in Magic, LVS matched):
 
 .. image:: dvcccta_layout.png
 
@@ -500,7 +500,7 @@ misses while its rows hold:
   2 MHz and 376 Ohm at 10 MHz (153 and 438 Ohm at ff_hot), against the architecture's 100 Ohm up to 10 MHz.
   REF's error and the buffer's phase margin hold. In the model this impedance raises the cutoff by 0.6 to
   0.7 % and the peaking by 0.03 to 0.07 dB against an ideal REF.
-- **Area**: 9590 um2 for the drawn core against a target of about 6000 um2.
+- **Area**: 10807 um2 for the drawn core against a target of about 6000 um2.
 - **Noise from the DAC**: the DAC's shared noise reaches every Z through the fold's two paths, which stop
   cancelling above about 30 kHz; it gives about a quarter of the output noise power at 500 kHz (tt). The noise
   row holds at every corner.

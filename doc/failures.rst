@@ -413,3 +413,9 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
        0.988 on the schematic.
      - Open. The fault must move gm Rx past 6 % while the trim still accepts the part, or name a check that
        fails on a refused trim.
+   * - After the Z node's cascodes were drawn, ``patch -p1 --dry-run`` refused the layout hunks of the
+       planted faults ``no_miller_cap`` and ``ta_tail_row_short``.
+     - Both hunks quote rows of the layout script's placement that the new devices changed (the ratio
+       mirror's third row and the supply mirrors' row).
+     - The hunks were written afresh from the edited script, with each patch's description and schematic
+       hunk unchanged. Each patch then applies and ``make layout`` builds in a copy of the tree.

@@ -72,8 +72,8 @@ moved to that temperature and supply, with their res and cap.
 
 The headroom bench trims on the extraction and then reads the saturation margins from the core's
 schematic, because the extraction renumbers devices. The drawn core (`signoff run signoff/dvcccta.toml`) has
-zero DRC errors in the kit's KLayout deck and in Magic, matches its schematic in LVS (58 devices), and takes
-9590 um2 against a target of about 6000 um2. Its picture is `doc/dvcccta_layout.png`.
+zero DRC errors in the kit's KLayout deck and in Magic, matches its schematic in LVS (66 devices), and takes
+10807 um2 against a target of about 6000 um2. Its picture is `doc/dvcccta_layout.png`.
 
 The tuning step at ss_cold stays in `signoff/pending` after four recorded attempts, with its analysis in
 `doc/failures.rst`. The crossings (`make crossings`, `doc/crossings.rst`) trim at every pairing of the
