@@ -426,3 +426,9 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
        the offset by +2.1 mV at each corner: -0.85, -2.25 and +2.34 mV. At L 2 the same width moved it by
        +8.5 mV, far more than its share of fold2's width, so the device is long rather than wider fingers in
        the matched fold.
+   * - After the Z node's cascodes were drawn, ``patch -p1 --dry-run`` refused the layout hunks of the
+       planted faults ``no_miller_cap`` and ``ta_tail_row_short``.
+     - Both hunks quote rows of the layout script's placement that the new devices changed (the ratio
+       mirror's third row and the supply mirrors' row).
+     - The hunks were written afresh from the edited script, with each patch's description and schematic
+       hunk unchanged. Each patch then applies and ``make layout`` builds in a copy of the tree.
