@@ -414,8 +414,9 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
        at tt against the window of -7.32 to -5.15 dB), so the model bench exits without a code to compare at.
        The refusal comes from the trim, not from the drawing, and the clean run's termination read 0.985 to
        0.988 on the schematic.
-     - Open. The fault must move gm Rx past 6 % while the trim still accepts the part, or name a check that
-       fails on a refused trim.
+     - The model bench compares a part whose curve the trim refuses at the code that the trim's fit picks,
+       and says so in its log, so the termination row reads the faulted cell there. The fault itself is
+       unchanged.
    * - With the re-sized DVCC and the Z node's cascodes merged, the trimmed offset read -2.9, -4.4 and +0.2 mV
        (tt, ss_cold, ff_hot; offset_trimmed bench, schematic), outside row offset_nominal at ss_cold. Each
        part alone had held the row.
