@@ -69,6 +69,7 @@ DEVICES = {
     "MP_tac1": ("pfet", 128, 0.5, 16, "ta_diode", "vcp", "ta_p1", "ta_p1"),
     "MP_tac2": ("pfet", 128, 0.5, 16, "O", "vcp", "ta_p2", "ta_p2"),
     "MP_tacb": ("pfet", 1, 4, 1, "vcp", "vcp", "VDD", "VDD"),
+    "MP_ftrim": ("pfet", 0.46, 8, 1, "zfold", "vfold", "VDD", "VDD"),
     "MN_tacs": ("nlvt", 8, 4, 1, "vcp", "ib_ref", "VSS", "VSS"),
 }
 # MIM: top plate, bottom plate, w, l; poly resistor: ends, body, w, l
@@ -164,7 +165,8 @@ ROWS = [
      rep(("MP_cg", fingers("MP_cg"))),
      rep(("MP_fc", fingers("MP_fc"))),
      rep(("MP_cgr", fingers("MP_cgr"))),
-     rep("MP_tacb")],
+     rep("MP_tacb"),
+     rep("MP_ftrim")],
     [ends(mix(("MP_ib", 8), ("MP_ib1", 7), ("MP_ibref", 1), ("MP_bsi", 2)) + mix(("MP_id", 8), ("MP_idref", 4))),
      ("C_comp", 84.0)]]
 
