@@ -433,3 +433,90 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
        mirror's third row and the supply mirrors' row).
      - The hunks were written afresh from the edited script, with each patch's description and schematic
        hunk unchanged. Each patch then applies and ``make layout`` builds in a copy of the tree.
+   * - Row psrr read 20.8, 19.1 and 20.65 dB (tt, ss_cold, ff_hot; psrr bench, schematic, no samples) on
+       the merged Z node cascodes, the least at 1.26 MHz. On the cell alone at tt XF moved 4.95 mV/V at
+       10 kHz and 10.6 mV/V at 1 MHz, and a probe with the DVCC's three PMOS on a quiet supply took the
+       filter's supply gain at 1.3 MHz from -26.6 to -31.7 dB (code 27).
+     - The Miller capacitor ran from dvcc_out to XF. Above the DVCC's dominant pole it holds XMP_out's gate
+       to XF, so the supply lands on XMP_out's VSG, and the pairs must supply the capacitor's current, which
+       leaves an error of about f/fu at XF. At low frequencies XMP_out's drain conductance (gm ro of 24 at
+       L 0.5) against a first stage gain of about 8 leaves another 5 mV/V.
+     - Attempt on psrr, on a copy of the cell, not kept: NMOS cascodes XMN_dco and XMN_dcd (W 64, L 0.5,
+       gates on vtop) under the load mirror, and XC_comp
+       (now 9 x 9 um) from XF into the output side's cascode source dvcc_outc. The zero device XMP_zero,
+       its replica XMP_zrep and sink XMN_zbias are gone, because nothing feeds forward through the
+       capacitor any more. The DVCC's share at VOUT went from -33.2 to -42.7 dB at 1.3 MHz (tt probe), and
+       row psrr reads 23.76, 21.27 and 23.22 dB. Loop margin 62.1, 61.6 and 61.9 degrees (xloop), down from
+       76, 85 and 73, with the loop's crossing at 50 MHz instead of 100. DVCC lag at 2 MHz 0.44, 0.54 and
+       0.47 degrees, THD -53.1, -43.3 and -48.3 dB (before -52.4, -45.1 and -47.0). With a quarter-ID
+       sink finger for the replica current that no longer flows, the offset read -1.27, -2.54 and +2.58 mV.
+       It was not kept, because only 33 of 40 mismatch samples at ss_cold then held THD within -40 dB (thd
+       bench, schematic, 40 samples, -50.2 to -37.8 dB) against 38 for row thd_yield, likely from the loop's
+       crossing at half the frequency, and the loop margin kept only 1.6 degrees over the row before any
+       extraction.
+     - On a probe at the trimmed codes the supply gain at 10 kHz fell from -37.0 to -43.8 dB at tt, but the
+       cell's loop margin at code 63 read 46 degrees, and 51 degrees with XC_comp at 12 x 12 or 14 x 14 um
+       (xloop cell bench on a copy of the core). With 12 x 12 row psrr read 22.48 and 25.46 dB (ss_cold,
+       ff_hot), and at tt the trim refused the part (fit residual 1.99 %), because the slower DVCC bends
+       the tuning curve.
+     - Not kept. The load's and output stage's gate capacitance sets a pole near the loop's crossing that a
+       larger capacitor does not move.
+   * - Attempt on psrr: the IB family (XMP_ib, XMP_ib1, XMP_ibref, XMP_bsi) at L 4 and twice the width, with a
+       copy of the native stack under XMP_ibref, so that the reference branch's drain sits near ngate and
+       follows VDD as XMP_ib1's does.
+     - Row psrr read 24.51, 22.02 and 23.80 dB (tt, ss_cold, ff_hot), 0.6 to 0.8 dB better. At L 4 the
+       input branch source's drain conductance halves, but its drain junction doubles and couples VDD
+       into ngate at 1 MHz, and the reference copy still reaches XMN_ib1 only through ib_ref, whose pole
+       sits near 200 kHz under about 1900 um2 of L 4 gates.
+     - Not kept: four times the gate area for 0.7 dB. The analysis below shows why no single path closes
+       the row.
+
+The supply paths after the compensation trial
+---------------------------------------------
+
+We split the supply between groups of devices on probe decks of the trimmed filter with that trial's DVCC
+(schematic, codes 28 and 37, not kept): each group's VDD pins alone carry the AC, every other group sits on a quiet copy of the
+supply, and the contributions add exactly. The figures below are each group's share at VOUT at 1.26 MHz,
+where the row's least lies, with the sum at the bottom. The row needs the sum under about 16 mV/V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt (mV/V, phase)
+     - ss_cold (mV/V, phase)
+     - Mechanism
+   * - IB family (XMP_ib, XMP_ib1, XMP_ibref, XMP_bsi)
+     - 11.8, -10 deg
+     - 20.8, -30 deg
+     - XMP_ib1's drain conductance moves the NMOS half's current (13 %/V at tt, 31 %/V at ss_cold, where
+       its VSD is 0.23 V). The PMOS half follows through ib_ref only below about 200 kHz, and at ss_cold
+       not even there, because XMP_ibref's drain sits 0.32 V under ngate.
+   * - Reference buffer (vcm_buf)
+     - 9.5, -36 deg
+     - 10.0, -35 deg
+     - Its own Miller capacitor from OUT1 to REF does to XMP3 what XC_comp did to XMP_out. It peaks at
+       -37.3 dB near 1.8 MHz.
+   * - DVCC (loads and output stage)
+     - 7.3, -41 deg
+     - 8.3, -36 deg
+     - XMP_out's drain conductance against the first stage gain, flat from DC.
+   * - bias_dac outputs
+     - 5.4, -8 deg
+     - 5.4, -5 deg
+     - The cell bias currents follow VDD above 100 kHz.
+   * - Fold, TA and ID family
+     - 3.3 together
+     - 3.3 together
+     - Small and partly out of phase.
+   * - Whole filter
+     - 33.4, -18 deg
+     - 44.2, -25 deg
+     - -29.5 and -27.1 dB.
+
+The shares have nearly the same phase, so they add. Even with the IB path removed the sum at tt stays near
+21.7 mV/V (-33.3 dB), so the row needs the IB path, the buffer and the DVCC's low-frequency term cut together.
+The next steps are a reference buffer whose output stage is compensated into a node that follows neither
+supply nor output (as planned for its low impedance), an input branch source whose current does not
+follow its drain at 0.23 V of VSD, and more first stage gain in the DVCC without the loop margin that the
+L 1 attempt lost.
