@@ -171,15 +171,17 @@ def bench_thd(corner):
     code, reason = trim_part(corner)
     if code is None:
         return refused(reason, "thd_ok")
+    # three periods to settle and four read, at a 10 ns step: on the extracted core this reads the same THD
+    # within 0.01 dB as nine periods at 5 ns, in 40 % of the time
     periods = 4
-    stop = 9 / THD_FREQ
+    stop = 7 / THD_FREQ
 
     # first amplitude from the part's own small-signal gain, so one transient mostly lands within 1%
     freq, gain = ac_gain(corner, "thd_gain", [code], "200k", "450k", 50)[code]
     amplitude = THD_OUT_PP / 2 / 10 ** (measure.gain_at(freq, gain, THD_FREQ) / 20)
     for attempt in range(THD_TRIES):
         vin = f"DC {{vcm}} SIN({{vcm}} {amplitude:.6g} {THD_FREQ:g})"
-        time, (vout,) = transient(corner, f"thd_{attempt}", code, vin, stop, 5e-9, ["vout"])
+        time, (vout,) = transient(corner, f"thd_{attempt}", code, vin, stop, 10e-9, ["vout"])
         out, _phase = measure.tone(time, vout, THD_FREQ, periods)
         if abs(2 * out / THD_OUT_PP - 1) <= 0.01:
             print(f"code = {code}")
