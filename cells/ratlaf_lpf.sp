@@ -9,10 +9,14 @@ Xdac IREF D0 D1 D2 D3 D4 D5 IB1 IB2 IB3 IB4 ID1 ID2 ID3 ID4 IBUF VDD VSS bias_da
 
 * I1, lossy: vI1 = (VIN - V2) / (1 + s L1/Rx)
 Xi1 VIN V2 REF VI1 VI1 REF IB1 ID1 VDD VSS dvcccta
+* A lossless cell has no use for its TA, so O goes to VDD: both halves of the TA then draw from VDD and the
+* supply takes only the tail's constant current. Left open, O ran at the TA's whole open-loop gain, and its
+* wiring's few fF into the cell's bias lines (extracted core) gave Z a negative conductance of -10 uS near
+* 300 kHz at ff_hot: a 1.5 dB bump in the passband, and the trim refused the part.
 * I2, lossless: V2 = (vI1 - vI3) / (s C1 Rx)
-Xi2 VI1 VI3 REF V2 O2 REF IB2 ID2 VDD VSS dvcccta
+Xi2 VI1 VI3 REF V2 VDD REF IB2 ID2 VDD VSS dvcccta
 * I3, lossless: vI3 = (V2 - VOUT) / (s L2/Rx)
-Xi3 V2 VOUT REF VI3 O3 REF IB3 ID3 VDD VSS dvcccta
+Xi3 V2 VOUT REF VI3 VDD REF IB3 ID3 VDD VSS dvcccta
 * I4, lossy: VOUT = vI3 / (1 + s C2 Rx)
 Xi4 VI3 REF REF VOUT VOUT REF IB4 ID4 VDD VSS dvcccta
 

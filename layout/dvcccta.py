@@ -79,8 +79,16 @@ RESISTORS = {
     "R_degb": ("tail_b1", "tail_b2", "VSS", 0.35, 10),
 }
 PORTS = ["Y1", "Y2", "X", "Z", "O", "REF", "IB", "ID", "VDD", "VSS", "XF", "FB"]
+# O carries Z's whole swing in a lossy cell. Its riser beside ib_stack's put 4.5 fF onto the fold's and TA's
+# bias (extracted netlist); a free slot on each side of O's risers takes that to 2.3 fF.
+LOUD = {"O"}
 RAILS = {"nlvt": "VSS", "nnat": "VSS", "plvt": "VDD", "pfet": "VDD"}
 PMOS = ("plvt", "pfet")
+
+
+def gap_between(net, other):
+    """Least centre distance of two met3 risers whose rows overlap."""
+    return 2 * RISER_PITCH if net in LOUD or other in LOUD else RISER_PITCH
 
 
 def rep(*groups):
@@ -528,13 +536,13 @@ def build(path):
             continue
         want = sum(net_xs[net]) / len(net_xs[net])
         for slot in sorted(slots, key=lambda s: abs(s - want)):
-            clash = any(abs(slot - x) < RISER_PITCH - 0.01 and not (span[1] < lo or hi < span[0])
-                        for x, lo, hi in taken)
+            clash = any(abs(slot - x) < gap_between(net, other) - 0.01 and not (span[1] < lo or hi < span[0])
+                        for x, lo, hi, other in taken)
             blocked = any(a - RISER_W - 0.8 <= slot <= b + RISER_W for r, (a, b) in mim_rows.items()
                           if span[0] <= r <= span[1])
             if not clash and not blocked:
                 break
-        taken.append((slot, span[0], span[1]))
+        taken.append((slot, span[0], span[1], net))
         risers[net] = (slot, span)
 
     # tracks: one lane interval per net and row, packed left edge first
