@@ -470,6 +470,21 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
        sits near 200 kHz under about 1900 um2 of L 4 gates.
      - Not kept: four times the gate area for 0.7 dB. The analysis below shows why no single path closes
        the row.
+   * - With the redrawn core extracted, the trim refused the part at ff_hot (passband gain -4.66 dB at code
+       24, outside -7.32 to -5.15 dB), while the schematic trimmed at code 19; model_cutoff read 3.8 to 9.8 %
+       (full ``signoff run``). The trim bench's table at ff_hot rose from -4.57 dB at 100 kHz to -4.16 dB at
+       170 kHz and fell back to -5.6 dB at 1 MHz (code 8); the schematic's was flat within 0.1 dB.
+     - The two lossless cells left their TA output O open, so O ran at the TA's whole open-loop gain. In the
+       drawing O's met3 riser lay beside ib_stack's, 4.5 fF between them, with more to id_ref, vfold and vtop:
+       O's swing reached the fold's and the TA's bias, which feeds back into Z. Probe decks at ff_hot, code 32
+       (not kept): with the extracted core in I2 or I3 alone the bump appears, in I1 or I4 (O on Z) it does
+       not; the lossless cell's Z node read a conductance of -3.3, -7.8 and -9.7 uS at 100, 200 and 316 kHz
+       against +0.2 to +0.6 uS on the schematic, and +0.2 to +0.6 uS again with the 4.5 fF taken out of
+       the extracted netlist.
+     - The lossless cells tie O to VDD (``cells/ratlaf_lpf.sp``): both halves of the TA then draw from VDD,
+       the supply takes the tail's constant current, and O has no swing. On the same probe the passband lies
+       within 0.1 dB of the schematic's from 10 kHz to 1 MHz with either drawing. O's risers also keep a free met3 slot on
+       each side (2.3 fF left to ib_stack), since in the lossy cells O carries Z's signal.
 
 The supply paths after the compensation trial
 ---------------------------------------------

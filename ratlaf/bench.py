@@ -312,7 +312,7 @@ def bench_offset(corner):
 
 
 # devices of each cell that must stay saturated; the lower two of each native stack and the DVCC's zero
-# device run in triode by design and are left out, and so does the TA of a lossless cell, whose output is open.
+# device run in triode by design and are left out, and so does the TA of a lossless cell, whose output is tied to VDD.
 # The native diode of the bottom Z cascode's replica stack is left out too: a diode-connected native reads
 # as triode once its VT goes negative (ff_hot), which only moves the copy's drain by a few mV.
 TA_DEVICES = {"xm_taz": "nfet_01v8_lvt", "xm_taref": "nfet_01v8_lvt", "xmp_ta1": "pfet_01v8_lvt",
@@ -563,8 +563,8 @@ def port_tables(folder, code):
     o = read_columns(folder / f"yo_{code}", 3)
     if z.shape[0] != o.shape[0] or not np.allclose(z[:, 0], o[:, 0]):
         raise SimulationError("cell ports: the Z and O admittances are on different frequencies")
-    return {"port_freq": z[:, 0], "yz_re": -z[:, 1], "yz_im": -z[:, 2], "yz_open_re": -z[:, 3],
-            "yz_open_im": -z[:, 4], "yo_re": -o[:, 1], "yo_im": -o[:, 2]}
+    return {"port_freq": z[:, 0], "yz_re": -z[:, 1], "yz_im": -z[:, 2], "yz_lossless_re": -z[:, 3],
+            "yz_lossless_im": -z[:, 4], "yo_re": -o[:, 1], "yo_im": -o[:, 2]}
 
 
 def small_signal_parameters(corner, code, ibias, idbias):

@@ -65,15 +65,15 @@ class Cell:
     iz_rest: float = 0.0      # current leaving Z with every port on REF
     io_rest: float = 0.0      # current leaving O with every port on REF
     noise_freq: np.ndarray = field(default_factory=lambda: np.array(NOISE_BAND))
-    noise_lossless: np.ndarray = field(default_factory=lambda: np.zeros(2))  # into Z, O open
+    noise_lossless: np.ndarray = field(default_factory=lambda: np.zeros(2))  # into Z, O on VDD
     noise_lossy: np.ndarray = field(default_factory=lambda: np.zeros(2))     # into Z tied to O
     # port admittances into the cell, complex over frequency: Z with O held at REF (lossy use), Z with O
-    # open (lossless use, with its transconductor's Miller share), and O with Z held
+    # on VDD (lossless use), and O with Z held
     port_freq: np.ndarray = field(default_factory=lambda: np.array(NOISE_BAND))
     yz_re: np.ndarray = field(default_factory=lambda: np.zeros(2))
     yz_im: np.ndarray = field(default_factory=lambda: np.zeros(2))
-    yz_open_re: np.ndarray = field(default_factory=lambda: np.zeros(2))
-    yz_open_im: np.ndarray = field(default_factory=lambda: np.zeros(2))
+    yz_lossless_re: np.ndarray = field(default_factory=lambda: np.zeros(2))
+    yz_lossless_im: np.ndarray = field(default_factory=lambda: np.zeros(2))
     yo_re: np.ndarray = field(default_factory=lambda: np.zeros(2))
     yo_im: np.ndarray = field(default_factory=lambda: np.zeros(2))
     # Z and O currents per unit share of both bias currents, complex over frequency (the DAC's noise path)
@@ -85,7 +85,7 @@ class Cell:
 
     POSITIVE = ("rx", "alpha", "beta", "gm")
     NONNEGATIVE = ("cy1", "cy2")
-    PORTS = ("yz_re", "yz_im", "yz_open_re", "yz_open_im", "yo_re", "yo_im")
+    PORTS = ("yz_re", "yz_im", "yz_lossless_re", "yz_lossless_im", "yo_re", "yo_im")
     BIAS = ("iz_bias_re", "iz_bias_im", "io_bias_re", "io_bias_im")
     ARRAYS = ("noise_freq", "noise_lossless", "noise_lossy", "port_freq") + PORTS + ("bias_freq",) + BIAS
     SIGNED = PORTS + BIAS
@@ -135,7 +135,7 @@ class Cell:
         if lossy:
             return (self._table(s, self.port_freq, self.yz_re, self.yz_im) + self.transconductance(s)
                     + self._table(s, self.port_freq, self.yo_re, self.yo_im))
-        return self._table(s, self.port_freq, self.yz_open_re, self.yz_open_im)
+        return self._table(s, self.port_freq, self.yz_lossless_re, self.yz_lossless_im)
 
     def bias_current(self, freq, lossy):
         """Current into the Z node per unit share of the bias currents (O joins it in a lossy cell)."""

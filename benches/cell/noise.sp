@@ -4,9 +4,9 @@ Ratlaf DVCCCTA core: output noise current densities of a lossless and a lossy ce
 * Y inputs and X on REF; each noise current is read as the current of the source that holds its port at REF
 Vy1 y1 0 DC {vcm} AC 0
 
-* lossless: O open, noise into Z
+* lossless: O on VDD, noise into Z
 Vz z ref 0
-Xless y1 ref ref z o_open ref ib id vdd 0 xf xf dvcccta_core
+Xless y1 ref ref z vdd ref ib id vdd 0 xf xf dvcccta_core
 Hz nz 0 Vz 1
 
 * lossy: O tied to Z, noise into the joined port

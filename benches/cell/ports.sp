@@ -11,11 +11,11 @@ Vz z ref DC 0 AC 0
 Vo o ref DC 0 AC 0
 Xdut y1 y2 x z o ref ib id vdd 0 xf xf dvcccta_core
 
-* the same cell as in a lossless integrator: O open, Z held at REF, its own bias
+* the same cell as in a lossless integrator: O on VDD, Z held at REF, its own bias
 Vzl zl ref DC 0 AC 0
-Xopen ref ref ref zl ol ref ib_open id_open vdd 0 xf_open xf_open dvcccta_core
-Iib_open ib_open 0 {ibias}
-Iid_open id_open 0 {idbias}
+Xless ref ref ref zl vdd ref ib_less id_less vdd 0 xf_less xf_less dvcccta_core
+Iib_less ib_less 0 {ibias}
+Iid_less id_less 0 {idbias}
 
 .control
 set num_threads=1
@@ -57,7 +57,7 @@ foreach code $codes
   let gz_us = -real(i(vz))*1e6
   let gzl_us = -real(i(vzl))*1e6
   echo "gz_us_$code = $&gz_us"
-  echo "gz_open_us_$code = $&gzl_us"
+  echo "gz_lossless_us_$code = $&gzl_us"
   ac lin 1 2meg 2meg
   let gz2_us = -real(i(vz))*1e6
   let cz_ff = -imag(i(vz))/w2*1e15
@@ -65,8 +65,8 @@ foreach code $codes
   let czl_ff = -imag(i(vzl))/w2*1e15
   echo "gz_2meg_us_$code = $&gz2_us"
   echo "cz_ff_$code = $&cz_ff"
-  echo "gz_open_2meg_us_$code = $&gzl2_us"
-  echo "cz_open_ff_$code = $&czl_ff"
+  echo "gz_lossless_2meg_us_$code = $&gzl2_us"
+  echo "cz_lossless_ff_$code = $&czl_ff"
   alter vz acmag = 0
   alter vzl acmag = 0
 
