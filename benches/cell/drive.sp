@@ -1,7 +1,7 @@
 * DVCCCTA cell benches: supply, reference and bias currents of the cell alone
 * The DAC gives I(code) = Iu (K + code) with I(32) = IREF/2, to both IB and ID.
 .param vcm=1.015
-.param kdac=23
+.param kdac=26
 .param code=32
 .param ibias={5u*(kdac+code)/(kdac+32)}
 * the ID input takes the same current from the DAC
