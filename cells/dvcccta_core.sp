@@ -80,13 +80,13 @@ XMN_zbias zgate id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.
 XMN_diode ngate ngate nd1 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN_diodeb nd1 ngate nd2 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN_diodec nd2 ngate XF VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP_diode pgate pgate XF XF sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP_diode pgate pgate XF XF sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * followers to X, copies of the diodes
 XMN_follow ndrain ngate nf1 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN_followb nf1 ngate nf2 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN_followc nf2 ngate X VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP_follow pdrain pgate X X sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP_follow pdrain pgate X X sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * fold of the NMOS follower's drain
 * sources 4 fingers of the reference's one, 16 uA (gm/ID 13 at L 2)
