@@ -40,7 +40,8 @@ Block diagram
                        ^                                             |
                        +------------------ vI3 <---------------------+
 
-Each integrator's X is on REF and its Z on its capacitor; in the two lossy ones O is tied to Z. The cell's
+Each integrator's X is on REF and its Z on its capacitor. In the two lossy ones O is tied to Z, and in the
+two lossless ones, which have no use for their transconductor, O is tied to VDD. The cell's
 X resistance Rx (a class-AB translinear loop) and its Z-to-O transconductance gm take one bias current
 through a fixed mirror ratio, so their product stays near one while the code moves the bias.
 
@@ -350,8 +351,8 @@ Cutoff against the code (extracted, tune bench, all 64 codes):
 .. image:: ds_tune.png
 
 THD against the output level at 300 kHz (model, ``make records``, with the transistors' THD row at 100 mVpp
-as circles). The model drives each extracted cell's Y1, Y2 and Z (O tied to Z in the lossy cells, open in
-the lossless ones) with the waveforms that its linear solution places there, reads the harmonics of the
+as circles). The model drives each extracted cell's Y1, Y2 and Z (O tied to Z in the lossy cells, to VDD
+in the lossless ones) with the waveforms that its linear solution places there, reads the harmonics of the
 current that each cell gives its node in a transient, and passes them through the ladder at their own
 frequencies:
 

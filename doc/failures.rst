@@ -49,7 +49,7 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
      - The ``.noise`` line named the source's node instead of the source.
      - It names ``Vin``.
    * - ``headroom`` read -105 to -119 mV at every corner.
-     - The TA of a lossless cell has its output open and sits at a rail by design.
+     - The TA of a lossless cell had its output open (it is tied to VDD now) and sat at a rail by design.
      - Those four devices are left out in I2 and I3, and kept in the lossy cells.
    * - THD -34 dB at tt and -24 dB at ss_cold (row thd, at most -40 dB), second harmonic.
      - At ss_cold the NMOS follower leaves saturation at the X-current peaks (see Headroom). At tt the

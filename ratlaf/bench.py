@@ -133,6 +133,14 @@ def trimmed_response(corner, code):
     return ac_gain(corner, "trimmed", [code], *TRIMMED_SWEEP)[code]
 
 
+def trimmed_code(corner):
+    """The code that the trim picks, for a bench that has no figure to give a refused part."""
+    code, reason = trim_part(corner)
+    if code is None:
+        raise SimulationError(f"the trim refused the part, so it has no trimmed code: {reason}")
+    return code
+
+
 def bench_trim(corner):
     code, reason = trim_part(corner)
     if code is None:
@@ -274,9 +282,7 @@ PSRR_HIGH = 10e6
 
 
 def bench_psrr(corner):
-    code, reason = trim_part(corner)
-    if code is None:
-        raise SimulationError(f"the trim refused the part, so it has no trimmed code: {reason}")
+    code = trimmed_code(corner)
     freq, gain = ac_gain(corner, "psrr_signal", [code], "10k", "20meg", 50)[code]
     passband = measure.gain_at(freq, gain, 100e3)
 
@@ -297,9 +303,7 @@ def bench_psrr(corner):
 
 
 def bench_offset(corner):
-    code, reason = trim_part(corner)
-    if code is None:
-        raise SimulationError(f"the trim refused the part, so it has no trimmed code: {reason}")
+    code = trimmed_code(corner)
     control = [f"alterparam code={code}", "reset", "op", "let vos_mv = (v(vout) - v(vcm)) * 1000",
                'echo "vos_mv = $&vos_mv"']
     log = run(corner, "offset_op", testbench(corner, vin="DC {vcm}"), "\n".join(control))
@@ -374,9 +378,7 @@ def with_schematic(netlist_text, cell, schematic_text):
 
 
 def bench_headroom(corner):
-    code, reason = trim_part(corner)
-    if code is None:
-        raise SimulationError(f"the trim refused the part, so it has no trimmed code: {reason}")
+    code = trimmed_code(corner)
     # The extraction renumbers devices, so the margins read the core's schematic, at the code that the
     # trim picked on the netlist that signoff gave.
     netlist = corner.folder / "schematic_core.spice"

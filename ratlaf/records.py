@@ -100,7 +100,7 @@ def distortion(lpf, fundamental, currents, freq=THD_FREQ):
 
 def harmonic_deck(corner, code, ibias, idbias, drives, stop):
     """The four cells with their Y1, Y2 and Z driven as the model's linear solution places them at 300 kHz
-    (O tied to Z in the lossy ones, open in the lossless ones); the Z sources read each cell's current."""
+    (O tied to Z in the lossy ones, to VDD in the lossless ones); the Z sources read each cell's current."""
     lines = ["Ratlaf DVCCCTA cells driven as the filter model places them at 300 kHz",
              bench.drive_text(ibias, idbias), f".param code={code}", ".options reltol=1e-4"]
 
@@ -108,7 +108,7 @@ def harmonic_deck(corner, code, ibias, idbias, drives, stop):
     for k, (y1, y2, z) in enumerate(drives, start=1):
         # the first cell takes the drive's own bias sources
         ib, idd = ("ib", "id") if k == 1 else (f"ib_{k}", f"id_{k}")
-        out = f"z_{k}" if model.LOSSY[k - 1] else f"o_{k}"
+        out = f"z_{k}" if model.LOSSY[k - 1] else "vdd"
         lines += [sine_source(f"Vy1_{k}", f"y1_{k}", y1),
                   sine_source(f"Vy2_{k}", f"y2_{k}", y2) if y2 is not None else f"Vy2_{k} y2_{k} ref 0",
                   sine_source(f"Vz_{k}", f"z_{k}", z),
