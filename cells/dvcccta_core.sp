@@ -58,16 +58,21 @@ XR_degb tail_b1 tail_b2 VSS sky130_fd_pr__res_high_po w=0.35 l=10
 XMP_load1 dvcc_diode dvcc_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.5 nf=3 ad=1.827 as=1.827 pd=14.34 ps=14.34
 XMP_load2 dvcc_out dvcc_diode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.5 nf=3 ad=1.827 as=1.827 pd=14.34 ps=14.34
 
-* DVCC output stage, 6 ID at the load's current density
-XMP_out XF dvcc_out VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.5 nf=3 ad=1.827 as=1.827 pd=14.34 ps=14.34
+* DVCC output stage, 6 ID
+* Its drain follows VDD, and its gate must sit at the load's drain for the pairs to balance. At L 0.5 its
+* drain conductance moved the DVCC's offset from -3.2 mV (ss_cold) to +1.3 mV (ff_hot) in every cell, and
+* the trimmed output from -2.9 to +3.1 mV. At L 0.75 the cell reads -2.1 to +0.5 mV, and W 15 puts the
+* trimmed output at -0.4 to +1.0 mV (schematic).
+XMP_out XF dvcc_out VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=0.75 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
-* Miller compensation, about 110 fF, for the DVCC's lag at the degenerated pairs' Gm
-XC_comp comp dvcc_out sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* Miller compensation, about 125 fF, for the DVCC's lag at the degenerated pairs' Gm and the output
+* stage's gate
+XC_comp comp dvcc_out sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 * Zero resistor in triode, about 3.3/gm of the output stage at every code and corner
 * A fixed resistor either left code 0 at ff_hot without margin or gave code 63 a second crossing.
 * The device sits on the XF side of the capacitor, where the replica can hang from XF (held at REF)
 * and still leave its sink 0.13 V at ss_cold and code 63, about 60 mV over its Vdsat. Both wells are on XF.
-XMP_zero comp zgate XF XF sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMP_zero comp zgate XF XF sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
 * replica at the output stage's current density, ID/2
 XMP_zrep zgate zgate XF XF sky130_fd_pr__pfet_01v8_lvt w=0.53 l=0.5 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
 XMN_zbias zgate id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -30,7 +30,7 @@ DEVICES = {
     "M_ref": ("nlvt", 8, 2, 2, "dvcc_out", "REF", "tail_b2", "VSS"),
     "MP_load1": ("plvt", 6.3, 0.5, 3, "dvcc_diode", "dvcc_diode", "VDD", "VDD"),
     "MP_load2": ("plvt", 6.3, 0.5, 3, "dvcc_out", "dvcc_diode", "VDD", "VDD"),
-    "MP_out": ("plvt", 6.3, 0.5, 3, "XF", "dvcc_out", "VDD", "VDD"),
+    "MP_out": ("plvt", 15, 0.75, 3, "XF", "dvcc_out", "VDD", "VDD"),
     "MN_diode": ("nnat", 4, 0.9, 1, "ngate", "ngate", "nd1", "VSS"),
     "MN_diodeb": ("nnat", 4, 0.9, 1, "nd1", "ngate", "nd2", "VSS"),
     "MN_diodec": ("nnat", 4, 0.9, 1, "nd2", "ngate", "XF", "VSS"),
@@ -57,7 +57,7 @@ DEVICES = {
     "MP_bsi": ("plvt", 16, 2, 2, "nbg", "IB", "VDD", "VDD"),
     "MN_bcr": ("nnat", 4, 0.9, 1, "nbg", "nbg", "nbr", "VSS"),
     "MN_bdr": ("nlvt", 0.57, 2, 1, "nbr", "nbr", "VSS", "VSS"),
-    "MP_zero": ("plvt", 2.6, 0.5, 1, "comp", "zgate", "XF", "XF"),
+    "MP_zero": ("plvt", 3.4, 0.5, 1, "comp", "zgate", "XF", "XF"),
     "MP_zrep": ("plvt", 0.53, 0.5, 1, "zgate", "zgate", "XF", "XF"),
     "MN_zbias": ("nlvt", 8, 2, 1, "zgate", "id_ref", "VSS", "VSS"),
     "M_taz": ("nlvt", 3.2, 2, 2, "ta_sz", "Z", "ta_tail", "VSS"),
@@ -73,7 +73,7 @@ DEVICES = {
     "MN_tacs": ("nlvt", 8, 4, 1, "vcp", "ib_ref", "VSS", "VSS"),
 }
 # MIM: top plate, bottom plate, w, l; poly resistor: ends, body, w, l
-CAPS = {"C_comp": ("comp", "dvcc_out", 7, 7)}
+CAPS = {"C_comp": ("comp", "dvcc_out", 7.5, 7.5)}
 RESISTORS = {
     "R_dega": ("tail_a1", "tail_a2", "VSS", 0.35, 10),
     "R_degb": ("tail_b1", "tail_b2", "VSS", 0.35, 10),
@@ -139,8 +139,8 @@ TAIL_SPLIT = fingers("MN_taila1") // 2
 # DVCC tails, half of each in one row and the rest mirrored in the next, so the four share one centroid
 TAILS = centroid("MN_taila1", "MN_tailb1", TAIL_SPLIT) + centroid("MN_tailb2", "MN_taila2", TAIL_SPLIT)
 
-# DVCC loads and output stage, three fingers each on one centroid (at 0 4 8, 1 5 6 and 2 3 7)
-LOADS = rep("MP_load1", "MP_load2", ("MP_out", 2), "MP_load1", ("MP_load2", 2), "MP_out", "MP_load1")
+# DVCC loads, three fingers each about one centre; the output stage has its own length and strip
+LOADS = rep("MP_load1", ("MP_load2", 2), ("MP_load1", 2), "MP_load2")
 
 # placement, bottom row first; "dummy" is a finger tied to the strip's bulk, a bare name places a poly
 # resistor in the row, and (name, x) lays the MIM over a row at x
@@ -162,6 +162,7 @@ ROWS = [
      ends(rep("MN_bot2", "MN_bot1")),
      rep("MN_diode", "MN_diodeb", "MN_diodec", "MN_followc", "MN_followb", "MN_follow")],
     [ends(LOADS),
+     ends(rep(("MP_out", 3))),
      ends(rep("MP_ta1", ("MP_ta2", 2), "MP_ta1")),
      ends(rep("MP_fold1", ("MP_fold2", 2), "MP_fold1", "MP_fref", "MP_fold1", ("MP_fold2", 2), "MP_fold1")),
      rep("MP_zero"),
