@@ -485,6 +485,30 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
        the supply takes the tail's constant current, and O has no swing. On the same probe the passband lies
        within 0.1 dB of the schematic's from 10 kHz to 1 MHz with either drawing. O's risers also keep a free met3 slot on
        each side (2.3 fF left to ib_stack), since in the lossy cells O carries Z's signal.
+   * - thd_yield read 0.90 (36 of 40 samples within -40 dB) on the extraction at ss_cold, with the nominal
+       part at -43.0 dB there (full ``signoff run``, after the lossless cells' O went to VDD).
+     - The X stage's second-harmonic null moves with the corner. ``lin_x`` at the trimmed codes' bias
+       (schematic, probe decks on copies of the core) put it near a PMOS width of 7.25 at ss_cold, 8.5 at tt
+       and 9.5 at ff_hot, so W 8 left ss_cold, where the samples spread most, 4 dB from the row.
+     - XMP_diode and XMP_follow at W 7.5. Filter THD on the schematic -52.9 / -46.6 / -46.4 dB (tt /
+       ss_cold / ff_hot), and 39 of 40 samples at ss_cold on the extraction (``signoff sim ... thd --corner
+       ss_cold --samples 40``, nominal -46.1 dB).
+   * - Attempt on the sample spread, not kept: the DVCC loads and output stage in pfet_01v8, which matches
+       about twice as well as pfet_01v8_lvt at the same area.
+     - At 1.62 V the higher VT took the pairs' drains down: the headroom margin read -2 mV at tt, the
+       trim refused the part at ss_cold (fit residual 3.5 %), and the cell's loop margin fell to 46 degrees
+       at ff_hot (schematic).
+     - Not kept.
+   * - offset_nominal read +3.10 mV at ff_hot against -2.89 mV at ss_cold (full ``signoff run`` with the X stage
+       at W 7.5).
+     - Every cell's DVCC carried the same systematic offset, -3.2 mV at ss_cold and +1.3 mV at ff_hot
+       (cell operating point, schematic, code of the trim). XMP_out carries 11 % more than a load at L 0.5,
+       and its drain follows VDD, so its gate, and with it the load's drain, moved with the supply.
+     - XMP_out at L 0.75 and W 15: the cell reads -2.1 to +0.5 mV and the trimmed output -0.40, -0.24 and
+       +0.98 mV (schematic). The larger gate wanted the Miller capacitor at 7.5 x 7.5 um and the zero
+       device at W 3.4 to keep the loop margin (74.6, 79.0 and 70.1 degrees, cell bench, schematic). At L 1
+       and W 24 the spread fell to 1.1 mV, but the loop margin read 50 degrees at ff_hot and needed a
+       10 x 10 um capacitor, which lagged the DVCC by 2.4 degrees at 2 MHz (the allowance is 1.5).
 
 The supply paths after the compensation trial
 ---------------------------------------------
