@@ -80,18 +80,18 @@ XMN_zbias zgate id_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.
 * translinear input branch, 4.4 uA, Rx 9.3 kOhm
 * The native half is three L 0.9 devices in series, sized as one L 2.7 device from the stack's table
 * (gm/ID 11.5). The PMOS width sets the second harmonic's null, which moves with corner and code: it lies
-* near W 7.25 at ss_cold, 8.5 at tt and 9.5 at ff_hot. W 7.5 moves it toward ss_cold, where the samples of
-* the thd bench spread most, and keeps about 6 dB inside the row at ff_hot.
+* near W 7.25 at ss_cold, 8.5 at tt and 9.5 at ff_hot. W 7.25 puts it at ss_cold, where the samples of
+* the thd bench spread most, and keeps about 5 dB inside the row at ff_hot.
 XMN_diode ngate ngate nd1 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN_diodeb nd1 ngate nd2 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN_diodec nd2 ngate XF VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP_diode pgate pgate XF XF sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP_diode pgate pgate XF XF sky130_fd_pr__pfet_01v8_lvt w=7.25 l=1 ad=2.1025 as=2.1025 pd=15.08 ps=15.08
 
 * followers to X, copies of the diodes
 XMN_follow ndrain ngate nf1 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN_followb nf1 ngate nf2 VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN_followc nf2 ngate X VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP_follow pdrain pgate X X sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP_follow pdrain pgate X X sky130_fd_pr__pfet_01v8_lvt w=7.25 l=1 ad=2.1025 as=2.1025 pd=15.08 ps=15.08
 
 * fold of the NMOS follower's drain
 * sources 4 fingers of the reference's one, 16 uA (gm/ID 13 at L 2)
