@@ -19,7 +19,7 @@ Every figure below names where it comes from:
   extracted core at the same corner and at the trimmed code's bias (the ``model`` bench), or from the
   long records of ``make records``.
 
-All figures come from the signoff run of e433430 on 2026-12-24 (``make signoff``), and the records and
+All figures come from the signoff run of 0764afe on 2026-12-24 (``make signoff``), and the records and
 curves from ``make records`` and ``make datasheet`` on that run. signoff's table labels the filter rows
 "schematic" because the DAC and the buffer are not drawn; the netlists of the run carry the core's
 extraction.
@@ -112,27 +112,27 @@ Trimmed at each corner (extracted unless the row says model).
      - Bench (extracted)
    * - Trim code
      -
-     - 24
-     - 34
-     - 15
+     - 26
+     - 36
+     - 19
      - trim
    * - Cutoff, MHz
      - 1.92 to 2.08
-     - 2.014
-     - 2.016
-     - 1.986
+     - 1.989
+     - 2.011
+     - 2.013
      - trim
    * - Attenuation at 4 MHz, dB
      - at least 20
-     - 26.0
-     - 25.5
-     - 27.0
+     - 26.8
+     - 26.1
+     - 26.9
      - trim
    * - Passband peaking, dB
      -
-     - 0.51
-     - 0.33
-     - 0.78
+     - 0.58
+     - 0.43
+     - 0.83
      - trim
    * - Share of 40 mismatch runs with peaking at most 1 dB
      - at least 0.95
@@ -142,51 +142,57 @@ Trimmed at each corner (extracted unless the row says model).
      - trim, ss_cold
    * - THD, 100 mVpp out at 300 kHz, dB
      - at most -40
-     - -49.8
-     - -44.9
-     - -42.6
+     - -50.3
+     - -49.1
+     - -45.4
      - thd
+   * - Share of 40 mismatch runs with THD within -40 dB (own row)
+     - at least 0.95
+     -
+     - 0.975
+     -
+     - thd, ss_cold
    * - Output noise, 1 kHz to 4 MHz, uVrms
      - at most 250
-     - 164
-     - 141
-     - 195
+     - 197
+     - 186
+     - 219
      - noise
    * - Supply current at code 32, mA
      - at most 0.9
-     - 0.615
+     - 0.784
      -
      -
      - idd, tt
    * - Tuning span, %
      - at least 35
-     - 38.0
-     - 39.5
-     - 35.6
+     - 37.6
+     - 39.0
+     - 35.4
      - tune
    * - Largest tuning step, %
      - at most 3
-     - 2.93
-     - 3.13
-     - 2.74
+     - 2.75
+     - 2.94
+     - 2.58
      - tune
    * - Pass tone gain, dB
      - -7 to -5
-     - -6.22
-     - -6.28
-     - -6.22
+     - -5.95
+     - -6.02
+     - -5.87
      - tones
    * - Stop tone rejection, dB
      - at least 40
-     - 49.4
-     - 48.5
-     - 50.1
+     - 50.5
+     - 50.0
+     - 51.3
      - tones
    * - X-follower phase margin, deg
      - at least 60
-     - 71.4
-     - 76.1
-     - 68.0
+     - 68.3
+     - 75.0
+     - 64.1
      - xloop
    * - Reference buffer phase margin, deg
      - at least 60
@@ -203,42 +209,54 @@ Trimmed at each corner (extracted unless the row says model).
    * - Saturation margin, mV (own row)
      - at least 50
      -
-     - 61
+     - 53.6
      -
      - headroom, ss_cold
    * - Cutoff at 85 C and 1.62 V, MHz (own row)
      - 1.92 to 2.08
      -
      - 1.993
-     - 2.017
+     - 2.001
      - trim
+   * - VOUT - VCM at the trimmed code, no mismatch, mV (own row)
+     - within 3
+     - -0.60
+     - -0.42
+     - 0.88
+     - offset_trimmed
+   * - Supply rejection, 10 kHz to 2 MHz, dB (own row, missed)
+     - at least 30
+     - 19.4
+     - 18.2
+     - 19.2
+     - psrr
    * - gm Rx / (alpha beta) at the trimmed code (own row)
      - 0.94 to 1.06
-     - 0.976
-     - 0.974
-     - 0.982
+     - 0.994
+     - 0.996
+     - 0.988
      - model (cell benches on the extracted core)
    * - Model cutoff against the transistors', %
      - at most 3
-     - 0.38
-     - 0.10
-     - 0.46
+     - 0.41
+     - 0.25
+     - 0.54
      - model against extracted
    * - Cutoff drift after a 27 C trim, at -20 C, % (stretch)
      - at most 12
-     - 10.8
-     - 10.8
-     - 10.9
+     - 7.7
+     - 9.2
+     - 7.7
      - drift
    * - Cutoff drift after a 27 C trim, at 85 C, % (stretch)
      - at most 12
-     - 7.4
-     - 7.6
+     - 7.3
      - 7.2
+     - 6.6
      - drift
    * - Output offset sigma, 40 runs, code 32, mV (stretch)
      - at most 8
-     - 10.9
+     - 18.0
      -
      -
      - offset, tt
@@ -250,7 +268,7 @@ The model bench trims the part, simulates its response and noise at the picked c
 currents at that code from the top, runs the cell benches ``rx``, ``ports`` and ``noise`` of
 ``benches/cell/`` on the extracted core at those currents, the reference buffer's port bench and the DAC's
 noise bench, and solves the leapfrog with them. Each figure stands beside the transistors' at the same corner
-and code (model bench, the signoff run of e433430 on 2026-12-24):
+and code (model bench, the signoff run of 0764afe on 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -264,68 +282,68 @@ and code (model bench, the signoff run of e433430 on 2026-12-24):
      - ff_hot, extracted
      - ff_hot, model
    * - Code
-     - 24
-     - 24
-     - 34
-     - 34
-     - 15
-     - 15
+     - 26
+     - 26
+     - 36
+     - 36
+     - 19
+     - 19
    * - Cutoff, MHz
-     - 2.0139
-     - 2.0062
-     - 2.0164
-     - 2.0144
-     - 1.9856
-     - 1.9765
+     - 1.9895
+     - 1.9813
+     - 2.0108
+     - 2.0057
+     - 2.0129
+     - 2.0020
    * - Cutoff error (row model_cutoff, at most 3 %)
      -
-     - 0.38 %
+     - 0.41 %
      -
-     - 0.10 %
+     - 0.25 %
      -
-     - 0.46 %
+     - 0.54 %
    * - Gain at 100 kHz, dB
-     - -6.214
-     - -6.205
-     - -6.245
-     - -6.213
-     - -6.230
-     - -6.223
+     - -5.926
+     - -5.936
+     - -5.945
+     - -5.953
+     - -5.850
+     - -5.863
    * - Peaking, dB
-     - 0.507
-     - 0.525
-     - 0.331
-     - 0.347
-     - 0.780
-     - 0.789
+     - 0.578
+     - 0.573
+     - 0.429
+     - 0.425
+     - 0.826
+     - 0.816
    * - Attenuation at 4 MHz, dB
-     - 26.03
-     - 26.11
-     - 25.54
-     - 25.53
-     - 26.97
-     - 27.05
+     - 26.83
+     - 26.98
+     - 26.14
+     - 26.21
+     - 26.88
+     - 27.11
    * - Output noise, 1 kHz to 4 MHz, uVrms
-     - 164.0
-     - 163.6
-     - 140.6
-     - 140.4
-     - 195.0
-     - 193.9
+     - 196.5
+     - 195.6
+     - 186.4
+     - 185.4
+     - 218.7
+     - 217.8
    * - Output offset from the cells' rest currents, mV
      -
-     - 8.6
+     - -0.68
      -
-     - -1.4
+     - -0.22
      -
-     - 19.4
+     - 0.29
    * - gm Rx / (alpha beta) (row termination)
      -
-     - 0.976
+     - 0.994
      -
-     - 0.974
+     - 0.996
      -
-     - 0.982
+     - 0.988
 
 The model solves six nodes (the VIN pin, the four states and REF) at each frequency. Each cell is
 G(s) = alpha beta / Rx / (1 + s tau) from Y1 - Y2 into Z, with tau from the lag of i(Z) at 2 MHz, the
@@ -335,8 +353,9 @@ at Z, lossless and lossy. The top adds the kit's capacitor branches (MIM and lea
 corner), the wire loads, REF's output impedance (R + sL at 2 MHz) and noise, the DAC's noise through each
 cell's response to its bias, the 1 kOhm source and the 0.2 pF load.
 
-The offset row is the model's alone: the offset bench reads the output offset over 40 mismatch runs at code
-32, with a mean of 13.9 mV (standard error 1.7 mV), at another code than the trimmed one.
+The offset row comes from the cells' rest currents in the model. On the transistors the offset_trimmed bench
+reads -0.60, -0.42 and +0.88 mV at the same codes, and the offset bench reads a mean of -0.03 mV (standard
+error 2.8 mV) over 40 mismatch runs at code 32.
 
 Typical curves
 --------------
@@ -482,25 +501,31 @@ Limits
 Rows of the specification that the part does not meet, and design budgets of the architecture that it
 misses while its rows hold:
 
-- **Tuning step (row tune_step), out of reach.** The largest step between neighbouring codes is 3.13 %
-  at ss_cold between codes 0 and 1 (limit 3 %); tt and ff_hot hold. Four recorded attempts on the DAC's
-  always-on offset K are in ``doc/failures.rst``: the cutoff follows the bias with an exponent of 0.75 at the
-  lowest codes at ss_cold and 0.58 over the range at ff_hot, so no K holds this row and the tuning span
-  (35.6 % at ff_hot with K = 23, limit 35 %) together. The row stays in ``signoff/pending``.
-- **Output offset sigma (stretch row offset_sigma), missed.** 10.9 mV over 40 mismatch runs at typical and
+- **Tuning step (row tune_step), pending for the tool.** The largest step between neighbouring codes is
+  2.75, 2.94 and 2.58 % (tt, ss_cold, ff_hot; limit 3 %). signoff reads each out_of_reach entry of the locked
+  row as the path of a record file, and the locked entries are sentences, so the row ends in an error
+  before it is judged; it stays in ``signoff/pending`` and ``make signoff`` holds it to the limit with
+  ``python3 -m ratlaf.standin tune_step``. The span keeps 0.44 % over its 35 % at ff_hot.
+- **Supply rejection (own row psrr), missed.** 19.4, 18.2 and 19.2 dB against 30 dB, the least near 1.3 MHz,
+  after four recorded attempts (``doc/failures.rst``).
+- **Output offset sigma (stretch row offset_sigma), missed.** 18.0 mV over 40 mismatch runs at typical and
   code 32, against 8 mV. The trim does not correct offset. Stretch rows gate nothing.
-- **Cutoff drift (stretch row drift), met**: at most 10.9 % after one trim at 27 C.
-- **Integrator excess phase** 3.3 to 3.4 degrees at 2 MHz and code 32 on the drawn cell, against the
-  architecture's 2 degrees; the lead resistors in series with the capacitors take back about 1.2 degrees, and
-  the peaking rows hold.
-- **X stage second harmonic** -41 dB at ss_cold at the trimmed code (cell bench), against -55 dB; the THD row
-  holds with 4.9 dB to spare at ss_cold.
-- **gm Rx over the codes** 1.07 at code 0 to 0.85 at code 63, against 6 % of one; at the trimmed codes
-  gm Rx / (alpha beta) holds within 3 % (own row termination).
-- **REF impedance**: the reference buffer reads 85 Ohm plus 5.7 uH at 2 MHz (tt, model bench), 111 Ohm at
-  2 MHz and 376 Ohm at 10 MHz (153 and 438 Ohm at ff_hot), against the architecture's 100 Ohm up to 10 MHz.
-  REF's error and the buffer's phase margin hold. In the model this impedance raises the cutoff by 0.6 to
-  0.7 % and the peaking by 0.03 to 0.07 dB against an ideal REF.
+- **Cutoff drift (stretch row drift), met**: at most 9.2 % after one trim at 27 C.
+- **THD yield (own row thd_yield), met with one sample to spare**: 39 of 40 samples at ss_cold, the worst at
+  -39.3 dB.
+- **Integrator excess phase** 3.9 to 4.1 degrees at 2 MHz and code 32 on the drawn cell (``phase`` cell bench,
+  extracted, ``signoff sim signoff/dvcccta.toml phase``), against the architecture's 2 degrees; the lead
+  resistors in series with the capacitors take back about 1.2 degrees, and the peaking rows hold. The DVCC's
+  own share reads 1.62, 1.82 and 1.46 degrees (tt, ss_cold, ff_hot) against its allowance of 1.5 degrees,
+  0.4 degrees over the schematic's, since the output stage went to L 0.75.
+- **X stage second harmonic** -43.8, -60.9 and -41.5 dB at the trimmed codes (``lin_x`` cell bench,
+  extracted, tt, ss_cold, ff_hot), against the architecture's -55 dB; the null sits at ss_cold for the THD
+  yield, and the THD row holds with 5.4 dB to spare at ff_hot.
+- **gm Rx over the codes** 1.07 at code 0, 0.94 at code 32 and 0.89 at code 63 (tt, ``rx`` cell bench,
+  extracted), against 6 % of one; at the trimmed codes gm Rx / (alpha beta) holds within 1.3 % (own row termination).
+- **REF impedance**: the reference buffer reads 85 Ohm plus 5.7 uH at 2 MHz at tt and 129 Ohm plus 6.5 uH at
+  ff_hot (model bench), against the architecture's 100 Ohm up to 10 MHz. REF's error and the buffer's phase
+  margin hold, and the model carries the impedance.
 - **Area**: 10807 um2 for the drawn core against a target of about 6000 um2.
 - **Noise from the DAC**: the DAC's shared noise reaches every Z through the fold's two paths, which stop
   cancelling above about 30 kHz; it gives about a quarter of the output noise power at 500 kHz (tt). The noise

@@ -7,8 +7,11 @@ I4) and the TAs of the same cells see 50 mV peak at Z. The lossless cells see ab
 budget the distortion by mechanism on the cell alone, and the ``thd`` bench holds the whole filter to the
 row.
 
-The cell was re-sized for matching (see Mismatch below) and has not been drawn again yet, so every figure
-in this document comes from its schematic. The shares at the trimmed code come from ``signoff sim
+The shares and samples below were taken on the schematic of the cell re-sized for matching (see Mismatch),
+before two later changes that the drawn core carries: the X stage's PMOS diode and follower went from W 8
+to W 7.25, which puts the second harmonic's null at ss_cold, and the DVCC output stage went from L 0.5 to
+L 0.75 (W 15) to take the supply out of the cells' offset (see Design failures). The filter's figures on the
+drawn core are given in `On the drawn core`_ at the end. The shares at the trimmed code come from ``signoff sim
 signoff/dvcccta.toml BENCH --corner C --samples 0 --schematic --at code=N``, with N the code that the
 trim picks for the filter at that corner on the same schematic (27 at tt, 37 at ss_cold, 19 at ff_hot,
 ``trim`` bench). The filter rows come from ``signoff sim signoff/ratlaf.toml BENCH --corner C --samples 0
@@ -421,3 +424,53 @@ schematic) went from 10.6 to 15.9 mV (stretch row, 8 mV, missed before and after
 is 54.1 mV at ss_cold (own row headroom, 50 mV), at I1's XMN_zbias under the two tones. Every figure of this
 paragraph comes from ``signoff sim signoff/ratlaf.toml BENCH --corner C --samples 0 --schematic -j 3``
 unless it names its samples.
+
+On the drawn core
+-----------------
+
+The core as drawn carries the X stage's PMOS at W 7.25 and the DVCC output stage at L 0.75. The filter
+figures below come from the signoff run of 0764afe (``signoff run signoff/ratlaf.toml``, extracted core),
+and the cell figures from ``signoff sim signoff/dvcccta.toml lin_x --corner C --at code=N --samples 0`` on
+the same extraction at the codes that the trim picked there (26 at tt, 36 at ss_cold, 19 at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Filter THD at VOUT (``thd``, row thd, at most -40 dB)
+     - -50.3
+     - -49.1
+     - -45.4
+   * - i(Z) second harmonic (``lin_x``, ``hd2_db``)
+     - -45.8
+     - -67.1
+     - -42.9
+   * - X stage's own second harmonic (``x_hd2_db``)
+     - -43.8
+     - -60.9
+     - -41.5
+   * - DVCC's second harmonic at XF (``xf_hd2_db``)
+     - -57.5
+     - -57.5
+     - -58.1
+   * - i(Z) third harmonic (``hd3_db``)
+     - -80.1
+     - -58.9
+     - -80.8
+
+The null now sits at ss_cold, so the cell's second harmonic is largest at tt and ff_hot, where the filter
+still keeps 10.3 and 5.4 dB to the row. Over the 40 samples of row thd_yield at ss_cold the THD runs from
+-61.0 to -39.3 dB with a median of -47.6 dB, and 39 samples lie within -40 dB (0.975 against 0.95). The one
+outside is seed 27, and seeds 31 and 34 follow at -40.1 and -41.2 dB, so the row holds with one sample to
+spare.
+
+An operating point of seed 27's deck shows why. Its four cells carry equivalent offsets of -21.6, +14.0,
+-24.4 and +21.4 mV (I1 to I4), and vI1 sits 44 mV under REF, which asks I1's X stage for a DC current of
+the order of its rest current. The offsets come mostly from the DVCC mirror load (see Mismatch). Now that the
+output stage has its own length, the load can grow without the output stage, which is the next step for
+more margin.
+
+.. include:: thd_yield.rst

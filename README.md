@@ -36,54 +36,65 @@ near one while a 6-bit DAC moves the bias, and the cutoff follows the square roo
 
 ## Results
 
-The figures below come from one `signoff run signoff/ratlaf.toml`, the run of e433430 on 2026-12-24 (the report in
+The figures below come from one `signoff run signoff/ratlaf.toml`, the run of 0764afe on 2026-12-24 (the report in
 `build/signoff/ratlaf/`; the datasheet takes its figures from the same run),
 with the DVCCCTA core as its drawn layout, extracted with capacitance only (`make layout`), and the DAC and
 reference buffer as schematics. signoff labels these rows "on the schematic" because those two blocks are
 not drawn; the netlists in the run folders carry the core's extraction. The part is trimmed by the
-production procedure at each corner. The peaking yield and the offset come from 40 fixed-seed mismatch
-samples. The row on the cutoff at 85 C and 1.62 V is the project's own: the ss_cold and ff_hot corners
-moved to that temperature and supply, with their res and cap.
+production procedure at each corner. The peaking and THD yields and the offset sigma come from 40 fixed-seed
+mismatch samples. The rows marked "own" are the project's: the cutoff at 85 C and 1.62 V (the ss_cold and
+ff_hot corners moved to that temperature and supply, with their res and cap), the termination, the model,
+REF's error, the headroom, the THD yield, the supply rejection and the trimmed offset.
 
 | Row (limit) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Trim code | 24 | 34 | 15 | trim |
-| Cutoff (1.92 to 2.08 MHz) | 2.014 | 2.016 | 1.986 | trim |
-| Attenuation at 4 MHz (at least 20 dB) | 26.0 | 25.5 | 27.0 | trim |
-| Passband peaking (dB) | 0.51 | 0.33 | 0.78 | trim |
+| Trim code | 26 | 36 | 19 | trim |
+| Cutoff (1.92 to 2.08 MHz) | 1.989 | 2.011 | 2.013 | trim |
+| Attenuation at 4 MHz (at least 20 dB) | 26.8 | 26.1 | 26.9 | trim |
+| Passband peaking (dB) | 0.58 | 0.43 | 0.83 | trim |
 | Peaking at most 1 dB, share of 40 samples (at least 0.95) | | 1.00 | | trim, ss_cold |
-| THD at 100 mVpp out, 300 kHz (at most -40 dB) | -49.8 | -44.9 | -42.6 | thd |
-| Output noise 1 kHz to 4 MHz (at most 250 uVrms) | 164 | 141 | 195 | noise |
-| Supply current at code 32 (at most 0.9 mA) | 0.615 | | | idd |
-| Tuning span (at least 35 %) | 38.0 | 39.5 | 35.6 | tune |
-| Tuning step (at most 3 %) | 2.93 | 3.13, missed | 2.74 | tune |
-| Pass tone gain (-7 to -5 dB) | -6.22 | -6.28 | -6.22 | tones |
-| Stop tone rejection (at least 40 dB) | 49.4 | 48.5 | 50.1 | tones |
-| X-follower phase margin in the filter (at least 60 deg) | 71.4 | 76.1 | 68.0 | xloop |
-| X-follower phase margin, drawn cell alone (at least 60 deg) | 71.7 | 76.5 | 69.4 | xloop (dvcccta) |
+| THD at 100 mVpp out, 300 kHz (at most -40 dB) | -50.3 | -49.1 | -45.4 | thd |
+| THD within -40 dB, share of 40 samples (own, at least 0.95) | | 0.975 | | thd, ss_cold |
+| Output noise 1 kHz to 4 MHz (at most 250 uVrms) | 197 | 186 | 219 | noise |
+| Supply current at code 32 (at most 0.9 mA) | 0.784 | | | idd |
+| Tuning span (at least 35 %) | 37.6 | 39.0 | 35.4 | tune |
+| Tuning step (at most 3 %) | 2.75 | 2.94 | 2.58 | tune (see below) |
+| Pass tone gain (-7 to -5 dB) | -5.95 | -6.02 | -5.87 | tones |
+| Stop tone rejection (at least 40 dB) | 50.5 | 50.0 | 51.3 | tones |
+| X-follower phase margin in the filter (at least 60 deg) | 68.3 | 75.0 | 64.1 | xloop |
+| X-follower phase margin, drawn cell alone (at least 60 deg) | 68.4 | 75.5 | 64.4 | xloop (dvcccta) |
 | Buffer phase margin (at least 60 deg) | 65.9 | 68.3 | 66.6 | vcmbuf |
-| REF - VCM (within 5 mV) | 0.23 | -0.43 | 1.35 | vcmbuf |
-| Saturation margin (at least 50 mV, ss_cold) | | 61 | | headroom |
-| Cutoff at 85 C and 1.62 V (own row, 1.92 to 2.08 MHz): code, MHz | | 56, 1.993 | 23, 2.017 | trim |
-| Drift after a 27 C trim, -20 / 85 C (stretch, at most 12 %) | 10.8 / 7.4 | 10.8 / 7.6 | 10.9 / 7.2 | drift |
-| Output offset sigma, 40 samples (stretch, at most 8 mV) | 10.9, missed | | | offset |
-| Termination gm Rx / (alpha beta) at the trimmed code (own row, 0.94 to 1.06) | 0.976 | 0.974 | 0.982 | model |
-| Model cutoff against the transistors' (at most 3 %) | 0.38 | 0.10 | 0.46 | model |
+| REF - VCM (own, within 5 mV) | 0.23 | -0.43 | 1.35 | vcmbuf |
+| Saturation margin (own, at least 50 mV, ss_cold) | | 53.6 | | headroom |
+| Cutoff at 85 C and 1.62 V (own, 1.92 to 2.08 MHz): code, MHz | | 57, 1.993 | 22, 2.001 | trim |
+| VOUT - VCM, trimmed, no mismatch (own, within 3 mV) | -0.60 | -0.42 | 0.88 | offset_trimmed |
+| Supply rejection, 10 kHz to 2 MHz (own, at least 30 dB) | 19.4, missed | 18.2, missed | 19.2, missed | psrr |
+| Drift after a 27 C trim, -20 / 85 C (stretch, at most 12 %) | 7.7 / 7.3 | 9.2 / 7.2 | 7.7 / 6.6 | drift |
+| Output offset sigma, 40 samples (stretch, at most 8 mV) | 18.0, missed | | | offset |
+| Termination gm Rx / (alpha beta) at the trimmed code (own, 0.94 to 1.06) | 0.994 | 0.996 | 0.988 | model |
+| Model cutoff against the transistors' (own, at most 3 %) | 0.41 | 0.25 | 0.54 | model |
 
 The headroom bench trims on the extraction and then reads the saturation margins from the core's
-schematic, because the extraction renumbers devices. The drawn core (`signoff run signoff/dvcccta.toml`) has
-zero DRC errors in the kit's KLayout deck and in Magic, matches its schematic in LVS (66 devices), and takes
-10807 um2 against a target of about 6000 um2. Its picture is `doc/dvcccta_layout.png`.
+schematic, because the extraction renumbers devices. The drawn core (`signoff run signoff/dvcccta.toml`,
+SIGNOFF PASS in the same session) has zero DRC errors in the kit's KLayout deck and in Magic, matches its
+schematic in LVS (67 devices), and takes 10807 um2 against a target of about 6000 um2. Its picture is
+`doc/dvcccta_layout.png`.
 
-The tuning step at ss_cold stays in `signoff/pending` after four recorded attempts, with its analysis in
-`doc/failures.rst`. The crossings (`make crossings`, `doc/crossings.rst`) trim at every pairing of the
-specification's ranges. `doc/linearity.rst` gives each distortion mechanism's share and `doc/headroom.rst`
-the windows. The cell misses three of the architecture's design budgets while the rows hold: its lag at
-2 MHz (3.3 to 3.4 degrees at code 32 against 2), its X stage's second harmonic at ss_cold (-41 dB against
--55) and the drift of gm Rx over the codes (1.07 to 0.85 against 6 %); at the trimmed codes gm Rx / (alpha
-beta), the lossy integrators' termination, holds within 3 % (own row termination). REF's impedance
-reads 111 Ohm at 2 MHz and 376 Ohm at 10 MHz at tt (the model bench's reference-port bench, run of e433430), against the
-architecture's 100 Ohm up to 10 MHz; REF's error and the buffer's margin hold, and the model carries it.
+The THD yield holds with one sample to spare: seed 27 reads -39.3 dB, and the next two -40.1 and -41.2 dB.
+Taken apart on the operating point, the failing samples carry cell offsets of 20 to 50 mV, mostly the DVCC
+mirror load's mismatch, which puts a DC current of up to about 4 uA through a lossy cell's X stage. The THD
+records at tt and ff_hot (`make yield`) are in `doc/linearity.rst`.
+
+Two rows stay in `signoff/pending`. The tuning step meets its locked 3 % at every corner, but signoff reads
+each of the locked row's out_of_reach entries as the path of a record file, and the locked entries are
+sentences, so the row ends in an error before it is judged. Until that is settled `make signoff` holds the
+row to the locked limit itself (`python3 -m ratlaf.standin tune_step`, which fails on a missing or garbled
+figure as well as on a miss). The supply rejection misses its own 30 dB at every corner after four recorded
+attempts, with its analysis in `doc/failures.rst`. The output offset sigma, a stretch row, is missed as well.
+The crossings (`make crossings`, `doc/crossings.rst`) trim at every pairing of the specification's ranges.
+`doc/linearity.rst` gives each distortion mechanism's share and `doc/headroom.rst` the windows.
+The datasheet's Limits section lists the architecture's design budgets that the cell misses while the rows
+hold: the integrators' excess phase, gm Rx over the codes, REF's impedance and the area.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, every characteristic at each
 corner with its source, the model beside the transistors, the typical curves and the trim procedure as a
