@@ -377,13 +377,10 @@ frequencies:
 
 .. image:: ds_thd.png
 
-At 100 mVpp the model reads -51.2, -44.6 and -44.0 dB against the transistors' -49.8, -44.9 and -42.6 dB
-(tt, ss_cold, ff_hot; row thd). In the model the second harmonic leads at ss_cold and ff_hot and the third
-at tt. A one-off run of the thd bench with its level moved (``signoff sim`` at tt in
-a copy of the tree, not kept) read -39.8 dB at 200 mVpp against the model's -40.7 dB. Above about 250 mVpp
-the states reach the cells' limits and the part compresses: 800 mVpp at the input, the bench's first try
-for 400 mVpp out, gave 362 mVpp out and -20.3 dB, where the model, which reads each cell's harmonics with
-the linear solution's waveforms in a single pass, lies near -27 dB. The model's curve is not to be read above 250 mVpp.
+At 100 mVpp the model reads -50.9, -48.4 and -45.8 dB against the transistors' -50.3, -49.1 and -45.4 dB
+(tt, ss_cold, ff_hot; row thd), and the second harmonic leads at every corner. Above about 250 mVpp the
+states reach the cells' limits and the part compresses. The model reads each cell's harmonics with the linear
+solution's waveforms in a single pass, so its curve is not to be read above 250 mVpp.
 
 Output noise density (extracted, model bench, solid; model, dashed):
 
@@ -394,25 +391,25 @@ Peaking at ss_cold: the 40 trimmed transistor runs of row peaking_yield against 
 
 .. image:: ds_peaking.png
 
-Both sets put every part within 1 dB: the model's 40 sampled parts read 0.360 dB of peaking on average with a
-spread (one sigma) of 0.068 dB, from 0.20 to 0.53 dB; the 40 transistor runs read 0.356 dB, 0.062 dB, from
-0.24 to 0.47 dB. A normal tail puts 1 dB 9.4 sigma (model) and 10.4 sigma (transistors) above the mean, so
-both predict a share of one. The means agree within 0.01 dB and the spreads within 0.007 dB. The model's
+Both sets put every part within 1 dB: the model's 40 sampled parts read 0.442 dB of peaking on average with a
+spread (one sigma) of 0.072 dB, from 0.26 to 0.61 dB; the 40 transistor runs read 0.423 dB, 0.076 dB, from
+0.26 to 0.59 dB. A normal tail puts 1 dB 7.7 sigma (model) and 7.6 sigma (transistors) above the mean, so
+both predict a share of one. The means agree within 0.02 dB and the spreads within 0.004 dB. The model's
 parts are drawn apart from the transistor runs: for part p the DAC and top take mismatch seed 5000 + p, and
-cell k seed 10000 + 4p + k, each cell's benches run at its own DAC currents at the ss_cold trimmed code 34
-(the transistor runs trim to codes 28 to 40). Its capacitors, lead resistors and REF stay nominal, and its
+cell k seed 10000 + 4p + k, each cell's benches run at its own DAC currents at the ss_cold trimmed code 36
+(the transistor runs trim to codes 30 to 43). Its capacitors, lead resistors and REF stay nominal, and its
 parts are not trimmed; peaking does not move when all four cells scale together. The cells' Rx differ by
-8.3 % on average within a part (largest 16.8 %).
+7.9 % on average within a part (largest 20.1 %).
 
 Cutoff over temperature after one trim at 27 C (model, ``make records``; the drift bench's transistor
 runs at -20 and 85 C as circles):
 
 .. image:: ds_drift.png
 
-The model trims nothing here: it takes the code that the drift bench's 27 C trim picked at each corner (24,
-44 and 11), runs the cell benches, the DAC's operating point, REF and the passives at each temperature, and
-solves the ladder. It reads 2.207 and 1.845 MHz at -20 and 85 C at tt against the transistors' 2.216 and
-1.853 MHz, and stays within 0.5 % of them at every corner and both ends. The cutoff falls by about 0.17 %
+The model trims nothing here: it takes the code that the drift bench's 27 C trim picked at each corner (26,
+45 and 14), runs the cell benches, the DAC's operating point, REF and the passives at each temperature, and
+solves the ladder. It reads 2.146 and 1.847 MHz at -20 and 85 C at tt against the transistors' 2.155 and
+1.855 MHz, and stays within 0.7 % of them at every corner and both ends. The cutoff falls by about 0.14 %
 a degree, because the cells' Rx rises with temperature while the code holds the bias current.
 
 The drawn DVCCCTA core (10807 um2, DRC clean in the kit's KLayout deck and in Magic, LVS matched):
@@ -476,7 +473,11 @@ slope refuses both by itself. The passband window refuses a column scaled by 1.2
 is below -6.1 dB, as at tt. An ideal Butterworth reads -0.02 dB at half the cutoff and 24.1 dB at twice it
 and passes. Scaled by 1.2 it reads -7.22 dB and 27.6 dB, inside this filter's spread, so the trim cannot
 tell it from a real part. Whenever the DVCCCTA is re-sized, ``make trim-tables`` reads the new cell's tables
-and prints these ranges again, and the windows are checked against them.
+and prints these ranges again, and the windows are checked against them. The 253 tables were taken before the
+last three changes to the drawn core (the lossless cells' O on VDD, the X stage's PMOS at W 7.25 and the DVCC
+output stage at L 0.75), and ``make trim-tables`` has not been run since. On the drawn core as it is, the
+trim accepted every part of the signoff run of 0764afe (the three corners, the two crossings at 85 C and
+1.62 V and the 80 mismatch samples at ss_cold) and the 40 samples of ``make yield`` at tt and ff_hot.
 
 The trim refuses the table, with the reason, and the part fails when:
 

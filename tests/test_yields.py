@@ -52,3 +52,17 @@ def test_no_samples_fails(tmp_path):
         yields.collect(tmp_path / "tt", "tt")
     assert yields.main(["--runs", str(tmp_path), "--corners", "tt", "--out", str(tmp_path / "out.rst")]) == 1
     assert not (tmp_path / "out.rst").exists()
+
+
+def test_table_fits_its_columns():
+    results = {"ff_hot": {"count": 20, "share": 0.95, "misses": [(16, -38.7, "")], "least": -49.6, "median": -45.8,
+                          "greatest": -38.7}}
+    lines = yields.table(results, "a run").splitlines()
+    borders = [index for index, line in enumerate(lines) if line.startswith("====")]
+    assert len(borders) == 3
+    gaps = [index for index, char in enumerate(lines[borders[0]]) if char == " "]
+    # every cell but the last ends before the gap that follows its border
+    for line in lines[borders[0] + 1:borders[2]]:
+        if line.startswith("===="):
+            continue
+        assert all(line[index] == " " for index in gaps if index < len(line)), line

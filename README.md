@@ -82,8 +82,9 @@ schematic in LVS (67 devices), and takes 10807 um2 against a target of about 600
 
 The THD yield holds with one sample to spare: seed 27 reads -39.3 dB, and the next two -40.1 and -41.2 dB.
 Taken apart on the operating point, the failing samples carry cell offsets of 20 to 50 mV, mostly the DVCC
-mirror load's mismatch, which puts a DC current of up to about 4 uA through a lossy cell's X stage. The THD
-records at tt and ff_hot (`make yield`) are in `doc/linearity.rst`.
+mirror load's mismatch, which puts a DC current of up to about 4 uA through a lossy cell's X stage. At tt and
+ff_hot 19 of 20 samples each lie within -40 dB, the worst at -39.2 and -38.7 dB (`make yield`, recorded in
+`doc/linearity.rst`).
 
 Two rows stay in `signoff/pending`. The tuning step meets its locked 3 % at every corner, but signoff reads
 each of the locked row's out_of_reach entries as the path of a record file, and the locked entries are
