@@ -9,6 +9,7 @@ from pathlib import Path
 from ratlaf import bench
 
 LIMIT_DB = bench.THD_LIMIT_DB
+BORDER = "========  =======  =============  ==========  ===========  =========="
 SAMPLE_FOLDER = re.compile(r"^(?P<corner>[a-z_]+)_sample_(?P<seed>\d+)$")
 
 
@@ -60,15 +61,15 @@ def table(results, run_name):
         "",
         f"THD at 100 mVpp out and 300 kHz over fixed-seed mismatch samples, thd bench on {run_name}.",
         "",
-        "========  =======  =============  ==========  ===========  ==========",
+        BORDER,
         "Corner    Samples  Within -40 dB  Least (dB)  Median (dB)  Worst (dB)",
-        "========  =======  =============  ==========  ===========  ==========",
+        BORDER,
     ]
     for corner, result in results.items():
         spread = [f"{result[key]:.1f}" if key in result else "none" for key in ("least", "median", "greatest")]
         lines.append(f"{corner:<8}  {result['count']:<7}  {result['share']:<13.2f}  {spread[0]:<10}  "
                      f"{spread[1]:<11}  {spread[2]}")
-    lines += ["========  =======  =============  ==========  ===========  ==========", ""]
+    lines += [BORDER, ""]
     for corner, result in results.items():
         for seed, thd, reason in result["misses"]:
             what = f"{thd:.1f} dB" if thd is not None else f"refused by the trim ({reason})"
