@@ -12,7 +12,10 @@ Vid2 id2 0 {vdd-0.65}
 Vid3 id3 0 {vdd-0.65}
 Vid4 id4 0 {vdd-0.65}
 Vbuf ibuf 0 {vdd-0.65}
-Xdac iref d0 d1 d2 d3 d4 d5 ib1 ib2 ib3 ib4 id1 id2 id3 id4 ibuf vdd 0 bias_dac
+* the Q path's outputs and buffer bias at the same level
+Vq qpin 0 {vdd-0.65}
+Xdac iref d0 d1 d2 d3 d4 d5 ib1 ib2 ib3 ib4 id1 id2 id3 id4
++ qpin qpin qpin qpin qpin qpin qpin qpin ibuf qpin vdd 0 bias_dac
 
 .control
 set num_threads=1

@@ -6,8 +6,10 @@ Vin vin_source 0 {vcm}
 Rin vin_source vin 1k
 
 * bias and reference, as in the top
+* the Q path's outputs sink from VDD, its buffer's bias too
 Xbuf vcm ref ibuf vdd 0 vcm_buf
-Xdac iref d0 d1 d2 d3 d4 d5 ib1 ib2 ib3 ib4 id1 id2 id3 id4 ibuf vdd 0 bias_dac
+Xdac iref d0 d1 d2 d3 d4 d5 ib1 ib2 ib3 ib4 id1 id2 id3 id4
++ vdd vdd vdd vdd vdd vdd vdd vdd ibuf vdd vdd 0 bias_dac
 Cw_ref ref 0 50f
 
 * cell under test in I1's place

@@ -1,5 +1,6 @@
-* bias_dac: reference mirror, 6-bit trim DAC and the eight cell bias outputs
-.subckt bias_dac IREF D0 D1 D2 D3 D4 D5 IB1 IB2 IB3 IB4 ID1 ID2 ID3 ID4 IBUF VDD VSS K=26
+* bias_dac: reference mirror, 6-bit trim DAC, sixteen cell bias outputs and two buffer biases
+.subckt bias_dac IREF D0 D1 D2 D3 D4 D5 IBI1 IBI2 IBI3 IBI4 IDI1 IDI2 IDI3 IDI4
++ IBQ1 IBQ2 IBQ3 IBQ4 IDQ1 IDQ2 IDQ3 IDQ4 IBUFI IBUFQ VDD VSS K=26
 
 * reference diode
 * The unit is one 7 um finger: narrower fingers fall in other model bins once fingered.
@@ -7,9 +8,11 @@
 XNCR IREF IREF RN0 VSS sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XN0 RN0 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w={14*(K+32)} l=4 nf={2*(K+32)} ad={4.06*(K+32)} as={4.06*(K+32)} pd={29.16*(K+32)} ps={29.16*(K+32)}
 
-* buffer bias, a 1:1 copy of IREF
-XNCB IBUF IREF RBUF VSS sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNBUF RBUF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w={14*(K+32)} l=4 nf={2*(K+32)} ad={4.06*(K+32)} as={4.06*(K+32)} pd={29.16*(K+32)} ps={29.16*(K+32)}
+* buffer biases, 1:1 copies of IREF, one a path
+XNCBI IBUFI IREF RBUFI VSS sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNBUFI RBUFI IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w={14*(K+32)} l=4 nf={2*(K+32)} ad={4.06*(K+32)} as={4.06*(K+32)} pd={29.16*(K+32)} ps={29.16*(K+32)}
+XNCBQ IBUFQ IREF RBUFQ VSS sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNBUFQ RBUFQ IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w={14*(K+32)} l=4 nf={2*(K+32)} ad={4.06*(K+32)} as={4.06*(K+32)} pd={29.16*(K+32)} ps={29.16*(K+32)}
 
 * DAC cascode
 * Native devices with the gate on IREF hold N0, the buffer copy and the units at
@@ -121,28 +124,44 @@ XNV NCB NCB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 XC0 NREF NCB X0 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XB0 X0 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* outputs
-XCIB1 IB1 NCB XIB1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XBIB1 XIB1 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCIB2 IB2 NCB XIB2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XBIB2 XIB2 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCIB3 IB3 NCB XIB3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XBIB3 XIB3 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCIB4 IB4 NCB XIB4 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XBIB4 XIB4 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCID1 ID1 NCB XID1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XBID1 XID1 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCID2 ID2 NCB XID2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XBID2 XID2 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCID3 ID3 NCB XID3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XBID3 XID3 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCID4 ID4 NCB XID4 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XBID4 XID4 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* outputs, the I path's and then the Q path's
+XCIBI1 IBI1 NCB XIBI1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBIBI1 XIBI1 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCIBI2 IBI2 NCB XIBI2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBIBI2 XIBI2 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCIBI3 IBI3 NCB XIBI3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBIBI3 XIBI3 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCIBI4 IBI4 NCB XIBI4 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBIBI4 XIBI4 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCIDI1 IDI1 NCB XIDI1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBIDI1 XIDI1 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCIDI2 IDI2 NCB XIDI2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBIDI2 XIDI2 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCIDI3 IDI3 NCB XIDI3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBIDI3 XIDI3 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCIDI4 IDI4 NCB XIDI4 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBIDI4 XIDI4 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCIBQ1 IBQ1 NCB XIBQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBIBQ1 XIBQ1 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCIBQ2 IBQ2 NCB XIBQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBIBQ2 XIBQ2 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCIBQ3 IBQ3 NCB XIBQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBIBQ3 XIBQ3 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCIBQ4 IBQ4 NCB XIBQ4 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBIBQ4 XIBQ4 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCIDQ1 IDQ1 NCB XIDQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBIDQ1 XIDQ1 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCIDQ2 IDQ2 NCB XIDQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBIDQ2 XIDQ2 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCIDQ3 IDQ3 NCB XIDQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBIDQ3 XIDQ3 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCIDQ4 IDQ4 NCB XIDQ4 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBIDQ4 XIDQ4 NREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* wire loads
+* wire loads; NREF and NCB run to both ladders
 Cw_IREF IREF VSS 5f
 Cw_SUM SUM VSS 4f
 Cw_SUMLO SUMLO VSS 4f
-Cw_NREF NREF VSS 8f
-Cw_NCB NCB VSS 8f
+Cw_NREF NREF VSS 14f
+Cw_NCB NCB VSS 14f
 .ends bias_dac

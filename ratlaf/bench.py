@@ -14,7 +14,8 @@ import numpy as np
 from ratlaf import measure, model, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
-TOP = ROOT / "cells" / "ratlaf_lpf.sp"
+TOP = ROOT / "cells" / "ratlaf.sp"
+LADDER = ROOT / "cells" / "ratlaf_ladder.sp"
 CORE = ROOT / "cells" / "dvcccta_core.sp"
 PINS = ROOT / "benches" / "pins.sp"
 SIM_TIMEOUT = 900
@@ -38,6 +39,17 @@ class Corner:
             raise SimulationError(f"{missing.args[0]} is not set: run the bench through signoff") from None
         self.name = environ.get("SIGNOFF_CORNER", "corner")
         self.seed = environ.get("SIGNOFF_SEED", "")
+        # a bench may run a sampled row on the I path alone (see testbench)
+        self.one_path = False
+
+    @property
+    def sampled(self):
+        """Whether signoff switched the models' mismatch on for this run."""
+        text = self.header.read_text()
+        switch = re.findall(r"(?m)^\.param MC_MM_SWITCH=(\d)", text)
+        if len(switch) != 1:
+            raise SimulationError(f"{self.header} sets MC_MM_SWITCH {len(switch)} times, expected once")
+        return switch[0] == "1"
 
     def header_at(self, temp):
         """The header with another temperature, for a trim taken at 27 C."""
@@ -55,7 +67,11 @@ CLOAD = 0.2e-12  # the next stage's gate
 
 
 def testbench(corner, header=None, vin="DC {vcm} AC 1", netlist=None):
-    """Pin drive and load of the top, as the chip drives it."""
+    """Pin drive and load of the macro, as the chip drives it; the I path is measured (vin, vout), and the
+    Q path's input sits at VCM through the same 1 kOhm (vinq, voutq).
+
+    With the corner's one_path set the deck holds the I path alone on the shared DAC, for sampled rows whose
+    figure the Q path cannot bear on: the DAC's Q outputs then sink their currents from VDD."""
     header = header or corner.header
     lines = [
         f".include {header}",
@@ -68,8 +84,23 @@ def testbench(corner, header=None, vin="DC {vcm} AC 1", netlist=None):
         f"Rin vin_source vin {RIN:g}",
         "* next stage's gate",
         f"Cload vout 0 {CLOAD:g}",
-        "Xlpf vin vout vcm iref d0 d1 d2 d3 d4 d5 vdd 0 ratlaf_lpf",
     ]
+    if corner.one_path:
+        lines += [
+            "* the I path alone on the shared DAC",
+            "Xdac iref d0 d1 d2 d3 d4 d5 ibi1 ibi2 ibi3 ibi4 idi1 idi2 idi3 idi4",
+            "+ vdd vdd vdd vdd vdd vdd vdd vdd ibufi vdd vdd 0 bias_dac",
+            "Xbufi vcm refi ibufi vdd 0 vcm_buf",
+            "Xi vin vout refi ibi1 ibi2 ibi3 ibi4 idi1 idi2 idi3 idi4 vdd 0 ratlaf_ladder",
+        ]
+    else:
+        lines += [
+            "* quiet Q input and its load",
+            "Vinq vinq_source 0 DC {vcm} AC 0",
+            f"Rinq vinq_source vinq {RIN:g}",
+            f"Cloadq voutq 0 {CLOAD:g}",
+            "Xlpf vin vinq vout voutq vcm iref d0 d1 d2 d3 d4 d5 vdd 0 ratlaf",
+        ]
     return "\n".join(lines)
 
 
@@ -118,19 +149,52 @@ def trim_part(corner, header=None):
     return result.code, ""
 
 
-def refused(reason, flag="peak_ok"):
+def refused(reason, flags=("peak_ok",)):
     """A part that the trim refuses is a failed part in every sampled row."""
     print(f"# failed part: {reason}")
-    print(f"{flag} = 0")
+    for flag in flags:
+        print(f"{flag} = 0")
     return 0
 
 
-# the trimmed part's response that rows cutoff, atten_4mhz and peaking read
-TRIMMED_SWEEP = ("10k", "20meg", 100)
+# the trimmed part's response that rows cutoff, atten_4mhz, peaking and stopband read; the Q path's sweep
+# covers its passband and cutoff on a whole decade of the same points, since ngspice spreads a sweep's
+# points to end exactly at its stop
+TRIMMED_SWEEP = ("10k", "100meg", 100)
+Q_SWEEP = ("100k", "10meg")
+STOPBAND = (12e6, 100e6)
+IQ_BAND = (100e3, 1.5e6)
+IRR_LIMITS_DB = {"irr_ok": 20.0, "irr30_ok": 30.0}
+TRIM_FLAGS = ("peak_ok", *IRR_LIMITS_DB)
 
 
 def trimmed_response(corner, code):
     return ac_gain(corner, "trimmed", [code], *TRIMMED_SWEEP)[code]
+
+
+def path_responses(corner, code):
+    """Complex responses at one code of the I path (VINI to VOUTI, to 100 MHz) and of the Q path (VINQ to
+    VOUTQ, 100 kHz to 10 MHz), each with the other path's input quiet. The I path's response is returned
+    on its own sweep and on the Q path's points."""
+    start, stop, per_decade = TRIMMED_SWEEP
+    control = ["set wr_singlescale", "set wr_vecnames", f"alterparam code={code}", "reset",
+               f"ac dec {per_decade} {start} {stop}", "let h_i = v(vout)/v(vin)", "wrdata paths_i.dat h_i",
+               "alter vin acmag = 0", "alter vinq acmag = 1",
+               f"ac dec {per_decade} {Q_SWEEP[0]} {Q_SWEEP[1]}", "let h_q = v(voutq)/v(vinq)",
+               "wrdata paths_q.dat h_q"]
+    run(corner, "paths", testbench(corner), "\n".join(control))
+    i = read_columns(corner.folder / "paths_i.dat", 3)
+    q = read_columns(corner.folder / "paths_q.dat", 3)
+    first = int(np.argmin(np.abs(i[:, 0] - q[0, 0])))
+    shared = i[first:first + q.shape[0]]
+    if shared.shape[0] != q.shape[0] or not np.allclose(shared[:, 0], q[:, 0], rtol=1e-9):
+        raise SimulationError("paths: the Q sweep's points are not the I sweep's")
+    h_i = i[:, 1] + 1j * i[:, 2]
+    return i[:, 0], h_i, q[:, 0], shared[:, 1] + 1j * shared[:, 2], q[:, 1] + 1j * q[:, 2]
+
+
+def decibels(h):
+    return 20 * np.log10(np.abs(h))
 
 
 def trimmed_code(corner):
@@ -144,18 +208,27 @@ def trimmed_code(corner):
 def bench_trim(corner):
     code, reason = trim_part(corner)
     if code is None:
-        return refused(reason)
-    freq, gain = trimmed_response(corner, code)
+        return refused(reason, TRIM_FLAGS)
+    freq, h_i, q_freq, h_i_at_q, h_q = path_responses(corner, code)
+    gain, q_gain = decibels(h_i), decibels(h_q)
     try:
         fc = measure.cutoff(freq, gain)
     except measure.MeasureError as error:
-        return refused(f"response at code {code}: {error}")
+        return refused(f"response at code {code}: {error}", TRIM_FLAGS)
     peak = measure.peaking(freq, gain)
+    passband = measure.gain_at(freq, gain, 100e3)
+    irr = measure.image_rejection(q_freq, h_i_at_q, h_q, *IQ_BAND)
     print(f"code = {code}")
     print(f"fc_mhz = {fc / 1e6:.4f}")
     print(f"atten_4mhz_db = {measure.attenuation(freq, gain, 4e6):.3f}")
     print(f"peak_db = {peak:.4f}")
     print(f"peak_ok = {1 if peak <= 1.0 else 0}")
+    print(f"stop_db = {measure.rejection(freq, gain, passband, *STOPBAND):.2f}")
+    print(f"q_fc_mhz = {measure.cutoff(q_freq, q_gain) / 1e6:.4f}")
+    print(f"q_gain_db = {measure.gain_at(q_freq, q_gain, 100e3):.3f}")
+    print(f"irr_db = {irr:.2f}")
+    for flag, limit in IRR_LIMITS_DB.items():
+        print(f"{flag} = {1 if irr >= limit else 0}")
     return 0
 
 
@@ -176,9 +249,14 @@ THD_LIMIT_DB = -40.0
 
 
 def bench_thd(corner):
+    # Forty samples of two transients each on the whole macro would not fit CI's time, and the quiet Q
+    # path reaches the I path's THD only through the shared DAC's bias, which one path keeps.
+    corner.one_path = corner.sampled
+    if corner.one_path:
+        print("# mismatch sample: the I path alone on the shared DAC")
     code, reason = trim_part(corner)
     if code is None:
-        return refused(reason, "thd_ok")
+        return refused(reason, ("thd_ok",))
     # three periods to settle and four read, at a 10 ns step: on the extracted core this reads the same THD
     # within 0.01 dB as nine periods at 5 ns, in 40 % of the time
     periods = 4
@@ -248,17 +326,22 @@ def bench_tones(corner):
     # 300 kHz and 8 MHz share a 10 us period, measured after 10 us of settling
     body = two_tones(corner)
     control = [f"alterparam code={code}", "reset", "tran 2n 20u 0 2n", "set wr_singlescale",
-               "set wr_vecnames", "wrdata tones.dat v(vin) v(vout)"]
+               "set wr_vecnames", "wrdata tones.dat v(vin) v(vout) v(voutq)"]
     run(corner, "tones", body, "\n".join(control))
-    data = read_columns(corner.folder / "tones.dat", 3)
-    time, vin_pin, vout = data[:, 0], data[:, 1], data[:, 2]
+    data = read_columns(corner.folder / "tones.dat", 4)
+    time, vin_pin, vout, voutq = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
     window = 10e-6
     pass_in, _ = measure.tone(time, vin_pin, PASS_FREQ, PASS_FREQ * window)
     pass_out, _ = measure.tone(time, vout, PASS_FREQ, PASS_FREQ * window)
     stop_out, _ = measure.tone(time, vout, STOP_FREQ, STOP_FREQ * window)
+    # the same two tones reach the quiet Q output only through the shared supply, DAC and VCM
+    leaks = [measure.tone(time, voutq, freq, freq * window)[0] for freq in (PASS_FREQ, STOP_FREQ)]
     print(f"code = {code}")
     print(f"pass_db = {20 * math.log10(pass_out / pass_in):.3f}")
     print(f"stop_db = {20 * math.log10(pass_out / stop_out):.2f}")
+    print(f"xtalk_300khz_db = {20 * math.log10(pass_out / leaks[0]):.2f}")
+    print(f"xtalk_8mhz_db = {20 * math.log10(pass_out / leaks[1]):.2f}")
+    print(f"xtalk_db = {20 * math.log10(pass_out / measure.worst(leaks, lowest=False)):.2f}")
     return 0
 
 
@@ -297,8 +380,8 @@ def bench_psrr(corner):
     print(f"code = {code}")
     print(f"gain_db = {passband:.3f}")
     print(f"supply_10khz_db = {measure.gain_at(supply_freq, supply, 10e3):.2f}")
-    print(f"psrr_db = {measure.supply_rejection(supply_freq, supply, passband, *PSRR_BAND):.2f}")
-    print(f"psrr_10mhz_db = {measure.supply_rejection(supply_freq, supply, passband, PSRR_HIGH, PSRR_HIGH):.2f}")
+    print(f"psrr_db = {measure.rejection(supply_freq, supply, passband, *PSRR_BAND):.2f}")
+    print(f"psrr_10mhz_db = {measure.rejection(supply_freq, supply, passband, PSRR_HIGH, PSRR_HIGH):.2f}")
     return 0
 
 
@@ -350,7 +433,7 @@ def device_vectors():
     for cell in range(1, 5):
         devices = {**HEADROOM_DEVICES, **TA_DEVICES} if cell in LOSSY_CELLS else HEADROOM_DEVICES
         for device, model in devices.items():
-            base = f"@m.xlpf.xi{cell}.xcore.{device}.msky130_fd_pr__{model}"
+            base = f"@m.xlpf.xi.xi{cell}.xcore.{device}.msky130_fd_pr__{model}"
             names.append(f"I{cell}.{device}")
             vectors += [f"{base}[vds]", f"{base}[vdsat]"]
     return names, vectors
@@ -403,8 +486,8 @@ def bench_headroom(corner):
 CELL_BENCHES = ROOT / "benches" / "cell"
 MODEL_CELL_DECKS = ("rx", "ports", "noise")
 DAC_DEVICE = "@m.xlpf.xdac.xc{pin}.msky130_fd_pr__nfet_01v8_lvt[id]"
-DAC_PINS = ("ib1", "ib2", "ib3", "ib4", "id1", "id2", "id3", "id4")
-DAC_BUFFER = "@m.xlpf.xdac.xncb.msky130_fd_pr__nfet_03v3_nvt[id]"
+DAC_PINS = {f"{kind}_{path}": [f"{kind}{path}{k}" for k in range(1, 5)] for path in "iq" for kind in ("ib", "id")}
+DAC_BUFFER = "@m.xlpf.xdac.xncb{path}.msky130_fd_pr__nfet_03v3_nvt[id]"
 REF_PORT = ROOT / "benches" / "blocks" / "ref_port.sp"
 
 
@@ -512,31 +595,36 @@ def cell_deck(corner, bench, code, ibias, idbias):
 
 
 def dac_currents(corner, code):
-    """The DAC's eight cell currents and the buffer's at one code, from the top's operating point."""
-    vectors = [DAC_DEVICE.format(pin=pin) for pin in DAC_PINS] + [DAC_BUFFER]
+    """The DAC's sixteen cell currents and the two buffers' at one code, from the macro's operating point:
+    ib_i, id_i, ib_q and id_q (four each, cells 1 to 4), ibuf_i and ibuf_q."""
+    vectors = {key: [DAC_DEVICE.format(pin=pin) for pin in pins] for key, pins in DAC_PINS.items()}
+    vectors.update({f"ibuf_{path}": [DAC_BUFFER.format(path=path)] for path in "iq"})
     control = [f"alterparam code={code}", "reset", "op"]
-    control += [f"print {vector}" for vector in vectors]
+    control += [f"print {vector}" for group in vectors.values() for vector in group]
     log = run(corner, "dac_op", testbench(corner), "\n".join(control))
-    currents = []
-    for vector in vectors:
-        match = re.search(rf"(?m)^{re.escape(vector)}\s*=\s*([-+0-9.eE]+)", log)
-        if not match:
-            raise SimulationError(f"dac_op: {vector} missing from the log")
-        currents.append(float(match.group(1)))
-    if not all(value > 0 for value in currents):
-        raise SimulationError(f"dac_op: a DAC output current is not positive: {currents}")
-    return currents[:4], currents[4:8], currents[8]
+    currents = {}
+    for key, group in vectors.items():
+        values = []
+        for vector in group:
+            match = re.search(rf"(?m)^{re.escape(vector)}\s*=\s*([-+0-9.eE]+)", log)
+            if not match:
+                raise SimulationError(f"dac_op: {vector} missing from the log")
+            values.append(float(match.group(1)))
+        if not all(value > 0 for value in values):
+            raise SimulationError(f"dac_op: a DAC output current is not positive: {key} {values}")
+        currents[key] = values if key.startswith(("ib_", "id_")) else values[0]
+    return currents
 
 
 def top_passives(corner):
     """The top's four capacitor branches at the corner (a series R and C at 2 MHz) and its state wire loads."""
-    text = TOP.read_text()
+    text = LADDER.read_text()
     lines = ["* the top's capacitor branches alone, each driven at its top", f".include {corner.header}"]
     for k in range(1, 5):
         resistor = re.search(rf"(?m)^XRC{k} \S+ \S+ \S+ (sky130\S+ .*)$", text)
         capacitor = re.search(rf"(?m)^XC{k} \S+ \S+ (sky130\S+ .*)$", text)
         if not resistor or not capacitor:
-            raise SimulationError(f"{TOP.name}: branch {k} (XRC{k}, XC{k}) not found")
+            raise SimulationError(f"{LADDER.name}: branch {k} (XRC{k}, XC{k}) not found")
         lines += [f"Vb{k} b{k} 0 DC 0 AC 1", f"XRC{k} b{k} m{k} 0 {resistor.group(1)}",
                   f"XC{k} m{k} 0 {capacitor.group(1)}"]
     control = ["ac lin 1 2meg 2meg"]
@@ -554,7 +642,7 @@ def top_passives(corner):
     for node in ("VI1", "V2", "VI3", "VOUT", "REF"):
         match = re.search(rf"(?m)^Cw_\w+ {node} VSS ([0-9.]+)f$", text)
         if not match:
-            raise SimulationError(f"{TOP.name}: no wire load on {node}")
+            raise SimulationError(f"{LADDER.name}: no wire load on {node}")
         wires.append(float(match.group(1)) * 1e-15)
     return branches, wires[:4], wires[4]
 
@@ -604,7 +692,8 @@ def cell_parameters(corner, code, ibias, idbias):
 def model_at(corner, code):
     """The model of the part at one corner and code: the DAC's currents from the top, the cell benches at
     that bias (one cell for all four), the top's passives, REF and the DAC's noise."""
-    ib, idd, ibuf = dac_currents(corner, code)
+    currents = dac_currents(corner, code)
+    ib, idd, ibuf = currents["ib_i"], currents["id_i"], currents["ibuf_i"]
     ibias, idbias = float(np.mean(ib)), float(np.mean(idd))
     spread = 100 * (max(ib + idd) - min(ib + idd)) / ibias
     cell = model.Cell.from_dict(cell_parameters(corner, code, ibias, idbias), "cell")

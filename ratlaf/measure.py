@@ -57,17 +57,45 @@ def peaking(freq, gain_db, reference=100e3):
     return max(0.0, float(np.max(gain_db[freq >= reference]) - base))
 
 
-def supply_rejection(freq, supply_db, passband_db, low, high):
-    """Least rejection in dB over low..high: the passband gain less the supply-to-output gain at its highest."""
-    freq, supply_db = _checked(freq, supply_db, "supply_rejection")
+def rejection(freq, supply_db, passband_db, low, high):
+    """Least rejection in dB over low..high: the passband gain less a path's gain at its highest (the supply's
+    path to the output, or the filter's own stopband)."""
+    freq, supply_db = _checked(freq, supply_db, "rejection")
     if not math.isfinite(passband_db):
-        raise MeasureError("supply_rejection: passband gain is not a number")
+        raise MeasureError("rejection: passband gain is not a number")
     if not 0 < low <= high:
-        raise MeasureError(f"supply_rejection: band {low:g} to {high:g} Hz is empty")
+        raise MeasureError(f"rejection: band {low:g} to {high:g} Hz is empty")
     inside = supply_db[(freq >= low) & (freq <= high)]
     # the band's ends read on the log axis, so a coarse grid still covers them
     edges = [gain_at(freq, supply_db, low), gain_at(freq, supply_db, high)]
     return float(passband_db - max(np.max(inside, initial=-np.inf), *edges))
+
+
+def image_rejection(freq, h_i, h_q, low, high):
+    """Least image rejection in dB over low..high from two paths' complex responses.
+
+    With r = H_Q / H_I = g exp(j phi), IRR = |1 + r|^2 / |1 - r|^2, which is symmetric in the two paths."""
+    freq, h_i = _checked(freq, h_i, "image_rejection")
+    _, h_q = _checked(freq, h_q, "image_rejection")
+    if not 0 < low <= high:
+        raise MeasureError(f"image_rejection: band {low:g} to {high:g} Hz is empty")
+    if not (freq[0] <= low and high <= freq[-1]):
+        raise MeasureError(f"image_rejection: {low:g} to {high:g} Hz is outside {freq[0]:g} to {freq[-1]:g} Hz")
+    inside = (freq >= low) & (freq <= high)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"image_rejection: fewer than two points in {low:g} to {high:g} Hz")
+    if np.any(h_i == 0):
+        raise MeasureError("image_rejection: the I path's response is zero")
+    ratio = h_q / h_i
+    # the band's ends read on the log axis, so a grid that misses them still covers them
+    log_freq = np.log(freq)
+    edges = [np.interp(math.log(edge), log_freq, ratio.real) + 1j * np.interp(math.log(edge), log_freq, ratio.imag)
+             for edge in (low, high)]
+    ratio = np.concatenate([ratio[inside], edges])
+    mismatch = np.abs(1 - ratio)
+    if np.any(mismatch == 0):
+        return math.inf
+    return float(np.min(20 * np.log10(np.abs(1 + ratio) / mismatch)))
 
 
 def tone(time, signal, frequency, periods):

@@ -183,7 +183,8 @@ def yield_task(run, part, folder):
     code, top = params["code"], model.Top.from_dict(params["top"])
     nominal = params["cell"]
     top_corner = corner_of(run, YIELD_CORNER, folder / "dac", seed=DAC_SEED + part)
-    ib, idd, _ = bench.dac_currents(top_corner, code)
+    currents = bench.dac_currents(top_corner, code)
+    ib, idd = currents["ib_i"], currents["id_i"]
     cells = []
     for k in range(4):
         corner = corner_of(run, YIELD_CORNER, folder / f"cell{k + 1}", seed=CELL_SEED + 4 * part + k + 1)

@@ -222,48 +222,98 @@ def supply_path(freq, low_db=-40.0, corner=300e3):
 PSRR_FREQ = np.logspace(4, math.log10(2e7), 301)
 
 
-def test_supply_rejection_known_answer():
+def test_rejection_known_answer():
     supply = supply_path(PSRR_FREQ)
     # the worst point in 10 kHz to 2 MHz is 2 MHz: -40 + 10 log10(1 + (2/0.3)^2) = -23.43 dB
     expected = -6.0 - (-40.0 + 10 * math.log10(1 + (2e6 / 300e3) ** 2))
-    assert measure.supply_rejection(PSRR_FREQ, supply, -6.0, 10e3, 2e6) == pytest.approx(expected, abs=0.02)
+    assert measure.rejection(PSRR_FREQ, supply, -6.0, 10e3, 2e6) == pytest.approx(expected, abs=0.02)
     assert expected == pytest.approx(17.43, abs=0.01)
     # one frequency alone reads the curve there
     at_10mhz = -6.0 - (-40.0 + 10 * math.log10(1 + (10e6 / 300e3) ** 2))
-    assert measure.supply_rejection(PSRR_FREQ, supply, -6.0, 10e6, 10e6) == pytest.approx(at_10mhz, abs=0.02)
+    assert measure.rejection(PSRR_FREQ, supply, -6.0, 10e6, 10e6) == pytest.approx(at_10mhz, abs=0.02)
 
 
-def test_supply_rejection_sign_and_factor_two():
+def test_rejection_sign_and_factor_two():
     flat = np.full(PSRR_FREQ.size, -40.0)
-    assert measure.supply_rejection(PSRR_FREQ, flat, -6.0, 10e3, 2e6) == pytest.approx(34.0)
+    assert measure.rejection(PSRR_FREQ, flat, -6.0, 10e3, 2e6) == pytest.approx(34.0)
     # twice the supply path (6 dB more) is 6 dB less rejection, not more
-    assert measure.supply_rejection(PSRR_FREQ, flat + 20 * math.log10(2), -6.0, 10e3, 2e6) == pytest.approx(
+    assert measure.rejection(PSRR_FREQ, flat + 20 * math.log10(2), -6.0, 10e3, 2e6) == pytest.approx(
         34.0 - 6.02, abs=0.01)
 
 
-def test_supply_rejection_picks_the_worst_point_either_way():
+def test_rejection_picks_the_worst_point_either_way():
     rising = supply_path(PSRR_FREQ)
     falling = rising[::-1] - rising[-1] + rising[0]
     band = (PSRR_FREQ >= 10e3) & (PSRR_FREQ <= 2e6)
     for supply in (rising, falling):
-        assert measure.supply_rejection(PSRR_FREQ, supply, -6.0, 10e3, 2e6) == pytest.approx(
+        assert measure.rejection(PSRR_FREQ, supply, -6.0, 10e3, 2e6) == pytest.approx(
             -6.0 - np.max(supply[band]), abs=0.05)
     # a peak inside the band counts, and one outside it does not
     peaked = np.full(PSRR_FREQ.size, -40.0)
     peaked[np.argmin(np.abs(PSRR_FREQ - 500e3))] = -20.0
     peaked[np.argmin(np.abs(PSRR_FREQ - 8e6))] = -10.0
-    assert measure.supply_rejection(PSRR_FREQ, peaked, -6.0, 10e3, 2e6) == pytest.approx(14.0)
+    assert measure.rejection(PSRR_FREQ, peaked, -6.0, 10e3, 2e6) == pytest.approx(14.0)
 
 
-def test_supply_rejection_garbled_inputs_fail():
+def test_rejection_garbled_inputs_fail():
     supply = supply_path(PSRR_FREQ)
     with pytest.raises(MeasureError, match="NaN"):
-        measure.supply_rejection(PSRR_FREQ, np.where(PSRR_FREQ > 1e6, np.nan, supply), -6.0, 10e3, 2e6)
+        measure.rejection(PSRR_FREQ, np.where(PSRR_FREQ > 1e6, np.nan, supply), -6.0, 10e3, 2e6)
     with pytest.raises(MeasureError, match="outside"):
-        measure.supply_rejection(PSRR_FREQ[PSRR_FREQ > 20e3], supply[PSRR_FREQ > 20e3], -6.0, 10e3, 2e6)
+        measure.rejection(PSRR_FREQ[PSRR_FREQ > 20e3], supply[PSRR_FREQ > 20e3], -6.0, 10e3, 2e6)
     with pytest.raises(MeasureError, match="values"):
-        measure.supply_rejection(PSRR_FREQ, supply[:-1], -6.0, 10e3, 2e6)
+        measure.rejection(PSRR_FREQ, supply[:-1], -6.0, 10e3, 2e6)
     with pytest.raises(MeasureError, match="passband"):
-        measure.supply_rejection(PSRR_FREQ, supply, float("nan"), 10e3, 2e6)
+        measure.rejection(PSRR_FREQ, supply, float("nan"), 10e3, 2e6)
     with pytest.raises(MeasureError, match="empty"):
-        measure.supply_rejection(PSRR_FREQ, supply, -6.0, 2e6, 10e3)
+        measure.rejection(PSRR_FREQ, supply, -6.0, 2e6, 10e3)
+
+
+# 1.5 MHz falls between two points of this grid, as it does on the trim bench's sweep
+IQ_FREQ = np.logspace(5, 7, 201)
+
+
+def iq_pair(gain=1.0, phase_deg=0.0):
+    h_i = 0.5 / (1 + 1j * IQ_FREQ / 2e6)
+    return h_i, h_i * gain * np.exp(1j * math.radians(phase_deg))
+
+
+def test_image_rejection_known_answers():
+    # gain 1.1 alone: 4.41 / 0.01, 26.44 dB; phase 2 degrees alone: cot^2(1 degree), 35.16 dB
+    assert measure.image_rejection(IQ_FREQ, *iq_pair(gain=1.1), 100e3, 1.5e6) == pytest.approx(26.444, abs=0.01)
+    assert measure.image_rejection(IQ_FREQ, *iq_pair(phase_deg=2.0), 100e3, 1.5e6) == pytest.approx(35.16, abs=0.01)
+    # twice the gain error costs about 6 dB, a factor of 2 in the image
+    assert measure.image_rejection(IQ_FREQ, *iq_pair(gain=1.02), 100e3, 1.5e6) == pytest.approx(40.09, abs=0.02)
+    assert measure.image_rejection(IQ_FREQ, *iq_pair(gain=1.04), 100e3, 1.5e6) == pytest.approx(34.15, abs=0.02)
+
+
+def test_image_rejection_is_symmetric_and_picks_the_worst_point_either_way():
+    h_i, h_q = iq_pair(gain=1.1)
+    assert measure.image_rejection(IQ_FREQ, h_q, h_i, 100e3, 1.5e6) == pytest.approx(26.44, abs=0.02)
+    # a phase error growing with frequency is worst at the band's top, one falling with it at the bottom
+    growing = np.exp(1j * np.radians(4.0 * IQ_FREQ / 1.5e6))
+    base = 0.5 / (1 + 1j * IQ_FREQ / 2e6)
+    worst_top = 20 * math.log10(1 / math.tan(math.radians(2.0)))
+    assert measure.image_rejection(IQ_FREQ, base, base * growing, 100e3, 1.5e6) == pytest.approx(worst_top, abs=0.05)
+    falling = np.exp(1j * np.radians(4.0 * 100e3 / IQ_FREQ))
+    assert measure.image_rejection(IQ_FREQ, base * falling, base, 100e3, 1.5e6) == pytest.approx(worst_top, abs=0.05)
+    # an error outside the band does not count
+    spike = base.copy()
+    spike[IQ_FREQ > 3e6] *= 2
+    assert measure.image_rejection(IQ_FREQ, base, spike, 100e3, 1.5e6) == math.inf
+
+
+def test_image_rejection_garbled_inputs_fail():
+    h_i, h_q = iq_pair(gain=1.1)
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.image_rejection(IQ_FREQ, h_i, np.where(IQ_FREQ > 1e6, np.nan, h_q), 100e3, 1.5e6)
+    with pytest.raises(MeasureError, match="values"):
+        measure.image_rejection(IQ_FREQ, h_i, h_q[:-1], 100e3, 1.5e6)
+    with pytest.raises(MeasureError, match="empty"):
+        measure.image_rejection(IQ_FREQ, h_i, h_q, 1.5e6, 100e3)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.image_rejection(IQ_FREQ, h_i, h_q, 20e6, 30e6)
+    with pytest.raises(MeasureError, match="fewer than two"):
+        measure.image_rejection(IQ_FREQ, h_i, h_q, 1.001e6, 1.002e6)
+    with pytest.raises(MeasureError, match="zero"):
+        measure.image_rejection(IQ_FREQ, np.zeros_like(h_i), h_q, 100e3, 1.5e6)

@@ -37,7 +37,9 @@ Vid3 id3 0 0.6
 Vid4 id4 0 0.6
 Vbuf ibuf 0 {vdd-0.8}
 
-Xdut iref d0 d1 d2 d3 d4 d5 ib1 ib2 ib3 ib4 id1 id2 id3 id4 ibuf vdd 0 bias_dac K={kdac}
+Vq qpin 0 0.6
+Xdut iref d0 d1 d2 d3 d4 d5 ib1 ib2 ib3 ib4 id1 id2 id3 id4
++ qpin qpin qpin qpin qpin qpin qpin qpin ibuf vdd vdd 0 bias_dac K={kdac}
 
 .control
 set num_threads=1

@@ -4,7 +4,9 @@ Ratlaf bias DAC: noise of its cell currents, as a share of the current, for the 
 .param code=32
 
 * the DAC, its outputs held near the cells' diode-connected PMOS inputs by ammeters
-Xdac iref d0 d1 d2 d3 d4 d5 ib1 ib2 ib3 ib4 id1 id2 id3 id4 ibuf vdd 0 bias_dac
+* the Q path's outputs and buffer bias sit on the same pin without ammeters
+Xdac iref d0 d1 d2 d3 d4 d5 ib1 ib2 ib3 ib4 id1 id2 id3 id4
++ ib_pin ib_pin ib_pin ib_pin ib_pin ib_pin ib_pin ib_pin ibuf ib_pin vdd 0 bias_dac
 Vib1 ib_pin ib1 0
 Vib2 ib_pin ib2 0
 Vib3 ib_pin ib3 0

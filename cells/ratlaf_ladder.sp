@@ -1,11 +1,7 @@
-* Ratlaf I-path channel-select low-pass, leapfrog of four DVCCCTA integrators
+* Ratlaf ladder: one path's leapfrog of four DVCCCTA integrators
 .include dvcccta.sp
 
-.subckt ratlaf_lpf VIN VOUT VCM IREF D0 D1 D2 D3 D4 D5 VDD VSS
-
-* reference and bias
-Xbuf VCM REF IBUF VDD VSS vcm_buf
-Xdac IREF D0 D1 D2 D3 D4 D5 IB1 IB2 IB3 IB4 ID1 ID2 ID3 ID4 IBUF VDD VSS bias_dac
+.subckt ratlaf_ladder VIN VOUT REF IB1 IB2 IB3 IB4 ID1 ID2 ID3 ID4 VDD VSS
 
 * I1, lossy: vI1 = (VIN - V2) / (1 + s L1/Rx)
 Xi1 VIN V2 REF VI1 VI1 REF IB1 ID1 VDD VSS dvcccta
@@ -50,5 +46,4 @@ Cw_id1 ID1 VSS 10f
 Cw_id2 ID2 VSS 10f
 Cw_id3 ID3 VSS 10f
 Cw_id4 ID4 VSS 10f
-Cw_ibuf IBUF VSS 10f
-.ends ratlaf_lpf
+.ends ratlaf_ladder
