@@ -106,12 +106,59 @@ def lin_ta(where):
     print(f"hd3_db = {20 * np.log10(amplitudes[2] / amplitudes[0]):.2f}")
 
 
+Z_FREQUENCIES = (12e6, 30e6, 100e6)
+# REF counts as started once it stays within this of its operating point
+STARTUP_BAND = 5e-3
+
+
+def impedance_at(freq, impedance, target):
+    """|Z| at one frequency, interpolated on log axes."""
+    freq, impedance = measure._checked(freq, impedance, "impedance_at")
+    if not freq[0] <= target <= freq[-1]:
+        raise PostError(f"impedance_at: {target:g} Hz is outside {freq[0]:g} to {freq[-1]:g} Hz")
+    magnitude = np.abs(impedance)
+    if np.any(magnitude <= 0):
+        raise PostError("impedance_at: zero impedance")
+    return float(np.exp(np.interp(np.log(target), np.log(freq), np.log(magnitude))))
+
+
+def startup_time(time, supply, ref, final, band=STARTUP_BAND):
+    """Time from the supply's crossing of 90 % of its final value until REF stays within band of final."""
+    time, supply, ref = (np.asarray(x, dtype=float) for x in (time, supply, ref))
+    if time.ndim != 1 or not time.size == supply.size == ref.size or time.size < 4:
+        raise PostError("startup_time: time, supply and REF must be equal vectors of at least 4 points")
+    if not (np.all(np.isfinite(supply)) and np.all(np.isfinite(ref)) and np.all(np.diff(time) > 0)):
+        raise PostError("startup_time: NaN in the waveforms, or time not rising")
+    above = np.nonzero(supply >= 0.9 * supply[-1])[0]
+    if supply[-1] <= 0 or above.size == 0:
+        raise PostError("startup_time: the supply never rises")
+    outside = np.nonzero(np.abs(ref - final) > band)[0]
+    if outside.size and outside[-1] == time.size - 1:
+        raise PostError(f"startup_time: REF ends at {ref[-1]:.4f} V, not within {1000 * band:g} mV of "
+                        f"{final:.4f} V: it did not start")
+    settled = time[outside[-1] + 1] if outside.size else time[0]
+    # REF must then hold for a quarter of the run at least, or it may only be passing through
+    if time[-1] - settled < 0.25 * (time[-1] - time[0]):
+        raise PostError("startup_time: REF settles too near the end of the run to tell")
+    return max(0.0, float(settled - time[above[0]]))
+
+
 def vcmbuf(where):
     data = load(where / "vcmbuf_loop.dat", 5)
     ref = data[:, 1] + 1j * data[:, 2]
     gate = data[:, 3] + 1j * data[:, 4]
     # the injected current sets a series voltage at the inverting gate: T = -v(REF) / v(INN)
     print(f"pm_deg = {measure.phase_margin(data[:, 0], -ref / gate):.2f}")
+
+    data = load(where / "vcmbuf_z.dat", 3)
+    impedance = data[:, 1] + 1j * data[:, 2]
+    for frequency in Z_FREQUENCIES:
+        print(f"z_{frequency / 1e6:.0f}mhz_ohm = {impedance_at(data[:, 0], impedance, frequency):.2f}")
+
+    operating = load(where / "vcmbuf_op.dat", 2, rows=1)
+    data = load(where / "vcmbuf_start.dat", 3)
+    start = startup_time(data[:, 0], data[:, 1], data[:, 2], operating[0, 1])
+    print(f"startup_us = {start * 1e6:.3f}")
 
 
 def phasors(time, signal, fundamental, periods, count=3):
