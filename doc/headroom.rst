@@ -38,6 +38,17 @@ less a cascode VGS, which sets the floor of VCM. The bottom mirror's copy has a 
 stack fed from the IB diode, so its drain sits at the diode's VGS. The TA pair's cascodes sit on vtop, and
 the TA mirror's drains sit a pfet_01v8 cascode's VSG above vcp, a long pfet_01v8 diode's VSG under VDD.
 
+The reference buffer
+--------------------
+
+The buffer's output stage is a PMOS follower with its source and well on REF, a current source from VDD
+and an NMOS shunt whose gate is the follower's drain. The follower's drain therefore sits at the shunt's VGS
+(0.65 V at ss_cold), which leaves the follower about 0.36 V of VSD, and its gate sits a VSG under REF, at
+0.26 V at ss_cold and 0.60 V at ff_hot. The second stage's NMOS sink under that gate is the tightest stack
+of the buffer at ss_cold. Its windows are read at ss_cold and at ff_hot (1.98 V) with REF at VCM, and they
+stay out of the centre of VCM because none of them is within 150 mV. The buffer's operating point agrees
+with the tables: at ss_cold XMN4 keeps 139 mV, XMPF 240 mV and XMPS 435 mV in the ``vcmbuf`` bench's load.
+
 .. include:: headroom_windows.rst
 
 Simulated margins
