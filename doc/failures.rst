@@ -559,3 +559,36 @@ The next steps are a reference buffer whose output stage is compensated into a n
 supply nor output (as planned for its low impedance), an input branch source whose current does not
 follow its drain at 0.23 V of VSD, and more first stage gain in the DVCC without the loop margin that the
 L 1 attempt lost.
+
+The reference buffer's output stage
+-----------------------------------
+
+These come from scratch decks of the ``vcmbuf`` bench's load on the buffer's schematic at the three
+corners, which were not kept. The final cell's figures are in the ``vcmbuf`` bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The first flipped follower read 91 Ohm flat from 2 to 12 MHz with its gate held by an ideal
+       capacitor, and 94 Ohm at 12 MHz in the loop.
+     - The fast loop's gain is the shunt's gm times the follower's gm ro. At L 0.5 the follower's gm ro is
+       about 23, and its sink at L 1 halved the drain resistance again.
+     - Follower at L 1 and its sink at L 2, which leaves about 32 Ohm with the gate held.
+   * - REF oscillated at 63 to 96 MHz with 130 to 280 mVpp, at every corner and with either outer loop speed,
+       while the outer loop's break at the inverting gate read 62 to 105 degrees. The start-up transient
+       showed it first, as a REF that never settled.
+     - With only the second stage on the follower's gate, REF drags that gate along through the follower's
+       Cgs (about 150 fF), and the fast loop around the follower and the shunt loses its phase. The outer
+       loop's break does not see this loop.
+     - 2 pF MIM from the gate to VSS, and the outer loop slowed to about 3.6 MHz (2 pF Miller capacitor, Rz
+       above the second stage's 1/gm) to keep its margin with the gate's new pole.
+   * - REF's impedance is 45 to 63 Ohm at 12 MHz against 30 Ohm.
+     - With the gate held, the fast loop alone reads 32 to 34 Ohm at 2 MHz and 39 to 48 Ohm at 12 MHz, and the
+       slow loop no longer helps there. A fast outer loop (26 MHz crossing) read 16 to 21 Ohm, but only with
+       the gate left free, which oscillates.
+     - Open. More shunt gm or follower gm ro is needed within the current, or a gate driver that holds the
+       follower's gate at high frequency without a large capacitor.
