@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ratlaf import bench
+from ratlaf import bench, measure
 
 EXTRACTED = """* netlist
 .subckt dvcccta_core A B
@@ -41,6 +41,7 @@ def test_with_schematic_missing_cell_fails():
 class FakeCorner:
     header = "HEADER"
     netlist = "NETLIST"
+    one_path = False
 
 
 def test_two_tones_puts_the_8mhz_source_in_series_with_the_1k():
@@ -93,3 +94,57 @@ def test_offset_fails_without_its_figure(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "run", lambda *args: "no figure here\n")
     with pytest.raises(bench.SimulationError, match="vos_mv"):
         bench.bench_offset(BenchCorner(tmp_path))
+
+
+def test_macro_testbench_keeps_the_q_input_quiet_and_loaded():
+    text = bench.testbench(FakeCorner())
+    assert "Vinq vinq_source 0 DC {vcm} AC 0" in text and "Rinq vinq_source vinq 1000" in text
+    assert "Cloadq voutq 0 2e-13" in text
+    assert "Xlpf vin vinq vout voutq vcm iref d0 d1 d2 d3 d4 d5 vdd 0 ratlaf" in text
+
+
+def test_one_path_testbench_holds_the_i_ladder_on_the_shared_dac():
+    corner = FakeCorner()
+    corner.one_path = True
+    text = bench.testbench(corner)
+    assert " ratlaf\n" not in text + "\n" and "vinq" not in text
+    dac = [line for line in text.splitlines() if line.startswith(("Xdac", "+"))]
+    # sixteen outputs and two buffer biases: the I path's eight and its buffer's, the rest on VDD
+    pins = " ".join(dac).replace("+", "").split()[8:-3]
+    assert pins[:8] == ["ibi1", "ibi2", "ibi3", "ibi4", "idi1", "idi2", "idi3", "idi4"]
+    assert pins[8:16] == ["vdd"] * 8 and pins[16:] == ["ibufi", "vdd"]
+
+
+def write_paths(folder, freq_i, h_i, freq_q, h_q):
+    for name, freq, h in (("paths_i.dat", freq_i, h_i), ("paths_q.dat", freq_q, h_q)):
+        np.savetxt(folder / name, np.column_stack([freq, h.real, h.imag]), header="frequency h h", comments="")
+
+
+def fake_paths(monkeypatch, tmp_path, q_gain=1.0, q_start=1e5):
+    freq_i = np.logspace(4, 8, 401)
+    freq_q = np.logspace(np.log10(q_start), 7, 201)
+    ladder = lambda f: 0.5 / (1 + 1j * f / 2e6) ** 4
+    monkeypatch.setattr(bench, "run", lambda *args: write_paths(tmp_path, freq_i, ladder(freq_i), freq_q,
+                                                                 q_gain * ladder(freq_q)))
+
+
+def test_path_responses_put_the_i_path_on_the_q_points(monkeypatch, tmp_path):
+    fake_paths(monkeypatch, tmp_path, q_gain=1.1)
+    freq, h_i, q_freq, h_i_at_q, h_q = bench.path_responses(BenchCorner(tmp_path), 30)
+    assert freq.size == 401 and q_freq.size == 201
+    assert np.allclose(h_q / h_i_at_q, 1.1)
+    assert measure.image_rejection(q_freq, h_i_at_q, h_q, *bench.IQ_BAND) == pytest.approx(26.44, abs=0.01)
+
+
+def test_path_responses_refuse_a_q_sweep_off_the_i_points(monkeypatch, tmp_path):
+    fake_paths(monkeypatch, tmp_path, q_start=1.07e5)
+    with pytest.raises(bench.SimulationError, match="Q sweep"):
+        bench.path_responses(BenchCorner(tmp_path), 30)
+
+
+def test_a_refused_part_fails_every_sampled_flag_of_the_trim(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(bench, "trim_part", lambda corner: (None, "gain out of its window"))
+    assert bench.bench_trim(BenchCorner(tmp_path)) == 0
+    out = capsys.readouterr().out
+    for flag in ("peak_ok", "irr_ok", "irr30_ok"):
+        assert f"{flag} = 0" in out
