@@ -226,7 +226,10 @@ def bench_trim(corner):
     print(f"stop_db = {measure.rejection(freq, gain, passband, *STOPBAND):.2f}")
     print(f"q_fc_mhz = {measure.cutoff(q_freq, q_gain) / 1e6:.4f}")
     print(f"q_gain_db = {measure.gain_at(q_freq, q_gain, 100e3):.3f}")
-    print(f"irr_db = {irr:.2f}")
+    if math.isinf(irr):
+        print("# the two paths' responses are equal: no image")
+    else:
+        print(f"irr_db = {irr:.2f}")
     for flag, limit in IRR_LIMITS_DB.items():
         print(f"{flag} = {1 if irr >= limit else 0}")
     return 0
