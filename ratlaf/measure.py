@@ -70,6 +70,38 @@ def supply_rejection(freq, supply_db, passband_db, low, high):
     return float(passband_db - max(np.max(inside, initial=-np.inf), *edges))
 
 
+def image_rejection(freq, h_i, h_q, low, high):
+    """Least image rejection in dB over low..high from the two paths' complex responses.
+
+    With r = H_Q / H_I = g exp(j phi) the image lies |1 - r|^2 / |1 + r|^2 under the wanted tone."""
+    freq, h_i = _checked(freq, h_i, "image_rejection")
+    _, h_q = _checked(freq, h_q, "image_rejection")
+    if not 0 < low <= high:
+        raise MeasureError(f"image_rejection: band {low:g} to {high:g} Hz is empty")
+    if low < freq[0] or high > freq[-1]:
+        raise MeasureError(f"image_rejection: band {low:g} to {high:g} Hz is outside "
+                           f"{freq[0]:g} to {freq[-1]:g} Hz")
+    if np.any(h_i == 0) or np.any(h_q == 0):
+        raise MeasureError("image_rejection: a path's response is zero")
+    ratio = h_q / h_i
+
+    # the band's ends read on the log axis, so a coarse grid still covers them; gain and phase are
+    # interpolated in log |r| and arg r, which keeps the figure the same with the paths swapped
+    axis = np.log(freq)
+    log_gain, phase = np.log(np.abs(ratio)), np.unwrap(np.angle(ratio))
+    edges = [np.exp(np.interp(math.log(f), axis, log_gain) + 1j * np.interp(math.log(f), axis, phase))
+             for f in (low, high)]
+    ratio = np.concatenate([ratio[(freq >= low) & (freq <= high)], edges])
+
+    wanted = np.abs(1 + ratio) ** 2
+    image = np.abs(1 - ratio) ** 2
+    if np.any(wanted == 0):
+        raise MeasureError("image_rejection: the paths are in antiphase, no wanted sideband")
+    # paths that match exactly leave no image, and the figure is then infinite rather than an error
+    with np.errstate(divide="ignore"):
+        return float(np.min(10 * np.log10(wanted) - 10 * np.log10(image)))
+
+
 def tone(time, signal, frequency, periods):
     """Peak amplitude and phase of one tone over the last whole `periods` of a waveform."""
     time = np.asarray(time, dtype=float)

@@ -267,3 +267,77 @@ def test_supply_rejection_garbled_inputs_fail():
         measure.supply_rejection(PSRR_FREQ, supply, float("nan"), 10e3, 2e6)
     with pytest.raises(MeasureError, match="empty"):
         measure.supply_rejection(PSRR_FREQ, supply, -6.0, 2e6, 10e3)
+
+
+# image rejection: two paths' complex responses on a grid with points on the band's ends
+IQ_FREQ = np.union1d(np.logspace(4, 7, 181), [1.5e6])
+
+
+def lowpass(freq, fc=2e6):
+    s = 1j * freq / fc
+    return 0.5 / ((s ** 2 + 0.765 * s + 1) * (s ** 2 + 1.848 * s + 1))
+
+
+def test_image_rejection_known_answers():
+    h_i = lowpass(IQ_FREQ)
+    # g = 1.1, phi = 0: (2.1 / 0.1)^2 = 441
+    assert measure.image_rejection(IQ_FREQ, h_i, 1.1 * h_i, 100e3, 1.5e6) == pytest.approx(26.444, abs=1e-3)
+    # g = 1, phi = 2 deg: cot^2(1 deg)
+    rotated = h_i * np.exp(1j * math.radians(2))
+    expected = 20 * math.log10(1 / math.tan(math.radians(1)))
+    assert expected == pytest.approx(35.16, abs=0.01)
+    assert measure.image_rejection(IQ_FREQ, h_i, rotated, 100e3, 1.5e6) == pytest.approx(expected, abs=1e-6)
+
+
+def test_image_rejection_factor_of_two_and_sign():
+    h_i = lowpass(IQ_FREQ)
+    # g = 2: (3 / 1)^2, 9.54 dB, as a power ratio and not an amplitude one
+    assert measure.image_rejection(IQ_FREQ, h_i, 2 * h_i, 100e3, 1.5e6) == pytest.approx(9.542, abs=1e-3)
+    # a Q path of the opposite sign puts the wanted tone on the image
+    assert measure.image_rejection(IQ_FREQ, h_i, -1.1 * h_i, 100e3, 1.5e6) == pytest.approx(-26.444, abs=1e-3)
+    # matched paths leave no image
+    assert measure.image_rejection(IQ_FREQ, h_i, h_i, 100e3, 1.5e6) > 200
+
+
+def test_image_rejection_is_the_same_with_the_paths_swapped():
+    h_i = lowpass(IQ_FREQ)
+    h_q = lowpass(IQ_FREQ, 2.04e6) * 1.02
+    forward = measure.image_rejection(IQ_FREQ, h_i, h_q, 100e3, 1.5e6)
+    assert measure.image_rejection(IQ_FREQ, h_q, h_i, 100e3, 1.5e6) == pytest.approx(forward, abs=1e-9)
+    assert 15 < forward < 40
+
+
+def test_image_rejection_picks_the_least_either_way():
+    h_i = lowpass(IQ_FREQ)
+    # phase error rising with frequency: 0.5 deg at 100 kHz to 5 deg at 1.5 MHz and on
+    rising = np.interp(np.log(IQ_FREQ), np.log([100e3, 1.5e6]), [0.5, 5.0])
+    falling = np.interp(np.log(IQ_FREQ), np.log([100e3, 1.5e6]), [5.0, 0.5])
+    for degrees, worst in ((rising, 5.0), (falling, 5.0)):
+        h_q = h_i * np.exp(1j * np.radians(degrees))
+        expected = 20 * math.log10(1 / math.tan(math.radians(worst / 2)))
+        assert measure.image_rejection(IQ_FREQ, h_i, h_q, 100e3, 1.5e6) == pytest.approx(expected, abs=1e-6)
+        assert measure.image_rejection(IQ_FREQ, h_q, h_i, 100e3, 1.5e6) == pytest.approx(expected, abs=1e-6)
+    # a bad point inside the band counts, and one outside it does not
+    h_q = h_i.copy()
+    h_q[np.argmin(np.abs(IQ_FREQ - 500e3))] *= 1.1
+    h_q[np.argmin(np.abs(IQ_FREQ - 5e6))] *= 2
+    assert measure.image_rejection(IQ_FREQ, h_i, h_q, 100e3, 1.5e6) == pytest.approx(26.444, abs=1e-3)
+
+
+def test_image_rejection_garbled_inputs_fail():
+    h_i = lowpass(IQ_FREQ)
+    h_q = 1.1 * h_i
+    with pytest.raises(MeasureError, match="empty"):
+        measure.image_rejection(IQ_FREQ, h_i, h_q, 1.5e6, 100e3)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.image_rejection(IQ_FREQ[IQ_FREQ > 200e3], h_i[IQ_FREQ > 200e3], h_q[IQ_FREQ > 200e3], 100e3, 1.5e6)
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.image_rejection(IQ_FREQ, np.where(IQ_FREQ > 1e6, np.nan, h_i), h_q, 100e3, 1.5e6)
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.image_rejection(IQ_FREQ, h_i, np.where(IQ_FREQ > 1e6, np.nan, h_q), 100e3, 1.5e6)
+    with pytest.raises(MeasureError, match="values"):
+        measure.image_rejection(IQ_FREQ, h_i, h_q[:-1], 100e3, 1.5e6)
+    with pytest.raises(MeasureError, match="values"):
+        measure.image_rejection(IQ_FREQ, h_i[:-1], h_q, 100e3, 1.5e6)
+    with pytest.raises(MeasureError, match="zero"):
+        measure.image_rejection(IQ_FREQ, h_i, np.zeros(IQ_FREQ.size, dtype=complex), 100e3, 1.5e6)
