@@ -1,5 +1,6 @@
 """Long records from the model, too long for CI: THD against output level, the cutoff against temperature
-after one trim at 27 C, and the peaking yield at ss_cold from mismatch samples of the cell benches.
+after one trim at 27 C, and the peaking yield and the I/Q image rejection at ss_cold from mismatch samples of
+the cell benches.
 
 Each record reads one signoff run of the filter (its model bench's folder at each corner: header, netlist
 with the extracted core, trimmed code and parameters) and writes CSV files for the datasheet. Every task
@@ -28,6 +29,13 @@ YIELD_CORNER = "ss_cold"
 YIELD_PARTS = 40
 DAC_SEED = 5000     # part p draws its DAC and top at seed DAC_SEED + p
 CELL_SEED = 10000   # and its cell k (1..4) at seed CELL_SEED + 4 p + k
+IQ_DAC_SEED = 6000  # an I/Q part p draws its DAC and top at IQ_DAC_SEED + p
+IQ_CELL_SEED = 20000  # and its cell k (1..4 on I, 5..8 on Q) at IQ_CELL_SEED + 8 p + k
+IQ_BAND = (100e3, 1.5e6)
+IQ_POINTS = 60
+IRR_LIMIT_DB = 20.0
+IRR_STRETCH_DB = 30.0
+PATHS = ("i", "q")
 
 
 class RecordError(RuntimeError):
@@ -197,7 +205,69 @@ def yield_task(run, part, folder):
             "lag_max_deg": max(c.lag_deg for c in cells)}
 
 
-def write(path, rows):
+# ---- I/Q image rejection at ss_cold from mismatch samples ----
+
+def path_currents(dac):
+    """The DAC's cell currents of each path, (IB1..4, ID1..4), from its operating point at one code."""
+    if not isinstance(dac, dict):
+        raise RecordError(f"the DAC's operating point is a {type(dac).__name__}, not the macro's currents "
+                          "by path (ib_i, id_i, ib_q, id_q, ibuf_i, ibuf_q)")
+    paths = {}
+    for path in PATHS:
+        currents = []
+        for pin in ("ib", "id"):
+            key = f"{pin}_{path}"
+            if key not in dac:
+                raise RecordError(f"the DAC's operating point has no {key}")
+            try:
+                values = [float(v) for v in dac[key]]
+            except (TypeError, ValueError):
+                raise RecordError(f"the DAC's {key} is not a list of numbers: {dac[key]!r}") from None
+            if len(values) != 4 or not all(math.isfinite(v) and v > 0 for v in values):
+                raise RecordError(f"the DAC's {key} needs four positive currents: {values}")
+            currents.append(values)
+        paths[path] = tuple(currents)
+    return paths
+
+
+def iq_task(run, part, folder):
+    """One sampled I/Q part at ss_cold: one DAC draw biases both paths, each of the eight cells comes from
+    its own seed at its own DAC currents, and REF of each path is the nominal top's."""
+    params = run_params(run, YIELD_CORNER)
+    code, nominal = params["code"], params["cell"]
+    top_corner = corner_of(run, YIELD_CORNER, folder / "dac", seed=IQ_DAC_SEED + part)
+    currents = path_currents(bench.dac_currents(top_corner, code))
+    freq = np.geomspace(*IQ_BAND, IQ_POINTS)
+
+    responses, cutoffs = {}, {}
+    for n, path in enumerate(PATHS):
+        ib, idd = currents[path]
+        cells = []
+        for k in range(4):
+            seed = IQ_CELL_SEED + 8 * part + 4 * n + k + 1
+            corner = corner_of(run, YIELD_CORNER, folder / f"{path}_cell{k + 1}", seed=seed)
+            # noise plays no part in the match, so it stays nominal
+            cell = dict(nominal)
+            cell.update(bench.small_signal_parameters(corner, code, ib[k], idd[k]))
+            cells.append(model.Cell.from_dict(cell, f"part {part} {path.upper()} cell {k + 1}"))
+        lpf = model.Filter(cells, model.Top.from_dict(params["top"]))
+        responses[path] = lpf.response(freq)
+        cutoffs[path] = lpf.figures()["fc_hz"] / 1e6
+
+    irr = measure.image_rejection(freq, responses["i"], responses["q"], *IQ_BAND)
+    return {"part": part, "irr_db": irr, "irr_ok": int(irr >= IRR_LIMIT_DB),
+            "irr30_ok": int(irr >= IRR_STRETCH_DB), "fc_i_mhz": cutoffs["i"], "fc_q_mhz": cutoffs["q"]}
+
+
+def iq_notes(rows):
+    count = len(rows)
+    return [f"irr_ok share = {sum(r['irr_ok'] for r in rows) / count:.3f} of {count} parts "
+            f"(at least {IRR_LIMIT_DB:g} dB)",
+            f"irr30_ok share = {sum(r['irr30_ok'] for r in rows) / count:.3f} of {count} parts "
+            f"(at least {IRR_STRETCH_DB:g} dB)"]
+
+
+def write(path, rows, notes=()):
     if not rows:
         raise RecordError(f"{path.name}: no rows")
     with path.open("w", newline="") as handle:
@@ -205,6 +275,8 @@ def write(path, rows):
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
+        for note in notes:
+            handle.write(f"# {note}\n")
 
 
 RUN_NOTE = "the filter's signoff run"
@@ -222,7 +294,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/records", type=Path)
     parser.add_argument("--jobs", default=6, type=int)
     parser.add_argument("--parts", default=YIELD_PARTS, type=int)
-    parser.add_argument("records", nargs="*", default=["thd", "drift", "yield"])
+    parser.add_argument("records", nargs="*", default=["thd", "drift", "yield", "iq"])
     args = parser.parse_args(argv)
     RUN_NOTE = f"the run in {args.run}"
     work = args.out / "runs"
@@ -236,15 +308,20 @@ def main(argv=None):
                     for name in CORNERS for temp in TEMPS]
         if record == "yield":
             return [(yield_task, (args.run, part, work / f"yield_{part}")) for part in range(1, args.parts + 1)]
-        raise RecordError(f"no record named {record}: thd, drift or yield")
+        if record == "iq":
+            return [(iq_task, (args.run, part, work / f"iq_{part}")) for part in range(1, args.parts + 1)]
+        raise RecordError(f"no record named {record}: thd, drift, yield or iq")
 
     try:
         args.out.mkdir(parents=True, exist_ok=True)
         with ProcessPoolExecutor(max_workers=args.jobs) as pool:
             for record in args.records:
                 rows = list(pool.map(call, jobs(record)))
-                write(args.out / f"{record}.csv", rows)
+                notes = iq_notes(rows) if record == "iq" else []
+                write(args.out / f"{record}.csv", rows, notes)
                 print(f"{record}: {len(rows)} rows in {args.out / (record + '.csv')}")
+                for note in notes:
+                    print(f"{record}: {note}")
     except (RecordError, bench.SimulationError, measure.MeasureError, model.ModelError, post.PostError,
             KeyError, OSError) as error:
         print(f"records: {error!r}" if isinstance(error, KeyError) else f"records: {error}", file=sys.stderr)

@@ -1,5 +1,6 @@
 """The model's records: the drive's phase convention, the harmonics through the ladder, and bad inputs."""
 
+import json
 import math
 import re
 import subprocess
@@ -133,3 +134,101 @@ def test_records_refuse_an_unknown_record_and_a_missing_run(tmp_path, capsys):
     assert "no record named noise" in capsys.readouterr().err
     assert records.main(["--run", str(tmp_path), "--out", str(tmp_path / "out"), "drift"]) == 1
     assert "one code" in capsys.readouterr().err
+
+
+# the I/Q record on stand-in numbers for the DAC's currents and the cell benches
+STANDIN_IB = 1e-6
+
+
+def iq_run(tmp_path):
+    run = model_folder(tmp_path, HEADER)
+    params = {"code": 36, "cell": model.Cell.ideal(RX).to_dict(), "top": model.Top.ideal(RX).to_dict()}
+    (run / "model" / "ss_cold" / "model_params.json").write_text(json.dumps(params))
+    return run
+
+
+def standin_dac(ib_i, ib_q):
+    def dac_currents(corner, code):
+        assert "MC_MM_SWITCH=1" in corner.header.read_text()
+        return {"ib_i": list(ib_i), "id_i": list(ib_i), "ib_q": list(ib_q), "id_q": list(ib_q),
+                "ibuf_i": 20e-6, "ibuf_q": 20e-6}
+    return dac_currents
+
+
+def standin_cells(calls):
+    """Rx and gm follow the bias as in the cell (gm Rx held), and each call's seed and bias are kept."""
+    def small_signal_parameters(corner, code, ibias, idbias):
+        seed = int(re.search(r"(?m)^\.option seed=(\d+)", corner.header.read_text()).group(1))
+        calls.append((corner.folder.name, seed, ibias, idbias))
+        rx = RX * STANDIN_IB / ibias
+        return {"rx": rx, "gm": 1 / rx}
+    return small_signal_parameters
+
+
+def test_iq_part_takes_each_paths_own_currents_and_seeds(tmp_path, monkeypatch):
+    run = iq_run(tmp_path)
+    ib_i = [STANDIN_IB * f for f in (1.0, 1.01, 0.99, 1.0)]
+    ib_q = [1.02 * i for i in ib_i]
+    calls = []
+    monkeypatch.setattr(records.bench, "dac_currents", standin_dac(ib_i, ib_q))
+    monkeypatch.setattr(records.bench, "small_signal_parameters", standin_cells(calls))
+    row = records.iq_task(run, 3, tmp_path / "work")
+
+    # eight cells, I then Q, each from its own seed at its own path's current
+    assert [c[0] for c in calls] == [f"{p}_cell{k}" for p in "iq" for k in range(1, 5)]
+    assert [c[1] for c in calls] == [records.IQ_CELL_SEED + 8 * 3 + k for k in range(1, 9)]
+    assert [c[2] for c in calls] == pytest.approx(ib_i + ib_q)
+
+    # Q's bias 2 % up: its Rx 2 % down and its cutoff 2 % up, and the paths no longer match
+    assert row["fc_q_mhz"] / row["fc_i_mhz"] == pytest.approx(1.02, rel=2e-3)
+    assert 10 < row["irr_db"] < 40
+    assert row["irr_ok"] == int(row["irr_db"] >= 20) and row["irr30_ok"] == int(row["irr_db"] >= 30)
+
+
+def test_iq_part_with_matched_paths_has_no_image(tmp_path, monkeypatch):
+    run = iq_run(tmp_path)
+    monkeypatch.setattr(records.bench, "dac_currents", standin_dac([STANDIN_IB] * 4, [STANDIN_IB] * 4))
+    monkeypatch.setattr(records.bench, "small_signal_parameters", standin_cells([]))
+    row = records.iq_task(run, 1, tmp_path / "work")
+    assert row["irr_db"] > 200 and row["irr_ok"] == 1 and row["irr30_ok"] == 1
+    assert row["fc_i_mhz"] == pytest.approx(2.0, rel=1e-4) and row["fc_q_mhz"] == row["fc_i_mhz"]
+
+
+def test_a_lossy_cell_gain_error_on_q_reads_as_the_analysis_has_it(tmp_path, monkeypatch):
+    # ln H moves by about 0.69 per unit gain error of a lossy cell: 2 % on I4 of Q gives |1 - r| of about
+    # 0.0138 at low frequency, IRR about 20 log10(2 / 0.0138) = 43 dB
+    run = iq_run(tmp_path)
+    monkeypatch.setattr(records.bench, "dac_currents", standin_dac([STANDIN_IB] * 4, [STANDIN_IB] * 4))
+    calls = []
+
+    def cells(corner, code, ibias, idbias):
+        calls.append(corner.folder.name)
+        return {"alpha": 1.02} if corner.folder.name == "q_cell4" else {}
+    monkeypatch.setattr(records.bench, "small_signal_parameters", cells)
+    row = records.iq_task(run, 1, tmp_path / "work")
+    assert len(calls) == 8
+    assert 38 < row["irr_db"] < 46
+
+
+@pytest.mark.parametrize("dac, message", [
+    (([1e-6] * 4, [1e-6] * 4, 20e-6), "not the macro's currents"),
+    ({"ib_i": [1e-6] * 4, "id_i": [1e-6] * 4, "ib_q": [1e-6] * 4, "ibuf_i": 2e-5, "ibuf_q": 2e-5}, "no id_q"),
+    ({"ib_i": [1e-6] * 3, "id_i": [1e-6] * 4, "ib_q": [1e-6] * 4, "id_q": [1e-6] * 4}, "four positive"),
+    ({"ib_i": [1e-6] * 4, "id_i": [1e-6] * 4, "ib_q": [1e-6, -1e-6, 1e-6, 1e-6], "id_q": [1e-6] * 4},
+     "four positive"),
+    ({"ib_i": [1e-6] * 4, "id_i": [float("nan")] * 4, "ib_q": [1e-6] * 4, "id_q": [1e-6] * 4}, "four positive"),
+    ({"ib_i": "1u", "id_i": [1e-6] * 4, "ib_q": [1e-6] * 4, "id_q": [1e-6] * 4}, "not a list of numbers"),
+])
+def test_a_garbled_dac_operating_point_fails(dac, message):
+    with pytest.raises(records.RecordError, match=message):
+        records.path_currents(dac)
+
+
+def test_the_iq_record_writes_its_shares(tmp_path):
+    rows = [{"part": 1, "irr_db": 25.0, "irr_ok": 1, "irr30_ok": 0},
+            {"part": 2, "irr_db": 18.0, "irr_ok": 0, "irr30_ok": 0},
+            {"part": 3, "irr_db": 33.0, "irr_ok": 1, "irr30_ok": 1},
+            {"part": 4, "irr_db": 31.0, "irr_ok": 1, "irr30_ok": 1}]
+    records.write(tmp_path / "iq.csv", rows, records.iq_notes(rows))
+    text = (tmp_path / "iq.csv").read_text()
+    assert "# irr_ok share = 0.750 of 4 parts" in text and "# irr30_ok share = 0.500 of 4 parts" in text
