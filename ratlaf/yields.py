@@ -1,6 +1,8 @@
-"""THD yield record: the thd bench over fixed-seed mismatch samples at tt and ff_hot, as share and spread."""
+"""Sampled yields: the thd bench over fixed-seed mismatch samples at tt and ff_hot as share and spread, and the
+trim bench's image rejection over its samples at ss_cold."""
 
 import argparse
+import math
 import re
 import statistics
 import sys
@@ -77,6 +79,60 @@ def table(results, run_name):
     if not any(result["misses"] for result in results.values()):
         lines.append("No sample missed.")
     return "\n".join(lines) + "\n"
+
+
+IRR_LIMIT_DB = 20.0
+IQ_CORNER = "ss_cold"
+IQ_SAMPLES = 40
+
+
+def read_iq_sample(log):
+    """Image rejection and its flag of one trim sample, from its command log; a part that the trim refused
+    has no figure and comes back as (None, 0, reason)."""
+    log = Path(log)
+    if not log.is_file():
+        raise YieldError(f"{log}: missing")
+    text = log.read_text(errors="replace")
+    flags = re.findall(r"(?m)^irr_ok = (.*?)\s*$", text)
+    if len(flags) != 1 or flags[0] not in ("0", "1"):
+        raise YieldError(f"{log}: expected one irr_ok = 0 or 1, found {flags}")
+    flag = int(flags[0])
+    figures = re.findall(r"(?m)^irr_db = (.*?)\s*$", text)
+    if not figures:
+        refusal = re.search(r"(?m)^# failed part: (.*)$", text)
+        if refusal and flag == 0:
+            return None, 0, refusal.group(1)
+        raise YieldError(f"{log}: no irr_db and no refused part")
+    try:
+        irr = float(figures[0]) if len(figures) == 1 else math.nan
+    except ValueError:
+        irr = math.nan
+    if not math.isfinite(irr):
+        raise YieldError(f"{log}: expected one irr_db as a number, found {figures}")
+    # a flag that disagrees with its figure beyond the print's rounding means a garbled log
+    if flag != int(irr >= IRR_LIMIT_DB) and abs(irr - IRR_LIMIT_DB) > 0.01:
+        raise YieldError(f"{log}: irr_ok = {flag} disagrees with irr_db = {irr:g}")
+    return irr, flag, ""
+
+
+def iq_samples(run, corner=IQ_CORNER, count=IQ_SAMPLES):
+    """Every trim sample's image rejection at one corner of a signoff run, as (sample, irr_db, irr_ok,
+    reason), samples 1..count; a missing or garbled sample fails."""
+    folder = Path(run) / "trim"
+    return [(n, *read_iq_sample(folder / f"{corner}_sample_{n}" / "command.log")) for n in range(1, count + 1)]
+
+
+def iq_spread(values, limits=(IRR_LIMIT_DB, 30.0)):
+    """Shares at or above each limit and the spread of a set of image rejections in dB; None is a part that
+    the trim refused, which counts as a miss."""
+    if not values:
+        raise YieldError("no image rejection to sum up")
+    read = sorted(v for v in values if v is not None)
+    result = {"count": len(values), "refused": len(values) - len(read)}
+    result.update({limit: sum(v >= limit for v in read) / len(values) for limit in limits})
+    if read:
+        result.update(least=read[0], median=statistics.median(read), greatest=read[-1])
+    return result
 
 
 def main(argv=None):
