@@ -232,3 +232,48 @@ def test_the_iq_record_writes_its_shares(tmp_path):
     records.write(tmp_path / "iq.csv", rows, records.iq_notes(rows))
     text = (tmp_path / "iq.csv").read_text()
     assert "# irr_ok share = 0.750 of 4 parts" in text and "# irr30_ok share = 0.500 of 4 parts" in text
+
+
+def plots(tmp_path, *figures):
+    return subprocess.run([sys.executable, str(ROOT / "doc" / "plots.py"), "--run", str(tmp_path / "run"),
+                           "--records", str(tmp_path), "--stamp", str(tmp_path / "stamp"), "--out",
+                           str(tmp_path / "out"), *figures],
+                          capture_output=True, text=True, env={"MPLBACKEND": "Agg", "PATH": "/usr/bin:/bin",
+                                                                "MPLCONFIGDIR": str(tmp_path)})
+
+
+def test_the_iq_plot_sets_the_model_beside_the_trim_samples(tmp_path):
+    (tmp_path / "stamp").write_text("signoff run of test\n")
+    (tmp_path / "out").mkdir()
+    good = (ROOT / "tests" / "cases" / "iq" / "good.log").read_text()
+    for n in range(1, 41):
+        folder = tmp_path / "run" / "trim" / f"ss_cold_sample_{n}"
+        folder.mkdir(parents=True)
+        irr = 15.0 + n / 2
+        (folder / "command.log").write_text(good.replace("irr_db = 27.415", f"irr_db = {irr:.3f}")
+                                            .replace("irr_ok = 1", f"irr_ok = {int(irr >= 20)}"))
+    rows = [{"part": p, "irr_db": 20.0 + p / 4, "irr_ok": 1, "irr30_ok": int(20 + p / 4 >= 30)} for p in range(1, 41)]
+    records.write(tmp_path / "iq.csv", rows, records.iq_notes(rows))
+
+    result = plots(tmp_path, "iq")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "out" / "ds_iq.png").stat().st_size > 1000
+    text = (tmp_path / "out" / "ds_iq_table.rst").read_text()
+    # model 20.25 to 30 dB: 40 of 40 at 20 dB and one at 30 dB; transistors 15.5 to 35 dB: 31 at 20 dB
+    # (samples 10 to 40) and 11 at 30 dB (samples 30 to 40)
+    assert re.search(r"(?m)^model\s+40\s+1\.000\s+0\.025\s+20\.2\s+25\.1\s+30\.0$", text), text
+    assert re.search(r"(?m)^transistors, trim\s+40\s+0\.775\s+0\.275\s+15\.5\s+25\.2\s+35\.0$", text), text
+
+    # one sample garbled: no figure and no table
+    (tmp_path / "out" / "ds_iq.png").unlink()
+    (tmp_path / "out" / "ds_iq_table.rst").unlink()
+    (tmp_path / "run" / "trim" / "ss_cold_sample_17" / "command.log").write_text("irr_db = \nirr_ok = 1\n")
+    result = plots(tmp_path, "iq")
+    assert result.returncode == 1 and "ss_cold_sample_17" in result.stderr
+    assert not list((tmp_path / "out").iterdir())
+
+
+def test_the_plots_refuse_an_unknown_figure(tmp_path):
+    (tmp_path / "stamp").write_text("signoff run of test\n")
+    result = plots(tmp_path, "iq_match")
+    assert result.returncode == 1 and "no figure named iq_match" in result.stderr
