@@ -64,8 +64,8 @@ layout:
 layout-png: layout
 	$(PYTHON) layout/plot.py build/layout/dvcccta_core.gds doc/dvcccta_layout.png
 
-# the model's long records (THD against level, cutoff against temperature, peaking yield at ss_cold),
-# outside CI, from the last 'make signoff' run; about ten minutes on six cores
+# the model's long records (THD against level, cutoff against temperature, peaking yield and I/Q image
+# rejection at ss_cold), outside CI, from the last 'make signoff' run
 records:
 	$(PYTHON) -m ratlaf.records --run build/signoff/ratlaf/spec --out build/records --jobs 6
 

@@ -108,9 +108,10 @@ Rx, alpha, beta, gm, excess phase (one pole at its 2 MHz lag), port admittances,
 densities, all read by the cell benches of `benches/cell/` on the extracted core at the trimmed code's bias,
 with REF's impedance and noise and the DAC's noise from `benches/blocks/`. The `model` bench trims the part,
 runs those benches and prints the model's cutoff, gain, peaking, attenuation and noise beside the
-transistors'; row model_cutoff holds the cutoff to 3 %. `make records` (about ten minutes, outside CI) writes
+transistors'; row model_cutoff holds the cutoff to 3 %. `make records` (outside CI) writes
 the long records from the last `make signoff` run: THD against output level, the cutoff over temperature
-after one trim at 27 C, and the peaking of sampled parts at ss_cold; `make datasheet` draws the curves.
+after one trim at 27 C, and the peaking and the I/Q image rejection of sampled parts at ss_cold; `make datasheet`
+draws the curves.
 
 ## Use
 
