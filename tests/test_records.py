@@ -282,7 +282,7 @@ def test_the_plots_refuse_an_unknown_figure(tmp_path):
 def test_the_iq_record_refuses_a_missing_run_and_the_old_dac_interface(tmp_path, monkeypatch, capsys):
     assert records.main(["--run", str(tmp_path), "--out", str(tmp_path / "out"), "--jobs", "1", "--parts", "1",
                          "iq"]) == 1
-    assert "missing" in capsys.readouterr().err
+    assert "model_params.json" in capsys.readouterr().err
     run = iq_run(tmp_path)
     monkeypatch.setattr(records.bench, "dac_currents", lambda corner, code: ([1e-6] * 4, [1e-6] * 4, 2e-5))
     with pytest.raises(records.RecordError, match="not the macro's currents"):
