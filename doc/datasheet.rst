@@ -423,16 +423,16 @@ In the I/Q macro two identical ladders (I and Q) sit side by side, each on its o
 DAC biases both at the one code that the trim picks on the I path. A receiver that combines the two paths
 rejects the image by |1 + r|^2 / |1 - r|^2, where r = H_Q / H_I = g exp(j phi) is the ratio of the two
 paths' responses from VIN to VOUT. For example, a gain error g = 1.1 alone gives 26.4 dB, and a phase error of
-2 degrees alone gives cot^2(1 deg), 35.2 dB. The figure is the least image rejection from 100 kHz to 1.5 MHz,
-held to 20 dB in 38 of 40 mismatch samples at ss_cold (own row iq_yield), with 30 dB printed as a stretch
-row (iq_irr).
+2 degrees alone gives cot^2(1 deg), 35.2 dB. The figure is the least image rejection from 100 kHz to 1.5 MHz.
+Its budget is at least 20 dB in 38 of 40 mismatch samples at ss_cold, with 30 dB as a stretch. The own rows
+iq_yield and iq_irr that hold it come with the macro's signoff configuration and are not in it yet.
 
 The model predicts the match from the same cell benches as the peaking yield. A sampled part takes one DAC
 draw, and both ladders read their eight cell currents from that one operating point, so whatever the DAC moves
 on every output together (the code's scale and the reference diode's mismatch) scales both paths alike and
-cancels in r. What is left is each DAC output's own error and the cells' own mismatch. Each of the eight cells (four
-on I, four on Q) runs the ``rx`` and ``ports`` cell benches from its own mismatch seed at its own DAC currents,
-so its Rx, alpha, beta, gm, lag and port admittances are its own. Each path's REF is the nominal top's, and
+cancels in r. What is left is each DAC output's own error and the cells' own mismatch. Each of the eight
+cells (four on I, four on Q) runs the ``rx`` and ``ports`` cell benches from its own mismatch seed at its own
+DAC currents, so its Rx, alpha, beta, gm, lag and port admittances are its own. Each path's REF is the nominal top's, and
 so are the capacitors, lead resistors and wire loads: the MIM capacitors' mismatch between the paths is not
 in the model. The model solves both ladders, takes the least image rejection over the band and records both
 cutoffs. Part p draws its DAC at seed 6000 + p and its cell k (1 to 4 on I, 5 to 8 on Q) at
