@@ -509,6 +509,17 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
        device at W 3.4 to keep the loop margin (74.6, 79.0 and 70.1 degrees, cell bench, schematic). At L 1
        and W 24 the spread fell to 1.1 mV, but the loop margin read 50 degrees at ff_hot and needed a
        10 x 10 um capacitor, which lagged the DVCC by 2.4 degrees at 2 MHz (the allowance is 1.5).
+   * - The model's I/Q record, tried on the I-path-only signoff run of 0764afe with the DAC's I outputs
+       standing for both paths (``python3 -m ratlaf.records iq --parts 40 --jobs 2`` on a copy of that run's
+       ss_cold model folder, model on the extracted cell benches), read 36 of 40 parts at 20 dB of image
+       rejection (budget 38 of 40), the least at 17.4 dB, a median of 29.4 dB, and 19 of 40 at 30 dB.
+     - The four misses are exactly the four parts whose two paths' cutoffs lie furthest apart, 7.2 to
+       11.1 % (the sigma over the 40 parts is 4.1 %), from the eight cells' own Rx and gm. Both paths sit at
+       one untrimmed code, so nothing takes that difference out. The trial leaves out the Q outputs' own DAC
+       mismatch, so the macro can only read worse on this count.
+     - Not fixed. The figure to judge is the record on the macro's own run, beside its trim bench's samples.
+       The architecture's fallback (a code per path, each trimmed on its own path) and the 3 % Rx target both
+       aim at this spread.
 
 The supply paths after the compensation trial
 ---------------------------------------------
