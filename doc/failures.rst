@@ -514,9 +514,9 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
        ss_cold model folder, model on the extracted cell benches), read 36 of 40 parts at 20 dB of image
        rejection (budget 38 of 40), the least at 17.4 dB, a median of 29.4 dB, and 19 of 40 at 30 dB.
      - The four misses are exactly the four parts whose two paths' cutoffs lie furthest apart, 7.2 to
-       11.1 % (the sigma over the 40 parts is 4.1 %), from the eight cells' own Rx and gm. Both paths sit at
-       one untrimmed code, so nothing takes that difference out. The trial leaves out the Q outputs' own DAC
-       mismatch, so the macro can only read worse on this count.
+       11.1 % (the difference has a sigma of 4.1 % over the 40 parts), from the eight cells' own Rx and gm.
+       Both paths sit at one untrimmed code, so nothing takes that difference out. The trial leaves out the
+       Q outputs' own DAC mismatch, which adds to the difference on the macro.
      - Not fixed. The figure to judge is the record on the macro's own run, beside its trim bench's samples.
        The architecture's fallback (a code per path, each trimmed on its own path) and the 3 % Rx target both
        aim at this spread.
