@@ -72,30 +72,37 @@ def rejection(freq, supply_db, passband_db, low, high):
 
 
 def image_rejection(freq, h_i, h_q, low, high):
-    """Least image rejection in dB over low..high from two paths' complex responses.
+    """Least image rejection in dB over low..high from the two paths' complex responses.
 
     With r = H_Q / H_I = g exp(j phi), IRR = |1 + r|^2 / |1 - r|^2, which is symmetric in the two paths."""
     freq, h_i = _checked(freq, h_i, "image_rejection")
     _, h_q = _checked(freq, h_q, "image_rejection")
     if not 0 < low <= high:
         raise MeasureError(f"image_rejection: band {low:g} to {high:g} Hz is empty")
-    if not (freq[0] <= low and high <= freq[-1]):
-        raise MeasureError(f"image_rejection: {low:g} to {high:g} Hz is outside {freq[0]:g} to {freq[-1]:g} Hz")
-    inside = (freq >= low) & (freq <= high)
-    if np.count_nonzero(inside) < 2:
+    if low < freq[0] or high > freq[-1]:
+        raise MeasureError(f"image_rejection: band {low:g} to {high:g} Hz is outside "
+                           f"{freq[0]:g} to {freq[-1]:g} Hz")
+    if np.count_nonzero((freq >= low) & (freq <= high)) < 2:
         raise MeasureError(f"image_rejection: fewer than two points in {low:g} to {high:g} Hz")
-    if np.any(h_i == 0):
-        raise MeasureError("image_rejection: the I path's response is zero")
+    if np.any(h_i == 0) or np.any(h_q == 0):
+        raise MeasureError("image_rejection: a path's response is zero")
     ratio = h_q / h_i
-    # the band's ends read on the log axis, so a grid that misses them still covers them
-    log_freq = np.log(freq)
-    edges = [np.interp(math.log(edge), log_freq, ratio.real) + 1j * np.interp(math.log(edge), log_freq, ratio.imag)
-             for edge in (low, high)]
-    ratio = np.concatenate([ratio[inside], edges])
-    mismatch = np.abs(1 - ratio)
-    if np.any(mismatch == 0):
-        return math.inf
-    return float(np.min(20 * np.log10(np.abs(1 + ratio) / mismatch)))
+
+    # the band's ends read on the log axis, so a coarse grid still covers them; gain and phase are
+    # interpolated in log |r| and arg r, which keeps the figure the same with the paths swapped
+    axis = np.log(freq)
+    log_gain, phase = np.log(np.abs(ratio)), np.unwrap(np.angle(ratio))
+    edges = [np.exp(np.interp(math.log(f), axis, log_gain) + 1j * np.interp(math.log(f), axis, phase))
+             for f in (low, high)]
+    ratio = np.concatenate([ratio[(freq >= low) & (freq <= high)], edges])
+
+    wanted = np.abs(1 + ratio) ** 2
+    image = np.abs(1 - ratio) ** 2
+    if np.any(wanted == 0):
+        raise MeasureError("image_rejection: the paths are in antiphase, no wanted sideband")
+    # paths that match exactly leave no image, and the figure is then infinite rather than an error
+    with np.errstate(divide="ignore"):
+        return float(np.min(10 * np.log10(wanted) - 10 * np.log10(image)))
 
 
 def tone(time, signal, frequency, periods):
