@@ -11,6 +11,9 @@ Rinq vinq_source vinq 1k
 Cloadq voutq 0 0.2p
 Xlpf vin vinq vout voutq vcm iref d0 d1 d2 d3 d4 d5 vdd 0 ratlaf
 
+* source stepping with KLU finds the operating point about twice as fast as gmin stepping
+.options klu noopiter gminsteps=-1
+
 .control
 set num_threads=1
 tran 10n 20u

@@ -66,7 +66,13 @@ RIN = 1e3        # the mixer's output resistance
 CLOAD = 0.2e-12  # the next stage's gate
 
 
-def testbench(corner, header=None, vin="DC {vcm} AC 1", netlist=None):
+# Newton's method alone does not find the macro's operating point (the ladders' states are set only through
+# the integrators' loops), and gmin stepping takes about 20 s a point on the macro; source stepping with KLU
+# takes about 9 s. KLU breaks .noise, so a noise deck keeps the default solver.
+SOLVER = {False: ".options klu noopiter gminsteps=-1", True: ".options noopiter gminsteps=-1"}
+
+
+def testbench(corner, header=None, vin="DC {vcm} AC 1", netlist=None, noise=False):
     """Pin drive and load of the macro, as the chip drives it; the I path is measured (vin, vout), and the
     Q path's input sits at VCM through the same 1 kOhm (vinq, voutq).
 
@@ -101,6 +107,7 @@ def testbench(corner, header=None, vin="DC {vcm} AC 1", netlist=None):
             f"Cloadq voutq 0 {CLOAD:g}",
             "Xlpf vin vinq vout voutq vcm iref d0 d1 d2 d3 d4 d5 vdd 0 ratlaf",
         ]
+    lines.append(SOLVER[noise])
     return "\n".join(lines)
 
 
@@ -292,7 +299,7 @@ def output_noise(corner, code, name="noise"):
                "setplot noise1", "set wr_singlescale", "set wr_vecnames",
                f"wrdata {name}_density.dat onoise_spectrum",
                "setplot noise2", "print onoise_total"]
-    log = run(corner, name, testbench(corner), "\n".join(control))
+    log = run(corner, name, testbench(corner, noise=True), "\n".join(control))
     match = re.search(r"(?m)^onoise_total\s*=\s*([-+0-9.eE]+)", log)
     if not match:
         raise SimulationError(f"{name}: onoise_total missing from the log")
