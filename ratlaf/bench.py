@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import operator
 import os
 import re
 import subprocess
@@ -111,6 +112,22 @@ def testbench(corner, header=None, vin="DC {vcm} AC 1", netlist=None, noise=Fals
     return "\n".join(lines)
 
 
+def code_pins(corner, code):
+    """Control lines that put a code on the D pins' sources at the corner's supply. Altering the sources
+    keeps the deck loaded, where alterparam and reset would parse the macro again (about 4 s each time)."""
+    try:
+        code = operator.index(code)
+    except TypeError:
+        raise SimulationError(f"code {code!r} is not a whole number") from None
+    if not 0 <= code <= 63:
+        raise SimulationError(f"code {code} is outside 0 to 63")
+    # the pins' levels follow the header's supply, which an 'at' condition of a row may have moved
+    supply = re.findall(r"(?m)^\.param vdd\s*=\s*([-+0-9.eE]+)", Path(corner.header).read_text())
+    if len(supply) != 1:
+        raise SimulationError(f"{corner.header} sets vdd {len(supply)} times, expected once")
+    return [f"alter vd{bit} dc = {float(supply[0]) * ((code >> bit) & 1):g}" for bit in range(6)]
+
+
 def run(corner, name, body, control):
     """Writes and runs one deck in the bench's folder; returns its log."""
     deck = corner.folder / f"{name}.sp"
@@ -133,7 +150,7 @@ def ac_gain(corner, name, codes, start, stop, per_decade, header=None):
     """Gain in dB from the VIN pin to VOUT at each code, in one ngspice session (one mismatch sample)."""
     control = ["set wr_singlescale", "set wr_vecnames"]
     for code in codes:
-        control += [f"alterparam code={code}", "reset", f"ac dec {per_decade} {start} {stop}",
+        control += [*code_pins(corner, code), f"ac dec {per_decade} {start} {stop}",
                     f"let gain = vdb(vout) - vdb(vin)",
                     f"wrdata {name}_{code}.dat gain"]
     run(corner, name, testbench(corner, header), "\n".join(control))
@@ -164,11 +181,8 @@ def refused(reason, flags=("peak_ok",)):
     return 0
 
 
-# the trimmed part's response that rows cutoff, atten_4mhz, peaking and stopband read; the Q path's sweep
-# covers its passband and cutoff on a whole decade of the same points, since ngspice spreads a sweep's
-# points to end exactly at its stop
+# the trimmed part's response that rows cutoff, atten_4mhz, peaking and stopband read, and the Q path's
 TRIMMED_SWEEP = ("10k", "100meg", 100)
-Q_SWEEP = ("100k", "10meg")
 STOPBAND = (12e6, 100e6)
 IQ_BAND = (100e3, 1.5e6)
 IRR_LIMITS_DB = {"irr_ok": 20.0, "irr30_ok": 30.0}
@@ -180,24 +194,19 @@ def trimmed_response(corner, code):
 
 
 def path_responses(corner, code):
-    """Complex responses at one code of the I path (VINI to VOUTI, to 100 MHz) and of the Q path (VINQ to
-    VOUTQ, 100 kHz to 10 MHz), each with the other path's input quiet. The I path's response is returned
-    on its own sweep and on the Q path's points."""
+    """Complex responses of the I path (VINI to VOUTI) and of the Q path (VINQ to VOUTQ) at one code, from one
+    AC analysis with both inputs driven, the Q input in quadrature.
+
+    Each operating point of the macro costs about 9 s, so both paths share one. A path's leak into the other
+    output lies more than 100 dB under its own tone (row crosstalk), and in quadrature it moves the other
+    path's response by less than 1e-5 of its size."""
     start, stop, per_decade = TRIMMED_SWEEP
-    control = ["set wr_singlescale", "set wr_vecnames", f"alterparam code={code}", "reset",
-               f"ac dec {per_decade} {start} {stop}", "let h_i = v(vout)/v(vin)", "wrdata paths_i.dat h_i",
-               "alter vin acmag = 0", "alter vinq acmag = 1",
-               f"ac dec {per_decade} {Q_SWEEP[0]} {Q_SWEEP[1]}", "let h_q = v(voutq)/v(vinq)",
-               "wrdata paths_q.dat h_q"]
+    control = ["set wr_singlescale", "set wr_vecnames", *code_pins(corner, code),
+               "alter vinq acmag = 1", "alter vinq acphase = 90", f"ac dec {per_decade} {start} {stop}",
+               "let h_i = v(vout)/v(vin)", "let h_q = v(voutq)/v(vinq)", "wrdata paths.dat h_i h_q"]
     run(corner, "paths", testbench(corner), "\n".join(control))
-    i = read_columns(corner.folder / "paths_i.dat", 3)
-    q = read_columns(corner.folder / "paths_q.dat", 3)
-    first = int(np.argmin(np.abs(i[:, 0] - q[0, 0])))
-    shared = i[first:first + q.shape[0]]
-    if shared.shape[0] != q.shape[0] or not np.allclose(shared[:, 0], q[:, 0], rtol=1e-9):
-        raise SimulationError("paths: the Q sweep's points are not the I sweep's")
-    h_i = i[:, 1] + 1j * i[:, 2]
-    return i[:, 0], h_i, q[:, 0], shared[:, 1] + 1j * shared[:, 2], q[:, 1] + 1j * q[:, 2]
+    data = read_columns(corner.folder / "paths.dat", 5)
+    return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
 
 
 def decibels(h):
@@ -216,7 +225,7 @@ def bench_trim(corner):
     code, reason = trim_part(corner)
     if code is None:
         return refused(reason, TRIM_FLAGS)
-    freq, h_i, q_freq, h_i_at_q, h_q = path_responses(corner, code)
+    freq, h_i, h_q = path_responses(corner, code)
     gain, q_gain = decibels(h_i), decibels(h_q)
     try:
         fc = measure.cutoff(freq, gain)
@@ -224,15 +233,15 @@ def bench_trim(corner):
         return refused(f"response at code {code}: {error}", TRIM_FLAGS)
     peak = measure.peaking(freq, gain)
     passband = measure.gain_at(freq, gain, 100e3)
-    irr = measure.image_rejection(q_freq, h_i_at_q, h_q, *IQ_BAND)
+    irr = measure.image_rejection(freq, h_i, h_q, *IQ_BAND)
     print(f"code = {code}")
     print(f"fc_mhz = {fc / 1e6:.4f}")
     print(f"atten_4mhz_db = {measure.attenuation(freq, gain, 4e6):.3f}")
     print(f"peak_db = {peak:.4f}")
     print(f"peak_ok = {1 if peak <= 1.0 else 0}")
     print(f"stop_db = {measure.rejection(freq, gain, passband, *STOPBAND):.2f}")
-    print(f"q_fc_mhz = {measure.cutoff(q_freq, q_gain) / 1e6:.4f}")
-    print(f"q_gain_db = {measure.gain_at(q_freq, q_gain, 100e3):.3f}")
+    print(f"q_fc_mhz = {measure.cutoff(freq, q_gain) / 1e6:.4f}")
+    print(f"q_gain_db = {measure.gain_at(freq, q_gain, 100e3):.3f}")
     if math.isinf(irr):
         print("# the two paths' responses are equal: no image")
     else:
@@ -245,7 +254,7 @@ def bench_trim(corner):
 def transient(corner, name, code, vin, stop, step, nodes):
     # tighter tolerance, so the solver's own error stays under -70 dB of the tone
     body = testbench(corner, vin=vin) + "\n.options reltol=1e-4"
-    control = [f"alterparam code={code}", "reset", f"tran {step} {stop} 0 {step}", "set wr_singlescale",
+    control = [*code_pins(corner, code), f"tran {step} {stop} 0 {step}", "set wr_singlescale",
                "set wr_vecnames", f"wrdata {name}.dat " + " ".join(f"v({node})" for node in nodes)]
     run(corner, name, body, "\n".join(control))
     data = read_columns(corner.folder / f"{name}.dat", 1 + len(nodes))
@@ -295,7 +304,7 @@ def bench_thd(corner):
 def output_noise(corner, code, name="noise"):
     """Output noise from 1 kHz to 4 MHz, Vrms; the density is left in NAME_density.dat."""
     # KLU breaks .noise, so this deck keeps ngspice's default solver
-    control = [f"alterparam code={code}", "reset", "noise v(vout) Vin dec 50 1k 4meg",
+    control = [*code_pins(corner, code), "noise v(vout) Vin dec 50 1k 4meg",
                "setplot noise1", "set wr_singlescale", "set wr_vecnames",
                f"wrdata {name}_density.dat onoise_spectrum",
                "setplot noise2", "print onoise_total"]
@@ -307,12 +316,16 @@ def output_noise(corner, code, name="noise"):
 
 
 def bench_noise(corner):
+    # The supply rejection and the trimmed offset ride on this bench's trim: each trim of the macro costs
+    # three operating points, and CI's time has no room for two more trims at every corner.
     code, reason = trim_part(corner)
     if code is None:
         return refused(reason)
     vn = output_noise(corner, code)
     print(f"code = {code}")
     print(f"vn_uvrms = {vn * 1e6:.2f}")
+    supply_figures(corner, code)
+    offset_figures(corner, code)
     return 0
 
 
@@ -335,7 +348,7 @@ def bench_tones(corner):
         return refused(reason)
     # 300 kHz and 8 MHz share a 10 us period, measured after 10 us of settling
     body = two_tones(corner)
-    control = [f"alterparam code={code}", "reset", "tran 2n 20u 0 2n", "set wr_singlescale",
+    control = [*code_pins(corner, code), "tran 2n 20u 0 2n", "set wr_singlescale",
                "set wr_vecnames", "wrdata tones.dat v(vin) v(vout) v(voutq)"]
     run(corner, "tones", body, "\n".join(control))
     data = read_columns(corner.folder / "tones.dat", 4)
@@ -374,38 +387,34 @@ PSRR_BAND = (10e3, 2e6)
 PSRR_HIGH = 10e6
 
 
-def bench_psrr(corner):
-    code = trimmed_code(corner)
+def supply_figures(corner, code):
+    """Prints the passband gain and the supply rejection at one code."""
     freq, gain = ac_gain(corner, "psrr_signal", [code], "10k", "20meg", 50)[code]
     passband = measure.gain_at(freq, gain, 100e3)
 
     # the supply source alone carries the AC, VIN sits at VCM
-    control = ["set wr_singlescale", "set wr_vecnames", f"alterparam code={code}", "reset",
+    control = ["set wr_singlescale", "set wr_vecnames", *code_pins(corner, code),
                "alter vsupply acmag = 1", "ac dec 50 10k 20meg",
                "let supply = vdb(vout) - vdb(vdd_source)", "wrdata psrr_supply.dat supply"]
     run(corner, "psrr_supply", testbench(corner, vin="DC {vcm}"), "\n".join(control))
     data = read_columns(corner.folder / "psrr_supply.dat", 2)
     supply_freq, supply = data[:, 0], data[:, 1]
 
-    print(f"code = {code}")
     print(f"gain_db = {passband:.3f}")
     print(f"supply_10khz_db = {measure.gain_at(supply_freq, supply, 10e3):.2f}")
     print(f"psrr_db = {measure.rejection(supply_freq, supply, passband, *PSRR_BAND):.2f}")
     print(f"psrr_10mhz_db = {measure.rejection(supply_freq, supply, passband, PSRR_HIGH, PSRR_HIGH):.2f}")
-    return 0
 
 
-def bench_offset(corner):
-    code = trimmed_code(corner)
-    control = [f"alterparam code={code}", "reset", "op", "let vos_mv = (v(vout) - v(vcm)) * 1000",
+def offset_figures(corner, code):
+    """Prints VOUT - VCM at one code from an operating point."""
+    control = [*code_pins(corner, code), "op", "let vos_mv = (v(vout) - v(vcm)) * 1000",
                'echo "vos_mv = $&vos_mv"']
     log = run(corner, "offset_op", testbench(corner, vin="DC {vcm}"), "\n".join(control))
     values = printed(log)
     if "vos_mv" not in values:
         raise SimulationError("offset_op: vos_mv was not printed")
-    print(f"code = {code}")
     print(f"vos_mv = {values['vos_mv']:.3f}")
-    return 0
 
 
 # devices of each cell that must stay saturated; the lower two of each native stack and the DVCC's zero
@@ -452,7 +461,7 @@ def device_vectors():
 def margins(corner, name, code, body, analysis):
     """Smallest saturation margin of the listed devices over one analysis at one code."""
     names, vectors = device_vectors()
-    control = [f"alterparam code={code}", "reset", "save " + " ".join(vectors), analysis,
+    control = [*code_pins(corner, code), "save " + " ".join(vectors), analysis,
                "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat " + " ".join(vectors)]
     run(corner, name, body, "\n".join(control))
     data = read_columns(corner.folder / f"{name}.dat", 1 + len(vectors))
@@ -609,7 +618,7 @@ def dac_currents(corner, code):
     ib_i, id_i, ib_q and id_q (four each, cells 1 to 4), ibuf_i and ibuf_q."""
     vectors = {key: [DAC_DEVICE.format(pin=pin) for pin in pins] for key, pins in DAC_PINS.items()}
     vectors.update({f"ibuf_{path}": [DAC_BUFFER.format(path=path)] for path in "iq"})
-    control = [f"alterparam code={code}", "reset", "op"]
+    control = [*code_pins(corner, code), "op"]
     control += [f"print {vector}" for group in vectors.values() for vector in group]
     log = run(corner, "dac_op", testbench(corner), "\n".join(control))
     currents = {}
@@ -768,8 +777,7 @@ def bench_model(corner):
 
 
 BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "tones": bench_tones,
-           "drift": bench_drift, "headroom": bench_headroom,
-           "model": bench_model, "psrr": bench_psrr, "offset": bench_offset}
+           "drift": bench_drift, "headroom": bench_headroom, "model": bench_model}
 
 
 def main(argv=None):

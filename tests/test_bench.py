@@ -60,40 +60,59 @@ def test_two_tones_fails_without_the_source_resistor(monkeypatch):
 
 
 class BenchCorner(FakeCorner):
-    def __init__(self, folder):
+    def __init__(self, folder, vdd=1.8):
         self.folder = folder
         self.name = "tt"
+        self.header = folder / "header.spice"
+        self.header.write_text(f"* corner\n.param vdd={vdd}\n.temp 27\n")
+
+
+def test_code_pins_set_each_bit_at_the_supply(tmp_path):
+    lines = bench.code_pins(BenchCorner(tmp_path, vdd=1.62), 37)
+    # 37 = 100101: D0, D2 and D5 high
+    assert lines == ["alter vd0 dc = 1.62", "alter vd1 dc = 0", "alter vd2 dc = 1.62", "alter vd3 dc = 0",
+                     "alter vd4 dc = 0", "alter vd5 dc = 1.62"]
+    assert bench.code_pins(BenchCorner(tmp_path), np.int64(1))[0] == "alter vd0 dc = 1.8"
+
+
+def test_code_pins_refuse_a_bad_code_or_header(tmp_path):
+    corner = BenchCorner(tmp_path)
+    for code in (64, -1, 2.5, "8"):
+        with pytest.raises(bench.SimulationError, match="code"):
+            bench.code_pins(corner, code)
+    corner.header.write_text(".param vdd=1.8\n.param vdd=1.62\n")
+    with pytest.raises(bench.SimulationError, match="2 times"):
+        bench.code_pins(corner, 8)
 
 
 def test_psrr_drives_the_supply_alone(monkeypatch, tmp_path, capsys):
     freq = np.logspace(4, np.log10(2e7), 201)
     decks = []
-    monkeypatch.setattr(bench, "trim_part", lambda corner: (30, ""))
     monkeypatch.setattr(bench, "ac_gain", lambda *args: {30: (freq, np.full(freq.size, -6.0))})
     monkeypatch.setattr(bench, "run", lambda corner, name, body, control: decks.append((body, control)) or "")
     monkeypatch.setattr(bench, "read_columns", lambda path, columns: np.column_stack(
         [freq, np.where(freq < 1e6, -40.0, -30.0)]))
-    assert bench.bench_psrr(BenchCorner(tmp_path)) == 0
+    bench.supply_figures(BenchCorner(tmp_path), 30)
     body, control = decks[0]
     assert "Vin vin_source 0 DC {vcm}\n" in body
-    assert "alter vsupply acmag = 1" in control and "alterparam code=30" in control
+    assert "alter vsupply acmag = 1" in control and "alter vd1 dc = 1.8\nalter vd2 dc = 1.8" in control
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["psrr_db"]) == pytest.approx(24.0)
     assert float(figures["psrr_10mhz_db"]) == pytest.approx(24.0)
 
 
-def test_psrr_and_offset_fail_on_a_refused_trim(monkeypatch, tmp_path):
+def test_a_refused_trim_gives_the_noise_bench_no_figure(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(bench, "trim_part", lambda corner: (None, "gain out of range"))
-    for run_bench in (bench.bench_psrr, bench.bench_offset):
-        with pytest.raises(bench.SimulationError, match="refused"):
-            run_bench(BenchCorner(tmp_path))
+    assert bench.bench_noise(BenchCorner(tmp_path)) == 0
+    out = capsys.readouterr().out
+    for figure in ("vn_uvrms", "psrr_db", "vos_mv"):
+        assert figure not in out
 
 
 def test_offset_fails_without_its_figure(monkeypatch, tmp_path):
-    monkeypatch.setattr(bench, "trim_part", lambda corner: (30, ""))
     monkeypatch.setattr(bench, "run", lambda *args: "no figure here\n")
     with pytest.raises(bench.SimulationError, match="vos_mv"):
-        bench.bench_offset(BenchCorner(tmp_path))
+        bench.offset_figures(BenchCorner(tmp_path), 30)
 
 
 def test_macro_testbench_keeps_the_q_input_quiet_and_loaded():
@@ -115,30 +134,25 @@ def test_one_path_testbench_holds_the_i_ladder_on_the_shared_dac():
     assert pins[8:16] == ["vdd"] * 8 and pins[16:] == ["ibufi", "vdd"]
 
 
-def write_paths(folder, freq_i, h_i, freq_q, h_q):
-    for name, freq, h in (("paths_i.dat", freq_i, h_i), ("paths_q.dat", freq_q, h_q)):
-        np.savetxt(folder / name, np.column_stack([freq, h.real, h.imag]), header="frequency h h", comments="")
+def fake_paths(monkeypatch, tmp_path, q_gain=1.0, columns=5):
+    freq = np.logspace(4, 8, 401)
+    h_i = 0.5 / (1 + 1j * freq / 2e6) ** 4
+    h_q = q_gain * h_i
+    data = np.column_stack([freq, h_i.real, h_i.imag, h_q.real, h_q.imag])[:, :columns]
+    monkeypatch.setattr(bench, "run", lambda *args: np.savetxt(tmp_path / "paths.dat", data,
+                                                               header="frequency h_i h_i h_q h_q", comments=""))
 
 
-def fake_paths(monkeypatch, tmp_path, q_gain=1.0, q_start=1e5):
-    freq_i = np.logspace(4, 8, 401)
-    freq_q = np.logspace(np.log10(q_start), 7, 201)
-    ladder = lambda f: 0.5 / (1 + 1j * f / 2e6) ** 4
-    monkeypatch.setattr(bench, "run", lambda *args: write_paths(tmp_path, freq_i, ladder(freq_i), freq_q,
-                                                                 q_gain * ladder(freq_q)))
-
-
-def test_path_responses_put_the_i_path_on_the_q_points(monkeypatch, tmp_path):
+def test_path_responses_read_both_paths_from_one_sweep(monkeypatch, tmp_path):
     fake_paths(monkeypatch, tmp_path, q_gain=1.1)
-    freq, h_i, q_freq, h_i_at_q, h_q = bench.path_responses(BenchCorner(tmp_path), 30)
-    assert freq.size == 401 and q_freq.size == 201
-    assert np.allclose(h_q / h_i_at_q, 1.1)
-    assert measure.image_rejection(q_freq, h_i_at_q, h_q, *bench.IQ_BAND) == pytest.approx(26.44, abs=0.01)
+    freq, h_i, h_q = bench.path_responses(BenchCorner(tmp_path), 30)
+    assert freq.size == 401 and np.allclose(h_q / h_i, 1.1)
+    assert measure.image_rejection(freq, h_i, h_q, *bench.IQ_BAND) == pytest.approx(26.44, abs=0.01)
 
 
-def test_path_responses_refuse_a_q_sweep_off_the_i_points(monkeypatch, tmp_path):
-    fake_paths(monkeypatch, tmp_path, q_start=1.07e5)
-    with pytest.raises(bench.SimulationError, match="Q sweep"):
+def test_path_responses_refuse_a_file_without_the_q_path(monkeypatch, tmp_path):
+    fake_paths(monkeypatch, tmp_path, columns=3)
+    with pytest.raises(bench.SimulationError, match="columns"):
         bench.path_responses(BenchCorner(tmp_path), 30)
 
 
