@@ -72,6 +72,7 @@ records:
 # the datasheet's curves in doc/, from that run and the records
 datasheet:
 	$(PYTHON) doc/plots.py --run build/signoff/ratlaf/spec --records build/records --stamp build/signoff/ratlaf.run --out doc
+	$(PYTHON) doc/characteristics.py --values build/signoff/ratlaf/spec/values.csv --stamp build/signoff/ratlaf.run --out doc/ds_characteristics.rst
 
 # the thd bench over 20 fixed-seed mismatch samples at tt and ff_hot, outside CI; the share and spread go
 # into doc/thd_yield.rst, which doc/linearity.rst includes

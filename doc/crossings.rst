@@ -116,3 +116,44 @@ the ss_cold and ff_hot corners moved to 85 C and 1.62 V, so the slow one also ha
 harder than ss_hot_low. In the run of the README's table it picks code 56 and reads 1.993 MHz (slow) and
 code 23 with 2.017 MHz (fast). The slow, hot part with high capacitance is the one that comes closest to the
 top of the DAC.
+
+The reference buffer of the I/Q macro
+-------------------------------------
+
+The table above comes from the crossing runs of the I-path filter, before the reference buffer was
+redesigned. The new buffer's own bench was run again at the four crossings (``signoff sim
+crossings/crossings.toml vcmbuf --corner C``, the tree of 8634f56, buffer schematic). The other benches
+were not run again at the crossings for the macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``vcmbuf``
+     - ss_hot_low
+     - ff_hot_low
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+   * - Phase margin (deg)
+     - 72.9
+     - 74.0
+     - 71.4
+     - 80.0
+   * - REF - VCM (mV)
+     - 1.65
+     - 2.53
+     - 1.41
+     - 3.59
+   * - REF impedance at 12, 30 and 100 MHz (Ohm)
+     - 64, 99, 298
+     - 63, 99, 294
+     - 49, 73, 184
+     - 58, 94, 276
+   * - Start-up from a rising supply (us)
+     - 0.93
+     - 0.93
+     - 0.94
+     - 1.02
+
+The buffer starts and holds its margin and error at every crossing. Its impedance at 12 MHz misses the
+architecture's 30 Ohm there as it does at the three corners, and at the two hot crossings it sits at the
+edge of the 100 Ohm and 300 Ohm budgets at 30 and 100 MHz.

@@ -1,11 +1,11 @@
 Ratlaf datasheet
 ================
 
-Ratlaf is the channel-select low-pass filter of the I path of a low-power zero-IF receiver, a hard macro on
-SKY130. It is a fourth-order Butterworth with a trimmed 2.0 MHz cutoff and -6 dB of passband gain, built as a
-leapfrog simulation of the doubly terminated LC ladder from four DVCCCTA integrators on grounded MIM
-capacitors. A 6-bit code sets the bias of all four cells, and the production trim procedure picks the code
-from the response at three codes.
+Ratlaf is the I/Q channel-select filter of a low-power zero-IF receiver, a hard macro on SKY130. Each of its
+two paths is a fourth-order Butterworth low-pass with a trimmed 2.0 MHz cutoff and -6 dB of passband gain,
+built as a leapfrog simulation of the doubly terminated LC ladder from four DVCCCTA integrators on grounded
+MIM capacitors. A 6-bit code sets the bias of all eight cells through one DAC, and the production trim
+procedure picks the code from the I path's response at three codes. Each path has its own reference buffer.
 
 Sources of the figures
 ----------------------
@@ -29,9 +29,16 @@ Block diagram
 
 ::
 
-              VCM --> vcm_buf --> REF (signal ground: every X and every reference input)
-   IREF --+
-   D[5:0] +--> bias_dac --> IB1..IB4, ID1..ID4 (scaled by the code), IBUF (fixed)
+   VCM ──┬─► vcm_buf (I) ──► REFI ──► every X and reference input of the I ladder
+         └─► vcm_buf (Q) ──► REFQ ──► the same for the Q ladder
+   IREF ─┐
+   D[5:0]┴─► bias_dac ──► IB/ID 1..4 of I, IB/ID 1..4 of Q (scaled by the code), IBUFI, IBUFQ (fixed)
+
+   VINI ─► I ladder ─► VOUTI        VINQ ─► Q ladder ─► VOUTQ
+
+Each ladder is the same leapfrog of four integrators, on its own REF:
+
+::
 
            +---------- V2 <-----------+   +---- VOUT <---------+
            v                          |   v                    |
@@ -55,12 +62,13 @@ Pins
    * - Pin
      - Direction
      - Use
-   * - VIN
+   * - VINI, VINQ
      - in
-     - signal at VCM from the mixer; characterised from a 1 kOhm source
-   * - VOUT
+     - the mixer's I and Q outputs at VCM; characterised from a 1 kOhm source, the quiet input at VCM
+       through 1 kOhm
+   * - VOUTI, VOUTQ
      - out
-     - filtered signal at VCM; drives a gate of up to 0.2 pF, no resistive load
+     - filtered signals at VCM; each drives a gate of up to 0.2 pF, no resistive load
    * - VCM
      - in
      - common-mode reference, 1.015 V at every supply; a gate input, characterised behind 10 kOhm
@@ -69,7 +77,7 @@ Pins
      - 10 uA into the pin
    * - D0..D5
      - in
-     - trim code, static CMOS levels, D5 the most significant bit
+     - trim code of both paths, static CMOS levels, D5 the most significant bit
    * - VDD, VSS
      - supply
      - 1.62 to 1.98 V
@@ -98,168 +106,12 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Trimmed at each corner (extracted unless the row says model).
+Every row is read on the I path of the macro with the Q path present and its input at VCM, trimmed at each
+corner, on the extracted core. Sampled rows give the share or sigma of 40 fixed-seed mismatch runs at one
+corner. The drift row gives -20 C and then 85 C. The
+table is written by ``python3 doc/characteristics.py`` from the run's ``values.csv``.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 14 10 10 10 22
-
-   * - Characteristic
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-     - Bench (extracted)
-   * - Trim code
-     -
-     - 26
-     - 36
-     - 19
-     - trim
-   * - Cutoff, MHz
-     - 1.92 to 2.08
-     - 1.989
-     - 2.011
-     - 2.013
-     - trim
-   * - Attenuation at 4 MHz, dB
-     - at least 20
-     - 26.8
-     - 26.1
-     - 26.9
-     - trim
-   * - Passband peaking, dB
-     -
-     - 0.58
-     - 0.43
-     - 0.83
-     - trim
-   * - Share of 40 mismatch runs with peaking at most 1 dB
-     - at least 0.95
-     -
-     - 1.00
-     -
-     - trim, ss_cold
-   * - THD, 100 mVpp out at 300 kHz, dB
-     - at most -40
-     - -50.3
-     - -49.1
-     - -45.4
-     - thd
-   * - Share of 40 mismatch runs with THD within -40 dB (own row)
-     - at least 0.95
-     -
-     - 0.975
-     -
-     - thd, ss_cold
-   * - Output noise, 1 kHz to 4 MHz, uVrms
-     - at most 250
-     - 197
-     - 186
-     - 219
-     - noise
-   * - Supply current at code 32, mA
-     - at most 0.9
-     - 0.784
-     -
-     -
-     - idd, tt
-   * - Tuning span, %
-     - at least 35
-     - 37.6
-     - 39.0
-     - 35.4
-     - tune
-   * - Largest tuning step, %
-     - at most 3
-     - 2.75
-     - 2.94
-     - 2.58
-     - tune
-   * - Pass tone gain, dB
-     - -7 to -5
-     - -5.95
-     - -6.02
-     - -5.87
-     - tones
-   * - Stop tone rejection, dB
-     - at least 40
-     - 50.5
-     - 50.0
-     - 51.3
-     - tones
-   * - X-follower phase margin, deg
-     - at least 60
-     - 68.3
-     - 75.0
-     - 64.1
-     - xloop
-   * - Reference buffer phase margin, deg
-     - at least 60
-     - 65.9
-     - 68.3
-     - 66.6
-     - vcmbuf
-   * - REF - VCM, mV (own row)
-     - within 5
-     - 0.23
-     - -0.43
-     - 1.35
-     - vcmbuf
-   * - Saturation margin, mV (own row)
-     - at least 50
-     -
-     - 53.6
-     -
-     - headroom, ss_cold
-   * - Cutoff at 85 C and 1.62 V, MHz (own row)
-     - 1.92 to 2.08
-     -
-     - 1.993
-     - 2.001
-     - trim
-   * - VOUT - VCM at the trimmed code, no mismatch, mV (own row)
-     - within 3
-     - -0.60
-     - -0.42
-     - 0.88
-     - offset_trimmed
-   * - Supply rejection, 10 kHz to 2 MHz, dB (own row, missed)
-     - at least 30
-     - 19.4
-     - 18.2
-     - 19.2
-     - psrr
-   * - gm Rx / (alpha beta) at the trimmed code (own row)
-     - 0.94 to 1.06
-     - 0.994
-     - 0.996
-     - 0.988
-     - model (cell benches on the extracted core)
-   * - Model cutoff against the transistors', %
-     - at most 3
-     - 0.41
-     - 0.25
-     - 0.54
-     - model against extracted
-   * - Cutoff drift after a 27 C trim, at -20 C, % (stretch)
-     - at most 12
-     - 7.7
-     - 9.2
-     - 7.7
-     - drift
-   * - Cutoff drift after a 27 C trim, at 85 C, % (stretch)
-     - at most 12
-     - 7.3
-     - 7.2
-     - 6.6
-     - drift
-   * - Output offset sigma, 40 runs, code 32, mV (stretch)
-     - at most 8
-     - 18.0
-     -
-     -
-     - offset, tt
+.. include:: ds_characteristics.rst
 
 Model against the transistors
 -----------------------------

@@ -7,8 +7,8 @@ and each came with a failing case. The table keeps each finding with its fix and
 covers it. Rows R6 and R7 came from a second reading of the plan and the specification, also without simulation.
 Rows R8 to R11 were found in simulation while the first whole circuit was built. Rows R12 to R16 came from
 a review of the revised plan (the fold, equal inversion, the VCM move and the drawn core), by reading and
-hand calculation on the project's gm/ID tables. Rows R18, R19 and R21 came from the review of the plan for a
-filter that yields under mismatch, by reading the netlists and the kit's mismatch cards and by hand
+hand calculation on the project's gm/ID tables. Rows R17 to R21 came from the review of the plan for a
+filter that yields under mismatch and for the I/Q macro, by reading the netlists and the kit's mismatch cards and by hand
 calculation on the ideal leapfrog.
 
 .. list-table::
@@ -146,6 +146,19 @@ calculation on the ideal leapfrog.
        over codes 0 to 63, outside the 6 % that the architecture asks. The tail is set so that gm Rx/beta is
        near one at the trimmed codes.
      - row thd, ``lin_ta`` and ``rx`` cell benches
+   * - R17
+     - The output stages first named for REF do not fit at 1.62 V. REF at 1.015 V leaves 0.605 V to VDD at
+       ss_cold: an NMOS flipped follower's drain sits 0.4 V under its source, a PMOS one has 85 mV of VSD, a
+       super-source follower needs about 1.86 V and a class-AB follower pair needs its NMOS gate near 1.65 V.
+     - serious
+     - A PMOS follower with its source on REF, a current source from VDD and an NMOS shunt driven from the
+       follower's drain, inside a slow two-stage loop whose second stage drives the follower's gate down to
+       0.26 V at ss_cold. The gate is held by 2 pF to keep the fast loop from oscillating near 60 to 100 MHz.
+       The buffer's stacks are in the headroom windows at ss_cold and 1.98 V, and the ``vcmbuf`` bench shows
+       REF starting from a rising supply. REF reads 45 to 63 Ohm at 12 MHz, over the 30 Ohm budget, while the
+       stopband row holds.
+     - rows ref_error, vcmbuf_pm and stopband; ``vcmbuf`` figures z_12mhz_ohm, z_30mhz_ohm, z_100mhz_ohm and
+       startup_us; ``doc/headroom_windows.rst``
    * - R18
      - Widening the DVCC pairs' linear range by 3.2 at the old current takes the DVCC's lag at 2 MHz from
        1.5 to about 5 degrees, and every ladder then peaks past 1 dB while the loop-margin rows improve
@@ -169,6 +182,15 @@ calculation on the ideal leapfrog.
        and within 10 % of each other.
      - ``mirrors`` and ``lin_x`` cell benches over samples (``doc/linearity.rst``, Mismatch), rows
        peaking_yield and thd_yield
+   * - R20
+     - 25 dB of image rejection in 38 of 40 parts does not follow from the cells' Rx spread. At about 4 %
+       sigma a cell the I/Q error at 1.5 MHz is about 0.10 rms, so 25 dB holds in about 74 % of parts, and
+       38 of 40 would need about 1.8 % a cell.
+     - serious
+     - The row is set at 20 dB in 38 of 40 runs at ss_cold, a stretch row prints 30 dB, and both paths share
+       one DAC at one code so that the DAC's own variation moves them together. The model predicts the
+       share from sampled cells (``make records``, record iq).
+     - own rows iq_yield and iq_irr (stretch), read on the trim bench's 40 samples of the whole macro
    * - R21
      - A passband-gain window from the corners' own trim tables is 0.03 dB wide, while a mismatch sample's
        gain has a sigma of about 0.23 dB, so the window refuses most good samples and the sampled rows fall

@@ -481,7 +481,7 @@ characterisation deck that the cell benches of ``benches/cell/`` replaced, later
        not; the lossless cell's Z node read a conductance of -3.3, -7.8 and -9.7 uS at 100, 200 and 316 kHz
        against +0.2 to +0.6 uS on the schematic, and +0.2 to +0.6 uS again with the 4.5 fF taken out of
        the extracted netlist.
-     - The lossless cells tie O to VDD (``cells/ratlaf_lpf.sp``): both halves of the TA then draw from VDD,
+     - The lossless cells tie O to VDD (``cells/ratlaf_lpf.sp``, now ``cells/ratlaf_ladder.sp``): both halves of the TA then draw from VDD,
        the supply takes the tail's constant current, and O has no swing. On the same probe the passband lies
        within 0.1 dB of the schematic's from 10 kHz to 1 MHz with either drawing. O's risers also keep a free met3 slot on
        each side (2.3 fF left to ib_stack), since in the lossy cells O carries Z's signal.
@@ -603,3 +603,31 @@ corners, which were not kept. The final cell's figures are in the ``vcmbuf`` ben
        the gate left free, which oscillates.
      - Open. More shunt gm or follower gm ro is needed within the current, or a gate driver that holds the
        follower's gate at high frequency without a large capacitor.
+
+The I/Q macro's benches
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The trim bench on the macro stopped with "the Q sweep's points are not the I sweep's".
+     - ngspice spreads a decade sweep's points so that the last one lands on the stop frequency, so a Q sweep
+       from 10 kHz to 5 MHz had other points than the I sweep from 10 kHz to 100 MHz.
+     - The Q sweep runs over whole decades of the same grid (100 kHz to 10 MHz), and the bench checks that its
+       points are the I sweep's before it divides the two responses.
+   * - The first whole ``signoff run`` of the macro had finished only the trim bench's 45 runs after 17
+       minutes on 8 cores, on its way to about an hour.
+     - Every operating point of the macro went through gmin stepping (about 20 s each, against 8 s for one
+       path), and a trimmed bench takes five of them. Newton's method alone does not find the ladders' states,
+       whose DC level is set only through the integrators' loops, nor the reference buffer's inner loop.
+       Node sets on the states, the references, the buffers and the DAC let one path converge directly with
+       1000 iterations, but not the whole macro.
+     - Source stepping with KLU (``.options klu noopiter gminsteps=-1``) takes about 9 s an operating point on
+       the macro. The trim bench's figures are unchanged to the last printed digit at the three corners, except
+       the ss_cold cutoff at 85 C and 1.62 V (1.9808 against 1.9810 MHz). Noise decks keep the default solver,
+       because KLU breaks ``.noise``. The thd bench's samples, the tune deck and the offset deck hold the I path
+       alone on the shared DAC.

@@ -1,20 +1,30 @@
 # Ratlaf
 
-Ratlaf is the channel-select filter of the I path of a low-power zero-IF receiver on SKY130: a fourth-order
-Butterworth low-pass with a trimmed 2.0 MHz cutoff and -6 dB of passband gain. It is a leapfrog simulation of
-the doubly terminated LC ladder (Rs = RL = 1, L1 = 0.7654, C1 = 1.8478, L2 = 1.8478, C2 = 0.7654), built from
-four DVCCCTA integrators on grounded MIM capacitors. It runs from 1.62 to 1.98 V and from -20 to 85 C, and
-ships as a hard macro with its production trim procedure.
+Ratlaf is the channel-select filter pair of a low-power zero-IF receiver on SKY130: an I/Q macro of two
+matched fourth-order Butterworth low-pass filters with a trimmed 2.0 MHz cutoff and -6 dB of passband gain.
+Each path is a leapfrog simulation of the doubly terminated LC ladder (Rs = RL = 1, L1 = 0.7654, C1 = 1.8478,
+L2 = 1.8478, C2 = 0.7654), built from four DVCCCTA integrators on grounded MIM capacitors. The macro runs from
+1.62 to 1.98 V and from -20 to 85 C, and ships as a hard macro with its production trim procedure.
 
 Each time constant is set by the intrinsic X resistance Rx of a class-AB translinear loop and by the Z-to-O
 transconductance gm of the same cell. One bias current sets both through a fixed mirror ratio, so gm Rx stays
-near one while a 6-bit DAC moves the bias, and the cutoff follows the square root of the bias current.
+near one while a 6-bit DAC moves the bias, and the cutoff follows the square root of the bias current. Both
+paths take their bias from one DAC at one code, which the trim picks on the I path, so the DAC's own
+variation moves the two paths together. Each path has its own reference buffer, so that one path's X
+currents stay off the other path's cells.
 
 ```
-              VCM --> vcm_buf --> REF (signal ground: every X and every reference input)
- IREF --+
- D[5:0] +--> bias_dac --> IB1..IB4, ID1..ID4 (scaled by the code), IBUF (fixed)
+ VCM ──┬─► vcm_buf (I) ──► REFI ──► every X and reference input of the I ladder
+       └─► vcm_buf (Q) ──► REFQ ──► the same for the Q ladder
+ IREF ─┐
+ D[5:0]┴─► bias_dac ──► IB/ID 1..4 of I, IB/ID 1..4 of Q (scaled by the code), IBUFI, IBUFQ (fixed)
 
+ VINI ─► I ladder ─► VOUTI        VINQ ─► Q ladder ─► VOUTQ
+```
+
+Each ladder (`cells/ratlaf_ladder.sp`) is the same leapfrog of four integrators:
+
+```
          +---------- V2 <-----------+   +---- VOUT <---------+
          v                          |   v                    |
  VIN -->[Y1 Y2] I1 --> vI1 -->[Y1 Y2] I2 --> V2 -->[Y1 Y2] I3 --> vI3 -->[Y1 Y2=REF] I4 --> VOUT
@@ -23,15 +33,20 @@ near one while a 6-bit DAC moves the bias, and the cutoff follows the square roo
                      +------------------ vI3 <---------------------+
 ```
 
+The reference buffer is a PMOS follower with its source on REF, a current source from VDD and an NMOS shunt
+driven from the follower's drain, inside a slow two-stage loop that holds REF at VCM. The fast local loop
+keeps REF low in impedance far above the band, where the first integrator's X current is VIN/Rx, so the
+stopband keeps falling to 100 MHz.
+
 ## Pins
 
 | Pin | Direction | Use |
 |---|---|---|
-| VIN | in | signal from the mixer, at VCM (source impedance 1 kOhm) |
-| VOUT | out | filtered signal at VCM, drives a gate of up to 0.2 pF |
+| VINI, VINQ | in | the mixer's I and Q outputs, at VCM (source impedance 1 kOhm) |
+| VOUTI, VOUTQ | out | filtered signals at VCM, each drives a gate of up to 0.2 pF |
 | VCM | in | common-mode reference, 1.015 V at every supply (a gate input) |
 | IREF | in | 10 uA bias current into the pin |
-| D0..D5 | in | trim code, static CMOS levels, D5 is the MSB |
+| D0..D5 | in | trim code of both paths, static CMOS levels, D5 is the MSB |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 ## Results
@@ -154,7 +169,7 @@ means that everything that failed is on the pending list, which `.ci/run` prints
 
 | Path | Content |
 |---|---|
-| `cells/` | dvcccta_core, bias_dac and vcm_buf (the listed cells), the dvcccta wrapper and the top ratlaf_lpf |
+| `cells/` | dvcccta_core, bias_dac and vcm_buf (the listed cells), the dvcccta wrapper, one path's ladder ratlaf_ladder and the I/Q macro ratlaf |
 | `benches/` | plain ngspice decks of the filter, the shared pin drive, cell benches under `cell/` and block characterisation decks under `blocks/` |
 | `layout/` | the drawing script of dvcccta_core (gdstk) and its picture |
 | `crossings/` | the configuration of the crossing runs |
