@@ -12,9 +12,6 @@ Xdac iref d0 d1 d2 d3 d4 d5 ibi1 ibi2 ibi3 ibi4 idi1 idi2 idi3 idi4
 Xbufi vcm refi ibufi vdd 0 vcm_buf
 Xi vin vout refi ibi1 ibi2 ibi3 ibi4 idi1 idi2 idi3 idi4 vdd 0 ratlaf_ladder
 
-* source stepping with KLU finds the operating point about twice as fast as gmin stepping
-.options klu noopiter gminsteps=-1
-
 .control
 set num_threads=1
 op

@@ -19,22 +19,9 @@ Xi vin vout refi ibi1 ibi2 ibi3 ibi4 idi1 idi2 idi3 idi4 vdd 0 ratlaf_ladder
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* The code goes onto the D pins' sources by alter: alterparam and reset would parse the deck again at
-* every code.
-let vdd_dc = @vsupply[dc]
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  let bit0 = vdd_dc*(floor($code/1)-2*floor($code/2))
-  let bit1 = vdd_dc*(floor($code/2)-2*floor($code/4))
-  let bit2 = vdd_dc*(floor($code/4)-2*floor($code/8))
-  let bit3 = vdd_dc*(floor($code/8)-2*floor($code/16))
-  let bit4 = vdd_dc*(floor($code/16)-2*floor($code/32))
-  let bit5 = vdd_dc*(floor($code/32)-2*floor($code/64))
-  alter vd0 dc = $&bit0
-  alter vd1 dc = $&bit1
-  alter vd2 dc = $&bit2
-  alter vd3 dc = $&bit3
-  alter vd4 dc = $&bit4
-  alter vd5 dc = $&bit5
+  alterparam code = $code
+  reset
   ac dec 200 100k 5meg
   let gain = vdb(vout) - vdb(vin)
   wrdata tune_$code gain

@@ -113,19 +113,17 @@ def testbench(corner, header=None, vin="DC {vcm} AC 1", netlist=None, noise=Fals
 
 
 def code_pins(corner, code):
-    """Control lines that put a code on the D pins' sources at the corner's supply. Altering the sources
-    keeps the deck loaded, where alterparam and reset would parse the macro again (about 4 s each time)."""
+    """Control lines that put a code on the D pins and reload the deck.
+
+    Altering the pins' sources without a reload would save a parse of the macro, but one mismatch sample's
+    operating point then never converged (source stepping after an alter), so every code starts afresh."""
     try:
         code = operator.index(code)
     except TypeError:
         raise SimulationError(f"code {code!r} is not a whole number") from None
     if not 0 <= code <= 63:
         raise SimulationError(f"code {code} is outside 0 to 63")
-    # the pins' levels follow the header's supply, which an 'at' condition of a row may have moved
-    supply = re.findall(r"(?m)^\.param vdd\s*=\s*([-+0-9.eE]+)", Path(corner.header).read_text())
-    if len(supply) != 1:
-        raise SimulationError(f"{corner.header} sets vdd {len(supply)} times, expected once")
-    return [f"alter vd{bit} dc = {float(supply[0]) * ((code >> bit) & 1):g}" for bit in range(6)]
+    return [f"alterparam code={code}", "reset"]
 
 
 def run(corner, name, body, control):

@@ -67,22 +67,12 @@ class BenchCorner(FakeCorner):
         self.header.write_text(f"* corner\n.param vdd={vdd}\n.temp 27\n")
 
 
-def test_code_pins_set_each_bit_at_the_supply(tmp_path):
-    lines = bench.code_pins(BenchCorner(tmp_path, vdd=1.62), 37)
-    # 37 = 100101: D0, D2 and D5 high
-    assert lines == ["alter vd0 dc = 1.62", "alter vd1 dc = 0", "alter vd2 dc = 1.62", "alter vd3 dc = 0",
-                     "alter vd4 dc = 0", "alter vd5 dc = 1.62"]
-    assert bench.code_pins(BenchCorner(tmp_path), np.int64(1))[0] == "alter vd0 dc = 1.8"
-
-
-def test_code_pins_refuse_a_bad_code_or_header(tmp_path):
-    corner = BenchCorner(tmp_path)
+def test_code_pins_reload_the_deck_at_the_code(tmp_path):
+    assert bench.code_pins(BenchCorner(tmp_path), 37) == ["alterparam code=37", "reset"]
+    assert bench.code_pins(BenchCorner(tmp_path), np.int64(1)) == ["alterparam code=1", "reset"]
     for code in (64, -1, 2.5, "8"):
         with pytest.raises(bench.SimulationError, match="code"):
-            bench.code_pins(corner, code)
-    corner.header.write_text(".param vdd=1.8\n.param vdd=1.62\n")
-    with pytest.raises(bench.SimulationError, match="2 times"):
-        bench.code_pins(corner, 8)
+            bench.code_pins(BenchCorner(tmp_path), code)
 
 
 def test_psrr_drives_the_supply_alone(monkeypatch, tmp_path, capsys):
@@ -95,7 +85,7 @@ def test_psrr_drives_the_supply_alone(monkeypatch, tmp_path, capsys):
     bench.supply_figures(BenchCorner(tmp_path), 30)
     body, control = decks[0]
     assert "Vin vin_source 0 DC {vcm}\n" in body
-    assert "alter vsupply acmag = 1" in control and "alter vd1 dc = 1.8\nalter vd2 dc = 1.8" in control
+    assert "alter vsupply acmag = 1" in control and "alterparam code=30\nreset" in control
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["psrr_db"]) == pytest.approx(24.0)
     assert float(figures["psrr_10mhz_db"]) == pytest.approx(24.0)
