@@ -66,7 +66,7 @@ def readings(values_csv):
     if not rows or set(rows[0]) < {"row", "where", "value"}:
         raise TableError(f"{values_csv}: no rows, or not signoff's values table")
     for row in rows:
-        corner = row["where"].split()[0]
+        corner = row["where"].replace(",", " ").split()[0]
         if corner not in CORNERS:
             raise TableError(f"{values_csv}: row {row['row']} at an unknown corner '{row['where']}'")
         try:

@@ -19,10 +19,12 @@ Every figure below names where it comes from:
   extracted core at the same corner and at the trimmed code's bias (the ``model`` bench), or from the
   long records of ``make records``.
 
-All figures come from the signoff run of 0764afe on 2026-12-24 (``make signoff``), and the records and
-curves from ``make records`` and ``make datasheet`` on that run. signoff's table labels the filter rows
-"schematic" because the DAC and the buffer are not drawn; the netlists of the run carry the core's
-extraction.
+The electrical characteristics and the I/Q figures come from the signoff run of the I/Q macro on a clean
+clone of 6adb204 (``.ci/run``, 2026-12-24), and the model's I/Q record from ``make records`` on the run of
+558105e, whose circuits are the same. The other sections (the model's table, the typical curves and the
+long records) still come from the signoff run of 0764afe, the I-path filter alone with the earlier reference
+buffer, and say so. signoff's table labels the filter rows "schematic" because the DAC and the buffer are not
+drawn; the netlists of the run carry the core's extraction.
 
 Block diagram
 -------------
@@ -120,7 +122,9 @@ The model bench trims the part, simulates its response and noise at the picked c
 currents at that code from the top, runs the cell benches ``rx``, ``ports`` and ``noise`` of
 ``benches/cell/`` on the extracted core at those currents, the reference buffer's port bench and the DAC's
 noise bench, and solves the leapfrog with them. Each figure stands beside the transistors' at the same corner
-and code (model bench, the signoff run of 0764afe on 2026-12-24):
+and code. The table is from the signoff run of 0764afe on 2026-12-24, the I-path filter alone with the
+earlier reference buffer, and was not redone for the macro. On the macro the model's cutoff lies within
+0.30, 0.09 and 0.41 % of the transistors' (tt, ss_cold, ff_hot; row model_cutoff in the characteristics):
 
 .. list-table::
    :header-rows: 1
@@ -276,8 +280,8 @@ DAC biases both at the one code that the trim picks on the I path. A receiver th
 rejects the image by |1 + r|^2 / |1 - r|^2, where r = H_Q / H_I = g exp(j phi) is the ratio of the two
 paths' responses from VIN to VOUT. For example, a gain error g = 1.1 alone gives 26.4 dB, and a phase error of
 2 degrees alone gives cot^2(1 deg), 35.2 dB. The figure is the least image rejection from 100 kHz to 1.5 MHz.
-Its budget is at least 20 dB in 38 of 40 mismatch samples at ss_cold, with 30 dB as a stretch. The own rows
-iq_yield and iq_irr that hold it come with the macro's signoff configuration and are not in it yet.
+Its budget is at least 20 dB in 38 of 40 mismatch samples at ss_cold (own row iq_yield), with 30 dB as a
+stretch (iq_irr). The trim bench reads it on each of its 40 samples of the whole macro, trimmed on the I path.
 
 The model predicts the match from the same cell benches as the peaking yield. A sampled part takes one DAC
 draw, and both ladders read their eight cell currents from that one operating point, so whatever the DAC moves
@@ -293,12 +297,15 @@ gain error in one lossy cell of the Q path reads 43.3 dB in the model with ideal
 unit gain error of the ideal leapfrog. The architecture's estimate from the cells' Rx spread (about 4 % a
 cell) puts 20 dB at about 95 % of parts and 25 dB at about 74 %.
 
-The model's 40 parts are the record ``iq`` of ``make records`` (``build/records/iq.csv``: each part's
-image rejection, its flags at 20 and 30 dB, both cutoffs, and the two shares). ``make datasheet`` then
-sets them beside the 40 trimmed transistor runs of the trim bench at ss_cold (each run's ``irr_db`` and
-``irr_ok``), as a histogram (``ds_iq.png``) and a table (``ds_iq_table.rst``). Both need the signoff run of
-the I/Q macro, whose trim bench reads both paths. The run of 0764afe has the I path alone, so neither the
-figure nor the table is in this revision.
+The model's 40 parts are the record ``iq`` of ``make records`` on the run of 558105e (``build/records/iq.csv``),
+and the transistor runs are the 40 trimmed samples of the trim bench at ss_cold in the clean-clone run of
+6adb204. The transistors put all 40 at 20 dB or more (least 20.4 dB, median 27.1 dB) and 13 at 30 dB. The
+model puts 37 of 40 at 20 dB and 23 at 30 dB, so it is pessimistic at 20 dB; its parts are not trimmed and
+leave the capacitors' mismatch out.
+
+.. image:: ds_iq.png
+
+.. include:: ds_iq_table.rst
 
 Trim procedure
 --------------
@@ -387,17 +394,20 @@ Rows of the specification that the part does not meet, and design budgets of the
 misses while its rows hold:
 
 - **Tuning step (row tune_step), pending for the tool.** The largest step between neighbouring codes is
-  2.75, 2.94 and 2.58 % (tt, ss_cold, ff_hot; limit 3 %). signoff reads each out_of_reach entry of the locked
+  2.80, 2.88 and 2.45 % (tt, ss_cold, ff_hot; limit 3 %). signoff reads each out_of_reach entry of the locked
   row as the path of a record file, and the locked entries are sentences, so the row ends in an error
   before it is judged; it stays in ``signoff/pending`` and ``make signoff`` holds it to the limit with
-  ``python3 -m ratlaf.standin tune_step``. The span keeps 0.44 % over its 35 % at ff_hot.
-- **Supply rejection (own row psrr), missed.** 19.4, 18.2 and 19.2 dB against 30 dB, the least near 1.3 MHz,
-  after four recorded attempts (``doc/failures.rst``).
-- **Output offset sigma (stretch row offset_sigma), missed.** 18.0 mV over 40 mismatch runs at typical and
-  code 32, against 8 mV. The trim does not correct offset. Stretch rows gate nothing.
-- **Cutoff drift (stretch row drift), met**: at most 9.2 % after one trim at 27 C.
-- **THD yield (own row thd_yield), met with one sample to spare**: 39 of 40 samples at ss_cold, the worst at
-  -39.3 dB.
+  ``python3 -m ratlaf.standin tune_step``. The span sits exactly at its 35 % at ff_hot.
+- **Supply rejection (own row psrr), missed.** 8.35, 8.10 and 7.85 dB against 30 dB. It read 19.4, 18.2 and
+  19.2 dB with the earlier reference buffer; the new buffer's current source from VDD into REF adds a path
+  from the supply to every cell's reference. Four recorded attempts are in ``doc/failures.rst``.
+- **Output offset sigma (stretch row offset_sigma), missed.** 14.9 mV over 40 mismatch runs at typical and
+  code 32 (the I path alone on the shared DAC), against 8 mV. The trim does not correct offset. Stretch rows
+  gate nothing.
+- **Cutoff drift (stretch row drift), met**: at most 9.3 % after one trim at 27 C.
+- **THD yield (own row thd_yield), met**: 40 of 40 samples at ss_cold (the I path alone on the shared DAC).
+- **Run time.** A whole ``.ci/run`` of the macro takes longer than the project's 25 minutes on 8 cores; the
+  README gives the measured time and its cause.
 - **Integrator excess phase** 3.9 to 4.1 degrees at 2 MHz and code 32 on the drawn cell (``phase`` cell bench,
   extracted, ``signoff sim signoff/dvcccta.toml phase``), against the architecture's 2 degrees; the lead
   resistors in series with the capacitors take back about 1.2 degrees, and the peaking rows hold. The DVCC's
@@ -408,9 +418,9 @@ misses while its rows hold:
   yield, and the THD row holds with 5.4 dB to spare at ff_hot.
 - **gm Rx over the codes** 1.07 at code 0, 0.94 at code 32 and 0.89 at code 63 (tt, ``rx`` cell bench,
   extracted), against 6 % of one; at the trimmed codes gm Rx / (alpha beta) holds within 1.3 % (own row termination).
-- **REF impedance**: the reference buffer reads 85 Ohm plus 5.7 uH at 2 MHz at tt and 129 Ohm plus 6.5 uH at
-  ff_hot (model bench), against the architecture's 100 Ohm up to 10 MHz. REF's error and the buffer's phase
-  margin hold, and the model carries the impedance.
+- **REF impedance**: the reference buffer reads 52.6, 44.7 and 63.2 Ohm at 12 MHz, 82.5, 71.1 and 97.2 Ohm
+  at 30 MHz and 223, 182 and 280 Ohm at 100 MHz (tt, ss_cold, ff_hot, ``vcmbuf`` bench), against the
+  architecture's 30, 100 and 300 Ohm. The stopband row holds with 4.9 dB to spare at ss_cold.
 - **Area**: 10807 um2 for the drawn core against a target of about 6000 um2.
 - **Noise from the DAC**: the DAC's shared noise reaches every Z through the fold's two paths, which stop
   cancelling above about 30 kHz; it gives about a quarter of the output noise power at 500 kHz (tt). The noise

@@ -157,7 +157,8 @@ calculation on the ideal leapfrog.
        The buffer's stacks are in the headroom windows at ss_cold and 1.98 V, and the ``vcmbuf`` bench shows
        REF starting from a rising supply. REF reads 45 to 63 Ohm at 12 MHz, over the 30 Ohm budget, while the
        stopband row holds.
-     - rows ref_error, vcmbuf_pm and stopband; ``vcmbuf`` figures z_12mhz_ohm, z_30mhz_ohm, z_100mhz_ohm and
+     - rows ref_error, vcmbuf_pm and stopband (65.7, 64.9 and 67.4 dB at tt, ss_cold and ff_hot on the
+       clean-clone run of 6adb204); ``vcmbuf`` figures z_12mhz_ohm, z_30mhz_ohm, z_100mhz_ohm and
        startup_us; ``doc/headroom_windows.rst``
    * - R18
      - Widening the DVCC pairs' linear range by 3.2 at the old current takes the DVCC's lag at 2 MHz from
@@ -190,7 +191,8 @@ calculation on the ideal leapfrog.
      - The row is set at 20 dB in 38 of 40 runs at ss_cold, a stretch row prints 30 dB, and both paths share
        one DAC at one code so that the DAC's own variation moves them together. The model predicts the
        share from sampled cells (``make records``, record iq).
-     - own rows iq_yield and iq_irr (stretch), read on the trim bench's 40 samples of the whole macro
+     - own rows iq_yield and iq_irr (stretch), read on the trim bench's 40 samples of the whole macro (the
+       clean-clone run of 6adb204); the model's record iq in the datasheet
    * - R21
      - A passband-gain window from the corners' own trim tables is 0.03 dB wide, while a mismatch sample's
        gain has a sigma of about 0.23 dB, so the window refuses most good samples and the sampled rows fall

@@ -631,3 +631,29 @@ The I/Q macro's benches
        the ss_cold cutoff at 85 C and 1.62 V (1.9808 against 1.9810 MHz). Noise decks keep the default solver,
        because KLU breaks ``.noise``. The thd bench's samples, the tune deck and the offset deck hold the I path
        alone on the shared DAC.
+   * - In the clean-clone run of 558105e, one trim sample at ss_cold (seed 34) hung for 15 minutes in its
+       second operating point and was stopped by the bench's 900 s limit, so peaking_yield and iq_yield had 39
+       values and the run ended SIGNOFF FAIL.
+     - To save a parse of the macro at every code, the code was put on the D pins by altering their sources
+       without reloading the deck. After the alter, source stepping on that sample did not converge.
+     - Every code reloads the deck again (``alterparam`` and ``reset``), which the runs before had done
+       without a hang at 43 trim runs. The tune deck goes back to the same.
+   * - The offset deck's operating point in that run converged only by ngspice's transient fallback (signoff's
+       note), so a node could have been left unsettled.
+     - With ``.options klu noopiter gminsteps=-1`` ngspice's source stepping did not find the one-path
+       operating point in at least one run, and ngspice fell back on a transient.
+     - The offset deck keeps ngspice's default gmin stepping.
+   * - The supply rejection fell from 19.4, 18.2 and 19.2 dB to 8.35, 8.10 and 7.85 dB (tt, ss_cold, ff_hot)
+       with the new reference buffer.
+     - Not yet separated by a probe. The likely path is the buffer's PMOS current source (W 72 L 1, 91 uA)
+       from VDD into REF, with the follower's gate held to VSS by 2 pF: REF then follows the supply through
+       the fast loop's finite gain, and every cell's reference with it.
+     - Open. The row stays pending; a cascoded source or a gate capacitor to VDD are the next trials.
+   * - A whole ``.ci/run`` of the macro took 36 minutes on a clean clone against 25.
+     - The eight extracted cores make each operating point of the macro cost about 9 s (source stepping, KLU)
+       against 20 s with gmin stepping, and a trimmed bench needs four or five of them. The 40 samples of
+       the trim bench (whole macro) and of the thd bench (one path) take more than half of the run.
+     - Both paths are read from one AC with the Q input in quadrature, the supply rejection and the offset
+       ride on the noise bench's trim, and the sampled thd, offset and tune runs hold one path. The run still
+       exceeds 25 minutes; keeping the ngspice session open across the trim (one parse, no reloads) is the
+       next step.

@@ -51,70 +51,79 @@ stopband keeps falling to 100 MHz.
 
 ## Results
 
-The figures below come from one `signoff run signoff/ratlaf.toml`, the run of 0764afe on 2026-12-24 (the report in
-`build/signoff/ratlaf/`; the datasheet takes its figures from the same run),
-with the DVCCCTA core as its drawn layout, extracted with capacitance only (`make layout`), and the DAC and
-reference buffer as schematics. signoff labels these rows "on the schematic" because those two blocks are
-not drawn; the netlists in the run folders carry the core's extraction. The part is trimmed by the
-production procedure at each corner. The peaking and THD yields and the offset sigma come from 40 fixed-seed
-mismatch samples. The rows marked "own" are the project's: the cutoff at 85 C and 1.62 V (the ss_cold and
-ff_hot corners moved to that temperature and supply, with their res and cap), the termination, the model,
-REF's error, the headroom, the THD yield, the supply rejection and the trimmed offset.
+The figures below come from one `signoff run signoff/ratlaf.toml`, the one inside `.ci/run` on a clean clone of
+6adb204 on 2026-12-24, with the DVCCCTA core as its drawn layout, extracted with capacitance only (`make
+layout`), in all eight integrators, and the DAC and reference buffers as schematics. signoff labels these rows
+"on the schematic" because those blocks are not drawn; the netlists in the run folders carry the core's
+extraction. Every row is read on the I path of the macro, with the Q path present and its input at VCM
+through 1 kOhm, and the part is trimmed by the production procedure at each corner. The sampled rows come from
+40 fixed-seed mismatch runs at ss_cold. The trim bench's samples are of the whole macro and serve both the
+peaking and the image rejection. The thd bench's samples and the offset deck hold the I path alone on the
+shared DAC, and so does the tune deck, because CI's time has no room for them on the whole macro. The
+rows marked "own" are the project's.
 
 | Row (limit) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Trim code | 26 | 36 | 19 | trim |
-| Cutoff (1.92 to 2.08 MHz) | 1.989 | 2.011 | 2.013 | trim |
-| Attenuation at 4 MHz (at least 20 dB) | 26.8 | 26.1 | 26.9 | trim |
-| Passband peaking (dB) | 0.58 | 0.43 | 0.83 | trim |
-| Peaking at most 1 dB, share of 40 samples (at least 0.95) | | 1.00 | | trim, ss_cold |
-| THD at 100 mVpp out, 300 kHz (at most -40 dB) | -50.3 | -49.1 | -45.4 | thd |
-| THD within -40 dB, share of 40 samples (own, at least 0.95) | | 0.975 | | thd, ss_cold |
-| Output noise 1 kHz to 4 MHz (at most 250 uVrms) | 197 | 186 | 219 | noise |
-| Supply current at code 32 (at most 0.9 mA) | 0.784 | | | idd |
-| Tuning span (at least 35 %) | 37.6 | 39.0 | 35.4 | tune |
-| Tuning step (at most 3 %) | 2.75 | 2.94 | 2.58 | tune (see below) |
-| Pass tone gain (-7 to -5 dB) | -5.95 | -6.02 | -5.87 | tones |
-| Stop tone rejection (at least 40 dB) | 50.5 | 50.0 | 51.3 | tones |
-| X-follower phase margin in the filter (at least 60 deg) | 68.3 | 75.0 | 64.1 | xloop |
-| X-follower phase margin, drawn cell alone (at least 60 deg) | 68.4 | 75.5 | 64.4 | xloop (dvcccta) |
-| Buffer phase margin (at least 60 deg) | 65.9 | 68.3 | 66.6 | vcmbuf |
-| REF - VCM (own, within 5 mV) | 0.23 | -0.43 | 1.35 | vcmbuf |
-| Saturation margin (own, at least 50 mV, ss_cold) | | 53.6 | | headroom |
-| Cutoff at 85 C and 1.62 V (own, 1.92 to 2.08 MHz): code, MHz | | 57, 1.993 | 22, 2.001 | trim |
-| VOUT - VCM, trimmed, no mismatch (own, within 3 mV) | -0.60 | -0.42 | 0.88 | offset_trimmed |
-| Supply rejection, 10 kHz to 2 MHz (own, at least 30 dB) | 19.4, missed | 18.2, missed | 19.2, missed | psrr |
-| Drift after a 27 C trim, -20 / 85 C (stretch, at most 12 %) | 7.7 / 7.3 | 9.2 / 7.2 | 7.7 / 6.6 | drift |
-| Output offset sigma, 40 samples (stretch, at most 8 mV) | 18.0, missed | | | offset |
-| Termination gm Rx / (alpha beta) at the trimmed code (own, 0.94 to 1.06) | 0.994 | 0.996 | 0.988 | model |
-| Model cutoff against the transistors' (own, at most 3 %) | 0.41 | 0.25 | 0.54 | model |
+| Trim code | 27 | 37 | 19 | trim |
+| Cutoff (1.92 to 2.08 MHz) | 2.002 | 2.018 | 1.998 | trim |
+| Attenuation at 4 MHz (at least 20 dB) | 26.7 | 26.0 | 27.2 | trim |
+| Peaking at most 1 dB, share of 40 samples (at least 0.95) |  | 1.00 |  | trim, ss_cold |
+| Stopband, least rejection 12 to 100 MHz (own, at least 60 dB) | 65.7 | 64.9 | 67.4 | trim |
+| Q path's cutoff at the I path's code (own, 1.92 to 2.08 MHz) | 2.002 | 2.018 | 1.998 | trim |
+| Image rejection at least 20 dB, share of 40 samples (own, at least 0.95) |  | 1.00 |  | trim, ss_cold |
+| Image rejection at least 30 dB, share of the same samples (stretch, at least 0.95) |  | 0.33 |  | trim, ss_cold |
+| THD at 100 mVpp out, 300 kHz (at most -40 dB) | -51.7 | -47.4 | -46.1 | thd |
+| THD within -40 dB, share of 40 samples (own, at least 0.95) |  | 1.00 |  | thd, ss_cold |
+| Output noise 1 kHz to 4 MHz (at most 250 uVrms) | 197 | 187 | 218 | noise |
+| Supply current at code 32, one path's share (at most 0.9 mA) | 0.823 |  |  | idd |
+| Tuning span (at least 35 %) | 37.3 | 38.6 | 35.0 | tune |
+| Tuning step (at most 3 %) | 2.80 | 2.88 | 2.45 | tune (see below) |
+| Pass tone gain (-7 to -5 dB) | -5.99 | -6.06 | -5.96 | tones |
+| Stop tone rejection (at least 40 dB) | 51.0 | 50.4 | 51.7 | tones |
+| Crosstalk to the quiet Q output (own, at least 50 dB) | 109 | 108 | 108 | tones |
+| X-follower phase margin in the filter (at least 60 deg) | 68.4 | 75.0 | 64.4 | xloop |
+| Buffer phase margin (at least 60 deg) | 75.8 | 83.1 | 69.5 | vcmbuf |
+| REF - VCM (own, within 5 mV) | 1.93 | 1.41 | 3.59 | vcmbuf |
+| Saturation margin (own, at least 50 mV, ss_cold) |  | 53.3 |  | headroom |
+| Cutoff at 85 C and 1.62 V (own, 1.92 to 2.08 MHz) |  | 1.981 | 2.009 | trim |
+| VOUT - VCM, trimmed, no mismatch (own, within 3 mV) | 0.29 | 0.43 | 1.84 | noise |
+| Supply rejection, 10 kHz to 2 MHz (own, at least 30 dB) | 8.3, missed | 8.1, missed | 7.8, missed | noise |
+| Drift after a 27 C trim, -20 / 85 C (stretch, at most 12 %) | 8.5 / 6.8 | 9.3 / 7.4 | 7.3 / 7.2 | drift |
+| Output offset sigma, 40 samples, code 32 (stretch, at most 8 mV) | 14.9, missed |  |  | offset |
+| Termination gm Rx / (alpha beta) at the trimmed code (own, 0.94 to 1.06) | 0.991 | 0.994 | 0.988 | model |
+| Model cutoff against the transistors' (own, at most 3 %) | 0.30 | 0.09 | 0.41 | model |
 
-The headroom bench trims on the extraction and then reads the saturation margins from the core's
-schematic, because the extraction renumbers devices. The drawn core (`signoff run signoff/dvcccta.toml`,
-SIGNOFF PASS in the same session) has zero DRC errors in the kit's KLayout deck and in Magic, matches its
-schematic in LVS (67 devices), and takes 10807 um2 against a target of about 6000 um2. Its picture is
-`doc/dvcccta_layout.png`.
-
-The THD yield holds with one sample to spare: seed 27 reads -39.3 dB, and the next two -40.1 and -41.2 dB.
-Taken apart on the operating point, the failing samples carry cell offsets of 20 to 50 mV, mostly the DVCC
-mirror load's mismatch, which puts a DC current of up to about 4 uA through a lossy cell's X stage. At tt and
-ff_hot 19 of 20 samples each lie within -40 dB, the worst at -39.2 and -38.7 dB (`make yield`, recorded in
-`doc/linearity.rst`).
+The macro draws 1.646 mA at tt and code 32, so one path's share is 0.823 mA. The image rejection of the
+40 trimmed samples runs from 20.4 dB to 41.5 dB with a median of 27.1 dB, and 13 of them reach
+30 dB. Every THD sample lies within -40 dB, the worst at -41.4 dB. The reference buffer reads
+52.6, 44.7 and 63.2 Ohm at 12 MHz (tt, ss_cold, ff_hot), over the architecture's 30 Ohm, and starts in
+about 0.93 us from a rising supply; the stopband keeps at least 64.9 dB from 12 to 100 MHz all the same.
 
 Two rows stay in `signoff/pending`. The tuning step meets its locked 3 % at every corner, but signoff reads
 each of the locked row's out_of_reach entries as the path of a record file, and the locked entries are
 sentences, so the row ends in an error before it is judged. Until that is settled `make signoff` holds the
 row to the locked limit itself (`python3 -m ratlaf.standin tune_step`, which fails on a missing or garbled
-figure as well as on a miss). The supply rejection misses its own 30 dB at every corner after four recorded
-attempts, with its analysis in `doc/failures.rst`. The output offset sigma, a stretch row, is missed as well.
-The crossings (`make crossings`, `doc/crossings.rst`) trim at every pairing of the specification's ranges.
-`doc/linearity.rst` gives each distortion mechanism's share and `doc/headroom.rst` the windows.
-The datasheet's Limits section lists the architecture's design budgets that the cell misses while the rows
-hold: the integrators' excess phase, gm Rx over the codes, REF's impedance and the area.
+figure as well as on a miss). The supply rejection misses its own 30 dB at every corner. It fell from about
+19 dB to about 8 dB with the new reference buffer, whose current source from VDD into REF adds a fifth path
+from the supply; its earlier attempts and analysis are in `doc/failures.rst`. The output offset sigma and
+the 30 dB image rejection, both stretch rows, are missed as well.
+
+A whole `.ci/run` on a clean clone takes 32.6 minutes on 8 cores, over the project's 25 minutes. The
+macro's eight extracted cores make each operating point cost about 9 s even with source stepping and KLU, a
+trimmed bench needs four or five of them, and the 40 samples of the trim bench and the 40 of the thd bench
+alone take more than half of the run (`doc/failures.rst`, The I/Q macro's benches).
+
+The drawn core (`signoff run signoff/dvcccta.toml`, SIGNOFF PASS in the same run) has zero DRC errors in the
+kit's KLayout deck and in Magic, matches its schematic in LVS, and takes 10755 um2 against a target of about
+6000 um2. Its picture is `doc/dvcccta_layout.png`. The crossings (`make crossings`, `doc/crossings.rst`) were
+run for the I-path filter, and the new buffer's bench again at all four for the macro.
+`doc/linearity.rst` gives each distortion mechanism's share and `doc/headroom.rst` the windows, the
+buffer's among them. The datasheet's Limits section lists the architecture's design budgets that the macro
+misses while its rows hold.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, every characteristic at each
-corner with its source, the model beside the transistors, the typical curves and the trim procedure as a
-tester runs it.
+corner with its source, the model beside the transistors, the I/Q match against the model, the typical
+curves and the trim procedure as a tester runs it.
 
 ## Model
 
