@@ -112,14 +112,14 @@ STARTUP_BAND = 5e-3
 
 
 def impedance_at(freq, impedance, target):
-    """|Z| at one frequency, interpolated on log axes."""
-    freq, impedance = measure._checked(freq, impedance, "impedance_at")
-    if not freq[0] <= target <= freq[-1]:
-        raise PostError(f"impedance_at: {target:g} Hz is outside {freq[0]:g} to {freq[-1]:g} Hz")
-    magnitude = np.abs(impedance)
+    """|Z| at one frequency, interpolated on log axes (its dB value on a log frequency axis)."""
+    magnitude = np.abs(np.asarray(impedance))
     if np.any(magnitude <= 0):
         raise PostError("impedance_at: zero impedance")
-    return float(np.exp(np.interp(np.log(target), np.log(freq), np.log(magnitude))))
+    try:
+        return float(10 ** (measure.gain_at(freq, 20 * np.log10(magnitude), target) / 20))
+    except measure.MeasureError as error:
+        raise PostError(f"impedance_at: {error}") from None
 
 
 def startup_time(time, supply, ref, final, band=STARTUP_BAND):
