@@ -112,7 +112,7 @@ def testbench(corner, header=None, vin="DC {vcm} AC 1", netlist=None, noise=Fals
     return "\n".join(lines)
 
 
-def code_pins(corner, code):
+def code_pins(code):
     """Control lines that put a code on the D pins and reload the deck.
 
     Altering the pins' sources without a reload would save a parse of the macro, but one mismatch sample's
@@ -148,7 +148,7 @@ def ac_gain(corner, name, codes, start, stop, per_decade, header=None):
     """Gain in dB from the VIN pin to VOUT at each code, in one ngspice session (one mismatch sample)."""
     control = ["set wr_singlescale", "set wr_vecnames"]
     for code in codes:
-        control += [*code_pins(corner, code), f"ac dec {per_decade} {start} {stop}",
+        control += [*code_pins(code), f"ac dec {per_decade} {start} {stop}",
                     f"let gain = vdb(vout) - vdb(vin)",
                     f"wrdata {name}_{code}.dat gain"]
     run(corner, name, testbench(corner, header), "\n".join(control))
@@ -199,7 +199,7 @@ def path_responses(corner, code):
     output lies more than 100 dB under its own tone (row crosstalk), and in quadrature it moves the other
     path's response by less than 1e-5 of its size."""
     start, stop, per_decade = TRIMMED_SWEEP
-    control = ["set wr_singlescale", "set wr_vecnames", *code_pins(corner, code),
+    control = ["set wr_singlescale", "set wr_vecnames", *code_pins(code),
                "alter vinq acmag = 1", "alter vinq acphase = 90", f"ac dec {per_decade} {start} {stop}",
                "let h_i = v(vout)/v(vin)", "let h_q = v(voutq)/v(vinq)", "wrdata paths.dat h_i h_q"]
     run(corner, "paths", testbench(corner), "\n".join(control))
@@ -252,7 +252,7 @@ def bench_trim(corner):
 def transient(corner, name, code, vin, stop, step, nodes):
     # tighter tolerance, so the solver's own error stays under -70 dB of the tone
     body = testbench(corner, vin=vin) + "\n.options reltol=1e-4"
-    control = [*code_pins(corner, code), f"tran {step} {stop} 0 {step}", "set wr_singlescale",
+    control = [*code_pins(code), f"tran {step} {stop} 0 {step}", "set wr_singlescale",
                "set wr_vecnames", f"wrdata {name}.dat " + " ".join(f"v({node})" for node in nodes)]
     run(corner, name, body, "\n".join(control))
     data = read_columns(corner.folder / f"{name}.dat", 1 + len(nodes))
@@ -302,7 +302,7 @@ def bench_thd(corner):
 def output_noise(corner, code, name="noise"):
     """Output noise from 1 kHz to 4 MHz, Vrms; the density is left in NAME_density.dat."""
     # KLU breaks .noise, so this deck keeps ngspice's default solver
-    control = [*code_pins(corner, code), "noise v(vout) Vin dec 50 1k 4meg",
+    control = [*code_pins(code), "noise v(vout) Vin dec 50 1k 4meg",
                "setplot noise1", "set wr_singlescale", "set wr_vecnames",
                f"wrdata {name}_density.dat onoise_spectrum",
                "setplot noise2", "print onoise_total"]
@@ -346,7 +346,7 @@ def bench_tones(corner):
         return refused(reason)
     # 300 kHz and 8 MHz share a 10 us period, measured after 10 us of settling
     body = two_tones(corner)
-    control = [*code_pins(corner, code), "tran 2n 20u 0 2n", "set wr_singlescale",
+    control = [*code_pins(code), "tran 2n 20u 0 2n", "set wr_singlescale",
                "set wr_vecnames", "wrdata tones.dat v(vin) v(vout) v(voutq)"]
     run(corner, "tones", body, "\n".join(control))
     data = read_columns(corner.folder / "tones.dat", 4)
@@ -391,7 +391,7 @@ def supply_figures(corner, code):
     passband = measure.gain_at(freq, gain, 100e3)
 
     # the supply source alone carries the AC, VIN sits at VCM
-    control = ["set wr_singlescale", "set wr_vecnames", *code_pins(corner, code),
+    control = ["set wr_singlescale", "set wr_vecnames", *code_pins(code),
                "alter vsupply acmag = 1", "ac dec 50 10k 20meg",
                "let supply = vdb(vout) - vdb(vdd_source)", "wrdata psrr_supply.dat supply"]
     run(corner, "psrr_supply", testbench(corner, vin="DC {vcm}"), "\n".join(control))
@@ -406,7 +406,7 @@ def supply_figures(corner, code):
 
 def offset_figures(corner, code):
     """Prints VOUT - VCM at one code from an operating point."""
-    control = [*code_pins(corner, code), "op", "let vos_mv = (v(vout) - v(vcm)) * 1000",
+    control = [*code_pins(code), "op", "let vos_mv = (v(vout) - v(vcm)) * 1000",
                'echo "vos_mv = $&vos_mv"']
     log = run(corner, "offset_op", testbench(corner, vin="DC {vcm}"), "\n".join(control))
     values = printed(log)
@@ -459,7 +459,7 @@ def device_vectors():
 def margins(corner, name, code, body, analysis):
     """Smallest saturation margin of the listed devices over one analysis at one code."""
     names, vectors = device_vectors()
-    control = [*code_pins(corner, code), "save " + " ".join(vectors), analysis,
+    control = [*code_pins(code), "save " + " ".join(vectors), analysis,
                "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat " + " ".join(vectors)]
     run(corner, name, body, "\n".join(control))
     data = read_columns(corner.folder / f"{name}.dat", 1 + len(vectors))
@@ -616,7 +616,7 @@ def dac_currents(corner, code):
     ib_i, id_i, ib_q and id_q (four each, cells 1 to 4), ibuf_i and ibuf_q."""
     vectors = {key: [DAC_DEVICE.format(pin=pin) for pin in pins] for key, pins in DAC_PINS.items()}
     vectors.update({f"ibuf_{path}": [DAC_BUFFER.format(path=path)] for path in "iq"})
-    control = [*code_pins(corner, code), "op"]
+    control = [*code_pins(code), "op"]
     control += [f"print {vector}" for group in vectors.values() for vector in group]
     log = run(corner, "dac_op", testbench(corner), "\n".join(control))
     currents = {}

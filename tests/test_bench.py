@@ -67,12 +67,12 @@ class BenchCorner(FakeCorner):
         self.header.write_text(f"* corner\n.param vdd={vdd}\n.temp 27\n")
 
 
-def test_code_pins_reload_the_deck_at_the_code(tmp_path):
-    assert bench.code_pins(BenchCorner(tmp_path), 37) == ["alterparam code=37", "reset"]
-    assert bench.code_pins(BenchCorner(tmp_path), np.int64(1)) == ["alterparam code=1", "reset"]
+def test_code_pins_reload_the_deck_at_the_code():
+    assert bench.code_pins(37) == ["alterparam code=37", "reset"]
+    assert bench.code_pins(np.int64(1)) == ["alterparam code=1", "reset"]
     for code in (64, -1, 2.5, "8"):
         with pytest.raises(bench.SimulationError, match="code"):
-            bench.code_pins(BenchCorner(tmp_path), code)
+            bench.code_pins(code)
 
 
 def test_psrr_drives_the_supply_alone(monkeypatch, tmp_path, capsys):
