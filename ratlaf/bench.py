@@ -68,31 +68,38 @@ CLOAD = 0.2e-12  # the next stage's gate
 
 
 # Newton's method alone does not find the macro's operating point (the ladders' states are set only through
-# the integrators' loops), and gmin stepping takes about 20 s a point on the macro; source stepping with KLU
-# takes about 9 s. KLU breaks .noise, so a noise deck keeps the default solver.
-SOLVER = {False: ".options klu noopiter gminsteps=-1", True: ".options noopiter gminsteps=-1"}
+# the integrators' loops). Source stepping finds it in 9 to 28 s a point, while the I path alone on the shared
+# DAC takes about 3 s. So every macro deck starts from a nodeset copied from the I path's own operating point
+# at the same code onto both paths, and Newton converges in about ten iterations; where it does not, ngspice
+# falls back to source stepping. KLU breaks .noise, so a noise deck keeps the default solver.
+STEPPED = {False: ".options klu noopiter gminsteps=-1", True: ".options noopiter gminsteps=-1"}
+SEEDED = {False: ".options klu gminsteps=-1", True: ".options gminsteps=-1"}
 
 
-def testbench(corner, header=None, vin="DC {vcm} AC 1", netlist=None, noise=False):
+def testbench(corner, header=None, vin="DC {vcm} AC 1", netlist=None, noise=False, seed=None,
+              one_path=None, code=32):
     """Pin drive and load of the macro, as the chip drives it; the I path is measured (vin, vout), and the
     Q path's input sits at VCM through the same 1 kOhm (vinq, voutq).
 
-    With the corner's one_path set the deck holds the I path alone on the shared DAC, for sampled rows whose
-    figure the Q path cannot bear on: the DAC's Q outputs then sink their currents from VDD."""
+    With one_path (by default the corner's) the deck holds the I path alone on the shared DAC, for sampled
+    rows whose figure the Q path cannot bear on: the DAC's Q outputs then sink their currents from VDD.
+    A seed is a nodeset file that the operating point starts from. A deck at one code sets it as a parameter,
+    since a reset would load the whole circuit again."""
     header = header or corner.header
+    one_path = corner.one_path if one_path is None else one_path
     lines = [
         f".include {header}",
         f".include {netlist or corner.netlist}",
         f".include {TOP}",
         f".include {PINS}",
-        ".param code=32",
+        f".param code={checked_code(code)}",
         "* mixer output, 1 kOhm",
         f"Vin vin_source 0 {vin}",
         f"Rin vin_source vin {RIN:g}",
         "* next stage's gate",
         f"Cload vout 0 {CLOAD:g}",
     ]
-    if corner.one_path:
+    if one_path:
         lines += [
             "* the I path alone on the shared DAC",
             "Xdac iref d0 d1 d2 d3 d4 d5 ibi1 ibi2 ibi3 ibi4 idi1 idi2 idi3 idi4",
@@ -108,22 +115,109 @@ def testbench(corner, header=None, vin="DC {vcm} AC 1", netlist=None, noise=Fals
             f"Cloadq voutq 0 {CLOAD:g}",
             "Xlpf vin vinq vout voutq vcm iref d0 d1 d2 d3 d4 d5 vdd 0 ratlaf",
         ]
-    lines.append(SOLVER[noise])
+    if seed is None:
+        lines.append(STEPPED[noise])
+    else:
+        lines += [SEEDED[noise], f".include {seed}"]
     return "\n".join(lines)
 
 
-def code_pins(code):
-    """Control lines that put a code on the D pins and reload the deck.
+def read_operating_point(path):
+    """Node voltages of an ASCII raw file holding one operating point; device-internal nodes left out."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path.name} was not written")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise SimulationError(f"{path.name} is not an ASCII raw file") from None
+    if points != 1:
+        raise SimulationError(f"{path.name}: {points} points, expected one operating point")
+    names = [line.split()[1] for line in lines[start:start + count]]
+    fields = " ".join(lines[values_at:]).split()
+    if len(names) != count or len(fields) != count + 1:
+        raise SimulationError(f"{path.name}: {len(fields) - 1} values for {count} variables")
+    try:
+        values = [float(field) for field in fields[1:]]
+    except ValueError:
+        raise SimulationError(f"{path.name}: a value is not a number") from None
+    return {name[2:-1]: value for name, value in zip(names, values)
+            if name.startswith("v(") and name.endswith(")") and "#" not in name}
 
-    Altering the pins' sources without a reload would save a parse of the macro, but one mismatch sample's
-    operating point then never converged (source stepping after an alter), so every code starts afresh."""
+
+def macro_nodesets(voltages):
+    """The macro's node voltages guessed from the one-path deck's: each I node stands for itself and for its
+    Q twin (the DAC's Q outputs included, which the one-path deck ties to VDD)."""
+    guess = {}
+    for node, value in voltages.items():
+        outputs = re.fullmatch(r"xdac\.x(ib|id)q(\d)", node)
+        if node.startswith("xi."):
+            guess[f"xlpf.{node}"] = guess[f"xlpf.xq.{node[3:]}"] = value
+        elif node.startswith("xbufi."):
+            guess[f"xlpf.{node}"] = guess[f"xlpf.xbufq.{node[6:]}"] = value
+        elif outputs:
+            twin = f"xdac.x{outputs[1]}i{outputs[2]}"
+            if twin not in voltages:
+                raise SimulationError(f"operating point: {node} has no I twin {twin}")
+            guess[f"xlpf.{node}"] = voltages[twin]
+        elif node.startswith("xdac."):
+            guess[f"xlpf.{node}"] = value
+        elif re.fullmatch(r"(ib|id)i\d", node):
+            guess[f"xlpf.{node}"] = guess[f"xlpf.{node[:2]}q{node[3:]}"] = value
+        elif node in ("refi", "ibufi"):
+            guess[f"xlpf.{node}"] = guess[f"xlpf.{node[:-1]}q"] = value
+        elif node in ("vin", "vout"):
+            guess[node] = guess[f"{node}q"] = value
+        elif "." in node:
+            raise SimulationError(f"operating point: no place in the macro for {node}")
+        else:
+            guess[node] = value
+    return guess
+
+
+def seeds(corner, codes, header=None, netlist=None):
+    """A nodeset file for the macro at each code, from one session of the I path alone; a one-path deck
+    needs none. The files are kept for the bench's later decks on the same header and netlist."""
+    if corner.one_path:
+        return {code: None for code in codes}
+    header, netlist = Path(header or corner.header), Path(netlist or corner.netlist)
+    files = corner.__dict__.setdefault("seed_files", {})
+    missing = [code for code in dict.fromkeys(codes) if (header, netlist, code) not in files]
+    if missing:
+        name = f"seed_{len(files)}"
+        control = ["set filetype=ascii"]
+        for count, code in enumerate(missing):
+            control += [*(code_pins(code) if count else []), "op", f"write {name}_{code}.raw"]
+        body = testbench(corner, header, netlist=netlist, one_path=True, code=missing[0])
+        run(corner, name, body, "\n".join(control))
+        for code in missing:
+            guess = macro_nodesets(read_operating_point(corner.folder / f"{name}_{code}.raw"))
+            path = corner.folder / f"{name}_{code}.nodeset"
+            path.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in guess.items()))
+            files[header, netlist, code] = path
+    return {code: files[header, netlist, code] for code in codes}
+
+
+def checked_code(code):
     try:
         code = operator.index(code)
     except TypeError:
         raise SimulationError(f"code {code!r} is not a whole number") from None
     if not 0 <= code <= 63:
         raise SimulationError(f"code {code} is outside 0 to 63")
-    return [f"alterparam code={code}", "reset"]
+    return code
+
+
+def code_pins(code):
+    """Control lines that put a code on the D pins and reload the deck, for a session over several codes.
+
+    Altering the pins' sources without a reload would save a parse of the macro, but one mismatch sample's
+    operating point then never converged (source stepping after an alter), so every code starts afresh."""
+    return [f"alterparam code={checked_code(code)}", "reset"]
 
 
 def run(corner, name, body, control):
@@ -145,15 +239,14 @@ def read_columns(path, columns):
 
 
 def ac_gain(corner, name, codes, start, stop, per_decade, header=None):
-    """Gain in dB from the VIN pin to VOUT at each code, in one ngspice session (one mismatch sample)."""
-    control = ["set wr_singlescale", "set wr_vecnames"]
-    for code in codes:
-        control += [*code_pins(code), f"ac dec {per_decade} {start} {stop}",
-                    f"let gain = vdb(vout) - vdb(vin)",
-                    f"wrdata {name}_{code}.dat gain"]
-    run(corner, name, testbench(corner, header), "\n".join(control))
+    """Gain in dB from the VIN pin to VOUT at each code, a deck each (one mismatch sample)."""
+    start_from = seeds(corner, codes, header)
     responses = {}
     for code in codes:
+        control = ["set wr_singlescale", "set wr_vecnames", f"ac dec {per_decade} {start} {stop}",
+                   "let gain = vdb(vout) - vdb(vin)", f"wrdata {name}_{code}.dat gain"]
+        body = testbench(corner, header, seed=start_from[code], code=code)
+        run(corner, f"{name}_{code}", body, "\n".join(control))
         data = read_columns(corner.folder / f"{name}_{code}.dat", 2)
         responses[code] = (data[:, 0], data[:, 1])
     return responses
@@ -195,14 +288,14 @@ def path_responses(corner, code):
     """Complex responses of the I path (VINI to VOUTI) and of the Q path (VINQ to VOUTQ) at one code, from one
     AC analysis with both inputs driven, the Q input in quadrature.
 
-    Each operating point of the macro costs about 9 s, so both paths share one. A path's leak into the other
+    Both paths share one operating point and one sweep. A path's leak into the other
     output lies more than 100 dB under its own tone (row crosstalk), and in quadrature it moves the other
     path's response by less than 1e-5 of its size."""
     start, stop, per_decade = TRIMMED_SWEEP
-    control = ["set wr_singlescale", "set wr_vecnames", *code_pins(code),
-               "alter vinq acmag = 1", "alter vinq acphase = 90", f"ac dec {per_decade} {start} {stop}",
+    control = ["set wr_singlescale", "set wr_vecnames", "alter vinq acmag = 1", "alter vinq acphase = 90", f"ac dec {per_decade} {start} {stop}",
                "let h_i = v(vout)/v(vin)", "let h_q = v(voutq)/v(vinq)", "wrdata paths.dat h_i h_q"]
-    run(corner, "paths", testbench(corner), "\n".join(control))
+    body = testbench(corner, seed=seeds(corner, [code])[code], code=code)
+    run(corner, "paths", body, "\n".join(control))
     data = read_columns(corner.folder / "paths.dat", 5)
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
 
@@ -251,8 +344,8 @@ def bench_trim(corner):
 
 def transient(corner, name, code, vin, stop, step, nodes):
     # tighter tolerance, so the solver's own error stays under -70 dB of the tone
-    body = testbench(corner, vin=vin) + "\n.options reltol=1e-4"
-    control = [*code_pins(code), f"tran {step} {stop} 0 {step}", "set wr_singlescale",
+    body = testbench(corner, vin=vin, seed=seeds(corner, [code])[code], code=code) + "\n.options reltol=1e-4"
+    control = [f"tran {step} {stop} 0 {step}", "set wr_singlescale",
                "set wr_vecnames", f"wrdata {name}.dat " + " ".join(f"v({node})" for node in nodes)]
     run(corner, name, body, "\n".join(control))
     data = read_columns(corner.folder / f"{name}.dat", 1 + len(nodes))
@@ -302,11 +395,12 @@ def bench_thd(corner):
 def output_noise(corner, code, name="noise"):
     """Output noise from 1 kHz to 4 MHz, Vrms; the density is left in NAME_density.dat."""
     # KLU breaks .noise, so this deck keeps ngspice's default solver
-    control = [*code_pins(code), "noise v(vout) Vin dec 50 1k 4meg",
+    control = ["noise v(vout) Vin dec 50 1k 4meg",
                "setplot noise1", "set wr_singlescale", "set wr_vecnames",
                f"wrdata {name}_density.dat onoise_spectrum",
                "setplot noise2", "print onoise_total"]
-    log = run(corner, name, testbench(corner, noise=True), "\n".join(control))
+    body = testbench(corner, noise=True, seed=seeds(corner, [code])[code], code=code)
+    log = run(corner, name, body, "\n".join(control))
     match = re.search(r"(?m)^onoise_total\s*=\s*([-+0-9.eE]+)", log)
     if not match:
         raise SimulationError(f"{name}: onoise_total missing from the log")
@@ -331,10 +425,11 @@ PASS_FREQ = 300e3
 STOP_FREQ = 8e6
 
 
-def two_tones(corner, netlist=None):
+def two_tones(corner, netlist=None, seed=None, code=32):
     """The testbench with 100 mVpp at 300 kHz and 100 mVpp at 8 MHz in series at the VIN source."""
     vin = f"DC {{vcm}} SIN({{vcm}} 0.05 {PASS_FREQ:g})"
-    body = testbench(corner, vin=vin, netlist=netlist) + f"\nVstop vin_source vin_tone SIN(0 0.05 {STOP_FREQ:g})"
+    body = testbench(corner, vin=vin, netlist=netlist, seed=seed, code=code)
+    body += f"\nVstop vin_source vin_tone SIN(0 0.05 {STOP_FREQ:g})"
     # the 8 MHz source sits between the 300 kHz source and the 1 kOhm; a testbench without that resistor
     # line would leave it hanging, so the change must happen exactly once
     return replace_once(body, r"^Rin vin_source vin \S+$", f"Rin vin_tone vin {RIN:g}", "two tones")
@@ -345,8 +440,8 @@ def bench_tones(corner):
     if code is None:
         return refused(reason)
     # 300 kHz and 8 MHz share a 10 us period, measured after 10 us of settling
-    body = two_tones(corner)
-    control = [*code_pins(code), "tran 2n 20u 0 2n", "set wr_singlescale",
+    body = two_tones(corner, seed=seeds(corner, [code])[code], code=code)
+    control = ["tran 2n 20u 0 2n", "set wr_singlescale",
                "set wr_vecnames", "wrdata tones.dat v(vin) v(vout) v(voutq)"]
     run(corner, "tones", body, "\n".join(control))
     data = read_columns(corner.folder / "tones.dat", 4)
@@ -391,10 +486,10 @@ def supply_figures(corner, code):
     passband = measure.gain_at(freq, gain, 100e3)
 
     # the supply source alone carries the AC, VIN sits at VCM
-    control = ["set wr_singlescale", "set wr_vecnames", *code_pins(code),
-               "alter vsupply acmag = 1", "ac dec 50 10k 20meg",
+    control = ["set wr_singlescale", "set wr_vecnames", "alter vsupply acmag = 1", "ac dec 50 10k 20meg",
                "let supply = vdb(vout) - vdb(vdd_source)", "wrdata psrr_supply.dat supply"]
-    run(corner, "psrr_supply", testbench(corner, vin="DC {vcm}"), "\n".join(control))
+    body = testbench(corner, vin="DC {vcm}", seed=seeds(corner, [code])[code], code=code)
+    run(corner, "psrr_supply", body, "\n".join(control))
     data = read_columns(corner.folder / "psrr_supply.dat", 2)
     supply_freq, supply = data[:, 0], data[:, 1]
 
@@ -406,9 +501,10 @@ def supply_figures(corner, code):
 
 def offset_figures(corner, code):
     """Prints VOUT - VCM at one code from an operating point."""
-    control = [*code_pins(code), "op", "let vos_mv = (v(vout) - v(vcm)) * 1000",
+    control = ["op", "let vos_mv = (v(vout) - v(vcm)) * 1000",
                'echo "vos_mv = $&vos_mv"']
-    log = run(corner, "offset_op", testbench(corner, vin="DC {vcm}"), "\n".join(control))
+    body = testbench(corner, vin="DC {vcm}", seed=seeds(corner, [code])[code], code=code)
+    log = run(corner, "offset_op", body, "\n".join(control))
     values = printed(log)
     if "vos_mv" not in values:
         raise SimulationError("offset_op: vos_mv was not printed")
@@ -456,10 +552,10 @@ def device_vectors():
     return names, vectors
 
 
-def margins(corner, name, code, body, analysis):
-    """Smallest saturation margin of the listed devices over one analysis at one code."""
+def margins(corner, name, body, analysis):
+    """Smallest saturation margin of the listed devices over one analysis of a deck."""
     names, vectors = device_vectors()
-    control = [*code_pins(code), "save " + " ".join(vectors), analysis,
+    control = ["save " + " ".join(vectors), analysis,
                "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat " + " ".join(vectors)]
     run(corner, name, body, "\n".join(control))
     data = read_columns(corner.folder / f"{name}.dat", 1 + len(vectors))
@@ -485,12 +581,15 @@ def bench_headroom(corner):
     netlist.write_text(with_schematic(corner.netlist.read_text(), "dvcccta_core", CORE.read_text()))
     print("# saturation margins of the dvcccta_core schematic")
     # the THD tone at its input level and the two tones at the trimmed code, then code 63 at rest
-    thd_tone = testbench(corner, vin=f"DC {{vcm}} SIN({{vcm}} {THD_OUT_PP:g} {THD_FREQ:g})", netlist=netlist)
+    start_from = seeds(corner, [code, HEADROOM_CODE], netlist=netlist)
+    thd_tone = testbench(corner, vin=f"DC {{vcm}} SIN({{vcm}} {THD_OUT_PP:g} {THD_FREQ:g})", netlist=netlist,
+                         seed=start_from[code], code=code)
+    tones = two_tones(corner, netlist, start_from[code], code)
+    at_rest = testbench(corner, netlist=netlist, seed=start_from[HEADROOM_CODE], code=HEADROOM_CODE)
     readings = [
-        ("THD tone", margins(corner, "headroom_thd", code, thd_tone, "tran 5n 8u 0 5n")),
-        ("two tones", margins(corner, "headroom_tones", code, two_tones(corner, netlist), "tran 2n 5u 0 2n")),
-        (f"code {HEADROOM_CODE}", margins(corner, "headroom_top", HEADROOM_CODE, testbench(corner, netlist=netlist),
-                                          "tran 10n 1u")),
+        ("THD tone", margins(corner, "headroom_thd", thd_tone, "tran 5n 8u 0 5n")),
+        ("two tones", margins(corner, "headroom_tones", tones, "tran 2n 5u 0 2n")),
+        (f"code {HEADROOM_CODE}", margins(corner, "headroom_top", at_rest, "tran 10n 1u")),
     ]
     for case, (margin, device) in readings:
         print(f"# {case}: {1000 * margin:.1f} mV at {device}")
@@ -616,9 +715,9 @@ def dac_currents(corner, code):
     ib_i, id_i, ib_q and id_q (four each, cells 1 to 4), ibuf_i and ibuf_q."""
     vectors = {key: [DAC_DEVICE.format(pin=pin) for pin in pins] for key, pins in DAC_PINS.items()}
     vectors.update({f"ibuf_{path}": [DAC_BUFFER.format(path=path)] for path in "iq"})
-    control = [*code_pins(code), "op"]
+    control = ["op"]
     control += [f"print {vector}" for group in vectors.values() for vector in group]
-    log = run(corner, "dac_op", testbench(corner), "\n".join(control))
+    log = run(corner, "dac_op", testbench(corner, seed=seeds(corner, [code])[code], code=code), "\n".join(control))
     currents = {}
     for key, group in vectors.items():
         values = []

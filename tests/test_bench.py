@@ -80,12 +80,14 @@ def test_psrr_drives_the_supply_alone(monkeypatch, tmp_path, capsys):
     decks = []
     monkeypatch.setattr(bench, "ac_gain", lambda *args: {30: (freq, np.full(freq.size, -6.0))})
     monkeypatch.setattr(bench, "run", lambda corner, name, body, control: decks.append((body, control)) or "")
+    monkeypatch.setattr(bench, "seeds", lambda corner, codes, *args: {code: f"seed_{code}.nodeset" for code in codes})
     monkeypatch.setattr(bench, "read_columns", lambda path, columns: np.column_stack(
         [freq, np.where(freq < 1e6, -40.0, -30.0)]))
     bench.supply_figures(BenchCorner(tmp_path), 30)
     body, control = decks[0]
     assert "Vin vin_source 0 DC {vcm}\n" in body
-    assert "alter vsupply acmag = 1" in control and "alterparam code=30\nreset" in control
+    assert body.endswith(".options klu gminsteps=-1\n.include seed_30.nodeset")
+    assert "alter vsupply acmag = 1" in control and ".param code=30\n" in body and "alterparam" not in control
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["psrr_db"]) == pytest.approx(24.0)
     assert float(figures["psrr_10mhz_db"]) == pytest.approx(24.0)
@@ -101,6 +103,7 @@ def test_a_refused_trim_gives_the_noise_bench_no_figure(monkeypatch, tmp_path, c
 
 def test_offset_fails_without_its_figure(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "run", lambda *args: "no figure here\n")
+    monkeypatch.setattr(bench, "seeds", lambda corner, codes, *args: {code: None for code in codes})
     with pytest.raises(bench.SimulationError, match="vos_mv"):
         bench.offset_figures(BenchCorner(tmp_path), 30)
 
@@ -131,6 +134,7 @@ def fake_paths(monkeypatch, tmp_path, q_gain=1.0, columns=5):
     data = np.column_stack([freq, h_i.real, h_i.imag, h_q.real, h_q.imag])[:, :columns]
     monkeypatch.setattr(bench, "run", lambda *args: np.savetxt(tmp_path / "paths.dat", data,
                                                                header="frequency h_i h_i h_q h_q", comments=""))
+    monkeypatch.setattr(bench, "seeds", lambda corner, codes, *args: {code: None for code in codes})
 
 
 def test_path_responses_read_both_paths_from_one_sweep(monkeypatch, tmp_path):
@@ -152,3 +156,93 @@ def test_a_refused_part_fails_every_sampled_flag_of_the_trim(monkeypatch, tmp_pa
     out = capsys.readouterr().out
     for flag in ("peak_ok", "irr_ok", "irr30_ok"):
         assert f"{flag} = 0" in out
+
+
+RAW = """Title: * seed
+Date: today
+Plotname: Operating Point
+Flags: real
+No. Variables: 6
+No. Points: 1
+Variables:
+\t0\tv(vdd)\tvoltage
+\t1\tv(xi.x1.z)\tvoltage
+\t2\tv(m.xi.x1.xm1.msky130_fd_pr__nfet_01v8#body)\tvoltage
+\t3\tv(refi)\tvoltage
+\t4\ti(vsupply)\tcurrent
+\t5\tv(xdac.xibi2)\tvoltage
+Values:
+ 0\t1.800000000000000e+00
+\t9.000000000000000e-01
+\t1.000000000000000e-03
+\t1.015000000000000e+00
+\t-8.000000000000000e-04
+\t2.500000000000000e-01
+"""
+
+
+def test_operating_point_reads_node_voltages_only(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(RAW)
+    assert bench.read_operating_point(path) == {"vdd": 1.8, "xi.x1.z": 0.9, "refi": 1.015, "xdac.xibi2": 0.25}
+
+
+def test_operating_point_fails_on_a_short_or_missing_file(tmp_path):
+    with pytest.raises(bench.SimulationError, match="not written"):
+        bench.read_operating_point(tmp_path / "none.raw")
+    path = tmp_path / "short.raw"
+    path.write_text(RAW.rsplit("\n", 2)[0] + "\n")
+    with pytest.raises(bench.SimulationError, match="values for 6 variables"):
+        bench.read_operating_point(path)
+    path.write_text(RAW.replace("No. Points: 1", "No. Points: 2"))
+    with pytest.raises(bench.SimulationError, match="2 points"):
+        bench.read_operating_point(path)
+    path.write_text("garbage\n")
+    with pytest.raises(bench.SimulationError, match="not an ASCII raw"):
+        bench.read_operating_point(path)
+
+
+def test_macro_guess_copies_each_i_node_to_its_q_twin():
+    one_path = {"vdd": 1.8, "vin": 1.01, "vout": 1.02, "refi": 1.015, "ibufi": 0.7, "ibi3": 0.95, "idi1": 0.91,
+                "xi.x2.z": 0.6, "xbufi.gate": 0.3, "xdac.nref": 0.5, "xdac.xibi2": 0.25, "xdac.xibq2": 1.7}
+    guess = bench.macro_nodesets(one_path)
+    assert guess["xlpf.xi.x2.z"] == guess["xlpf.xq.x2.z"] == 0.6
+    assert guess["xlpf.xbufi.gate"] == guess["xlpf.xbufq.gate"] == 0.3
+    assert guess["xlpf.refi"] == guess["xlpf.refq"] == 1.015
+    assert guess["xlpf.ibufq"] == 0.7 and guess["xlpf.ibq3"] == 0.95 and guess["xlpf.idq1"] == 0.91
+    assert guess["vinq"] == 1.01 and guess["voutq"] == 1.02 and guess["vdd"] == 1.8
+    # the Q output's cascode follows its I twin, not the VDD that the one-path deck ties it to
+    assert guess["xlpf.xdac.xibq2"] == 0.25 and guess["xlpf.xdac.nref"] == 0.5
+    assert "xi.x2.z" not in guess and "refi" not in guess
+
+
+def test_macro_guess_fails_on_a_node_it_cannot_place():
+    with pytest.raises(bench.SimulationError, match="no place"):
+        bench.macro_nodesets({"xother.n1": 0.5})
+    with pytest.raises(bench.SimulationError, match="no I twin"):
+        bench.macro_nodesets({"xdac.xidq4": 1.8})
+
+
+def test_seeds_run_the_one_path_deck_once_for_each_code(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(corner, name, body, control):
+        decks.append((name, body, control))
+        for code in (8, 32):
+            (tmp_path / f"{name}_{code}.raw").write_text(RAW.replace("1.015000000000000e+00", f"{code / 32:.6e}"))
+        return ""
+
+    monkeypatch.setattr(bench, "run", fake_run)
+    corner = BenchCorner(tmp_path)
+    corner.netlist = tmp_path / "cells.spice"
+    files = bench.seeds(corner, [8, 32])
+    assert len(decks) == 1 and "Xi vin vout refi" in decks[0][1] and "Xlpf" not in decks[0][1]
+    # the first code is the deck's own, the next one reloads it
+    assert ".param code=8\n" in decks[0][1]
+    assert decks[0][2].index("write seed_0_8.raw") < decks[0][2].index("alterparam code=32")
+    assert ".nodeset v(xlpf.refq)=0.25\n" in files[8].read_text()
+    assert ".nodeset v(xlpf.refi)=1\n" in files[32].read_text()
+    # a later deck at a known code reuses the file; a new code runs one more session
+    assert bench.seeds(corner, [32]) == {32: files[32]} and len(decks) == 1
+    corner.one_path = True
+    assert bench.seeds(corner, [40]) == {40: None} and len(decks) == 1
