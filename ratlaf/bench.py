@@ -367,8 +367,9 @@ def bench_thd(corner):
     code, reason = trim_part(corner)
     if code is None:
         return refused(reason, ("thd_ok",))
-    # three periods to settle and four read, at a 10 ns step: on the extracted core this reads the same THD
-    # within 0.01 dB as nine periods at 5 ns, in 40 % of the time
+    # three periods to settle and four read, at a 20 ns step: on the extracted core this reads the same THD
+    # within 0.01 dB as a 10 ns step (ss_cold sample 7 and ff_hot), which in turn read nine periods at 5 ns
+    # within 0.01 dB
     periods = 4
     stop = 7 / THD_FREQ
 
@@ -377,7 +378,7 @@ def bench_thd(corner):
     amplitude = THD_OUT_PP / 2 / 10 ** (measure.gain_at(freq, gain, THD_FREQ) / 20)
     for attempt in range(THD_TRIES):
         vin = f"DC {{vcm}} SIN({{vcm}} {amplitude:.6g} {THD_FREQ:g})"
-        time, (vout,) = transient(corner, f"thd_{attempt}", code, vin, stop, 10e-9, ["vout"])
+        time, (vout,) = transient(corner, f"thd_{attempt}", code, vin, stop, 20e-9, ["vout"])
         out, _phase = measure.tone(time, vout, THD_FREQ, periods)
         if abs(2 * out / THD_OUT_PP - 1) <= 0.01:
             print(f"code = {code}")

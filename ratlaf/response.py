@@ -54,8 +54,7 @@ def main(argv=None):
     code, reason = bench.trim_part(corner)
     if code is None:
         raise SystemExit(f"trim refused at {args.corner}: {reason}")
-    # The figures come from the trim bench's own sweep, so they match its rows exactly; the plot runs on
-    # to 100 MHz, and ngspice spreads a sweep's points over its whole span, so its grid differs slightly.
+    # the figures come from the trim bench's own sweep, so they match its rows exactly
     freq, gain = bench.trimmed_response(corner, code)
     fc = measure.cutoff(freq, gain)
     rows = [
@@ -70,8 +69,7 @@ def main(argv=None):
     for name, value in rows:
         print(f"{name:<{width}}  {value}")
     picture = Path(args.out) / f"response_{args.corner}.png"
-    wide_freq, wide_gain = bench.ac_gain(corner, "response", [code], "10k", "100meg", 100)[code]
-    plot(wide_freq, wide_gain, fc, picture, f"Ratlaf at {args.corner}, code {code} (schematic)")
+    plot(freq, gain, fc, picture, f"Ratlaf at {args.corner}, code {code} (schematic)")
     print(f"plot: {picture}")
 
 
