@@ -67,24 +67,30 @@ RIN = 1e3        # the mixer's output resistance
 CLOAD = 0.2e-12  # the next stage's gate
 
 
-# Newton's method alone does not find the macro's operating point (the ladders' states are set only through
-# the integrators' loops). Source stepping finds it in 9 to 28 s a point, while the I path alone on the shared
-# DAC takes about 3 s. So every macro deck starts from a nodeset copied from the I path's own operating point
-# at the same code onto both paths, and Newton converges in about ten iterations; where it does not, ngspice
-# falls back to source stepping. KLU breaks .noise, so a noise deck keeps the default solver.
+# Newton's method alone does not find the filter's operating point (the ladders' states are set only through
+# the integrators' loops). Source stepping finds it in 9 to 28 s a point on the macro and in 3 to 6 s on the
+# I path alone. So a bench finds the I path's operating point once, by source stepping at code 32, and every
+# deck starts from it as nodesets (copied onto both paths for the macro): Newton then converges in about 15
+# iterations at any code. Where it does not, ngspice falls back to source stepping. KLU breaks .noise, so a
+# noise deck keeps the default solver.
 STEPPED = {False: ".options klu noopiter gminsteps=-1", True: ".options noopiter gminsteps=-1"}
 SEEDED = {False: ".options klu gminsteps=-1", True: ".options gminsteps=-1"}
+# At ngspice's default reltol of 1e-3 the operating point leaves cutoffs up to 0.18 % off (ss_cold, code 9),
+# as much as a tenth of the tuning step. At 1e-5 they read within 10 Hz of 1e-6; source stepping fails there,
+# so only a seeded deck asks for it. A transient keeps its own, looser tolerance.
+OP_RELTOL = 1e-5
+TRAN_RELTOL = 1e-3
 
 
 def testbench(corner, header=None, vin="DC {vcm} AC 1", netlist=None, noise=False, seed=None,
-              one_path=None, code=32):
+              one_path=None, code=32, reltol=OP_RELTOL):
     """Pin drive and load of the macro, as the chip drives it; the I path is measured (vin, vout), and the
     Q path's input sits at VCM through the same 1 kOhm (vinq, voutq).
 
     With one_path (by default the corner's) the deck holds the I path alone on the shared DAC, for sampled
     rows whose figure the Q path cannot bear on: the DAC's Q outputs then sink their currents from VDD.
-    A seed is a nodeset file that the operating point starts from. A deck at one code sets it as a parameter,
-    since a reset would load the whole circuit again."""
+    A seed is a nodeset file that the operating point starts from, to the given reltol. A deck sets its first
+    code as a parameter."""
     header = header or corner.header
     one_path = corner.one_path if one_path is None else one_path
     lines = [
@@ -118,7 +124,7 @@ def testbench(corner, header=None, vin="DC {vcm} AC 1", netlist=None, noise=Fals
     if seed is None:
         lines.append(STEPPED[noise])
     else:
-        lines += [SEEDED[noise], f".include {seed}"]
+        lines += [f"{SEEDED[noise]} reltol={reltol:g}", f".include {seed}"]
     return "\n".join(lines)
 
 
@@ -179,27 +185,34 @@ def macro_nodesets(voltages):
     return guess
 
 
-def seeds(corner, codes, header=None, netlist=None):
-    """A nodeset file for the macro at each code, from one session of the I path alone; a one-path deck
-    needs none. The files are kept for the bench's later decks on the same header and netlist."""
-    if corner.one_path:
-        return {code: None for code in codes}
+SEED_CODE = 32
+# The code's own nodes are left free: held near another code's levels, a DAC branch that the new code turns
+# off keeps Newton from converging.
+CODE_NODES = re.compile(r"d\d(_source)?|xdac\.bit\d")
+
+
+def start_point(corner, header=None, netlist=None, one_path=None):
+    """The nodeset file that a deck on this header and netlist starts from, the macro's or the I path's alone.
+    The one-path operating point behind it is found once per bench, header and netlist."""
     header, netlist = Path(header or corner.header), Path(netlist or corner.netlist)
+    one_path = corner.one_path if one_path is None else one_path
+    points = corner.__dict__.setdefault("seed_points", {})
     files = corner.__dict__.setdefault("seed_files", {})
-    missing = [code for code in dict.fromkeys(codes) if (header, netlist, code) not in files]
-    if missing:
-        name = f"seed_{len(files)}"
-        control = ["set filetype=ascii"]
-        for count, code in enumerate(missing):
-            control += [*(code_pins(code) if count else []), "op", f"write {name}_{code}.raw"]
-        body = testbench(corner, header, netlist=netlist, one_path=True, code=missing[0])
-        run(corner, name, body, "\n".join(control))
-        for code in missing:
-            guess = macro_nodesets(read_operating_point(corner.folder / f"{name}_{code}.raw"))
-            path = corner.folder / f"{name}_{code}.nodeset"
-            path.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in guess.items()))
-            files[header, netlist, code] = path
-    return {code: files[header, netlist, code] for code in codes}
+    if (header, netlist) not in points:
+        name = f"seed_{len(points)}"
+        control = ["set filetype=ascii", "op", f"write {name}.raw"]
+        run(corner, name, testbench(corner, header, netlist=netlist, one_path=True, code=SEED_CODE),
+            "\n".join(control))
+        points[header, netlist] = corner.folder / f"{name}.raw"
+    if (header, netlist, one_path) not in files:
+        raw = points[header, netlist]
+        voltages = {node: value for node, value in read_operating_point(raw).items()
+                    if not CODE_NODES.fullmatch(node)}
+        guess = voltages if one_path else macro_nodesets(voltages)
+        path = raw.with_name(f"{raw.stem}_{'one_path' if one_path else 'macro'}.nodeset")
+        path.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in guess.items()))
+        files[header, netlist, one_path] = path
+    return files[header, netlist, one_path]
 
 
 def checked_code(code):
@@ -212,12 +225,11 @@ def checked_code(code):
     return code
 
 
-def code_pins(code):
-    """Control lines that put a code on the D pins and reload the deck, for a session over several codes.
-
-    Altering the pins' sources without a reload would save a parse of the macro, but one mismatch sample's
-    operating point then never converged (source stepping after an alter), so every code starts afresh."""
-    return [f"alterparam code={checked_code(code)}", "reset"]
+def code_pins(code, vdd):
+    """Control lines that put another code on the D pins' sources, for a session over several codes; each
+    analysis then starts again from the deck's nodesets. A reset would load the whole circuit again."""
+    code = checked_code(code)
+    return [f"alter vd{bit} dc = {vdd if code >> bit & 1 else 0:g}" for bit in range(6)]
 
 
 def run(corner, name, body, control):
@@ -239,14 +251,15 @@ def read_columns(path, columns):
 
 
 def ac_gain(corner, name, codes, start, stop, per_decade, header=None):
-    """Gain in dB from the VIN pin to VOUT at each code, a deck each (one mismatch sample)."""
-    start_from = seeds(corner, codes, header)
+    """Gain in dB from the VIN pin to VOUT at each code, in one ngspice session (one mismatch sample)."""
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for count, code in enumerate(codes):
+        control += [*(code_pins(code, corner.vdd) if count else []), f"ac dec {per_decade} {start} {stop}",
+                    "let gain = vdb(vout) - vdb(vin)", f"wrdata {name}_{code}.dat gain"]
+    body = testbench(corner, header, seed=start_point(corner, header), code=codes[0])
+    run(corner, name, body, "\n".join(control))
     responses = {}
     for code in codes:
-        control = ["set wr_singlescale", "set wr_vecnames", f"ac dec {per_decade} {start} {stop}",
-                   "let gain = vdb(vout) - vdb(vin)", f"wrdata {name}_{code}.dat gain"]
-        body = testbench(corner, header, seed=start_from[code], code=code)
-        run(corner, f"{name}_{code}", body, "\n".join(control))
         data = read_columns(corner.folder / f"{name}_{code}.dat", 2)
         responses[code] = (data[:, 0], data[:, 1])
     return responses
@@ -292,9 +305,10 @@ def path_responses(corner, code):
     output lies more than 100 dB under its own tone (row crosstalk), and in quadrature it moves the other
     path's response by less than 1e-5 of its size."""
     start, stop, per_decade = TRIMMED_SWEEP
-    control = ["set wr_singlescale", "set wr_vecnames", "alter vinq acmag = 1", "alter vinq acphase = 90", f"ac dec {per_decade} {start} {stop}",
+    control = ["set wr_singlescale", "set wr_vecnames", "alter vinq acmag = 1", "alter vinq acphase = 90",
+               f"ac dec {per_decade} {start} {stop}",
                "let h_i = v(vout)/v(vin)", "let h_q = v(voutq)/v(vinq)", "wrdata paths.dat h_i h_q"]
-    body = testbench(corner, seed=seeds(corner, [code])[code], code=code)
+    body = testbench(corner, seed=start_point(corner), code=code)
     run(corner, "paths", body, "\n".join(control))
     data = read_columns(corner.folder / "paths.dat", 5)
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
@@ -344,7 +358,7 @@ def bench_trim(corner):
 
 def transient(corner, name, code, vin, stop, step, nodes):
     # tighter tolerance, so the solver's own error stays under -70 dB of the tone
-    body = testbench(corner, vin=vin, seed=seeds(corner, [code])[code], code=code) + "\n.options reltol=1e-4"
+    body = testbench(corner, vin=vin, seed=start_point(corner), code=code, reltol=1e-4)
     control = [f"tran {step} {stop} 0 {step}", "set wr_singlescale",
                "set wr_vecnames", f"wrdata {name}.dat " + " ".join(f"v({node})" for node in nodes)]
     run(corner, name, body, "\n".join(control))
@@ -400,7 +414,7 @@ def output_noise(corner, code, name="noise"):
                "setplot noise1", "set wr_singlescale", "set wr_vecnames",
                f"wrdata {name}_density.dat onoise_spectrum",
                "setplot noise2", "print onoise_total"]
-    body = testbench(corner, noise=True, seed=seeds(corner, [code])[code], code=code)
+    body = testbench(corner, noise=True, seed=start_point(corner), code=code)
     log = run(corner, name, body, "\n".join(control))
     match = re.search(r"(?m)^onoise_total\s*=\s*([-+0-9.eE]+)", log)
     if not match:
@@ -429,7 +443,7 @@ STOP_FREQ = 8e6
 def two_tones(corner, netlist=None, seed=None, code=32):
     """The testbench with 100 mVpp at 300 kHz and 100 mVpp at 8 MHz in series at the VIN source."""
     vin = f"DC {{vcm}} SIN({{vcm}} 0.05 {PASS_FREQ:g})"
-    body = testbench(corner, vin=vin, netlist=netlist, seed=seed, code=code)
+    body = testbench(corner, vin=vin, netlist=netlist, seed=seed, code=code, reltol=TRAN_RELTOL)
     body += f"\nVstop vin_source vin_tone SIN(0 0.05 {STOP_FREQ:g})"
     # the 8 MHz source sits between the 300 kHz source and the 1 kOhm; a testbench without that resistor
     # line would leave it hanging, so the change must happen exactly once
@@ -440,9 +454,10 @@ def bench_tones(corner):
     code, reason = trim_part(corner)
     if code is None:
         return refused(reason)
-    # 300 kHz and 8 MHz share a 10 us period, measured after 10 us of settling
-    body = two_tones(corner, seed=seeds(corner, [code])[code], code=code)
-    control = ["tran 2n 20u 0 2n", "set wr_singlescale",
+    # 300 kHz and 8 MHz share a 10 us period, measured after 5 us of settling: at ss_cold the tones read
+    # within 0.001 dB of a 10 us settling, and the Q output's leaks within 0.5 dB
+    body = two_tones(corner, seed=start_point(corner), code=code)
+    control = ["tran 2n 15u 0 2n", "set wr_singlescale",
                "set wr_vecnames", "wrdata tones.dat v(vin) v(vout) v(voutq)"]
     run(corner, "tones", body, "\n".join(control))
     data = read_columns(corner.folder / "tones.dat", 4)
@@ -459,6 +474,26 @@ def bench_tones(corner):
     print(f"xtalk_300khz_db = {20 * math.log10(pass_out / leaks[0]):.2f}")
     print(f"xtalk_8mhz_db = {20 * math.log10(pass_out / leaks[1]):.2f}")
     print(f"xtalk_db = {20 * math.log10(pass_out / measure.worst(leaks, lowest=False)):.2f}")
+    return 0
+
+
+TUNE_CODES = range(64)
+
+
+def bench_tune(corner):
+    # The I path alone on the shared DAC: the Q path bears on the cutoff only through the DAC, whose Q outputs
+    # still sink their currents, and the 64 codes on the whole macro would not fit CI's time.
+    corner.one_path = True
+    # 200 points a decade read each cutoff to 0.01 %, so a 3 % step reads true
+    responses = ac_gain(corner, "tune", list(TUNE_CODES), "100k", "5meg", 200)
+    cutoffs = [measure.cutoff(*responses[code]) for code in TUNE_CODES]
+    span, step = measure.span_and_step(list(TUNE_CODES), cutoffs)
+    (corner.folder / "tune_fc.csv").write_text(
+        "code,fc_hz\n" + "".join(f"{code},{fc:.6g}\n" for code, fc in zip(TUNE_CODES, cutoffs)))
+    print(f"fc_code0_mhz = {cutoffs[0] / 1e6:.4f}")
+    print(f"fc_code63_mhz = {cutoffs[-1] / 1e6:.4f}")
+    print(f"span_pct = {span:.3f}")
+    print(f"step_pct = {step:.3f}")
     return 0
 
 
@@ -489,7 +524,7 @@ def supply_figures(corner, code):
     # the supply source alone carries the AC, VIN sits at VCM
     control = ["set wr_singlescale", "set wr_vecnames", "alter vsupply acmag = 1", "ac dec 50 10k 20meg",
                "let supply = vdb(vout) - vdb(vdd_source)", "wrdata psrr_supply.dat supply"]
-    body = testbench(corner, vin="DC {vcm}", seed=seeds(corner, [code])[code], code=code)
+    body = testbench(corner, vin="DC {vcm}", seed=start_point(corner), code=code)
     run(corner, "psrr_supply", body, "\n".join(control))
     data = read_columns(corner.folder / "psrr_supply.dat", 2)
     supply_freq, supply = data[:, 0], data[:, 1]
@@ -504,7 +539,7 @@ def offset_figures(corner, code):
     """Prints VOUT - VCM at one code from an operating point."""
     control = ["op", "let vos_mv = (v(vout) - v(vcm)) * 1000",
                'echo "vos_mv = $&vos_mv"']
-    body = testbench(corner, vin="DC {vcm}", seed=seeds(corner, [code])[code], code=code)
+    body = testbench(corner, vin="DC {vcm}", seed=start_point(corner), code=code)
     log = run(corner, "offset_op", body, "\n".join(control))
     values = printed(log)
     if "vos_mv" not in values:
@@ -582,11 +617,11 @@ def bench_headroom(corner):
     netlist.write_text(with_schematic(corner.netlist.read_text(), "dvcccta_core", CORE.read_text()))
     print("# saturation margins of the dvcccta_core schematic")
     # the THD tone at its input level and the two tones at the trimmed code, then code 63 at rest
-    start_from = seeds(corner, [code, HEADROOM_CODE], netlist=netlist)
+    start_from = start_point(corner, netlist=netlist)
     thd_tone = testbench(corner, vin=f"DC {{vcm}} SIN({{vcm}} {THD_OUT_PP:g} {THD_FREQ:g})", netlist=netlist,
-                         seed=start_from[code], code=code)
-    tones = two_tones(corner, netlist, start_from[code], code)
-    at_rest = testbench(corner, netlist=netlist, seed=start_from[HEADROOM_CODE], code=HEADROOM_CODE)
+                         seed=start_from, code=code, reltol=TRAN_RELTOL)
+    tones = two_tones(corner, netlist, start_from, code)
+    at_rest = testbench(corner, netlist=netlist, seed=start_from, code=HEADROOM_CODE, reltol=TRAN_RELTOL)
     readings = [
         ("THD tone", margins(corner, "headroom_thd", thd_tone, "tran 5n 8u 0 5n")),
         ("two tones", margins(corner, "headroom_tones", tones, "tran 2n 5u 0 2n")),
@@ -718,7 +753,7 @@ def dac_currents(corner, code):
     vectors.update({f"ibuf_{path}": [DAC_BUFFER.format(path=path)] for path in "iq"})
     control = ["op"]
     control += [f"print {vector}" for group in vectors.values() for vector in group]
-    log = run(corner, "dac_op", testbench(corner, seed=seeds(corner, [code])[code], code=code), "\n".join(control))
+    log = run(corner, "dac_op", testbench(corner, seed=start_point(corner), code=code), "\n".join(control))
     currents = {}
     for key, group in vectors.items():
         values = []
@@ -875,7 +910,7 @@ def bench_model(corner):
 
 
 BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "tones": bench_tones,
-           "drift": bench_drift, "headroom": bench_headroom, "model": bench_model}
+           "drift": bench_drift, "headroom": bench_headroom, "model": bench_model, "tune": bench_tune}
 
 
 def main(argv=None):

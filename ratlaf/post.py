@@ -38,19 +38,6 @@ def load(path, columns, rows=2):
     return data
 
 
-def tune(where):
-    cutoffs = []
-    for code in CODES:
-        data = load(where / f"tune_{code}", 2)
-        cutoffs.append(measure.cutoff(data[:, 0], data[:, 1]))
-    span, step = measure.span_and_step(list(CODES), cutoffs)
-    (where / "tune_fc.csv").write_text("code,fc_hz\n" + "".join(f"{c},{f:.6g}\n" for c, f in zip(CODES, cutoffs)))
-    print(f"fc_code0_mhz = {cutoffs[0] / 1e6:.4f}")
-    print(f"fc_code63_mhz = {cutoffs[-1] / 1e6:.4f}")
-    print(f"span_pct = {span:.3f}")
-    print(f"step_pct = {step:.3f}")
-
-
 def dac(where):
     data = [load(where / f"dac_{code}", 3, rows=1) for code in CODES]
     for column, pin in ((1, "ib"), (2, "id")):
@@ -192,7 +179,7 @@ def lin_x(where):
     print(f"xf_hd2_db = {decibels(xstage[1], xstage[0]):.2f}")
 
 
-STEPS = {"dac": dac, "tune": tune, "xloop": xloop, "cell_xloop": xloop, "vcmbuf": vcmbuf, "lin_x": lin_x,
+STEPS = {"dac": dac, "xloop": xloop, "cell_xloop": xloop, "vcmbuf": vcmbuf, "lin_x": lin_x,
          "lin_dvcc": lin_dvcc, "lin_ta": lin_ta}
 
 

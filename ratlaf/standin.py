@@ -55,8 +55,8 @@ def judge(name, limits_text, read_log):
     return values, low, high, within
 
 
-def read_post_log(bench, corner):
-    path = RUNS / bench / corner / "post.log"
+def read_run_log(bench, corner):
+    path = RUNS / bench / corner / "command.log"
     try:
         return path.read_text()
     except (OSError, UnicodeDecodeError) as error:
@@ -68,7 +68,7 @@ def main(argv=None):
     parser.add_argument("row")
     args = parser.parse_args(argv)
     try:
-        values, low, high, within = judge(args.row, LIMITS.read_text(), read_post_log)
+        values, low, high, within = judge(args.row, LIMITS.read_text(), read_run_log)
     except (StandInError, OSError) as error:
         print(f"stand-in {args.row}: cannot judge: {error}")
         return 1

@@ -67,12 +67,13 @@ class BenchCorner(FakeCorner):
         self.header.write_text(f"* corner\n.param vdd={vdd}\n.temp 27\n")
 
 
-def test_code_pins_reload_the_deck_at_the_code():
-    assert bench.code_pins(37) == ["alterparam code=37", "reset"]
-    assert bench.code_pins(np.int64(1)) == ["alterparam code=1", "reset"]
+def test_code_pins_set_each_pin_to_its_bit():
+    assert bench.code_pins(37, 1.8) == ["alter vd0 dc = 1.8", "alter vd1 dc = 0", "alter vd2 dc = 1.8",
+                                        "alter vd3 dc = 0", "alter vd4 dc = 0", "alter vd5 dc = 1.8"]
+    assert bench.code_pins(np.int64(16), 1.62)[3:5] == ["alter vd3 dc = 0", "alter vd4 dc = 1.62"]
     for code in (64, -1, 2.5, "8"):
         with pytest.raises(bench.SimulationError, match="code"):
-            bench.code_pins(code)
+            bench.code_pins(code, 1.8)
 
 
 def test_psrr_drives_the_supply_alone(monkeypatch, tmp_path, capsys):
@@ -80,13 +81,13 @@ def test_psrr_drives_the_supply_alone(monkeypatch, tmp_path, capsys):
     decks = []
     monkeypatch.setattr(bench, "ac_gain", lambda *args: {30: (freq, np.full(freq.size, -6.0))})
     monkeypatch.setattr(bench, "run", lambda corner, name, body, control: decks.append((body, control)) or "")
-    monkeypatch.setattr(bench, "seeds", lambda corner, codes, *args: {code: f"seed_{code}.nodeset" for code in codes})
+    monkeypatch.setattr(bench, "start_point", lambda corner, *args, **kwargs: "seed_0_macro.nodeset")
     monkeypatch.setattr(bench, "read_columns", lambda path, columns: np.column_stack(
         [freq, np.where(freq < 1e6, -40.0, -30.0)]))
     bench.supply_figures(BenchCorner(tmp_path), 30)
     body, control = decks[0]
     assert "Vin vin_source 0 DC {vcm}\n" in body
-    assert body.endswith(".options klu gminsteps=-1\n.include seed_30.nodeset")
+    assert body.endswith(".options klu gminsteps=-1 reltol=1e-05\n.include seed_0_macro.nodeset")
     assert "alter vsupply acmag = 1" in control and ".param code=30\n" in body and "alterparam" not in control
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["psrr_db"]) == pytest.approx(24.0)
@@ -103,7 +104,7 @@ def test_a_refused_trim_gives_the_noise_bench_no_figure(monkeypatch, tmp_path, c
 
 def test_offset_fails_without_its_figure(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "run", lambda *args: "no figure here\n")
-    monkeypatch.setattr(bench, "seeds", lambda corner, codes, *args: {code: None for code in codes})
+    monkeypatch.setattr(bench, "start_point", lambda corner, *args, **kwargs: None)
     with pytest.raises(bench.SimulationError, match="vos_mv"):
         bench.offset_figures(BenchCorner(tmp_path), 30)
 
@@ -134,7 +135,7 @@ def fake_paths(monkeypatch, tmp_path, q_gain=1.0, columns=5):
     data = np.column_stack([freq, h_i.real, h_i.imag, h_q.real, h_q.imag])[:, :columns]
     monkeypatch.setattr(bench, "run", lambda *args: np.savetxt(tmp_path / "paths.dat", data,
                                                                header="frequency h_i h_i h_q h_q", comments=""))
-    monkeypatch.setattr(bench, "seeds", lambda corner, codes, *args: {code: None for code in codes})
+    monkeypatch.setattr(bench, "start_point", lambda corner, *args, **kwargs: None)
 
 
 def test_path_responses_read_both_paths_from_one_sweep(monkeypatch, tmp_path):
@@ -223,26 +224,42 @@ def test_macro_guess_fails_on_a_node_it_cannot_place():
         bench.macro_nodesets({"xdac.xidq4": 1.8})
 
 
-def test_seeds_run_the_one_path_deck_once_for_each_code(monkeypatch, tmp_path):
+def test_start_point_runs_the_one_path_deck_once(monkeypatch, tmp_path):
     decks = []
 
     def fake_run(corner, name, body, control):
         decks.append((name, body, control))
-        for code in (8, 32):
-            (tmp_path / f"{name}_{code}.raw").write_text(RAW.replace("1.015000000000000e+00", f"{code / 32:.6e}"))
+        (tmp_path / f"{name}.raw").write_text(RAW.replace("\t1.800000000000000e+00", "\t1.700000000000000e+00"))
         return ""
 
     monkeypatch.setattr(bench, "run", fake_run)
     corner = BenchCorner(tmp_path)
     corner.netlist = tmp_path / "cells.spice"
-    files = bench.seeds(corner, [8, 32])
+    macro = bench.start_point(corner)
     assert len(decks) == 1 and "Xi vin vout refi" in decks[0][1] and "Xlpf" not in decks[0][1]
-    # the first code is the deck's own, the next one reloads it
-    assert ".param code=8\n" in decks[0][1]
-    assert decks[0][2].index("write seed_0_8.raw") < decks[0][2].index("alterparam code=32")
-    assert ".nodeset v(xlpf.refq)=0.25\n" in files[8].read_text()
-    assert ".nodeset v(xlpf.refi)=1\n" in files[32].read_text()
-    # a later deck at a known code reuses the file; a new code runs one more session
-    assert bench.seeds(corner, [32]) == {32: files[32]} and len(decks) == 1
-    corner.one_path = True
-    assert bench.seeds(corner, [40]) == {40: None} and len(decks) == 1
+    assert ".param code=32\n" in decks[0][1] and "op\nwrite seed_0.raw" in decks[0][2]
+    assert macro.name == "seed_0_macro.nodeset"
+    assert ".nodeset v(xlpf.refq)=1.015\n" in macro.read_text() and ".nodeset v(vdd)=1.7\n" in macro.read_text()
+    # the same point serves the one-path decks; another header runs a session of its own
+    one_path = bench.start_point(corner, one_path=True)
+    assert ".nodeset v(refi)=1.015\n" in one_path.read_text() and len(decks) == 1
+    assert bench.start_point(corner) == macro and len(decks) == 1
+    other = tmp_path / "header_85C.spice"
+    other.write_text("* hot\n")
+    assert bench.start_point(corner, other).name == "seed_1_macro.nodeset" and len(decks) == 2
+
+
+def test_start_point_leaves_the_code_nodes_free(monkeypatch, tmp_path):
+    raw = RAW.replace("No. Variables: 6", "No. Variables: 8").replace(
+        "\t5\tv(xdac.xibi2)\tvoltage\n", "\t5\tv(xdac.xibi2)\tvoltage\n\t6\tv(d3)\tvoltage\n\t7\tv(xdac.bit3)\tvoltage\n")
+    raw = raw.rstrip("\n") + "\n\t1.8e+00\n\t0.0e+00\n"
+
+    def fake_run(corner, name, body, control):
+        (tmp_path / f"{name}.raw").write_text(raw)
+        return ""
+
+    monkeypatch.setattr(bench, "run", fake_run)
+    corner = BenchCorner(tmp_path)
+    corner.netlist = tmp_path / "cells.spice"
+    text = bench.start_point(corner, one_path=True).read_text()
+    assert "v(d3)" not in text and "bit3" not in text and ".nodeset v(xdac.xibi2)=0.25\n" in text
