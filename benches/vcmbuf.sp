@@ -1,8 +1,8 @@
-Reference buffer: loop phase margin, REF error, REF impedance and start-up under the four X loads
+Reference buffer: loop phase margin, REF error, REF impedance, supply rejection and start-up under the four X loads
 
 * Supply, bias, VCM and the far ends of the X loads ramp together from zero for the start-up
 * transient, because their blocks share the supply. The operating point and the AC runs see the DC values.
-Vsupply vsupply 0 dc {vdd} pwl(0 0 10u {vdd})
+Vsupply vsupply 0 dc {vdd} pwl(0 0 10u {vdd}) ac 0
 Rsupply vsupply vdd 0.5
 Ibuf ibuf 0 dc 10u pwl(0 0 10u 10u)
 
@@ -45,6 +45,12 @@ alter ibreak acmag = 0
 alter iprobe acmag = 1
 ac dec 40 100k 1g
 wrdata vcmbuf_z.dat v(ref)
+
+* supply to REF, with VCM and the far ends of the X loads quiet
+alter iprobe acmag = 0
+alter vsupply acmag = 1
+ac dec 40 1k 10meg
+wrdata vcmbuf_supply.dat v(ref)
 
 * start-up from the rising supply
 tran 10n 40u

@@ -107,6 +107,7 @@ def lin_ta(where):
 
 
 Z_FREQUENCIES = (12e6, 30e6, 100e6)
+SUPPLY_BAND = (10e3, 2e6)
 # REF counts as started once it stays within this of its operating point
 STARTUP_BAND = 5e-3
 
@@ -120,6 +121,17 @@ def impedance_at(freq, impedance, target):
         return float(10 ** (measure.gain_at(freq, 20 * np.log10(magnitude), target) / 20))
     except measure.MeasureError as error:
         raise PostError(f"impedance_at: {error}") from None
+
+
+def supply_gain_db(freq, response, low=SUPPLY_BAND[0], high=SUPPLY_BAND[1]):
+    """Largest gain in dB from the supply to REF over low..high."""
+    magnitude = np.abs(np.asarray(response))
+    if magnitude.size and np.all(np.isfinite(magnitude)) and np.any(magnitude <= 0):
+        raise PostError("supply_gain_db: zero response")
+    try:
+        return -measure.rejection(freq, 20 * np.log10(magnitude), 0.0, low, high)
+    except measure.MeasureError as error:
+        raise PostError(f"supply_gain_db: {error}") from None
 
 
 def startup_time(time, supply, ref, final, band=STARTUP_BAND):
@@ -154,6 +166,9 @@ def vcmbuf(where):
     impedance = data[:, 1] + 1j * data[:, 2]
     for frequency in Z_FREQUENCIES:
         print(f"z_{frequency / 1e6:.0f}mhz_ohm = {impedance_at(data[:, 0], impedance, frequency):.2f}")
+
+    data = load(where / "vcmbuf_supply.dat", 3)
+    print(f"ref_supply_db = {supply_gain_db(data[:, 0], data[:, 1] + 1j * data[:, 2]):.2f}")
 
     operating = load(where / "vcmbuf_op.dat", 2, rows=1)
     data = load(where / "vcmbuf_start.dat", 3)

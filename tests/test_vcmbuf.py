@@ -5,6 +5,7 @@ from ratlaf import post
 from ratlaf.post import PostError
 
 FREQ = np.logspace(5, 9, 161)
+SUPPLY_FREQ = np.logspace(3, 7, 161)
 
 
 def write(path, header, columns):
@@ -27,6 +28,9 @@ def write_bench(folder, ref, z_ohm_per_hz=1e-6):
     # an inductor: |Z| = z_ohm_per_hz f
     impedance = 1j * z_ohm_per_hz * FREQ
     write(folder / "vcmbuf_z.dat", "frequency v(ref) v(ref)", [FREQ, impedance.real, impedance.imag])
+    # supply to REF: a zero at 100 kHz over -60 dB, so -60 + 20 log10(sqrt(1 + 20^2)) at 2 MHz
+    supply = 1e-3 * (1 + 1j * SUPPLY_FREQ / 100e3)
+    write(folder / "vcmbuf_supply.dat", "frequency v(ref) v(ref)", [SUPPLY_FREQ, supply.real, supply.imag])
     write(folder / "vcmbuf_op.dat", "ref v(ref)", [[1.015], [1.015]])
     time, supply, _ = ramp()
     write(folder / "vcmbuf_start.dat", "time v(vdd) v(ref)", [time, supply, ref])
@@ -93,7 +97,44 @@ def test_vcmbuf_prints_every_figure(tmp_path, capsys):
     assert values["z_12mhz_ohm"] == pytest.approx(24.0, rel=1e-3)
     assert values["z_30mhz_ohm"] == pytest.approx(60.0, rel=1e-3)
     assert values["z_100mhz_ohm"] == pytest.approx(200.0, rel=1e-3)
+    assert values["ref_supply_db"] == pytest.approx(-60 + 20 * np.log10(np.hypot(1, 20)), abs=0.01)
     assert values["startup_us"] == pytest.approx(12 * (1 - 5e-3 / 0.815) - 9, abs=0.02)
+
+
+def test_supply_gain_known_answer():
+    # a first-order high pass at 1 MHz: -3.01 dB at its corner, 20 dB a decade under it
+    response = 1j * (SUPPLY_FREQ / 1e6) / (1 + 1j * SUPPLY_FREQ / 1e6)
+    assert post.supply_gain_db(SUPPLY_FREQ, response, 10e3, 1e6) == pytest.approx(-3.01, abs=0.01)
+    assert post.supply_gain_db(SUPPLY_FREQ, response, 10e3, 100e3) == pytest.approx(-20.04, abs=0.01)
+    assert post.supply_gain_db(SUPPLY_FREQ, -response, 10e3, 100e3) == pytest.approx(-20.04, abs=0.01)
+
+
+def test_supply_gain_picks_the_highest_either_way():
+    rising = 1e-3 * SUPPLY_FREQ / 10e3
+    falling = rising[::-1]
+    # rising: -60 dB at 10 kHz, -13.98 at 2 MHz; falling: -13.98 dB at 5 kHz, -60 at 1 MHz
+    assert post.supply_gain_db(SUPPLY_FREQ, rising, 10e3, 2e6) == pytest.approx(-13.98, abs=0.01)
+    assert post.supply_gain_db(SUPPLY_FREQ, falling, 5e3, 1e6) == pytest.approx(-13.98, abs=0.01)
+
+
+def test_supply_gain_outside_the_sweep_fails():
+    with pytest.raises(PostError, match="outside"):
+        post.supply_gain_db(SUPPLY_FREQ, np.ones(SUPPLY_FREQ.size), 10e3, 20e6)
+
+
+def test_supply_gain_nan_fails():
+    response = np.ones(SUPPLY_FREQ.size)
+    response[5] = np.nan
+    with pytest.raises(PostError, match="NaN"):
+        post.supply_gain_db(SUPPLY_FREQ, response)
+
+
+def test_vcmbuf_missing_supply_run_fails(tmp_path):
+    _, _, ref = ramp()
+    write_bench(tmp_path, ref)
+    (tmp_path / "vcmbuf_supply.dat").unlink()
+    with pytest.raises(PostError, match="missing"):
+        post.vcmbuf(tmp_path)
 
 
 def test_vcmbuf_stuck_ref_fails(tmp_path, capsys):
