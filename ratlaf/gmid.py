@@ -1,4 +1,4 @@
-"""gm/ID tables of the four device types used in Ratlaf, from ngspice sweeps on the kit models."""
+"""gm/ID tables of the device types used in Ratlaf, from ngspice sweeps on the kit models."""
 
 import argparse
 import csv
@@ -16,6 +16,7 @@ from ratlaf.corners import CORNERS, header
 # polarity, gate sweep start, lengths (um)
 DEVICES = {
     "nfet_01v8_lvt": dict(sign=1, vgs_start=0.0, lengths=[0.5, 1.0, 2.0, 4.0]),
+    "nfet_01v8": dict(sign=1, vgs_start=0.0, lengths=[0.5, 1.0, 2.0, 4.0]),
     "pfet_01v8_lvt": dict(sign=-1, vgs_start=0.0, lengths=[0.5, 1.0, 2.0, 4.0]),
     "pfet_01v8": dict(sign=-1, vgs_start=0.0, lengths=[0.35, 0.5, 1.0, 2.0, 4.0]),
     # the native device has model bins from 0.5 to 0.908 um only
