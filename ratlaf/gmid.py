@@ -15,9 +15,9 @@ from ratlaf.corners import CORNERS, header
 
 # polarity, gate sweep start, lengths (um)
 DEVICES = {
-    "nfet_01v8_lvt": dict(sign=1, vgs_start=0.0, lengths=[0.5, 1.0, 2.0, 4.0]),
+    "nfet_01v8_lvt": dict(sign=1, vgs_start=0.0, lengths=[0.15, 0.25, 0.5, 1.0, 2.0, 4.0]),
     "nfet_01v8": dict(sign=1, vgs_start=0.0, lengths=[0.5, 1.0, 2.0, 4.0]),
-    "pfet_01v8_lvt": dict(sign=-1, vgs_start=0.0, lengths=[0.5, 1.0, 2.0, 4.0]),
+    "pfet_01v8_lvt": dict(sign=-1, vgs_start=0.0, lengths=[0.35, 0.5, 1.0, 2.0, 4.0]),
     "pfet_01v8": dict(sign=-1, vgs_start=0.0, lengths=[0.35, 0.5, 1.0, 2.0, 4.0]),
     # the native device has model bins from 0.5 to 0.908 um only
     "nfet_03v3_nvt": dict(sign=1, vgs_start=-0.4, lengths=[0.5, 0.7, 0.9]),
