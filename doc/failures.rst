@@ -601,8 +601,45 @@ corners, which were not kept. The final cell's figures are in the ``vcmbuf`` ben
      - With the gate held, the fast loop alone reads 32 to 34 Ohm at 2 MHz and 39 to 48 Ohm at 12 MHz, and the
        slow loop no longer helps there. A fast outer loop (26 MHz crossing) read 16 to 21 Ohm, but only with
        the gate left free, which oscillates.
-     - Open. More shunt gm or follower gm ro is needed within the current, or a gate driver that holds the
-       follower's gate at high frequency without a large capacitor.
+     - The shunt at L 0.25 and 97 uA, the follower at 31 uA with its sink at L 4, and XMPS at 127 uA (36 uA
+       more from VDD) read 18 to 28 Ohm at 12 MHz.
+
+The reference buffer with cascode compensation
+----------------------------------------------
+
+These come from the ``vcmbuf`` bench (``signoff sim signoff/ratlaf.toml vcmbuf --corner C --samples 0``,
+buffer schematic) and from scratch decks of its load with a fine frequency sweep, which were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The first cascode-compensated buffer never settled in the start-up transient at tt and ss_cold, and
+       ref_err read 7.6 mV at ff_hot.
+     - The second stage (W 14 L 0.5) needed only 0.24 V of VSG at ff_hot, which put OUT1 0.24 V under VDD and
+       the mirror's output device out of saturation. Its larger gm also made the local loop through the
+       cascode oscillate.
+     - XMP4 at L 2 and the mirror's current density, so OUT1 sits at MIR and its gm is halved.
+   * - REF's impedance read 15 to 23 Ohm at 12 MHz, but a fine sweep showed a narrow peak near 21 to 23 MHz,
+       between the bench's points (190 to 380 Ohm at tt and ff_hot, 1.2 to 2.9 kOhm at ss_cold).
+     - With the cascode gates tied to VCM, the compensation current at S1 reached the non-inverting gate
+       through their Cgs and VCM's 10 kOhm source.
+     - The cascode gates see VCM through 100 squares of poly and a MIM capacitor.
+   * - A peak of about 200 Ohm near 20 MHz remained, and the loop broken at the inverting gate read 85 to 93
+       degrees of phase margin but only 0.9 to 1.4 dB of gain margin there.
+     - Above gm/Cc of the cascode (about 5 MHz) the compensation path is resistive, and the local loop of the
+       second stage through the cascode has two nearly integrating poles. More second stage gm made it worse
+       (0 dB of margin). A resistor in series with the capacitor turned the compensation off, and the loop
+       oscillated near 17 MHz while the AC impedance read 6 to 12 Ohm at 12 MHz.
+     - A series RC from OUT1 to VDD (200 squares of poly and a 16 um MIM) gives 5.7 to 6.8 dB of gain margin.
+       REF's impedance at 12 MHz rises from about 18 to 22 Ohm at tt, since the peak had lent it gain.
+   * - The fast loop's impedance peak near 250 MHz grew from about 1.3 kOhm to 1.8 to 2.4 kOhm with the
+       faster shunt.
+     - The shorter shunt lightens the follower's drain, and the fast loop crosses higher into REF's 2 pF.
+     - A damped 3.3 pF (40 um MIM) behind a short poly resistor on REF, which leaves about 450 Ohm.
 
 The I/Q macro's benches
 -----------------------
@@ -645,10 +682,13 @@ The I/Q macro's benches
      - The offset deck keeps ngspice's default gmin stepping.
    * - The supply rejection fell from 19.4, 18.2 and 19.2 dB to 8.35, 8.10 and 7.85 dB (tt, ss_cold, ff_hot)
        with the new reference buffer.
-     - Not yet separated by a probe. The likely path is the buffer's PMOS current source (W 72 L 1, 91 uA)
-       from VDD into REF, with the follower's gate held to VSS by 2 pF: REF then follows the supply through
-       the fast loop's finite gain, and every cell's reference with it.
-     - Open. The row stays pending; a cascoded source or a gate capacitor to VDD are the next trials.
+     - The buffer's Miller capacitor ran from GATE to OUT1. Above the outer loop's dominant pole it pinned OUT1
+       to GATE, so the PMOS second stage (source on VDD) acted as a diode from VDD into GATE, and REF follows
+       GATE. A probe at tt read VDD to GATE at -43.5 dB at 10 kHz and -6.9 dB at 2 MHz, with OUT1 at 0 to
+       +2 dB, and the ``vcmbuf`` bench's new ``ref_supply_db`` read -7.1, -7.2 and -6.8 dB.
+     - The Miller current now goes into the source of an NMOS cascode above the input pair (cascode
+       compensation), so OUT1 follows VDD through the mirror and GATE stays quiet. ``ref_supply_db`` reads
+       -38.6, -37.6 and -39.1 dB.
    * - A whole ``.ci/run`` of the macro took 36 minutes on a clean clone against 25.
      - The eight extracted cores make each operating point of the macro cost about 9 s (source stepping, KLU)
        against 20 s with gmin stepping, and a trimmed bench needs four or five of them. The 40 samples of

@@ -43,11 +43,17 @@ The reference buffer
 
 The buffer's output stage is a PMOS follower with its source and well on REF, a current source from VDD
 and an NMOS shunt whose gate is the follower's drain. The follower's drain therefore sits at the shunt's VGS
-(0.65 V at ss_cold), which leaves the follower about 0.36 V of VSD, and its gate sits a VSG under REF, at
-0.26 V at ss_cold and 0.60 V at ff_hot. The second stage's NMOS sink under that gate is the tightest stack
-of the buffer at ss_cold. Its windows are read at ss_cold and at ff_hot (1.98 V) with REF at VCM, and they
-stay out of the centre of VCM because none of them is within 150 mV. The buffer's operating point agrees
-with the tables: at ss_cold XMN4 keeps 139 mV, XMPF 240 mV and XMPS 435 mV in the ``vcmbuf`` bench's load.
+(0.66 V at ss_cold), which leaves the follower about 0.35 V of VSD, and its gate sits a VSG under REF, at
+0.29 V at ss_cold and 0.59 V at ff_hot. The shunt is an L 0.25 device, whose VGS is close to that of the
+former L 0.5 shunt at its higher current density.
+
+The input pair (nfet_01v8) and its lvt cascodes both have their gates at VCM, so the pair's VDS is the
+difference of the two types' VGS, about 0.13 V. This is the tightest stack of the first stage. The tables
+put it about 100 mV over VDSAT at both corners, while the ``vcmbuf`` bench's operating point reads a VDS of
+124 mV at ss_cold against a VDSAT of 78 mV (the pair's source sits near 0.29 V, the cascodes' near 0.41 V,
+so the two devices see different body bias from the table's 0.4 V). In the same run XMN4 keeps 171 mV,
+XMPF 249 mV and XMPS 436 mV. The windows are read at ss_cold and at ff_hot (1.98 V) with REF at VCM. They are left
+out of the centre of VCM below, which the cells' windows set, because none of them keeps less than 90 mV.
 
 .. include:: headroom_windows.rst
 

@@ -123,7 +123,7 @@ def windows(ib, swing_xf, swing_z, swing_cm, folder, vcm=VCM):
 
 # the reference buffer's supplies and the drain current of each device, in A, from its operating point at tt
 BUFFER_CORNERS = {"ss_cold": 1.62, "ff_hot": 1.98}
-BUFFER = {"source": 91e-6, "follower": 35e-6, "shunt": 55e-6, "half": 3.45e-6, "second": 6.9e-6}
+BUFFER = {"source": 127e-6, "follower": 31e-6, "shunt": 97e-6, "half": 3.4e-6, "second": 6.8e-6}
 
 
 def buffer_windows(corner, vdd, folder, vcm=VCM):
@@ -131,19 +131,22 @@ def buffer_windows(corner, vdd, folder, vcm=VCM):
     def at(device, length, vsb, current, width):
         return gmid.at_density(device, corner, length, vsb, current / width, folder)
 
-    source = at("pfet_01v8_lvt", 1.0, 0.0, BUFFER["source"], 72)
-    follower = at("pfet_01v8_lvt", 1.0, 0.0, BUFFER["follower"], 63)
-    sink = at("nfet_01v8_lvt", 2.0, 0.0, BUFFER["follower"], 20)
-    shunt = at("nfet_01v8_lvt", 0.5, 0.0, BUFFER["shunt"], 15)
-    pair = at("nfet_01v8_lvt", 1.0, 0.4, BUFFER["half"], 4)
+    source = at("pfet_01v8_lvt", 1.0, 0.0, BUFFER["source"], 100)
+    follower = at("pfet_01v8_lvt", 1.0, 0.0, BUFFER["follower"], 90)
+    sink = at("nfet_01v8_lvt", 4.0, 0.0, BUFFER["follower"], 28)
+    shunt = at("nfet_01v8_lvt", 0.25, 0.0, BUFFER["shunt"], 24)
+    pair = at("nfet_01v8", 2.0, 0.4, BUFFER["half"], 8)
+    cascode = at("nfet_01v8_lvt", 1.0, 0.4, BUFFER["half"], 20)
     tail = at("nfet_01v8_lvt", 2.0, 0.0, 2 * BUFFER["half"], 4)
-    load = at("pfet_01v8_lvt", 0.5, 0.0, BUFFER["half"], 7)
+    load = at("pfet_01v8_lvt", 4.0, 0.0, BUFFER["half"], 8)
     second_sink = at("nfet_01v8_lvt", 2.0, 0.0, BUFFER["second"], 4)
-    second = at("pfet_01v8_lvt", 0.5, 0.0, BUFFER["second"], 14)
+    second = at("pfet_01v8_lvt", 2.0, 0.0, BUFFER["second"], 8)
 
-    # the follower's drain sits at the shunt's VGS and its gate a VSG under REF
+    # the follower's drain sits at the shunt's VGS and its gate a VSG under REF; the pair and its
+    # cascodes both have their gates at VCM
     drain = shunt["vgs"]
     gate = vcm - follower["vgs"]
+    pair_drain = vcm - cascode["vgs"]
     return [
         ("current source XMPS over REF", vdd - vcm - source["vdsat"]),
         ("follower XMPF over the shunt's gate", vcm - drain - follower["vdsat"]),
@@ -151,7 +154,8 @@ def buffer_windows(corner, vdd, folder, vcm=VCM):
         ("second stage sink XMN4 under the follower's gate", gate - second_sink["vdsat"]),
         ("second stage XMP4 over the follower's gate", vdd - gate - second["vdsat"]),
         ("input pair and tail under VCM", vcm - pair["vgs"] - tail["vdsat"]),
-        ("pair drain under its PMOS load", vdd - load["vgs"] - (vcm - pair["vgs"]) - pair["vdsat"]),
+        ("input pair under its cascode", pair_drain - (vcm - pair["vgs"]) - pair["vdsat"]),
+        ("cascode XMC2 under the mirror's diode", vdd - load["vgs"] - pair_drain - cascode["vdsat"]),
     ]
 
 
