@@ -622,7 +622,7 @@ buffer schematic) and from scratch decks of its load with a fine frequency sweep
      - The second stage (W 14 L 0.5) needed only 0.24 V of VSG at ff_hot, which put OUT1 0.24 V under VDD and
        the mirror's output device out of saturation. Its larger gm also made the local loop through the
        cascode oscillate.
-     - XMP4 at L 2 and the mirror's current density, so OUT1 sits at MIR and its gm is halved.
+     - XMP4 at L 2 with the mirror's VSG at its current, so OUT1 sits at MIR, and its gm is halved.
    * - REF's impedance read 15 to 23 Ohm at 12 MHz, but a fine sweep showed a narrow peak near 21 to 23 MHz,
        between the bench's points (190 to 380 Ohm at tt and ff_hot, 1.2 to 2.9 kOhm at ss_cold).
      - With the cascode gates tied to VCM, the compensation current at S1 reached the non-inverting gate
