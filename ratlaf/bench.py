@@ -186,9 +186,26 @@ def macro_nodesets(voltages):
 
 
 SEED_CODE = 32
-# The code's own nodes are left free: held near another code's levels, a DAC branch that the new code turns
-# off keeps Newton from converging.
-CODE_NODES = re.compile(r"d\d(_source)?|xdac\.bit\d")
+# Nodes left free: the code's own, since held near another code's levels a DAC branch that the new code turns
+# off keeps Newton from converging, and the sources' own nodes, since one between two sources (the two
+# tones) has no diagonal in KLU's matrix, and ngspice then stops with "out of memory".
+FREE_NODES = re.compile(r"\w+_source|d\d|xdac\.bit\d")
+
+
+# Where source stepping fails, ngspice falls back on a short transient, which can stop before the filter has
+# settled; the macro also has a false DC solution with VOUT near 0 V. A seed that far off is refused.
+SEED_VOUT_WINDOW = 0.2
+SEED_REF_WINDOW = 0.05
+
+
+def check_seed(voltages, name):
+    try:
+        vout, ref, vcm = voltages["vout"] - voltages["vcm"], voltages["refi"] - voltages["vcm"], voltages["vcm"]
+    except KeyError as missing:
+        raise SimulationError(f"{name}: no {missing.args[0]} in the operating point") from None
+    if abs(vout) > SEED_VOUT_WINDOW or abs(ref) > SEED_REF_WINDOW:
+        raise SimulationError(f"{name}: VOUT - VCM {1000 * vout:.1f} mV and REF - VCM {1000 * ref:.1f} mV at "
+                              f"VCM {vcm:.3f} V, so the one-path operating point is not the filter's")
 
 
 def start_point(corner, header=None, netlist=None, one_path=None):
@@ -207,7 +224,8 @@ def start_point(corner, header=None, netlist=None, one_path=None):
     if (header, netlist, one_path) not in files:
         raw = points[header, netlist]
         voltages = {node: value for node, value in read_operating_point(raw).items()
-                    if not CODE_NODES.fullmatch(node)}
+                    if not FREE_NODES.fullmatch(node)}
+        check_seed(voltages, raw.name)
         guess = voltages if one_path else macro_nodesets(voltages)
         path = raw.with_name(f"{raw.stem}_{'one_path' if one_path else 'macro'}.nodeset")
         path.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in guess.items()))

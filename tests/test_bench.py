@@ -163,7 +163,7 @@ RAW = """Title: * seed
 Date: today
 Plotname: Operating Point
 Flags: real
-No. Variables: 6
+No. Variables: 8
 No. Points: 1
 Variables:
 \t0\tv(vdd)\tvoltage
@@ -172,6 +172,8 @@ Variables:
 \t3\tv(refi)\tvoltage
 \t4\ti(vsupply)\tcurrent
 \t5\tv(xdac.xibi2)\tvoltage
+\t6\tv(vcm)\tvoltage
+\t7\tv(vout)\tvoltage
 Values:
  0\t1.800000000000000e+00
 \t9.000000000000000e-01
@@ -179,13 +181,16 @@ Values:
 \t1.015000000000000e+00
 \t-8.000000000000000e-04
 \t2.500000000000000e-01
+\t1.015000000000000e+00
+\t1.021000000000000e+00
 """
 
 
 def test_operating_point_reads_node_voltages_only(tmp_path):
     path = tmp_path / "op.raw"
     path.write_text(RAW)
-    assert bench.read_operating_point(path) == {"vdd": 1.8, "xi.x1.z": 0.9, "refi": 1.015, "xdac.xibi2": 0.25}
+    assert bench.read_operating_point(path) == {"vdd": 1.8, "xi.x1.z": 0.9, "refi": 1.015, "xdac.xibi2": 0.25,
+                                                 "vcm": 1.015, "vout": 1.021}
 
 
 def test_operating_point_fails_on_a_short_or_missing_file(tmp_path):
@@ -193,7 +198,7 @@ def test_operating_point_fails_on_a_short_or_missing_file(tmp_path):
         bench.read_operating_point(tmp_path / "none.raw")
     path = tmp_path / "short.raw"
     path.write_text(RAW.rsplit("\n", 2)[0] + "\n")
-    with pytest.raises(bench.SimulationError, match="values for 6 variables"):
+    with pytest.raises(bench.SimulationError, match="values for 8 variables"):
         bench.read_operating_point(path)
     path.write_text(RAW.replace("No. Points: 1", "No. Points: 2"))
     with pytest.raises(bench.SimulationError, match="2 points"):
@@ -250,9 +255,10 @@ def test_start_point_runs_the_one_path_deck_once(monkeypatch, tmp_path):
 
 
 def test_start_point_leaves_the_code_nodes_free(monkeypatch, tmp_path):
-    raw = RAW.replace("No. Variables: 6", "No. Variables: 8").replace(
-        "\t5\tv(xdac.xibi2)\tvoltage\n", "\t5\tv(xdac.xibi2)\tvoltage\n\t6\tv(d3)\tvoltage\n\t7\tv(xdac.bit3)\tvoltage\n")
-    raw = raw.rstrip("\n") + "\n\t1.8e+00\n\t0.0e+00\n"
+    raw = RAW.replace("No. Variables: 8", "No. Variables: 11").replace(
+        "\t7\tv(vout)\tvoltage\n", "\t7\tv(vout)\tvoltage\n\t8\tv(d3)\tvoltage\n\t9\tv(xdac.bit3)\tvoltage\n"
+        "\t10\tv(vin_source)\tvoltage\n")
+    raw = raw.rstrip("\n") + "\n\t1.8e+00\n\t0.0e+00\n\t1.0e+00\n"
 
     def fake_run(corner, name, body, control):
         (tmp_path / f"{name}.raw").write_text(raw)
@@ -263,3 +269,15 @@ def test_start_point_leaves_the_code_nodes_free(monkeypatch, tmp_path):
     corner.netlist = tmp_path / "cells.spice"
     text = bench.start_point(corner, one_path=True).read_text()
     assert "v(d3)" not in text and "bit3" not in text and ".nodeset v(xdac.xibi2)=0.25\n" in text
+    assert "_source" not in text
+
+
+def test_seed_far_from_vcm_is_refused():
+    good = {"vout": 1.02, "refi": 1.016, "vcm": 1.015}
+    bench.check_seed(good, "seed_0.raw")
+    with pytest.raises(bench.SimulationError, match="VOUT - VCM -1015.0 mV"):
+        bench.check_seed({**good, "vout": 0.0}, "seed_0.raw")
+    with pytest.raises(bench.SimulationError, match="REF - VCM 85.0 mV"):
+        bench.check_seed({**good, "refi": 1.1}, "seed_0.raw")
+    with pytest.raises(bench.SimulationError, match="no refi"):
+        bench.check_seed({"vout": 1.0, "vcm": 1.0}, "seed_0.raw")
