@@ -697,3 +697,62 @@ The I/Q macro's benches
        ride on the noise bench's trim, and the sampled thd, offset and tune runs hold one path. The run still
        exceeds 25 minutes; keeping the ngspice session open across the trim (one parse, no reloads) is the
        next step.
+   * - The clean-clone ``.ci/run`` of 6adb204 took 32.6 minutes (28.8 in the landing CI), still over 25.
+     - A probe of one trim sample at ss_cold (seed 7) found each of its four operating points of the macro at
+       about 3500 source-stepping iterations of 8 ms, 28 s each, and every ``ac`` started its own operating
+       point afresh. Parsing the macro with the mismatch models took another 7 s a deck, and a reset reloads it.
+     - A bench now finds the I path's own operating point once, by source stepping at code 32 (about 1900
+       iterations, 6 s at ss_cold), and every deck of that bench starts from it as nodesets, copied onto both
+       paths for the macro. Newton then converges in 12 to 16 iterations at any code, and a session moves
+       from code to code by altering the D pins' sources, so the deck is parsed once. The figures of a trim
+       sample are unchanged to the last printed digit. The tune deck became a command of one such session,
+       the THD transient runs at a 20 ns step and the two-tone transient settles for 5 us instead of 10 (each
+       checked against the old setting, see ``ratlaf/bench.py``).
+   * - With a nodeset taken at code 32, the operating point at codes 0 to 31 fell back to source stepping,
+       while codes 36 to 63 converged in about 12 iterations, on the macro and on one path alike.
+     - The nodesets held the D pins and the DAC's bit nodes at code 32's levels. Newton failed whenever the new
+       code turned a bit off (32 to 31, 8 to 4, 8 to 32), and converged whenever it only turned bits on.
+     - The D pins and the bit nodes are left free.
+   * - The tones and headroom benches stopped with "doAnalyses: out of memory" at their transient, once they
+       started from nodesets.
+     - The two-tone deck puts the 8 MHz source between the 300 kHz source and the 1 kOhm, so ``vin_source``
+       joins two voltage sources and has no diagonal entry in the matrix. KLU cannot add one for a nodeset,
+       and ngspice reports that as a failed allocation.
+     - Every source's own node is left free as well; such nodes need no start anyway.
+   * - The tune bench's step at ss_cold read 2.883 % with source stepping and 2.924 % from the nodesets, and
+       single cutoffs differed by up to 0.17 %.
+     - At ngspice's default reltol of 1e-3 an operating point may stop about 1 mV from the solution, which
+       moves a cutoff by up to 0.18 % (code 9 at ss_cold against a reltol of 1e-6). Source stepping does not
+       converge at 1e-6.
+     - Decks that start from nodesets solve their operating point to a reltol of 1e-5, within 10 Hz of 1e-6
+       at codes 0, 1 and 9. Transients keep their own tolerance (1e-4 for THD, the default for the tones).
+   * - Two faster ways to the operating point gave a wrong one without an error.
+     - ngspice's transient operating point (``optran``) stopped after 4 us with VOUT still 1.0 V under VCM,
+       and source stepping in a fixed number of steps (``srcsteps`` of 10 or 30) converged to a state with
+       VOUT 1.016 V under VCM. Both were returned as the operating point.
+     - Neither is used. The seed comes from ngspice's dynamic source stepping, as the operating points did
+       before, and a bench refuses a seed whose VOUT lies more than 0.2 V or whose REF lies more than 50 mV
+       from VCM. Since the DC equations hold a false state, the new ``startup`` bench powers the whole macro
+       up from zero (own row startup): at ss_cold both outputs sit within 0.47 mV of VCM 20 us after the
+       ramp.
+   * - After the new reference buffer the tuning span at ff_hot read 34.93 %, under the locked 35 %, while the
+       step at ss_cold read 2.92 % against 3 %.
+     - The old buffer's REF read about 18 Ohm, mostly inductive, at 2 MHz, and lifted the cutoff at the
+       high codes by about 0.2 %. The new one reads 6.6 Ohm there. K = 26 had left only that much margin on
+       each side, and K cannot move without costing the other row.
+     - The DAC's MSB carries 33 units, one over binary. Code 63 gains 1.1 % of current, the span at ff_hot
+       reads 35.15 % and the jump from code 31 to 32 stays near 2.2 % at ss_cold. The trim fits the cutoff
+       against the DAC's units, not the code. Fitted against the code, the kink put the residual at 85 C and
+       1.62 V (ss_cold) at 1.78 %, over the 1.5 % guard.
+   * - Row iq_yield read 40, 39 and 37 of 40 samples at 20 dB in three netlists of the macro (the clean-clone
+       run of 6adb204, the run with the cascode-compensated buffer and the one with the 33-unit MSB), against
+       38 of 40. The model's record reads 37 of 40.
+     - Each netlist draws its own mismatch samples, since the draws follow the device list, and the design
+       sits at about the row's yield. In the failing samples the Q path's cutoff lies 9 to 11 % from the I
+       path's at the code that the I path trims to (the trim bench's 40 samples at ss_cold spread the
+       difference with a sigma of 4.2 %). The DAC's outputs of the two paths differ by only about 1 % in
+       those samples (the macro's operating point), so the cells' own mismatch sets the difference, more
+       than the 2 % per path that 4 % of Rx per cell would give.
+     - Not yet fixed. The row stays in ``signoff/pending``. The fallback that the plan records is a code per
+       path, trimmed on each, which takes the difference down to a fraction of a code step; the other way is
+       the cells' Rx match (design target 3 % a cell).

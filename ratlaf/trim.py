@@ -15,6 +15,9 @@ from ratlaf.measure import MeasureError, cutoff, gain_at
 TARGET_HZ = 2.0e6
 REFERENCE_HZ = 100e3
 CODE_RANGE = (0, 63)
+# the DAC's most significant bit carries 33 units, one over binary (bias_dac)
+MSB_CODE = 32
+MSB_EXTRA_UNITS = 1
 
 # tester grid: 100 kHz to 10 MHz, 50 points a decade, the same for every code
 GRID_HZ = REFERENCE_HZ * 10 ** (np.arange(101) / 50)
@@ -23,6 +26,8 @@ GRID_TOLERANCE = 1e-6
 # read codes and fit guard
 # The corners trim to codes 17 (ff_hot), 31 (tt) and 53 (ss_cold), and their fits leave residuals of
 # 0.25, 0.17 and 0.56 % (trim bench, schematic), so the guard stands at about three times the worst.
+# Since the 33-unit MSB the fit runs over the DAC's units; of the 253 tables collected again, the slow
+# corner at 85 C and 1.62 V comes closest to the guard, at 1.47 %.
 CODES = (8, 32, 56)
 GUARD_PCT = 1.5
 
@@ -42,6 +47,8 @@ HEADER = ["code", "freq_hz", "gain_db"]
 # a scaled column by itself; the passband window refuses it too when the part's gain is below -6.1 dB.
 # Gain at half the cutoff over the passband: all 0.08 to 0.51 dB (ff, where peaking nears the 1 dB
 # limit), -0.02 dB for an ideal Butterworth and -0.26 dB for a second-order one.
+# The 253 tables of the macro with the cascode-compensated buffer and the 33-unit MSB read -6.71 to -5.43 dB
+# of passband gain, 25.2 to 27.8 dB of attenuation and 0.06 to 0.43 dB at half the cutoff, all inside.
 PASSBAND_WINDOW_DB = (-7.32, -5.15)
 ATTEN_WINDOW_DB = (23.8, 28.6)
 RISE_WINDOW_DB = (-0.2, 0.8)
@@ -119,12 +126,28 @@ def check_grid(code, freq):
                         "(scaled or shifted)")
 
 
+def units(code):
+    """The DAC's switched units at a code."""
+    return code + MSB_EXTRA_UNITS * (code >= MSB_CODE)
+
+
+def nearest_code(unit_count):
+    """The code whose switched units lie nearest a count, or the nearest whole code beyond the range."""
+    if unit_count < CODE_RANGE[0] - 0.5:
+        return round(unit_count)
+    if unit_count > units(CODE_RANGE[1]) + 0.5:
+        return round(unit_count) - MSB_EXTRA_UNITS
+    codes = range(CODE_RANGE[0], CODE_RANGE[1] + 1)
+    return min(codes, key=lambda code: (abs(units(code) - unit_count), code))
+
+
 def fit(codes, cutoffs):
-    """Least-squares fit of fc^2 = slope * code + offset, with its worst residual in % of fc."""
-    codes = np.asarray(codes, dtype=float)
+    """Least-squares fit of fc^2 = slope * units + offset over the DAC's units at the codes, with its worst
+    residual in % of fc."""
+    counts = np.array([units(code) for code in codes], dtype=float)
     squares = np.asarray(cutoffs, dtype=float) ** 2
-    slope, offset = np.polyfit(codes, squares, 1)
-    fitted = np.sqrt(np.clip(slope * codes + offset, 0, None))
+    slope, offset = np.polyfit(counts, squares, 1)
+    fitted = np.sqrt(np.clip(slope * counts + offset, 0, None))
     residual = float(np.max(np.abs(fitted / np.asarray(cutoffs) - 1)) * 100)
     return float(slope), float(offset), residual
 
@@ -186,7 +209,7 @@ def fit_table(text):
                         + ", ".join(f"{code}: {cutoffs[code] / 1e6:.3f} MHz" for code in CODES))
     if residual > GUARD_PCT:
         raise TrimError(f"fit residual {residual:.2f}% is above the guard of {GUARD_PCT}%")
-    code = round((TARGET_HZ ** 2 - offset) / slope)
+    code = nearest_code((TARGET_HZ ** 2 - offset) / slope)
     if not CODE_RANGE[0] <= code <= CODE_RANGE[1]:
         raise TrimError(f"code {code} is outside {CODE_RANGE[0]}..{CODE_RANGE[1]}")
     shapes = {}

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from ratlaf import trim as procedure
-from ratlaf.trim import CODES, GRID_HZ, Shape, TrimError, fit, main, shape, shape_at, trim
+from ratlaf.trim import CODES, GRID_HZ, Shape, TrimError, fit, main, nearest_code, shape, shape_at, trim, units
 
 CASES = Path(__file__).parent / "cases" / "trim"
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,7 +22,8 @@ def test_square_law_known_code():
     result = trim(load("square_law_code27"))
     assert result.code == 27
     assert result.residual_pct < 0.1
-    assert result.cutoffs[CODES[1]] == pytest.approx(2.0e6 * (54 / 49) ** 0.5, rel=2e-3)
+    # code 32 holds 33 units of the DAC, code 27 holds 27, over an offset of 22
+    assert result.cutoffs[CODES[1]] == pytest.approx(2.0e6 * (55 / 49) ** 0.5, rel=2e-3)
 
 
 def test_low_code_known():
@@ -31,6 +32,27 @@ def test_low_code_known():
 
 def test_curved_law_within_one_code():
     assert abs(trim(load("curved_code40")).code - 40) <= 1
+
+
+def test_units_count_the_msb_one_over_binary():
+    assert [units(code) for code in (0, 31, 32, 33, 63)] == [0, 31, 33, 34, 64]
+
+
+def test_nearest_code_in_units_across_the_msb():
+    # code 31 holds 31 units and code 32 holds 33: 32.2 lies nearer 33, 31.9 nearer 31
+    assert nearest_code(32.2) == 32 and nearest_code(31.9) == 31
+    assert nearest_code(40.4) == 39 and nearest_code(40.6) == 40
+    assert nearest_code(17.49) == 17 and nearest_code(0.3) == 0 and nearest_code(64.4) == 63
+    # beyond the range the nearest whole code, for the range check to name
+    assert nearest_code(-1.2) == -1 and nearest_code(66.0) == 65
+
+
+def test_fit_in_units_across_the_msb():
+    # fc^2 on a straight line in units: codes 8, 32 and 56 hold 8, 33 and 57 units
+    cutoffs = [(1e12 + units(code) * 5e10) ** 0.5 for code in CODES]
+    slope, offset, residual = fit(CODES, cutoffs)
+    assert slope == pytest.approx(5e10, rel=1e-9) and offset == pytest.approx(1e12, rel=1e-9)
+    assert residual < 1e-9
 
 
 def test_fit_exact_line():
@@ -68,12 +90,12 @@ def test_empty_table_is_refused():
 
 
 @pytest.mark.parametrize("name, reason", [
-    ("gain_scaled_120_tt", "passband gain at code 25 is -7.45 dB"),
-    ("gain_scaled_083_tt", "attenuation at twice the cutoff at code 22 is 22.54 dB"),
-    ("gain_scaled_120_highest_gain", "attenuation at twice the cutoff at code 44 is 30.56 dB"),
+    ("gain_scaled_120_tt", "attenuation at twice the cutoff at code 29 is 31.28 dB"),
+    ("gain_scaled_083_tt", "passband gain at code 25 is -5.00 dB"),
+    ("gain_scaled_120_highest_gain", "attenuation at twice the cutoff at code 45 is 31.43 dB"),
     ("gain_offset_1db", "passband gain at code 27 is -5.02 dB"),
     ("second_order", "attenuation at twice the cutoff at code 27 is 12.30 dB"),
-    ("sixth_order", "attenuation at twice the cutoff at code 27 is 36.09 dB"),
+    ("sixth_order", "attenuation at twice the cutoff at code 27 is 36.06 dB"),
     ("passband_bump", "gain at half the cutoff over the passband"),
     ("passband_dip", "gain at half the cutoff over the passband"),
 ])
@@ -145,8 +167,9 @@ def test_shape_carried_to_the_picked_code():
 
 
 def test_cutoff_beyond_half_the_grid_is_refused():
-    # fc^2 on a straight line from 1 MHz at code 8 to 5.1 MHz at code 56, so the fit holds and picks code 14
-    squares = {code: 1e12 + (code - 8) * (5.1e6 ** 2 - 1e12) / 48 for code in CODES}
+    # fc^2 on a straight line in the DAC's units from 1 MHz at code 8 to 5.1 MHz at code 56, so the fit holds
+    # and picks code 14
+    squares = {code: 1e12 + (units(code) - 8) * (5.1e6 ** 2 - 1e12) / (units(56) - 8) for code in CODES}
     table = {code: (GRID_HZ, -6.0206 - 10 * np.log10(1 + (GRID_HZ ** 2 / squares[code]) ** 4)) for code in CODES}
     with pytest.raises(TrimError, match=r"code 56: twice the cutoff, 10\.\d+ MHz, is beyond the tester grid"):
         trim(procedure.write_table(table))

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ratlaf.trim import CODES, GRID_HZ, write_table
+from ratlaf.trim import CODES, GRID_HZ, units, write_table
 
 OUT = Path(__file__).resolve().parent / "trim"
 PASSBAND_DB = -6.0206
@@ -24,7 +24,7 @@ def bump_db(freq, centre, height):
 
 
 def law(code, true_code, offset_units, exponent):
-    return 2.0e6 * ((offset_units + code) / (offset_units + true_code)) ** exponent
+    return 2.0e6 * ((offset_units + units(code)) / (offset_units + units(true_code))) ** exponent
 
 
 def responses(true_code=27, offset_units=22, exponent=0.5, scale=1.0, order=4, bump=0.0, gain_scale=1.0,
