@@ -210,23 +210,27 @@ def saturation_margin(names, vds, vdsat):
     return float(margins[k]), names[k]
 
 
-def dac_steps(codes, currents):
-    """Offset in units (K), the largest step error in units and the largest relative step, in %."""
+def dac_steps(codes, currents, units=None):
+    """Offset in units (K), the largest step error in units and the largest relative step, in %. units gives
+    the switched units at each code where they are not the code itself."""
     codes = np.asarray(codes, dtype=float)
     currents = np.asarray(currents, dtype=float)
-    if codes.size != currents.size or codes.size < 3:
-        raise MeasureError("dac_steps: need a current for each of at least three codes")
+    units = codes.copy() if units is None else np.asarray(units, dtype=float)
+    if codes.size != currents.size or codes.size != units.size or codes.size < 3:
+        raise MeasureError("dac_steps: need a current and a unit count for each of at least three codes")
     if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
         raise MeasureError("dac_steps: NaN or non-positive current")
     order = np.argsort(codes)
-    codes, currents = codes[order], currents[order]
+    codes, currents, units = codes[order], currents[order], units[order]
     if np.any(np.diff(codes) != 1):
         raise MeasureError("dac_steps: codes must be consecutive with none repeated")
-    unit = (currents[-1] - currents[0]) / (codes[-1] - codes[0])
+    if np.any(np.diff(units) <= 0):
+        raise MeasureError("dac_steps: the unit count does not rise with the code")
+    unit = (currents[-1] - currents[0]) / (units[-1] - units[0])
     if unit <= 0:
         raise MeasureError("dac_steps: the current does not rise with the code")
     steps = np.diff(currents)
-    offset_units = currents[0] / unit - codes[0]
-    step_error = 100 * np.max(np.abs(steps / unit - 1))
+    offset_units = currents[0] / unit - units[0]
+    step_error = 100 * np.max(np.abs(steps / unit - np.diff(units)))
     relative = 100 * np.max(steps / currents[:-1])
     return float(offset_units), float(step_error), float(relative)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ratlaf import measure
+from ratlaf import measure, trim
 
 CODES = range(64)
 
@@ -42,7 +42,7 @@ def dac(where):
     data = [load(where / f"dac_{code}", 3, rows=1) for code in CODES]
     for column, pin in ((1, "ib"), (2, "id")):
         currents = [block[0, column] for block in data]
-        offset, error, relative = measure.dac_steps(list(CODES), currents)
+        offset, error, relative = measure.dac_steps(list(CODES), currents, [trim.units(code) for code in CODES])
         print(f"{pin}_code0_ua = {1e6 * currents[0]:.4f}")
         print(f"{pin}_code32_ua = {1e6 * currents[32]:.4f}")
         print(f"{pin}_code63_ua = {1e6 * currents[63]:.4f}")

@@ -196,6 +196,20 @@ def test_dac_steps_sees_a_doubled_unit_and_a_halved_offset():
     assert offset == pytest.approx(11, abs=1e-9)
 
 
+def test_dac_steps_counts_a_heavier_msb():
+    units = DAC_CODES + (DAC_CODES >= 32)
+    currents = 0.1e-6 * (26 + units)
+    offset, error, _ = measure.dac_steps(DAC_CODES, currents, units)
+    assert offset == pytest.approx(26) and error == pytest.approx(0, abs=1e-9)
+    # read as binary, a unit is 64/63 of the true one and the two-unit jump at code 32 is 2 * 63/64 of it
+    _, error, _ = measure.dac_steps(DAC_CODES, currents)
+    assert error == pytest.approx(100 * (2 * 63 / 64 - 1))
+    with pytest.raises(measure.MeasureError, match="unit count"):
+        measure.dac_steps(DAC_CODES, currents, units[::-1])
+    with pytest.raises(measure.MeasureError, match="unit count for each"):
+        measure.dac_steps(DAC_CODES, currents, units[:10])
+
+
 def test_dac_steps_any_order():
     currents = 0.1e-6 * (22 + DAC_CODES)
     forward = measure.dac_steps(DAC_CODES, currents)
