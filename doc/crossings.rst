@@ -38,6 +38,11 @@ DVCCCTA core with the DAC and buffer as schematics, no mismatch). The logs land 
 Results
 -------
 
+The figures are of the I/Q macro with the cascode-compensated reference buffer and the 33-unit MSB (the tree
+of d810d49 with its DAC bench's unit count). ``rx``, ``dac``, ``vcmbuf`` and ``tune`` ran as ``make crossings``
+runs them, one ``signoff sim crossings/crossings.toml BENCH --corner C --samples 0`` each; the ``trim`` figures
+come from the same command's runs for the trim test tables (``tests/cases/collect_trim_tables.py``).
+
 .. list-table::
    :header-rows: 1
 
@@ -47,55 +52,67 @@ Results
      - ss_cold_rc_low
      - ff_hot_rc_high
    * - ``rx``: Rx at code 32 (kOhm)
-     - 10.72
-     - 10.31
-     - 8.93
-     - 9.71
+     - 11.01
+     - 10.57
+     - 9.30
+     - 10.27
    * - ``rx``: gm Rx at codes 0 and 63
-     - 1.04, 0.85
-     - 1.05, 0.87
-     - 1.07, 0.88
-     - 1.02, 0.85
+     - 1.04, 0.86
+     - 1.04, 0.87
+     - 1.10, 0.90
+     - 1.03, 0.87
    * - ``rx``: beta at code 63
-     - 0.930
-     - 0.936
-     - 0.939
-     - 0.953
+     - 0.940
+     - 0.946
+     - 0.947
+     - 0.956
    * - ``dac``: IB at codes 0, 32, 63 (uA)
-     - 2.10, 4.91, 7.60
-     - 2.13, 5.01, 7.77
-     - 2.08, 4.86, 7.53
-     - 2.17, 5.08, 7.86
-   * - ``dac``: largest step error (% of a unit)
+     - 2.25, 4.99, 7.55
+     - 2.28, 5.10, 7.71
+     - 2.23, 4.95, 7.48
+     - 2.32, 5.16, 7.80
+   * - ``dac``: largest step error (% of a unit, the MSB counted as 33 units)
+     - 1.36
      - 1.45
-     - 1.56
-     - 1.39
-     - 1.75
+     - 1.30
+     - 1.63
    * - ``vcmbuf``: phase margin (deg), REF - VCM (mV)
-     - 67.7, -0.08
-     - 67.0, 0.37
-     - 65.4, -0.43
-     - 68.2, 1.37
+     - 82.6, 0.02
+     - 81.6, 0.04
+     - 81.1, 0.00
+     - 84.9, 0.05
+   * - ``vcmbuf``: REF impedance at 12, 30 and 100 MHz (Ohm)
+     - 30.3, 51, 171
+     - 30.0, 51, 167
+     - 18.2, 45, 96
+     - 28.7, 47, 152
+   * - ``vcmbuf``: largest gain from the supply to REF, 10 kHz to 2 MHz (dB)
+     - -37.1
+     - -37.2
+     - -39.8
+     - -37.0
    * - ``tune``: span (%), step (%)
-     - 36.9, 2.96
-     - 36.1, 2.82
-     - 39.8, 3.15
-     - 35.3, 2.73
+     - 35.2, 2.72
+     - 34.5, 2.59
+     - 39.0, 2.93
+     - 34.95, 2.55
    * - ``tune``: cutoff at code 63 (MHz)
-     - 2.33
-     - 2.45
-     - 3.25
-     - 2.38
+     - 2.29
+     - 2.41
+     - 3.16
+     - 2.27
    * - ``trim``: code, cutoff (MHz), peaking (dB)
-     - 40, 2.020, 0.44
-     - 35, 2.024, 0.48
-     - 15, 1.993, 0.66
-     - 38, 2.023, 0.43
+     - 41, 2.030, 0.54
+     - 35, 2.022, 0.60
+     - 17, 2.009, 0.63
+     - 43, 2.010, 0.44
 
-Every block works at every crossing. The filter trims at all four and meets the cutoff, the 4 MHz
-attenuation and the peaking limits, and its tuning span stays above 35 %, with the least margin at
-ff_hot_rc_high (35.3 %). ss_cold_rc_low steps by 3.15 % at the lowest codes, like ss_cold, where the
-tuning step is the one row still pending.
+Every block works at every crossing, and the filter trims at all four within the cutoff, 4 MHz attenuation
+and peaking limits. Two figures fall short of what the rows ask at the three corners. The tuning span reads
+34.5 % at ff_hot_low and 34.95 % at ff_hot_rc_high, under 35 %: fast silicon hot gains the least cutoff per
+unit of current at the top codes, and the old buffer's inductive REF had lifted those codes by about 0.2 %.
+REF reads 30.3 and 30.0 Ohm at 12 MHz at the hot, low-supply crossings, just over the architecture's 30 Ohm.
+The tuning step stays under 3 % at every crossing.
 
 Hot at 1.62 V
 -------------
@@ -116,44 +133,3 @@ the ss_cold and ff_hot corners moved to 85 C and 1.62 V, so the slow one also ha
 harder than ss_hot_low. In the run of the README's table it picks code 56 and reads 1.993 MHz (slow) and
 code 23 with 2.017 MHz (fast). The slow, hot part with high capacitance is the one that comes closest to the
 top of the DAC.
-
-The reference buffer of the I/Q macro
--------------------------------------
-
-The table above comes from the crossing runs of the I-path filter, before the reference buffer was
-redesigned. The new buffer's own bench was run again at the four crossings (``signoff sim
-crossings/crossings.toml vcmbuf --corner C``, the tree of 8634f56, buffer schematic). The other benches
-were not run again at the crossings for the macro.
-
-.. list-table::
-   :header-rows: 1
-
-   * - ``vcmbuf``
-     - ss_hot_low
-     - ff_hot_low
-     - ss_cold_rc_low
-     - ff_hot_rc_high
-   * - Phase margin (deg)
-     - 72.9
-     - 74.0
-     - 71.4
-     - 80.0
-   * - REF - VCM (mV)
-     - 1.65
-     - 2.53
-     - 1.41
-     - 3.59
-   * - REF impedance at 12, 30 and 100 MHz (Ohm)
-     - 64, 99, 298
-     - 63, 99, 294
-     - 49, 73, 184
-     - 58, 94, 276
-   * - Start-up from a rising supply (us)
-     - 0.93
-     - 0.93
-     - 0.94
-     - 1.02
-
-The buffer starts and holds its margin and error at every crossing. Its impedance at 12 MHz misses the
-architecture's 30 Ohm there as it does at the three corners, and at the two hot crossings it sits at the
-edge of the 100 Ohm and 300 Ohm budgets at 30 and 100 MHz.

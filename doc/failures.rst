@@ -733,8 +733,14 @@ The I/Q macro's benches
      - Neither is used. The seed comes from ngspice's dynamic source stepping, as the operating points did
        before, and a bench refuses a seed whose VOUT lies more than 0.2 V or whose REF lies more than 50 mV
        from VCM. Since the DC equations hold a false state, the new ``startup`` bench powers the whole macro
-       up from zero (own row startup): at ss_cold both outputs sit within 0.47 mV of VCM 20 us after the
-       ramp.
+       up from zero (own rows startup and startup_settled): at ss_cold both outputs sit within 0.47 mV of VCM
+       20 us after the ramp.
+   * - The first clean-clone run with the startup row failed it at ff_hot: 3.98 mV against 3 mV.
+     - The row had taken offset_nominal's window, but it reads code 32, where the DC offset at ff_hot is
+       3.98 mV (offset_nominal reads the trimmed code 19). A transient run on to 60 us stayed at 3.984 mV, so
+       the part had started and settled.
+     - The row holds both outputs within 20 mV of VCM, far inside the false state's 1 V, and row
+       startup_settled holds their movement between 15 and 20 us after the ramp under 100 uV.
    * - After the new reference buffer the tuning span at ff_hot read 34.93 %, under the locked 35 %, while the
        step at ss_cold read 2.92 % against 3 %.
      - The old buffer's REF read about 18 Ohm, mostly inductive, at 2 MHz, and lifted the cutoff at the
