@@ -130,6 +130,6 @@ results above are of that netlist.
 
 The case is kept as the project's own row cutoff_hot_low in ``signoff/ratlaf.toml``. It trims the part with
 the ss_cold and ff_hot corners moved to 85 C and 1.62 V, so the slow one also has res and cap high, which is
-harder than ss_hot_low. In the run of the README's table it picks code 56 and reads 1.993 MHz (slow) and
-code 23 with 2.017 MHz (fast). The slow, hot part with high capacitance is the one that comes closest to the
+harder than ss_hot_low. In the run of the README's table it picks code 58 and reads 1.988 MHz (slow) and
+code 23 with 2.010 MHz (fast). The slow, hot part with high capacitance is the one that comes closest to the
 top of the DAC.

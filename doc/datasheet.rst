@@ -19,12 +19,10 @@ Every figure below names where it comes from:
   extracted core at the same corner and at the trimmed code's bias (the ``model`` bench), or from the
   long records of ``make records``.
 
-The electrical characteristics and the I/Q figures come from the signoff run of the I/Q macro on a clean
-clone of 6adb204 (``.ci/run``, 2026-12-24), and the model's I/Q record from ``make records`` on the run of
-558105e, whose circuits are the same. The other sections (the model's table, the typical curves and the
-long records) still come from the signoff run of 0764afe, the I-path filter alone with the earlier reference
-buffer, and say so. signoff's table labels the filter rows "schematic" because the DAC and the buffer are not
-drawn; the netlists of the run carry the core's extraction.
+The electrical characteristics, the model's table and the curves drawn from the run come from the signoff run
+of the I/Q macro on a clean clone of 1791ee1 (``.ci/run``, 2026-12-25). The long records of the model say
+which run they read. signoff's table labels the filter rows "schematic" because the DAC and the buffer are
+not drawn; the netlists of the run carry the core's extraction.
 
 Block diagram
 -------------
@@ -122,9 +120,7 @@ The model bench trims the part, simulates its response and noise at the picked c
 currents at that code from the top, runs the cell benches ``rx``, ``ports`` and ``noise`` of
 ``benches/cell/`` on the extracted core at those currents, the reference buffer's port bench and the DAC's
 noise bench, and solves the leapfrog with them. Each figure stands beside the transistors' at the same corner
-and code. The table is from the signoff run of 0764afe on 2026-12-24, the I-path filter alone with the
-earlier reference buffer, and was not redone for the macro. On the macro the model's cutoff lies within
-0.30, 0.09 and 0.41 % of the transistors' (tt, ss_cold, ff_hot; row model_cutoff in the characteristics):
+and code, on the I path of the macro (the clean-clone run of 1791ee1):
 
 .. list-table::
    :header-rows: 1
@@ -138,66 +134,66 @@ earlier reference buffer, and was not redone for the macro. On the macro the mod
      - ff_hot, extracted
      - ff_hot, model
    * - Code
-     - 26
-     - 26
+     - 27
+     - 27
      - 36
      - 36
      - 19
      - 19
    * - Cutoff, MHz
-     - 1.9895
-     - 1.9813
-     - 2.0108
-     - 2.0057
-     - 2.0129
-     - 2.0020
+     - 2.0008
+     - 1.9948
+     - 2.0165
+     - 2.0149
+     - 1.9977
+     - 1.9890
    * - Cutoff error (row model_cutoff, at most 3 %)
      -
-     - 0.41 %
+     - 0.30 %
      -
-     - 0.25 %
+     - 0.08 %
      -
-     - 0.54 %
+     - 0.44 %
    * - Gain at 100 kHz, dB
-     - -5.926
-     - -5.936
-     - -5.945
-     - -5.953
-     - -5.850
-     - -5.863
+     - -5.960
+     - -5.978
+     - -5.982
+     - -6.001
+     - -5.922
+     - -5.949
    * - Peaking, dB
-     - 0.578
-     - 0.573
-     - 0.429
-     - 0.425
-     - 0.826
-     - 0.816
+     - 0.513
+     - 0.530
+     - 0.366
+     - 0.388
+     - 0.723
+     - 0.742
    * - Attenuation at 4 MHz, dB
-     - 26.83
-     - 26.98
-     - 26.14
-     - 26.21
-     - 26.88
-     - 27.11
+     - 26.71
+     - 27.20
+     - 26.08
+     - 26.48
+     - 27.19
+     - 27.81
    * - Output noise, 1 kHz to 4 MHz, uVrms
-     - 196.5
-     - 195.6
-     - 186.4
-     - 185.4
-     - 218.7
-     - 217.8
+     - 197.5
+     - 197.0
+     - 187.3
+     - 186.9
+     - 218.6
+     - 218.2
    * - Output offset from the cells' rest currents, mV
      -
-     - -0.68
+     - -0.54
      -
-     - -0.22
+     - -0.14
      -
      - 0.29
    * - gm Rx / (alpha beta) (row termination)
      -
-     - 0.994
+     - 0.991
      -
-     - 0.996
+     - 0.994
      -
      - 0.988
 
@@ -209,19 +205,23 @@ at Z, lossless and lossy. The top adds the kit's capacitor branches (MIM and lea
 corner), the wire loads, REF's output impedance (R + sL at 2 MHz) and noise, the DAC's noise through each
 cell's response to its bias, the 1 kOhm source and the 0.2 pF load.
 
-The offset row comes from the cells' rest currents in the model. On the transistors the offset_trimmed bench
-reads -0.60, -0.42 and +0.88 mV at the same codes, and the offset bench reads a mean of -0.03 mV (standard
-error 2.8 mV) over 40 mismatch runs at code 32.
+The offset row comes from the cells' rest currents in the model. On the transistors the noise bench reads
+-0.54, -0.16 and +0.31 mV at the same codes (row offset_nominal).
 
 Typical curves
 --------------
+
+The response, the cutoff against the code and the noise come from the clean-clone run of 1791ee1. The THD,
+peaking and drift curves are the model's records of ``make records`` on the run of 0764afe, the I-path
+filter alone with the earlier reference buffer and the binary DAC, beside that run's transistor figures;
+they were not drawn again for the macro.
 
 Response at the three corners, trimmed, against the ideal Butterworth of the same cutoff and gain (extracted,
 model bench):
 
 .. image:: ds_response.png
 
-Cutoff against the code (extracted, tune bench, all 64 codes):
+Cutoff against the code (extracted, tune bench, all 64 codes; the step at code 32 is the MSB's 33rd unit):
 
 .. image:: ds_tune.png
 
@@ -318,8 +318,9 @@ The tester measures the gain from VIN to VOUT at three codes and hands the table
    a decade (100 kHz times 10^(k/50), k = 0..100), every code on the same grid.
 3. Write one CSV table: a header line ``code,freq_hz,gain_db``, then one line a point. Lines starting with
    ``#`` are skipped.
-4. The trim finds each cutoff 3.01 dB under the gain at 100 kHz, fits fc^2 = A code + B through the three
-   cutoffs, and picks the code round(((2.0 MHz)^2 - B) / A).
+4. The trim finds each cutoff 3.01 dB under the gain at 100 kHz, fits fc^2 = A u + B through the three
+   cutoffs, where u is the DAC's switched units at the code (the code, plus one from code 32 up, since the
+   MSB carries 33 units), and picks the code whose u lies nearest ((2.0 MHz)^2 - B) / A.
 5. At each read code it also takes three figures of the curve's shape: the gain at 100 kHz, the gain at half
    the cutoff over it, and the attenuation at twice the cutoff. Each figure is carried to the picked code
    on the parabola through the three codes and held to what this filter produces there (below). The trim
@@ -364,11 +365,11 @@ slope refuses both by itself. The passband window refuses a column scaled by 1.2
 is below -6.1 dB, as at tt. An ideal Butterworth reads -0.02 dB at half the cutoff and 24.1 dB at twice it
 and passes. Scaled by 1.2 it reads -7.22 dB and 27.6 dB, inside this filter's spread, so the trim cannot
 tell it from a real part. Whenever the DVCCCTA is re-sized, ``make trim-tables`` reads the new cell's tables
-and prints these ranges again, and the windows are checked against them. The 253 tables were taken before the
-last three changes to the drawn core (the lossless cells' O on VDD, the X stage's PMOS at W 7.25 and the DVCC
-output stage at L 0.75), and ``make trim-tables`` has not been run since. On the drawn core as it is, the
-trim accepted every part of the signoff run of 0764afe (the three corners, the two crossings at 85 C and
-1.62 V and the 80 mismatch samples at ss_cold) and the 40 samples of ``make yield`` at tt and ff_hot.
+and prints these ranges again, and the windows are checked against them. The ranges in the table above are
+of the first collection. The tables were collected again for the I/Q macro with the cascode-compensated
+buffer and the 33-unit MSB (the same 253 runs): they read -6.71 to -5.43 dB of passband gain, 0.06 to
+0.43 dB at half the cutoff and 25.2 to 27.8 dB at twice the cutoff, all inside the windows, and the fit's
+residual reaches 1.47 % at ss_cold, 85 C and 1.62 V, under the 1.5 % guard.
 
 The trim refuses the table, with the reason, and the part fails when:
 
@@ -394,20 +395,28 @@ Rows of the specification that the part does not meet, and design budgets of the
 misses while its rows hold:
 
 - **Tuning step (row tune_step), pending for the tool.** The largest step between neighbouring codes is
-  2.80, 2.88 and 2.45 % (tt, ss_cold, ff_hot; limit 3 %). signoff reads each out_of_reach entry of the locked
+  2.74, 2.92 and 2.55 % (tt, ss_cold, ff_hot; limit 3 %). signoff reads each out_of_reach entry of the locked
   row as the path of a record file, and the locked entries are sentences, so the row ends in an error
   before it is judged; it stays in ``signoff/pending`` and ``make signoff`` holds it to the limit with
-  ``python3 -m ratlaf.standin tune_step``. The span sits exactly at its 35 % at ff_hot.
-- **Supply rejection (own row psrr), missed.** 8.35, 8.10 and 7.85 dB against 30 dB. It read 19.4, 18.2 and
-  19.2 dB with the earlier reference buffer; the new buffer's current source from VDD into REF adds a path
-  from the supply to every cell's reference. Four recorded attempts are in ``doc/failures.rst``.
-- **Output offset sigma (stretch row offset_sigma), missed.** 14.9 mV over 40 mismatch runs at typical and
+  ``python3 -m ratlaf.standin tune_step``. The span holds 35.15 % at ff_hot, with the DAC's MSB at 33 units.
+- **Supply rejection (own row psrr), missed.** 19.8, 18.6 and 19.5 dB against 30 dB. The reference buffer's
+  share is down to -38.6, -37.6 and -39.1 dB (own row ref_supply); the cells' bias branch, the DVCC output
+  stage and the DAC outputs carry the rest. The attempts are in ``doc/failures.rst``.
+- **Image rejection (own row iq_yield), missed.** 37 of 40 samples at 20 dB against 38 (the least 15.9 dB,
+  median 31.3 dB). One code serves both paths, and the cells' own mismatch puts the Q path's cutoff up to
+  11 % from the I path's. A code per path is the recorded fallback.
+- **Output offset sigma (stretch row offset_sigma), missed.** 18.6 mV over 40 mismatch runs at typical and
   code 32 (the I path alone on the shared DAC), against 8 mV. The trim does not correct offset. Stretch rows
   gate nothing.
-- **Cutoff drift (stretch row drift), met**: at most 9.3 % after one trim at 27 C.
+- **Cutoff drift (stretch row drift), met**: at most 9.2 % after one trim at 27 C.
 - **THD yield (own row thd_yield), met**: 40 of 40 samples at ss_cold (the I path alone on the shared DAC).
-- **Run time.** A whole ``.ci/run`` of the macro takes longer than the project's 25 minutes on 8 cores; the
-  README gives the measured time and its cause.
+- **Crossings**: the tuning span reads 34.5 % at ff_hot_low and 34.95 % at ff_hot_rc_high, and REF 30.3
+  and 30.0 Ohm at 12 MHz at ss_hot_low and ff_hot_low (``doc/crossings.rst``). The rows hold them at the
+  three corners only.
+- **Buffer gain margin**: the buffer's loop has 6.6, 6.2 and 7.2 dB of gain margin where its phase crosses
+  -180 degrees, at 20 to 22 MHz (tt, ss_cold, ff_hot), from the second stage's local loop through the
+  cascode. These come from the ``vcmbuf`` bench's loop data of the same run, read by a short script outside
+  the project; no row holds the gain margin.
 - **Integrator excess phase** 3.9 to 4.1 degrees at 2 MHz and code 32 on the drawn cell (``phase`` cell bench,
   extracted, ``signoff sim signoff/dvcccta.toml phase``), against the architecture's 2 degrees; the lead
   resistors in series with the capacitors take back about 1.2 degrees, and the peaking rows hold. The DVCC's
@@ -418,9 +427,6 @@ misses while its rows hold:
   yield, and the THD row holds with 5.4 dB to spare at ff_hot.
 - **gm Rx over the codes** 1.07 at code 0, 0.94 at code 32 and 0.89 at code 63 (tt, ``rx`` cell bench,
   extracted), against 6 % of one; at the trimmed codes gm Rx / (alpha beta) holds within 1.3 % (own row termination).
-- **REF impedance**: the reference buffer reads 52.6, 44.7 and 63.2 Ohm at 12 MHz, 82.5, 71.1 and 97.2 Ohm
-  at 30 MHz and 223, 182 and 280 Ohm at 100 MHz (tt, ss_cold, ff_hot, ``vcmbuf`` bench), against the
-  architecture's 30, 100 and 300 Ohm. The stopband row holds with 4.9 dB to spare at ss_cold.
 - **Area**: 10807 um2 for the drawn core against a target of about 6000 um2.
 - **Noise from the DAC**: the DAC's shared noise reaches every Z through the fold's two paths, which stop
   cancelling above about 30 kHz; it gives about a quarter of the output noise power at 500 kHz (tt). The noise

@@ -153,13 +153,16 @@ calculation on the ideal leapfrog.
      - serious
      - A PMOS follower with its source on REF, a current source from VDD and an NMOS shunt driven from the
        follower's drain, inside a slow two-stage loop whose second stage drives the follower's gate down to
-       0.26 V at ss_cold. The gate is held by 2 pF to keep the fast loop from oscillating near 60 to 100 MHz.
-       The buffer's stacks are in the headroom windows at ss_cold and 1.98 V, and the ``vcmbuf`` bench shows
-       REF starting from a rising supply. REF reads 45 to 63 Ohm at 12 MHz, over the 30 Ohm budget, while the
-       stopband row holds.
-     - rows ref_error, vcmbuf_pm and stopband (65.7, 64.9 and 67.4 dB at tt, ss_cold and ff_hot on the
-       clean-clone run of 6adb204); ``vcmbuf`` figures z_12mhz_ohm, z_30mhz_ohm, z_100mhz_ohm and
-       startup_us; ``doc/headroom_windows.rst``
+       about 0.3 V at ss_cold. The gate is held by 2 pF to keep the fast loop from oscillating near 60 to
+       100 MHz, and the loop's compensation current returns into the source of a cascode above the input
+       pair, so the second stage does not carry the supply onto the gate. The buffer's stacks are in the
+       headroom windows at ss_cold and 1.98 V, the ``vcmbuf`` bench shows REF starting from a rising
+       supply, and the ``startup`` bench powers the whole macro up from zero. REF reads 21.9, 18.3 and
+       27.5 Ohm at 12 MHz (tt, ss_cold, ff_hot), within the 30 Ohm budget; at the hot crossings at 1.62 V
+       it reads 30.3 and 30.0 Ohm (``doc/crossings.rst``).
+     - rows ref_error, vcmbuf_pm, ref_z_12mhz, ref_z_30mhz, ref_z_100mhz, ref_supply, stopband (66.5, 65.5
+       and 67.5 dB), startup and startup_settled, on the clean-clone run of 1791ee1;
+       ``doc/headroom_windows.rst``
    * - R18
      - Widening the DVCC pairs' linear range by 3.2 at the old current takes the DVCC's lag at 2 MHz from
        1.5 to about 5 degrees, and every ladder then peaks past 1 dB while the loop-margin rows improve
@@ -190,9 +193,11 @@ calculation on the ideal leapfrog.
      - serious
      - The row is set at 20 dB in 38 of 40 runs at ss_cold, a stretch row prints 30 dB, and both paths share
        one DAC at one code so that the DAC's own variation moves them together. The model predicts the
-       share from sampled cells (``make records``, record iq).
-     - own rows iq_yield and iq_irr (stretch), read on the trim bench's 40 samples of the whole macro (the
-       clean-clone run of 6adb204); the model's record iq in the datasheet
+       share from sampled cells (``make records``, record iq). The macro holds 37 of 40 in the run of
+       1791ee1 (40 and 39 in two earlier netlists), so the row is pending: the cells' own mismatch puts the
+       Q path's cutoff up to 11 % from the I path's, and a code per path is the recorded fallback.
+     - own rows iq_yield (pending) and iq_irr (stretch), read on the trim bench's 40 samples of the whole
+       macro (the clean-clone run of 1791ee1); the model's record iq in the datasheet
    * - R21
      - A passband-gain window from the corners' own trim tables is 0.03 dB wide, while a mismatch sample's
        gain has a sigma of about 0.23 dB, so the window refuses most good samples and the sampled rows fall

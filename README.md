@@ -36,7 +36,8 @@ Each ladder (`cells/ratlaf_ladder.sp`) is the same leapfrog of four integrators:
 The reference buffer is a PMOS follower with its source on REF, a current source from VDD and an NMOS shunt
 driven from the follower's drain, inside a slow two-stage loop that holds REF at VCM. The fast local loop
 keeps REF low in impedance far above the band, where the first integrator's X current is VIN/Rx, so the
-stopband keeps falling to 100 MHz.
+stopband keeps falling to 100 MHz. The slow loop's compensation current returns into the source of a cascode
+above its input pair, so its second stage does not carry the supply onto the follower's gate.
 
 ## Pins
 
@@ -46,77 +47,85 @@ stopband keeps falling to 100 MHz.
 | VOUTI, VOUTQ | out | filtered signals at VCM, each drives a gate of up to 0.2 pF |
 | VCM | in | common-mode reference, 1.015 V at every supply (a gate input) |
 | IREF | in | 10 uA bias current into the pin |
-| D0..D5 | in | trim code of both paths, static CMOS levels, D5 is the MSB |
+| D0..D5 | in | trim code of both paths, static CMOS levels, D5 is the MSB (33 DAC units, one over binary) |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 ## Results
 
 The figures below come from one `signoff run signoff/ratlaf.toml`, the one inside `.ci/run` on a clean clone of
-6adb204 on 2026-12-24, with the DVCCCTA core as its drawn layout, extracted with capacitance only (`make
+1791ee1 on 2026-12-25, with the DVCCCTA core as its drawn layout, extracted with capacitance only (`make
 layout`), in all eight integrators, and the DAC and reference buffers as schematics. signoff labels these rows
 "on the schematic" because those blocks are not drawn; the netlists in the run folders carry the core's
 extraction. Every row is read on the I path of the macro, with the Q path present and its input at VCM
 through 1 kOhm, and the part is trimmed by the production procedure at each corner. The sampled rows come from
 40 fixed-seed mismatch runs at ss_cold. The trim bench's samples are of the whole macro and serve both the
-peaking and the image rejection. The thd bench's samples and the offset deck hold the I path alone on the
-shared DAC, and so does the tune deck, because CI's time has no room for them on the whole macro. The
-rows marked "own" are the project's.
+peaking and the image rejection. The thd bench's samples, the offset deck and the tune bench hold the I path
+alone on the shared DAC. The rows marked "own" are the project's.
 
 | Row (limit) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Trim code | 27 | 37 | 19 | trim |
-| Cutoff (1.92 to 2.08 MHz) | 2.002 | 2.018 | 1.998 | trim |
-| Attenuation at 4 MHz (at least 20 dB) | 26.7 | 26.0 | 27.2 | trim |
+| Trim code | 27 | 36 | 19 | trim |
+| Cutoff (1.92 to 2.08 MHz) | 2.001 | 2.017 | 1.998 | trim |
+| Attenuation at 4 MHz (at least 20 dB) | 26.7 | 26.1 | 27.2 | trim |
 | Peaking at most 1 dB, share of 40 samples (at least 0.95) |  | 1.00 |  | trim, ss_cold |
-| Stopband, least rejection 12 to 100 MHz (own, at least 60 dB) | 65.7 | 64.9 | 67.4 | trim |
-| Q path's cutoff at the I path's code (own, 1.92 to 2.08 MHz) | 2.002 | 2.018 | 1.998 | trim |
-| Image rejection at least 20 dB, share of 40 samples (own, at least 0.95) |  | 1.00 |  | trim, ss_cold |
-| Image rejection at least 30 dB, share of the same samples (stretch, at least 0.95) |  | 0.33 |  | trim, ss_cold |
-| THD at 100 mVpp out, 300 kHz (at most -40 dB) | -51.7 | -47.4 | -46.1 | thd |
+| Stopband, least rejection 12 to 100 MHz (own, at least 60 dB) | 66.5 | 65.5 | 67.5 | trim |
+| Q path's cutoff at the I path's code (own, 1.92 to 2.08 MHz) | 2.001 | 2.017 | 1.998 | trim |
+| Image rejection at least 20 dB, share of 40 samples (own, at least 0.95) |  | 0.925, pending |  | trim, ss_cold |
+| Image rejection at least 30 dB, share of the same samples (stretch, at least 0.95) |  | 0.55 |  | trim, ss_cold |
+| THD at 100 mVpp out, 300 kHz (at most -40 dB) | -51.1 | -47.9 | -45.5 | thd |
 | THD within -40 dB, share of 40 samples (own, at least 0.95) |  | 1.00 |  | thd, ss_cold |
-| Output noise 1 kHz to 4 MHz (at most 250 uVrms) | 197 | 187 | 218 | noise |
-| Supply current at code 32, one path's share (at most 0.9 mA) | 0.823 |  |  | idd |
-| Tuning span (at least 35 %) | 37.3 | 38.6 | 35.0 | tune |
-| Tuning step (at most 3 %) | 2.80 | 2.88 | 2.45 | tune (see below) |
-| Pass tone gain (-7 to -5 dB) | -5.99 | -6.06 | -5.96 | tones |
-| Stop tone rejection (at least 40 dB) | 51.0 | 50.4 | 51.7 | tones |
-| Crosstalk to the quiet Q output (own, at least 50 dB) | 109 | 108 | 108 | tones |
-| X-follower phase margin in the filter (at least 60 deg) | 68.4 | 75.0 | 64.4 | xloop |
-| Buffer phase margin (at least 60 deg) | 75.8 | 83.1 | 69.5 | vcmbuf |
-| REF - VCM (own, within 5 mV) | 1.93 | 1.41 | 3.59 | vcmbuf |
-| Saturation margin (own, at least 50 mV, ss_cold) |  | 53.3 |  | headroom |
-| Cutoff at 85 C and 1.62 V (own, 1.92 to 2.08 MHz) |  | 1.981 | 2.009 | trim |
-| VOUT - VCM, trimmed, no mismatch (own, within 3 mV) | 0.29 | 0.43 | 1.84 | noise |
-| Supply rejection, 10 kHz to 2 MHz (own, at least 30 dB) | 8.3, missed | 8.1, missed | 7.8, missed | noise |
-| Drift after a 27 C trim, -20 / 85 C (stretch, at most 12 %) | 8.5 / 6.8 | 9.3 / 7.4 | 7.3 / 7.2 | drift |
-| Output offset sigma, 40 samples, code 32 (stretch, at most 8 mV) | 14.9, missed |  |  | offset |
+| Output noise 1 kHz to 4 MHz (at most 250 uVrms) | 197 | 187 | 219 | noise |
+| Supply current at code 32, one path's share (at most 0.9 mA) | 0.870 |  |  | idd |
+| Tuning span (at least 35 %) | 37.48 | 38.82 | 35.15 | tune |
+| Tuning step (at most 3 %) | 2.74 | 2.92 | 2.55 | tune (see below) |
+| Pass tone gain (-7 to -5 dB) | -5.99 | -6.06 | -5.95 | tones |
+| Stop tone rejection (at least 40 dB) | 51.1 | 50.4 | 51.7 | tones |
+| Crosstalk to the quiet Q output (own, at least 50 dB) | 108 | 107 | 107 | tones |
+| X-follower phase margin in the filter (at least 60 deg) | 68.4 | 75.6 | 64.3 | xloop |
+| Buffer phase margin (at least 60 deg) | 83.0 | 87.4 | 78.2 | vcmbuf |
+| REF - VCM (own, within 5 mV) | 0.02 | 0.00 | 0.05 | vcmbuf |
+| REF impedance at 12 MHz (own, at most 30 Ohm) | 21.9 | 18.3 | 27.5 | vcmbuf |
+| REF impedance at 30 MHz (own, at most 100 Ohm) | 43.9 | 39.1 | 51.2 | vcmbuf |
+| REF impedance at 100 MHz (own, at most 300 Ohm) | 119 | 92 | 159 | vcmbuf |
+| Supply to REF, 10 kHz to 2 MHz (own, at most -30 dB) | -38.6 | -37.6 | -39.1 | vcmbuf |
+| Saturation margin (own, at least 50 mV, ss_cold) |  | 52.8 |  | headroom |
+| Cutoff at 85 C and 1.62 V (own, 1.92 to 2.08 MHz) |  | 1.988 | 2.010 | trim |
+| VOUT - VCM, trimmed, no mismatch (own, within 3 mV) | -0.54 | -0.16 | 0.31 | noise |
+| Outputs 20 us after a power-up ramp, code 32 (own, within 20 mV) | 0.31 | 0.47 | 3.98 | startup |
+| Supply rejection, 10 kHz to 2 MHz (own, at least 30 dB) | 19.8, pending | 18.6, pending | 19.5, pending | noise |
+| Drift after a 27 C trim, -20 / 85 C (stretch, at most 12 %) | 8.4 / 6.9 | 9.2 / 7.4 | 7.3 / 7.2 | drift |
+| Output offset sigma, 40 samples, code 32 (stretch, at most 8 mV) | 18.6, missed |  |  | offset |
 | Termination gm Rx / (alpha beta) at the trimmed code (own, 0.94 to 1.06) | 0.991 | 0.994 | 0.988 | model |
-| Model cutoff against the transistors' (own, at most 3 %) | 0.30 | 0.09 | 0.41 | model |
+| Model cutoff against the transistors' (own, at most 3 %) | 0.30 | 0.08 | 0.43 | model |
 
-The macro draws 1.646 mA at tt and code 32, so one path's share is 0.823 mA. The image rejection of the
-40 trimmed samples runs from 20.4 dB to 41.5 dB with a median of 27.1 dB, and 13 of them reach
-30 dB. Every THD sample lies within -40 dB, the worst at -41.4 dB. The reference buffer reads
-52.6, 44.7 and 63.2 Ohm at 12 MHz (tt, ss_cold, ff_hot), over the architecture's 30 Ohm, and starts in
-about 0.93 us from a rising supply; the stopband keeps at least 64.9 dB from 12 to 100 MHz all the same.
+The macro draws 1.740 mA at tt and code 32, so one path's share is 0.870 mA. Every THD sample lies within
+-40 dB, the worst at -42.8 dB. The outputs also settle: neither moves by more than 100 uV between 15 and 20 us
+after the power-up ramp (own row startup_settled). The reference buffer starts in about 0.96 us from a rising
+supply.
 
-Two rows stay in `signoff/pending`. The tuning step meets its locked 3 % at every corner, but signoff reads
+Three rows stay in `signoff/pending`. The tuning step meets its locked 3 % at every corner, but signoff reads
 each of the locked row's out_of_reach entries as the path of a record file, and the locked entries are
 sentences, so the row ends in an error before it is judged. Until that is settled `make signoff` holds the
 row to the locked limit itself (`python3 -m ratlaf.standin tune_step`, which fails on a missing or garbled
-figure as well as on a miss). The supply rejection misses its own 30 dB at every corner. It fell from about
-19 dB to about 8 dB with the new reference buffer, whose current source from VDD into REF adds a fifth path
-from the supply; its earlier attempts and analysis are in `doc/failures.rst`. The output offset sigma and
-the 30 dB image rejection, both stretch rows, are missed as well.
+figure as well as on a miss). The supply rejection misses its own 30 dB at every corner. The first buffer of
+the macro had taken it from about 19 dB to 8 dB, and the cascode compensation brought it back to 19 dB, where
+the cells and the DAC hold it (`doc/failures.rst`). The image rejection reaches 20 dB in 37 of the 40
+samples, against 38. Three netlists of the macro have read 40, 39 and 37 of 40, and the model predicts 37,
+so the design sits at the row's yield. In the failing samples the Q path's cutoff lies 9 to 11 % from the I
+path's at the shared code, which the cells' own mismatch sets. The fallback that the plan records, a code
+per path, is the next step. The output offset sigma and the 30 dB image rejection, both stretch rows, are
+missed as well.
 
-A whole `.ci/run` on a clean clone takes 32.6 minutes on 8 cores, over the project's 25 minutes. The
-macro's eight extracted cores make each operating point cost about 9 s even with source stepping and KLU, a
-trimmed bench needs four or five of them, and the 40 samples of the trim bench and the 40 of the thd bench
-alone take more than half of the run (`doc/failures.rst`, The I/Q macro's benches).
+A whole `.ci/run` on a clean clone of 1791ee1 took 17.3 minutes on 8 cores, with nothing else running on the machine. Every deck starts its operating point
+from the I path's own one, found once per bench by source stepping and copied onto both paths as nodesets, so
+Newton converges in about 15 iterations instead of thousands of source steps (`doc/failures.rst`, The I/Q
+macro's benches).
 
 The drawn core (`signoff run signoff/dvcccta.toml`, SIGNOFF PASS in the same run) has zero DRC errors in the
 kit's KLayout deck and in Magic, matches its schematic in LVS, and takes 10755 um2 against a target of about
-6000 um2. Its picture is `doc/dvcccta_layout.png`. The crossings (`make crossings`, `doc/crossings.rst`) were
-run for the I-path filter, and the new buffer's bench again at all four for the macro.
+6000 um2. Its picture is `doc/dvcccta_layout.png`. The crossings (`doc/crossings.rst`) were run again for
+the macro: every block works at all four, but the tuning span falls to 34.5 % at ff_hot_low and 34.95 % at
+ff_hot_rc_high, and REF reads just over 30 Ohm at 12 MHz at the two hot crossings at 1.62 V.
 `doc/linearity.rst` gives each distortion mechanism's share and `doc/headroom.rst` the windows, the
 buffer's among them. The datasheet's Limits section lists the architecture's design budgets that the macro
 misses while its rows hold.
