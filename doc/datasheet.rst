@@ -297,11 +297,14 @@ gain error in one lossy cell of the Q path reads 43.3 dB in the model with ideal
 unit gain error of the ideal leapfrog. The architecture's estimate from the cells' Rx spread (about 4 % a
 cell) puts 20 dB at about 95 % of parts and 25 dB at about 74 %.
 
-The model's 40 parts are the record ``iq`` of ``make records`` on the run of 558105e (``build/records/iq.csv``),
-and the transistor runs are the 40 trimmed samples of the trim bench at ss_cold in the clean-clone run of
-6adb204. The transistors put all 40 at 20 dB or more (least 20.4 dB, median 27.1 dB) and 13 at 30 dB. The
-model puts 37 of 40 at 20 dB and 23 at 30 dB, so it is pessimistic at 20 dB; its parts are not trimmed and
-leave the capacitors' mismatch out.
+The model's 40 parts are the record ``iq`` of ``make records`` on the clean-clone run of 1791ee1
+(``python3 -m ratlaf.records --run`` on that run's folder), and the transistor runs are the 40 trimmed samples
+of the trim bench at ss_cold in the same run. The transistors put 37 of 40 at 20 dB or more (least 15.9 dB,
+median 31.3 dB) and 22 at 30 dB; the model puts 37 of 40 at 20 dB and 20 at 30 dB (least 15.7 dB, median
+29.9 dB). Both miss the row's 38 of 40, and the row stays pending. The model's parts are not trimmed and
+leave the capacitors' mismatch out. Earlier netlists of the macro read 40 and 39 of 40 on their own samples,
+so the design sits at about the row's yield; the failing parts have the two paths' cutoffs 9 to 11 % apart,
+which a code per path would take down to a fraction of a code step.
 
 .. image:: ds_iq.png
 
