@@ -281,3 +281,29 @@ def test_seed_far_from_vcm_is_refused():
         bench.check_seed({**good, "refi": 1.1}, "seed_0.raw")
     with pytest.raises(bench.SimulationError, match="no refi"):
         bench.check_seed({"vout": 1.0, "vcm": 1.0}, "seed_0.raw")
+
+
+def test_ac_gain_sets_the_first_code_in_the_deck_and_alters_the_pins_for_the_rest(monkeypatch, tmp_path):
+    decks = []
+    freq = np.logspace(5, 7, 11)
+
+    def fake_run(corner, name, body, control):
+        decks.append((name, body, control))
+        for code in (8, 32, 56):
+            np.savetxt(tmp_path / f"{name}_{code}.dat", np.column_stack([freq, np.full(freq.size, -code)]),
+                       header="frequency gain", comments="")
+        return ""
+
+    monkeypatch.setattr(bench, "run", fake_run)
+    monkeypatch.setattr(bench, "start_point", lambda corner, *args, **kwargs: "seed_0_macro.nodeset")
+    corner = BenchCorner(tmp_path, vdd=1.62)
+    corner.vdd = 1.62
+    responses = bench.ac_gain(corner, "trim_read", [8, 32, 56], "100k", "10meg", 50)
+    assert len(decks) == 1
+    name, body, control = decks[0]
+    assert ".param code=8\n" in body and ".include seed_0_macro.nodeset" in body
+    # code 32 turns bit 3 off and bit 5 on before the second sweep
+    second = control.index("wrdata trim_read_8.dat")
+    assert control.index("alter vd3 dc = 0", second) < control.index("wrdata trim_read_32.dat")
+    assert control.index("alter vd5 dc = 1.62", second) < control.index("wrdata trim_read_32.dat")
+    assert [responses[code][1][0] for code in (8, 32, 56)] == [-8, -32, -56]
