@@ -18,16 +18,16 @@ Xi1 vin ref ref vi1 vi1 ref ib1 id1 vdd 0 xf fb dvcccta_core
 Lbreak xf fb 1G
 Cinject fb inject 1
 Vinject inject 0 DC 0 AC 1
-XC1 vi1 0 sky130_fd_pr__cap_mim_m3_1 w=54.35 l=54.35
+XC1 vi1 0 sky130_fd_pr__cap_mim_m3_1 w=53.5 l=53.5
 Cw_vi1 vi1 0 20f
 
 * the other three cells at rest, loading REF and the DAC
 Xi2 ref ref ref v2 v2 ref ib2 id2 vdd 0 dvcccta
 Xi3 ref ref ref vi3 vi3 ref ib3 id3 vdd 0 dvcccta
 Xi4 ref ref ref vout vout ref ib4 id4 vdd 0 dvcccta
-XC2 v2 0 sky130_fd_pr__cap_mim_m3_1 w=85.14 l=85.14
-XC3 vi3 0 sky130_fd_pr__cap_mim_m3_1 w=85.14 l=85.14
-XC4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=53.42 l=53.42
+XC2 v2 0 sky130_fd_pr__cap_mim_m3_1 w=83.84 l=83.84
+XC3 vi3 0 sky130_fd_pr__cap_mim_m3_1 w=83.84 l=83.84
+XC4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=52.56 l=52.56
 
 .control
 set num_threads=1

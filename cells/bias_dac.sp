@@ -74,9 +74,12 @@ XU4_14 BIT4 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=4 ad=2.03 as=2.03 pd=
 XU4_15 BIT4 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XS4 SUMLO D4 BIT4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* bit 5, one unit over binary
-* With a REF that stays low to 3 MHz the span at ff_hot fell to 34.93 %; the thirty-third unit lifts code 63
-* by 1.1 % of current, while the jump from code 31 to 32 (two units) stays near 2.2 % of cutoff at ss_cold
+* bit 5, one and a half units over binary
+* The span at ff_hot sits at the row's 35 %, and code 0's step at ss_cold near the row's 3 %, so K cannot
+* move. With a REF that stays low to 3 MHz the span fell to 34.93 % and a thirty-third unit took it to
+* 35.15 %; the fold sources that keep their room at 85 C then took 0.14 % off it again (tune bench,
+* schematic). A half-width thirty-fourth unit lifts code 63 by another 0.6 % of current, and the jump from
+* code 31 to 32 (two and a half units) stays near 2.8 % of cutoff at ss_cold.
 XU5_0 BIT5 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XU5_1 BIT5 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XU5_2 BIT5 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -110,6 +113,7 @@ XU5_29 BIT5 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=4 ad=2.03 as=2.03 pd=
 XU5_30 BIT5 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XU5_31 BIT5 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XU5_32 BIT5 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XU5_33 BIT5 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XS5 SUMLO D5 BIT5 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fold to the output side

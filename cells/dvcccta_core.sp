@@ -94,13 +94,14 @@ XMN_followc nf2 ngate X VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.1
 XMP_follow pdrain pgate X X sky130_fd_pr__pfet_01v8_lvt w=7.25 l=1 ad=2.1025 as=2.1025 pd=15.08 ps=15.08
 
 * fold of the NMOS follower's drain
-* sources 4 fingers of the reference's one, 16 uA (gm/ID 13 at L 2)
-* Four fingers keep the common gate conducting at the follower's peak under the two tones.
-* Their Vdsat comes out of the follower's drain room. At gm/ID 8 (L 4) the follower left saturation
-* at 85 C and 1.62 V and the trim refused the part, so they run wide, for 5 uVrms more noise at ff_hot.
-XMP_fref vfold vfold VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP_fold1 ndrain vfold VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4 ad=18.56 as=18.56 pd=130.3 ps=130.3
-XMP_fold2 zfold vfold VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4 ad=18.56 as=18.56 pd=130.3 ps=130.3
+* sources 8 fingers of the reference's two, 16 uA at code 32
+* Four times the reference's current keeps the common gate conducting at the follower's peak under the
+* two tones. Their Vdsat comes out of the room between VDD and the state: at 85 C and 1.62 V the slow part
+* trims high, and at W 64 (154 mV of Vdsat at code 63) a part whose output sat 20 mV above VCM lost its
+* fold sources at the THD tone's peaks. W 128 takes Vdsat to 117 mV there.
+XMP_fref vfold vfold VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+XMP_fold1 ndrain vfold VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=2 nf=8 ad=37.12 as=37.12 pd=260.64 ps=260.64
+XMP_fold2 zfold vfold VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=2 nf=8 ad=37.12 as=37.12 pd=260.64 ps=260.64
 * offset trim beside fold2, about 0.1 uA
 * With equal sources the Z node's cascoded mirrors leave a standing current that puts VOUT at -2.9, -4.4
 * and +0.2 mV (tt, ss_cold, ff_hot); this one moves it by +2.1 mV at each. A long narrow device of its
@@ -123,11 +124,14 @@ XMN_cgsf VDD ngate vtop VSS sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 nf=4 ad=4.64 
 XMP_cgr vcas vcas vtop vtop sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XMN_cgs vcas ib_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* fold mirror, W L 6.25 um2
-* Its gain error leaves part of the followers' even-order current in Z. At W 2.5 L 2.5 its pole sits
-* within 10 % of the bottom mirror's (mirrors cell bench), so the two halves stay in phase.
-XMN_fd nfd ncg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMN_fz nfz ncg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* fold mirror, W L 10 um2
+* Its drain sits at REF less a cascode VGS. At W 2.5 L 2.5 its Vdsat reached 371 mV at code 63 at 85 C
+* and 1.62 V and it left saturation at the THD tone's peaks; W 5 L 2 reads 225 mV there.
+* Its gain error leaves part of the followers' even-order current in Z. Its pole stays within 1.09 of the
+* bottom mirror's at ss_cold and tt and within 1.16 at ff_hot (mirrors cell bench, code 0), the L of the
+* bottom mirror at 2.5 times its current.
+XMN_fd nfd ncg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN_fz nfz ncg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * PMOS follower's drain into Z (gm/ID 10 at L 2)
 XMN_bot1 pdrain pdrain VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -135,7 +139,7 @@ XMN_bot2 nb2 pdrain VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 
 
 * fold mirror cascodes on REF, wide-swing: the diode's gate is taken above its cascode, so the diode and
 * its copy at Z share one drain voltage (REF less a cascode VGS) at any mirror size, with the signal too
-* W 8 for a low VGS, so the fold mirror keeps about 60 mV at code 63 at ss_cold
+* W 8 for a low VGS: the fold mirror keeps 178 mV at code 63 at ss_cold and 154 mV at 85 C and 1.62 V
 XMN_fdc ncg REF nfd VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN_fzc Z REF nfz VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

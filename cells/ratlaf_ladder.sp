@@ -17,20 +17,23 @@ Xi3 V2 VOUT REF VI3 VDD REF IB3 ID3 VDD VSS dvcccta
 Xi4 VI3 REF REF VOUT VOUT REF IB4 ID4 VDD VSS dvcccta
 
 * integrating capacitors
-* Cd = g/(w0 Rx) at Rx = 10 kOhm, 2.0 MHz, less about 0.15 pF of Z node (cell, two Y gates, wiring);
+* Cd = 0.97 g/(w0 Rx) at Rx = 10 kOhm, 2.0 MHz, less about 0.15 pF of Z node (cell, two Y gates, wiring);
 * C4 also less the 0.2 pF of the next stage. C = 2 fF/um2 x (w + 0.15)(l + 0.15).
-XC1 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=54.35 l=54.35
-XC2 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=85.14 l=85.14
-XC3 c3 VSS sky130_fd_pr__cap_mim_m3_1 w=85.14 l=85.14
-XC4 c4 VSS sky130_fd_pr__cap_mim_m3_1 w=53.42 l=53.42
+* The 0.97 moves the trim down the DAC. At g/(w0 Rx) the slow part at 85 C and 1.62 V trimmed to code 58
+* and some of its mismatch samples asked for codes beyond 63; 3 % less capacitance asks about 5 % less
+* bias current of every part at every code, and 20 samples there trim to codes 48 to 60 (thd bench).
+XC1 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=53.5 l=53.5
+XC2 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=83.84 l=83.84
+XC3 c3 VSS sky130_fd_pr__cap_mim_m3_1 w=83.84 l=83.84
+XC4 c4 VSS sky130_fd_pr__cap_mim_m3_1 w=52.56 l=52.56
 
-* small phase lead, RC = 1.65 ns (1.2 degrees at 2 MHz)
+* small phase lead, RC = 1.65 ns (1.2 degrees at 2 MHz); the resistors narrowed with the capacitors, so RC stays
 * It takes back about a third of the cell's lag at the trimmed codes. A larger lead does not track the
 * cell over the corners, so the rest is left to the cell's speed.
-XRC1 VI1 c1 VSS sky130_fd_pr__res_high_po w=2.7 l=1
-XRC2 V2 c2 VSS sky130_fd_pr__res_high_po w=6.5 l=1
-XRC3 VI3 c3 VSS sky130_fd_pr__res_high_po w=6.5 l=1
-XRC4 VOUT c4 VSS sky130_fd_pr__res_high_po w=2.7 l=1
+XRC1 VI1 c1 VSS sky130_fd_pr__res_high_po w=2.62 l=1
+XRC2 V2 c2 VSS sky130_fd_pr__res_high_po w=6.31 l=1
+XRC3 VI3 c3 VSS sky130_fd_pr__res_high_po w=6.31 l=1
+XRC4 VOUT c4 VSS sky130_fd_pr__res_high_po w=2.62 l=1
 
 * wire loads
 Cw_ref REF VSS 50f

@@ -20,6 +20,9 @@ ROWS = (
     ("cutoff_hot_low", "Cutoff at 85 C and 1.62 V, MHz (own row)", "trim"),
     ("thd", "THD, 100 mVpp out at 300 kHz, dB", "thd"),
     ("thd_yield", "Share of 40 mismatch runs with THD within -40 dB (own row)", "thd, samples"),
+    ("trim_yield_hot_low", "Share of 20 mismatch runs at 85 C and 1.62 V that the trim accepts within 1.92 to "
+     "2.08 MHz (own row)", "thd, samples"),
+    ("thd_yield_hot_low", "Share of the same runs with THD within -40 dB (own row)", "thd, samples"),
     ("noise", "Output noise, 1 kHz to 4 MHz, uVrms", "noise"),
     ("supply_current", "Supply current at code 32, one path's share, mA", "idd"),
     ("tune_span", "Tuning span, %", "tune"),
@@ -35,6 +38,7 @@ ROWS = (
     ("ref_z_100mhz", "REF impedance at 100 MHz, Ohm (own row)", "vcmbuf"),
     ("ref_supply", "Largest gain from the supply to REF, 10 kHz to 2 MHz, dB (own row)", "vcmbuf"),
     ("headroom", "Saturation margin, mV (own row)", "headroom"),
+    ("headroom_hot_low", "Saturation margin at 85 C and 1.62 V, mV (own row)", "headroom"),
     ("offset_nominal", "VOUT - VCM at the trimmed code, no mismatch, mV (own row)", "noise"),
     ("startup", "Outputs less VCM 20 us after a power-up ramp, code 32, mV (own row)", "startup"),
     ("startup_settled", "Outputs' movement from 15 to 20 us after the ramp, uV (own row)", "startup"),

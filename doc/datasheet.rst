@@ -268,7 +268,7 @@ solves the ladder. It reads 2.146 and 1.847 MHz at -20 and 85 C at tt against th
 1.855 MHz, and stays within 0.7 % of them at every corner and both ends. The cutoff falls by about 0.14 %
 a degree, because the cells' Rx rises with temperature while the code holds the bias current.
 
-The drawn DVCCCTA core (10807 um2, DRC clean in the kit's KLayout deck and in Magic, LVS matched):
+The drawn DVCCCTA core (12676 um2, DRC clean in the kit's KLayout deck and in Magic, LVS matched):
 
 .. image:: dvcccta_layout.png
 
@@ -322,8 +322,8 @@ The tester measures the gain from VIN to VOUT at three codes and hands the table
 3. Write one CSV table: a header line ``code,freq_hz,gain_db``, then one line a point. Lines starting with
    ``#`` are skipped.
 4. The trim finds each cutoff 3.01 dB under the gain at 100 kHz, fits fc^2 = A u + B through the three
-   cutoffs, where u is the DAC's switched units at the code (the code, plus one from code 32 up, since the
-   MSB carries 33 units), and picks the code whose u lies nearest ((2.0 MHz)^2 - B) / A.
+   cutoffs, where u is the DAC's switched units at the code (the code, plus one and a half from code 32 up,
+   since the MSB carries 34.5 units), and picks the code whose u lies nearest ((2.0 MHz)^2 - B) / A.
 5. At each read code it also takes three figures of the curve's shape: the gain at 100 kHz, the gain at half
    the cutoff over it, and the attenuation at twice the cutoff. Each figure is carried to the picked code
    on the parabola through the three codes and held to what this filter produces there (below). The trim
@@ -385,7 +385,7 @@ The trim refuses the table, with the reason, and the part fails when:
   frequencies differ from the grid by more than 1 ppm (scaled or shifted);
 - a code has no point 3.01 dB under its 100 kHz gain;
 - the fitted slope A is not positive, or the cutoff does not rise from code 8 to 32 to 56 (codes swapped);
-- the fit residual is above 1.5 % of the cutoff (a garbled curve);
+- the fit residual is above 2.5 % of the cutoff (a garbled curve);
 - the code falls outside 0..63;
 - twice a read code's cutoff lies beyond the grid's 10 MHz;
 - a shape figure at the picked code falls outside its window (a gain column scaled or offset, a curve of
@@ -398,21 +398,30 @@ Rows of the specification that the part does not meet, and design budgets of the
 misses while its rows hold:
 
 - **Tuning step (row tune_step), pending for the tool.** The largest step between neighbouring codes is
-  2.74, 2.92 and 2.55 % (tt, ss_cold, ff_hot; limit 3 %). signoff reads each out_of_reach entry of the locked
+  2.73, 2.91 and 2.55 % (tt, ss_cold, ff_hot; limit 3 %). signoff reads each out_of_reach entry of the locked
   row as the path of a record file, and the locked entries are sentences, so the row ends in an error
   before it is judged; it stays in ``signoff/pending`` and ``make signoff`` holds it to the limit with
-  ``python3 -m ratlaf.standin tune_step``. The span holds 35.15 % at ff_hot, with the DAC's MSB at 33 units.
-- **Supply rejection (own row psrr), missed.** 19.8, 18.6 and 19.5 dB against 30 dB. The reference buffer's
+  ``python3 -m ratlaf.standin tune_step``. The span holds 35.07 % at ff_hot, with the DAC's MSB at 34.5 units.
+- **Supply rejection (own row psrr), missed.** 19.4, 18.5 and 19.1 dB against 30 dB. The reference buffer's
   share is down to -38.6, -37.6 and -39.1 dB (own row ref_supply); the cells' bias branch, the DVCC output
   stage and the DAC outputs carry the rest. The attempts are in ``doc/failures.rst``.
-- **Image rejection (own row iq_yield), missed.** 37 of 40 samples at 20 dB against 38 (the least 15.9 dB,
-  median 31.3 dB). One code serves both paths, and the cells' own mismatch puts the Q path's cutoff up to
-  11 % from the I path's. A code per path is the recorded fallback.
-- **Output offset sigma (stretch row offset_sigma), missed.** 18.6 mV over 40 mismatch runs at typical and
+- **Image rejection (own row iq_yield), missed.** 35 of 40 samples at 20 dB against 38 (the least 16.4 dB,
+  median 26.4 dB). One code serves both paths, and the cells' own mismatch puts the Q path's cutoff up to
+  10 % from the I path's. A code per path is the recorded fallback.
+- **THD at 85 C and 1.62 V (own row thd_yield_hot_low), missed.** 18 of 20 mismatch samples within -40 dB
+  at ss with res and cap high (the worst -38.2 dB), against 19. The nominal part's stacks keep 71.5 mV with
+  the THD tone there, and the failing samples' second harmonic comes from their mismatch. Three attempts on
+  the fold and its bias are in ``doc/failures.rst``. The trim accepts all 20 samples within 1.92 to
+  2.08 MHz there (own row trim_yield_hot_low, met).
+- **Saturation margin at 85 C and 1.62 V (own row headroom_hot_low), missed.** 20.5 mV against 50 mV, at
+  I1's PMOS follower over the bottom mirror's diode under the two tones (code 51); the THD tone leaves
+  71.5 mV and code 63 at rest 97.4 mV.
+- **Output offset sigma (stretch row offset_sigma), missed.** 16.9 mV over 40 mismatch runs at typical and
   code 32 (the I path alone on the shared DAC), against 8 mV. The trim does not correct offset. Stretch rows
   gate nothing.
-- **Cutoff drift (stretch row drift), met**: at most 9.2 % after one trim at 27 C.
-- **THD yield (own row thd_yield), met**: 40 of 40 samples at ss_cold (the I path alone on the shared DAC).
+- **Cutoff drift (stretch row drift), met**: at most 9.1 % after one trim at 27 C.
+- **THD yield (own row thd_yield), met**: 39 of 40 samples at ss_cold (the I path alone on the shared DAC),
+  the other at -37.3 dB.
 - **Crossings**: the tuning span reads 34.5 % at ff_hot_low and 34.95 % at ff_hot_rc_high, and REF 30.3
   and 30.0 Ohm at 12 MHz at ss_hot_low and ff_hot_low (``doc/crossings.rst``). The rows hold them at the
   three corners only.
@@ -430,7 +439,7 @@ misses while its rows hold:
   yield, and the THD row holds with 5.4 dB to spare at ff_hot.
 - **gm Rx over the codes** 1.07 at code 0, 0.94 at code 32 and 0.89 at code 63 (tt, ``rx`` cell bench,
   extracted), against 6 % of one; at the trimmed codes gm Rx / (alpha beta) holds within 1.3 % (own row termination).
-- **Area**: 10807 um2 for the drawn core against a target of about 6000 um2.
+- **Area**: 12676 um2 for the drawn core against a target of about 6000 um2.
 - **Noise from the DAC**: the DAC's shared noise reaches every Z through the fold's two paths, which stop
   cancelling above about 30 kHz; it gives about a quarter of the output noise power at 500 kHz (tt). The noise
   row holds at every corner.

@@ -9,7 +9,7 @@ Rows R8 to R11 were found in simulation while the first whole circuit was built.
 a review of the revised plan (the fold, equal inversion, the VCM move and the drawn core), by reading and
 hand calculation on the project's gm/ID tables. Rows R17 to R21 came from the review of the plan for a
 filter that yields under mismatch and for the I/Q macro, by reading the netlists and the kit's mismatch cards and by hand
-calculation on the ideal leapfrog.
+calculation on the ideal leapfrog. Row R22 was found by mismatch runs at 85 C and 1.62 V.
 
 .. list-table::
    :header-rows: 1
@@ -208,3 +208,8 @@ calculation on the ideal leapfrog.
        27 C, and the crossings). A gain column scaled by 1.2 is refused by the slope.
      - ``tests/test_trim.py`` with the tables of ``tests/cases/trim/``; rows peaking_yield and thd_yield
        (a refused sample counts as failed)
+   * - R22
+     - Slow parts at 85 C, 1.62 V trimmed past code 63 or the guard; the fold clipped.
+     - serious
+     - Fold mirror W 5 L 2, fold sources W 128, capacitors 3 % smaller, guard 2.5 %.
+     - rows trim_yield_hot_low, thd_yield_hot_low, headroom_hot_low

@@ -762,3 +762,49 @@ The I/Q macro's benches
      - Not yet fixed. The row stays in ``signoff/pending``. The fallback that the plan records is a code per
        path, trimmed on each, which takes the difference down to a fraction of a code step; the other way is
        the cells' Rx match (design target 3 % a cell).
+
+The slow part at 85 C and 1.62 V
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - At ss with res and cap high, 85 C and 1.62 V, the trim refused slow parts and THD missed -40 dB.
+       On the extracted macro of 074bfbd the nominal part trimmed to code 58 and read -40.2 dB, two of the
+       first four mismatch samples of the thd bench were refused, and the headroom bench read -29.8 mV (I1's
+       fold mirror XMN_fd under the two tones; -6.3 mV with the THD tone, 12.1 mV at code 63 at rest).
+     - The slow part needs the top of the DAC at 85 C, and the stacks lose room there. The fold mirror (W 2.5
+       L 2.5) reached 371 mV of Vdsat at code 63 under its cascode on REF, and the fold sources (W 64) 154 mV.
+       A part whose output sat about 20 mV above VCM clipped its fold sources at the tone's peaks, so the
+       second harmonic followed the sample's DC offset (operating-point probes and the harmonics of the thd
+       bench's files). Samples asked for codes beyond 63 (code 64 on the schematic), and fc^2 bends against the units
+       at 85 C: the nominal part's fit read a residual of 1.47 % (extracted) and 1.59 % on the schematic
+       with the first new fold mirror, against the 1.5 % guard.
+     - Attempts at 85 C and 1.62 V, thd bench, the schematic unless marked. (1) Fold mirror W 7 L 1.8
+       (Vdsat 181 mV at code 63): the nominal part read -39.2 dB at code 61, and samples 1 to 8 held 3 within
+       -40 dB; the PMOS half at W 8 and W 8.75 lowered the codes but not the THD. (2) With the capacitors 6 %
+       smaller, 4 of 8; with fold sources of W 128 as well, 8 of 8, the worst -40.1 dB. (3) The common
+       gate's replica at W 8, which sets ndrain and zfold lower: 8 of 8, the worst -41.5 dB, but on the
+       extracted macro ss_cold's THD yield fell to 35 of 40, the headroom row to 47.8 mV (the NMOS follower
+       under the two tones) and offset_nominal to -3.3 mV at tt, so it went back. On the extracted macro,
+       with the fold mirror at W 5 L 2 (its pole near the bottom mirror's): the capacitors 6 % smaller read
+       19 of 20 at 85 C but 36 of 40 at ss_cold; the old fold mirror 35 of 40 at 85 C; 15 kOhm of DVCC
+       degeneration 39 of 40 at ss_cold but 15 of 20 at 85 C; the capacitors 3 %
+       smaller 39 of 40 at ss_cold and 34 of 40 at 85 C (18 of samples 1 to 20). Fold sources of W 96 L 1.5
+       (schematic) read 18 of 20 at 85 C. Wider fold sources took 0.14 % off the span at ff_hot (34.94 against
+       35.08 %, schematic), so the DAC's MSB carries 34.5 units.
+       Kept: fold mirror W 5 L 2, fold sources W 128, capacitors 3 % smaller, MSB 34.5 units and the guard at
+       2.5 %, which still refuses the garbled case at 3.7 %. On the extracted macro (signoff run of
+       2026-12-25) the trim accepts all 20 samples at 85 C and 1.62 V,
+       each within 1.92 to 2.08 MHz at codes 48 to 60 (row trim_yield_hot_low); the fits read residuals of
+       up to 1.63 %, and the passband gains reach -5.17 dB, 0.02 dB inside the trim's window. THD holds in
+       18 of 20 (row thd_yield_hot_low, pending): the THD tone leaves the nominal part's stacks 71.5 mV, and the failing samples' second harmonic comes from their mismatch. The headroom at 85 C reads
+       20.5 mV, I1's PMOS follower under the two tones (row headroom_hot_low, pending), and 97.4 mV at code 63
+       at rest. At ss_cold THD holds in 39 of 40 and the headroom row reads 61.1 mV. Across the variants
+       ss_cold's THD yield read 35 to 39 of 40, since each netlist draws its own samples, with medians near
+       -47.5 dB and a spread of 4 to 5.5 dB, like the earlier record's median of -47.8 dB: the row sits near
+       its yield in all of them.

@@ -6,16 +6,17 @@ computed by ``ratlaf/headroom.py`` from the project's gm/ID tables at ss_cold (`
 saturation margins that the ``headroom`` bench simulates in the whole ladder are given beside them. The
 tables are the design estimate and the bench is the figure that counts.
 
-We size every window twice. With the part trimmed (code 37 at ss_cold, from the trim bench on the
-re-sized core's schematic) the signal peaks are those of the THD tone and the two tones. XF of I1 swings up to 75 mV,
+We size every window twice. With the part trimmed (code 32 at ss_cold, from the trim bench on the
+extracted core, signoff run of 2026-12-25) the signal peaks are those of the THD tone and the two tones. XF of I1 swings up to 75 mV,
 each state 50 mV, and the common mode of I1's first DVCC pair 90 mV. At code 63 the bias is highest
 (IB = ID = 7.6 uA) and the signals are the small ones of the ``tune`` bench. A window must leave 50 mV.
 
 VCM moved once, from 0.95 V to 1.015 V, the centre of the windows at ss_cold when the fold was first
-sized. With the Z node's cascodes ``make headroom`` puts the centre at 1.022 V, where the tightest window
-that VCM moves keeps 69 mV, so VCM stays at 1.015 V. Its floor is now the fold mirror under its cascodes on
-REF, and its ceiling the native stack above XF and the fold sources under ndrain, which follows ngate and so
-VCM. The same VCM serves every supply.
+sized. With the fold mirror at W 5 L 2 and the fold sources at W 128 ``make headroom`` puts the centre at
+1.006 V, where the tightest window that VCM moves keeps 89 mV, so VCM stays at 1.015 V. Its floor is now the
+PMOS follower over the bottom mirror's diode (signal peaks) and the TA pair over its tail (code 63), and its
+ceiling the X input branch's top, XMP_ib1 and the native diode stack above XF. The same VCM serves every
+supply.
 
 Reading the tables
 ------------------
@@ -68,9 +69,10 @@ for its extraction and says so in its log. The lower two devices of each native 
 design and are left out, as is the DVCC's zero device, and so is the TA of a lossless cell, whose output
 is open.
 
-At ss_cold the bench reads 61 mV on the extracted core (``signoff run signoff/ratlaf.toml``, row headroom).
-The tightest devices are the sink of the DVCC zero device's replica XMN_zbias, in I1 under the two tones
-(61 mV) and at rest at code 63 (62 mV), and I1's fold source XMP_fold1 with the THD tone (73 mV).
+At ss_cold the bench reads 61.1 mV on the extracted core (``signoff run signoff/ratlaf.toml`` of
+2026-12-25, row headroom, code 32). The tightest device is the sink of the DVCC zero device's replica
+XMN_zbias in every case: in I1 under the two tones (61.1 mV), in I2 at rest at code 63 (65.2 mV) and in I4
+with the THD tone (82.4 mV).
 
 With the Z node's cascodes the schematic reads 54.7 mV at ss_cold (``signoff sim signoff/ratlaf.toml
 headroom --corner ss_cold --schematic``, code 36), again at XMN_zbias: I1 under the two tones, 76.8 mV in
@@ -93,7 +95,7 @@ That fold then failed at 85 C and 1.62 V. Its sources ran at gm/ID 8 (L 4), and 
 280 mV at the highest codes came out of the follower's room, while the common gate, deep in weak
 inversion, lost VSG faster with temperature than the sources did. The follower of every cell left
 saturation at the codes that the hot, slow part needs, and the trim refused it (see Crossings). The
-sources now run at L 2 in 16 um fingers (gm/ID 13 at tt), so their VSG and Vdsat both fall, and the common
+sources went to L 2 in 16 um fingers (gm/ID 13 at tt), so their VSG and Vdsat both fell, and the common
 gate went to W 64 and L 0.35 (W/L 183 instead of 128), which takes its VSG down by about as much and gives
 the source its margin back. An operating-point probe of the cell at code 63, at rest, reads:
 
@@ -113,3 +115,13 @@ the source its margin back. An operating-point probe of the cell at code 63, at 
 The follower's margin now falls with temperature and the source's rises, and at both ends of the range
 neither is below 65 mV at rest. The probe was a scratch deck on the core's schematic and was not kept. The
 filter's row cutoff_hot_low holds the case in CI.
+
+At 85 C and 1.62 V the room went again, in the fold mirror and the fold sources. On the extracted core of
+074bfbd the bench read -29.8 mV there at the slow corner (res and cap high): I1's fold mirror XMN_fd under
+the two tones, whose Vdsat at W 2.5 L 2.5 had reached 371 mV at code 63 under its cascode on REF. The
+fold mirror now runs at W 5 L 2 (225 mV) and the fold sources at W 128 (117 mV of Vdsat at code 63,
+against 154 mV at W 64), and 3 % less capacitance lets the slow part trim to code 51 instead of 58
+(operating points of the bench's code-63 deck). The row headroom_hot_low holds the bench at that corner.
+It reads 20.5 mV (signoff run of 2026-12-25), at I1's PMOS follower XMP_follow over the bottom mirror's
+diode under the two tones; the THD tone leaves 71.5 mV at the same device, and code 63 at rest 97.4 mV at
+XMN_ib2. The row stays pending (see the datasheet's Limits and Design failures).

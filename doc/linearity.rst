@@ -294,11 +294,17 @@ The re-size
      - W 8 L 1
      - null of the X stage nearer ss_cold
 
+The table is the re-sizing for the THD yield at ss_cold. Later the PMOS half went to W 7.25, and for the room
+at 85 C and 1.62 V the fold mirror went to W 5 L 2 and the fold sources to W 128 (see Design failures).
+
 The bottom mirror stays at W 2 L 2, as its share is about 20 dB under the fold mirror's. Its pole sets the limit
 of the fold mirror: the ``mirrors`` cell bench reads both mirrors' poles at codes 0, 32 and 63, and at W 2.5
 L 2.5 the two stay within 1.006, 1.041 and 1.030 of each other at tt, ss_cold and ff_hot, with the lowest
 pole 109.5 MHz (ff_hot, code 0). Larger fold devices would drop the fold pole under the bottom mirror's by
-more than 10 %. The load could not go to L 1: the output stage and the zero device's replica must keep its
+more than 10 %. The fold mirror of today, W 5 L 2 for its Vdsat at 85 C, reads ratios of 1.04, 1.09 and 1.16
+(tt, ss_cold, ff_hot, the worst of codes 0, 32 and 63) and a lowest pole of 101.6 MHz (ff_hot,
+code 0), on the schematic (``signoff sim signoff/dvcccta.toml mirrors --schematic``): over the 1.10 in the
+table below at ff_hot, whose figures are of the W 2.5 L 2.5 mirror. The load could not go to L 1: the output stage and the zero device's replica must keep its
 density and length, and with them the loop margin fell to 38 to 48 degrees (see Design failures).
 
 The loop and its lag were checked at every corner on the schematic (``signoff sim signoff/dvcccta.toml

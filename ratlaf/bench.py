@@ -388,6 +388,10 @@ THD_FREQ = 300e3
 THD_OUT_PP = 0.100
 THD_TRIES = 4
 THD_LIMIT_DB = -40.0
+# the specification's cutoff window, which a trimmed part of the sampled rows must land in
+CUTOFF_WINDOW_HZ = (1.92e6, 2.08e6)
+# the cutoff and the gain at 300 kHz, at the density of the trim bench's own sweep
+TRIM_CHECK_SWEEP = ("100k", "10meg", 100)
 
 
 def bench_thd(corner):
@@ -398,15 +402,20 @@ def bench_thd(corner):
         print("# mismatch sample: the I path alone on the shared DAC")
     code, reason = trim_part(corner)
     if code is None:
-        return refused(reason, ("thd_ok",))
+        return refused(reason, ("thd_ok", "trimmed_ok"))
     # three periods to settle and four read, at a 20 ns step: on the extracted core this reads the same THD
     # within 0.01 dB as a 10 ns step (ss_cold sample 7 and ff_hot), which in turn read nine periods at 5 ns
     # within 0.01 dB
     periods = 4
     stop = 7 / THD_FREQ
 
-    # first amplitude from the part's own small-signal gain, so one transient mostly lands within 1%
-    freq, gain = ac_gain(corner, "thd_gain", [code], "200k", "450k", 50)[code]
+    # the trimmed part's cutoff, and a first amplitude from its own small-signal gain, so that one
+    # transient mostly lands within 1%
+    freq, gain = ac_gain(corner, "thd_gain", [code], *TRIM_CHECK_SWEEP)[code]
+    try:
+        fc = measure.cutoff(freq, gain)
+    except measure.MeasureError as error:
+        return refused(f"response at code {code}: {error}", ("thd_ok", "trimmed_ok"))
     amplitude = THD_OUT_PP / 2 / 10 ** (measure.gain_at(freq, gain, THD_FREQ) / 20)
     for attempt in range(THD_TRIES):
         vin = f"DC {{vcm}} SIN({{vcm}} {amplitude:.6g} {THD_FREQ:g})"
@@ -414,6 +423,8 @@ def bench_thd(corner):
         out, _phase = measure.tone(time, vout, THD_FREQ, periods)
         if abs(2 * out / THD_OUT_PP - 1) <= 0.01:
             print(f"code = {code}")
+            print(f"fc_mhz = {fc / 1e6:.4f}")
+            print(f"trimmed_ok = {1 if CUTOFF_WINDOW_HZ[0] <= fc <= CUTOFF_WINDOW_HZ[1] else 0}")
             print(f"vin_pp_mv = {2000 * amplitude:.2f}")
             print(f"vout_pp_mv = {2000 * out:.2f}")
             thd = measure.thd(time, vout, THD_FREQ, periods)

@@ -3,12 +3,13 @@
 import argparse
 from pathlib import Path
 
-from ratlaf import gmid
+from ratlaf import gmid, trim
 
 CORNER = "ss_cold"
 VDD = 1.62
 VCM = 1.015
-K = 23
+# the DAC's always-on units (bias_dac), and its units at each code from the trim's count
+K = 26
 IREF_HALF = 5e-6
 RX_AT_5UA = 9.34e3
 RX_EXPONENT = 0.6
@@ -19,7 +20,7 @@ STACK_VSB = 1.0
 
 # (code, XF swing, Z swing, common-mode swing of I1's first DVCC pair), in V
 CASES = {
-    "trimmed code 37, signal peaks": (37, 0.075, 0.050, 0.090),
+    "trimmed code 32, signal peaks": (32, 0.075, 0.050, 0.090),
     "code 63, small signals": (63, 0.0, 0.0, 0.0),
 }
 
@@ -52,12 +53,11 @@ def windows(ib, swing_xf, swing_z, swing_cm, folder, vcm=VCM):
     ngate = vcm + native["vgs"]
     vtop = ngate - at("nfet_03v3_nvt", 0.9, 0.8, SHARE["unit"], 16)["vgs"]
     cg_replica = at("pfet_01v8", 0.35, 0.0, SHARE["unit"], 16)
-    source = at("pfet_01v8", 2.0, 0.0, SHARE["fold"], 64)
+    source = at("pfet_01v8", 2.0, 0.0, SHARE["fold"], 128)
     cg_low = at("pfet_01v8", 0.35, 0.0, SHARE["fold"] - SHARE["follower"] * peak, 64)
     cg_high = at("pfet_01v8", 0.35, 0.0, SHARE["fold"] - SHARE["follower"] * valley, 64)
     fold_cascode = at("pfet_01v8", 0.35, 0.0, SHARE["fold"], 88)
-    # the fold mirror is L 2.5, read at the nearest sweep
-    fold_mirror = at("nfet_01v8_lvt", 2.0, 0.0, SHARE["fold"] - SHARE["follower"] * valley, 2.5)
+    fold_mirror = at("nfet_01v8_lvt", 2.0, 0.0, SHARE["fold"] - SHARE["follower"] * valley, 5)
     vcas = vtop - cg_replica["vgs"]
     # XF at its peak is the follower's peak and the common gate's least current, and the other way round
     ndrain_peak = vcas + swing_xf + cg_low["vgs"]
@@ -179,7 +179,7 @@ def centre(folder):
     """VCM that leaves the most to the tightest window over both cases, and that margin."""
     rising, falling = [], []
     for code, swing_xf, swing_z, swing_cm in CASES.values():
-        ib = IREF_HALF * (K + code) / (K + 32)
+        ib = IREF_HALF * (K + trim.units(code)) / (K + trim.units(32))
         low = windows(ib, swing_xf, swing_z, swing_cm, folder, vcm=0.0)
         high = windows(ib, swing_xf, swing_z, swing_cm, folder, vcm=1.0)
         for (_, at_zero), (_, at_one) in zip(low, high):
@@ -199,7 +199,7 @@ def centre(folder):
 def table(folder):
     lines = []
     for case, (code, swing_xf, swing_z, swing_cm) in CASES.items():
-        ib = IREF_HALF * (K + code) / (K + 32)
+        ib = IREF_HALF * (K + trim.units(code)) / (K + trim.units(32))
         lines += [case, "-" * len(case), "",
                   f"IB = ID = {ib * 1e6:.2f} uA, VDD = {VDD} V, VCM = {VCM} V, XF swing {1000 * swing_xf:.0f} mV, "
                   f"Z swing {1000 * swing_z:.0f} mV, pair common mode {1000 * swing_cm:.0f} mV.", "",

@@ -15,42 +15,40 @@ from ratlaf.measure import MeasureError, cutoff, gain_at
 TARGET_HZ = 2.0e6
 REFERENCE_HZ = 100e3
 CODE_RANGE = (0, 63)
-# the DAC's most significant bit carries 33 units, one over binary (bias_dac)
+# the DAC's most significant bit carries 34.5 units, one and a half over binary (bias_dac)
 MSB_CODE = 32
-MSB_EXTRA_UNITS = 1
+MSB_EXTRA_UNITS = 1.5
 
 # tester grid: 100 kHz to 10 MHz, 50 points a decade, the same for every code
 GRID_HZ = REFERENCE_HZ * 10 ** (np.arange(101) / 50)
 GRID_TOLERANCE = 1e-6
 
 # read codes and fit guard
-# The corners trim to codes 17 (ff_hot), 31 (tt) and 53 (ss_cold), and their fits leave residuals of
-# 0.25, 0.17 and 0.56 % (trim bench, schematic), so the guard stands at about three times the worst.
-# Since the 33-unit MSB the fit runs over the DAC's units; of the 253 tables collected again, the slow
-# corner at 85 C and 1.62 V comes closest to the guard, at 1.47 %.
+# The guard refuses a table whose three cutoffs leave the law: a middle code's cutoff moved by 6 % reads a
+# residual of 3.7 % (case residual_high). The cell's own law bends at 85 C and 1.62 V, where fc^2 falls
+# under the line at the top codes: of the 293 tables below, the slow part's samples there reach 1.89 %,
+# and the guard stands at 2.5 %.
 CODES = (8, 32, 56)
-GUARD_PCT = 1.5
+GUARD_PCT = 2.5
 
 HEADER = ["code", "freq_hz", "gain_db"]
 
 # shape windows at the picked code
-# Each figure is read at the three codes and carried to the picked one. The three corners alone lie within
-# 0.02 dB in passband gain, but the gain moves with the conditions of the trim and by about 0.2 dB rms with
-# mismatch, so we set the windows on 253 tables of the trim bench on the extracted core (the runs of
-# tests/cases/collect_trim_tables.py): 40 samples and the nominal part at tt, ss_cold and ff_hot, at ss and
-# ff trimmed at 27 C, and at ff at 27 C and 1.62 V, the corners at 85 C and 1.62 V, and the four crossings.
-# Passband gain: nominal parts and crossings -6.72 to -5.75 dB, samples -7.13 to -5.70 dB. The window stands
-# 0.6 dB beyond the nominal range, which leaves 0.19 dB below the lowest sample (ff at 27 C and 1.62 V) and
-# 0.55 dB above the highest.
-# Attenuation at twice the cutoff: all 25.0 to 27.3 dB, 24.1 dB for an ideal Butterworth. With its gain
-# column scaled by 1.2 every table reads 29.1 dB or more, and by 1/1.2 23.4 dB or less, so the slope refuses
-# a scaled column by itself; the passband window refuses it too when the part's gain is below -6.1 dB.
-# Gain at half the cutoff over the passband: all 0.08 to 0.51 dB (ff, where peaking nears the 1 dB
+# Each figure is read at the three codes and carried to the picked one. The gain moves with the conditions
+# of the trim and by about 0.35 dB rms with them and mismatch, so the windows stand on 293 tables of the
+# trim bench on the extracted core (the runs of tests/cases/collect_trim_tables.py): 40 samples and the
+# nominal part at tt, ss_cold and ff_hot, at ss and ff trimmed at 27 C, at ff at 27 C and 1.62 V and at ss at
+# 85 C and 1.62 V, the corners at 85 C and 1.62 V, and the four crossings.
+# Passband gain: nominal parts and crossings -6.46 to -5.42 dB, all -6.98 to -5.12 dB, the highest a slow
+# sample at 85 C. A gain column offset by 1 dB reads -5.02 dB (case gain_offset_1db), so the window's top
+# sits halfway between, 0.05 dB from each; its bottom leaves 0.34 dB under the lowest sample.
+# Attenuation at twice the cutoff: all 25.6 to 28.2 dB, 24.1 dB for an ideal Butterworth. Scaled by 1.2
+# every table reads 29.8 dB or more; scaled by 1/1.2 all but four read under 24.0 dB, and those four (24.09
+# to 24.17 dB) read -4.97 dB of passband gain or more, outside its window, so the trim refuses all 586.
+# Gain at half the cutoff over the passband: all 0.10 to 0.54 dB (ff, where peaking nears the 1 dB
 # limit), -0.02 dB for an ideal Butterworth and -0.26 dB for a second-order one.
-# The 253 tables of the macro with the cascode-compensated buffer and the 33-unit MSB read -6.71 to -5.43 dB
-# of passband gain, 25.2 to 27.8 dB of attenuation and 0.06 to 0.43 dB at half the cutoff, all inside.
-PASSBAND_WINDOW_DB = (-7.32, -5.15)
-ATTEN_WINDOW_DB = (23.8, 28.6)
+PASSBAND_WINDOW_DB = (-7.32, -5.07)
+ATTEN_WINDOW_DB = (24.0, 28.6)
 RISE_WINDOW_DB = (-0.2, 0.8)
 
 
@@ -136,7 +134,7 @@ def nearest_code(unit_count):
     if unit_count < CODE_RANGE[0] - 0.5:
         return round(unit_count)
     if unit_count > units(CODE_RANGE[1]) + 0.5:
-        return round(unit_count) - MSB_EXTRA_UNITS
+        return round(unit_count - MSB_EXTRA_UNITS)
     codes = range(CODE_RANGE[0], CODE_RANGE[1] + 1)
     return min(codes, key=lambda code: (abs(units(code) - unit_count), code))
 

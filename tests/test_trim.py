@@ -22,8 +22,8 @@ def test_square_law_known_code():
     result = trim(load("square_law_code27"))
     assert result.code == 27
     assert result.residual_pct < 0.1
-    # code 32 holds 33 units of the DAC, code 27 holds 27, over an offset of 22
-    assert result.cutoffs[CODES[1]] == pytest.approx(2.0e6 * (55 / 49) ** 0.5, rel=2e-3)
+    # code 32 holds 33.5 units of the DAC, code 27 holds 27, over an offset of 22
+    assert result.cutoffs[CODES[1]] == pytest.approx(2.0e6 * (55.5 / 49) ** 0.5, rel=2e-3)
 
 
 def test_low_code_known():
@@ -34,21 +34,22 @@ def test_curved_law_within_one_code():
     assert abs(trim(load("curved_code40")).code - 40) <= 1
 
 
-def test_units_count_the_msb_one_over_binary():
-    assert [units(code) for code in (0, 31, 32, 33, 63)] == [0, 31, 33, 34, 64]
+def test_units_count_the_msb_one_and_a_half_over_binary():
+    assert [units(code) for code in (0, 31, 32, 33, 63)] == [0, 31, 33.5, 34.5, 64.5]
 
 
 def test_nearest_code_in_units_across_the_msb():
-    # code 31 holds 31 units and code 32 holds 33: 32.2 lies nearer 33, 31.9 nearer 31
-    assert nearest_code(32.2) == 32 and nearest_code(31.9) == 31
-    assert nearest_code(40.4) == 39 and nearest_code(40.6) == 40
-    assert nearest_code(17.49) == 17 and nearest_code(0.3) == 0 and nearest_code(64.4) == 63
+    # code 31 holds 31 units and code 32 holds 33.5: 32.3 lies nearer 33.5, 32.2 nearer 31
+    assert nearest_code(32.3) == 32 and nearest_code(32.2) == 31
+    # code 39 holds 40.5 units and code 40 holds 41.5
+    assert nearest_code(40.9) == 39 and nearest_code(41.1) == 40
+    assert nearest_code(17.49) == 17 and nearest_code(0.3) == 0 and nearest_code(64.9) == 63
     # beyond the range the nearest whole code, for the range check to name
-    assert nearest_code(-1.2) == -1 and nearest_code(66.0) == 65
+    assert nearest_code(-1.2) == -1 and nearest_code(66.2) == 65 and nearest_code(65.8) == 64
 
 
 def test_fit_in_units_across_the_msb():
-    # fc^2 on a straight line in units: codes 8, 32 and 56 hold 8, 33 and 57 units
+    # fc^2 on a straight line in units: codes 8, 32 and 56 hold 8, 33.5 and 57.5 units
     cutoffs = [(1e12 + units(code) * 5e10) ** 0.5 for code in CODES]
     slope, offset, residual = fit(CODES, cutoffs)
     assert slope == pytest.approx(5e10, rel=1e-9) and offset == pytest.approx(1e12, rel=1e-9)
@@ -90,14 +91,14 @@ def test_empty_table_is_refused():
 
 
 @pytest.mark.parametrize("name, reason", [
-    ("gain_scaled_120_tt", "attenuation at twice the cutoff at code 29 is 31.28 dB"),
-    ("gain_scaled_083_tt", "passband gain at code 25 is -5.00 dB"),
-    ("gain_scaled_120_highest_gain", "attenuation at twice the cutoff at code 45 is 31.43 dB"),
+    ("gain_scaled_120_tt", "attenuation at twice the cutoff at code 26 is 31.53 dB"),
+    ("gain_scaled_083_tt", "attenuation at twice the cutoff at code 22 is 23.02 dB"),
+    ("gain_scaled_120_highest_gain", "attenuation at twice the cutoff at code 51 is 33.00 dB"),
     ("gain_offset_1db", "passband gain at code 27 is -5.02 dB"),
     ("second_order", "attenuation at twice the cutoff at code 27 is 12.30 dB"),
-    ("sixth_order", "attenuation at twice the cutoff at code 27 is 36.06 dB"),
+    ("sixth_order", "attenuation at twice the cutoff at code 27 is 36.05 dB"),
     ("passband_bump", "gain at half the cutoff over the passband"),
-    ("passband_dip", "gain at half the cutoff over the passband"),
+    ("passband_dip", "attenuation at twice the cutoff at code 28 is 23.92 dB"),
 ])
 def test_curve_not_this_filter_is_refused(name, reason):
     with pytest.raises(TrimError, match=reason):
@@ -138,12 +139,26 @@ def test_scaled_gain_column_is_refused(path, factor):
         trim(scaled_gains(path.read_text(), factor))
 
 
+# Listed miss: sample 32 at 85 C and 1.62 V, scaled by 1/1.2, reads 24.17 dB at twice the cutoff, inside
+# the window, so its slope alone does not refuse it; its passband gain of -4.27 dB does (the test above).
+SLOPE_MISSES = {("sim_ss_cold_temp_850_sample_32", 1 / 1.2)}
+
+
 @pytest.mark.parametrize("factor", [1.2, 1 / 1.2])
 @pytest.mark.parametrize("path", SIMULATED, ids=lambda path: path.stem)
-def test_slope_alone_refuses_a_scaled_gain_column(path, factor, monkeypatch):
+def test_slope_alone_refuses_a_scaled_gain_column(path, factor, monkeypatch, request):
+    if (path.stem, factor) in SLOPE_MISSES:
+        request.applymarker(pytest.mark.xfail(strict=True, reason="listed miss: the slope alone lets it through"))
     monkeypatch.setattr(procedure, "PASSBAND_WINDOW_DB", (-99.0, 99.0))
     with pytest.raises(TrimError, match="attenuation at twice the cutoff"):
         trim(scaled_gains(path.read_text(), factor))
+
+
+def test_a_dip_before_the_cutoff_is_refused_by_its_shape_alone():
+    # the passband_dip case's figures with its attenuation inside the window: the gain at half the cutoff
+    # still refuses it
+    with pytest.raises(TrimError, match="gain at half the cutoff over the passband at code 28 is -1.01 dB"):
+        procedure.check_shape(28, Shape(-6.02, -1.014, 26.0))
 
 
 def test_shape_of_a_butterworth():

@@ -8,14 +8,14 @@ Ry1 y1_source y1 1k
 * lossless integrator on I2's capacitor, O open
 * Z has no DC path of its own, so a large inductor holds it at VCM below 1 Hz.
 Xdut y1 ref ref z o ref ib id vdd 0 xf xf dvcccta_core
-XC2 z 0 sky130_fd_pr__cap_mim_m3_1 w=85.14 l=85.14
+XC2 z 0 sky130_fd_pr__cap_mim_m3_1 w=83.84 l=83.84
 Cw_z z 0 20f
 Lhold z z_rest 1G
 Vhold z_rest 0 {vcm}
 
 * next cell, for its Y1 gate on Z
 Xnext z ref ref znext znext ref ib_next id_next vdd 0 xf_next xf_next dvcccta_core
-XCnext znext 0 sky130_fd_pr__cap_mim_m3_1 w=85.14 l=85.14
+XCnext znext 0 sky130_fd_pr__cap_mim_m3_1 w=83.84 l=83.84
 Iib_next ib_next 0 {ibias}
 Iid_next id_next 0 {ibias}
 

@@ -11,12 +11,12 @@ Xdut y1 ref ref z z ref ib id vdd 0 xf fb dvcccta_core
 Lbreak xf fb 1G
 Cinject fb inject 1
 Vinject inject 0 DC 0 AC 1
-XC1 z 0 sky130_fd_pr__cap_mim_m3_1 w=54.35 l=54.35
+XC1 z 0 sky130_fd_pr__cap_mim_m3_1 w=53.5 l=53.5
 Cw_z z 0 20f
 
 * next cell, for its Y1 gate on Z
 Xnext z ref ref znext znext ref ib_next id_next vdd 0 xf_next xf_next dvcccta_core
-XCnext znext 0 sky130_fd_pr__cap_mim_m3_1 w=85.14 l=85.14
+XCnext znext 0 sky130_fd_pr__cap_mim_m3_1 w=83.84 l=83.84
 Iib_next ib_next 0 {ibias}
 Iid_next id_next 0 {ibias}
 

@@ -1,8 +1,8 @@
 """Copies simulated trim tables that must trim into tests/cases/trim/ and prints the figures behind the windows.
 
-With --simulate it first runs the trim bench (the commands in RUNS, about twenty minutes on two cores): 40
-mismatch samples at the three corners and at the 27 C trims, and the four crossings, each into its own --out
-folder.
+With --simulate it first runs the trim bench (the commands in RUNS, about twenty-five minutes on two cores):
+40 mismatch samples at the three corners, at the 27 C trims and at ss, 85 C and 1.62 V, and the four
+crossings, each into its own --out folder.
 """
 
 import argparse
@@ -31,6 +31,9 @@ RUNS = [
 ] + [
     "signoff sim signoff/ratlaf.toml trim --corner ff_hot --samples 40 --at temp=27 --at vdd=1.62 -j 2 "
     "--out build/signoff/ratlaf.sim.trim.ff_hot_27c_low",
+    # the slow part at 85 C and 1.62 V, which trims near the top of the DAC and bends the fit most
+    "signoff sim signoff/ratlaf.toml trim --corner ss_cold --samples 40 --at temp=85 -j 2 "
+    "--out build/signoff/ratlaf.sim.trim.ss_cold_85c",
 ] + [
     f"signoff sim crossings/crossings.toml trim --corner {corner} --samples 0 -j 2 "
     f"--out build/signoff/crossings.sim.trim.{corner}"
@@ -79,6 +82,7 @@ def roles(found):
         ("most attenuation at twice the cutoff", max, lambda result: result.shape.atten_db),
         ("least gain at half the cutoff", min, lambda result: result.shape.rise_db),
         ("most gain at half the cutoff", max, lambda result: result.shape.rise_db),
+        ("highest fit residual", max, lambda result: result.residual_pct),
     ]
     for role, pick, key in extremes:
         run = pick(samples, key=lambda entry: key(entry[1]))[0]
@@ -102,6 +106,8 @@ def summary(found):
         nominal_values = [getattr(result.shape, figure) for result in nominal]
         print(f"{figure}: nominal parts {min(nominal_values):.3f} to {max(nominal_values):.3f}, "
               f"all {values.min():.3f} to {values.max():.3f}, sigma {values.std():.3f}")
+    run, worst = max(results, key=lambda entry: entry[1].residual_pct)
+    print(f"fit residual: at most {worst.residual_pct:.2f} % ({run}), guard {trim.GUARD_PCT} %")
 
 
 def simulate():

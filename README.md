@@ -47,85 +47,89 @@ above its input pair, so its second stage does not carry the supply onto the fol
 | VOUTI, VOUTQ | out | filtered signals at VCM, each drives a gate of up to 0.2 pF |
 | VCM | in | common-mode reference, 1.015 V at every supply (a gate input) |
 | IREF | in | 10 uA bias current into the pin |
-| D0..D5 | in | trim code of both paths, static CMOS levels, D5 is the MSB (33 DAC units, one over binary) |
+| D0..D5 | in | trim code of both paths, static CMOS levels, D5 is the MSB (34.5 DAC units, one and a half over binary) |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 ## Results
 
-The figures below come from one `signoff run signoff/ratlaf.toml`, the one inside `.ci/run` on a clean clone of
-1791ee1 on 2026-12-25, with the DVCCCTA core as its drawn layout, extracted with capacitance only (`make
-layout`), in all eight integrators, and the DAC and reference buffers as schematics. signoff labels these rows
-"on the schematic" because those blocks are not drawn; the netlists in the run folders carry the core's
-extraction. Every row is read on the I path of the macro, with the Q path present and its input at VCM
-through 1 kOhm, and the part is trimmed by the production procedure at each corner. The sampled rows come from
-40 fixed-seed mismatch runs at ss_cold. The trim bench's samples are of the whole macro and serve both the
-peaking and the image rejection. The thd bench's samples, the offset deck and the tune bench hold the I path
-alone on the shared DAC. The rows marked "own" are the project's.
+The figures below come from one `signoff run signoff/ratlaf.toml`, RUNREF, with the DVCCCTA core as its
+drawn layout, extracted with capacitance only (`make layout`), in all eight integrators, and the DAC and
+reference buffers as schematics. signoff labels these rows "on the schematic" because those blocks are not
+drawn; the netlists in the run folders carry the core's extraction. Every row is read on the I path of the
+macro, with the Q path present and its input at VCM through 1 kOhm, and the part is trimmed by the
+production procedure at each corner. The sampled rows come from fixed-seed mismatch runs: 40 at ss_cold, and
+20 at ss with res and cap high, 85 C and 1.62 V. The trim bench's samples are of the whole macro and serve
+both the peaking and the image rejection. The thd bench's samples, the offset deck and the tune bench hold
+the I path alone on the shared DAC. The rows marked "own" are the project's.
 
 | Row (limit) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Trim code | 27 | 36 | 19 | trim |
-| Cutoff (1.92 to 2.08 MHz) | 2.001 | 2.017 | 1.998 | trim |
-| Attenuation at 4 MHz (at least 20 dB) | 26.7 | 26.1 | 27.2 | trim |
+| Trim code | 24 | 32 | 16 | trim |
+| Cutoff (1.92 to 2.08 MHz) | 2.004 | 2.019 | 1.992 | trim |
+| Attenuation at 4 MHz (at least 20 dB) | 26.8 | 26.2 | 27.5 | trim |
 | Peaking at most 1 dB, share of 40 samples (at least 0.95) |  | 1.00 |  | trim, ss_cold |
-| Stopband, least rejection 12 to 100 MHz (own, at least 60 dB) | 66.5 | 65.5 | 67.5 | trim |
-| Q path's cutoff at the I path's code (own, 1.92 to 2.08 MHz) | 2.001 | 2.017 | 1.998 | trim |
-| Image rejection at least 20 dB, share of 40 samples (own, at least 0.95) |  | 0.925, pending |  | trim, ss_cold |
-| Image rejection at least 30 dB, share of the same samples (stretch, at least 0.95) |  | 0.55 |  | trim, ss_cold |
-| THD at 100 mVpp out, 300 kHz (at most -40 dB) | -51.1 | -47.9 | -45.5 | thd |
-| THD within -40 dB, share of 40 samples (own, at least 0.95) |  | 1.00 |  | thd, ss_cold |
-| Output noise 1 kHz to 4 MHz (at most 250 uVrms) | 197 | 187 | 219 | noise |
-| Supply current at code 32, one path's share (at most 0.9 mA) | 0.870 |  |  | idd |
-| Tuning span (at least 35 %) | 37.48 | 38.82 | 35.15 | tune |
-| Tuning step (at most 3 %) | 2.74 | 2.92 | 2.55 | tune (see below) |
-| Pass tone gain (-7 to -5 dB) | -5.99 | -6.06 | -5.95 | tones |
-| Stop tone rejection (at least 40 dB) | 51.1 | 50.4 | 51.7 | tones |
+| Stopband, least rejection 12 to 100 MHz (own, at least 60 dB) | 66.8 | 65.7 | 68.1 | trim |
+| Q path's cutoff at the I path's code (own, 1.92 to 2.08 MHz) | 2.004 | 2.019 | 1.992 | trim |
+| Image rejection at least 20 dB, share of 40 samples (own, at least 0.95) |  | 0.875, pending |  | trim, ss_cold |
+| Image rejection at least 30 dB, share of the same samples (stretch, at least 0.95) |  | 0.325 |  | trim, ss_cold |
+| THD at 100 mVpp out, 300 kHz (at most -40 dB) | -50.0 | -48.5 | -44.9 | thd |
+| THD within -40 dB, share of 40 samples (own, at least 0.95) |  | 0.975 |  | thd, ss_cold |
+| Trim accepted, cutoff within 1.92 to 2.08 MHz, share of 20 samples at 85 C and 1.62 V (own, at least 0.95) |  | 1.00 |  | thd, ss at 85 C |
+| THD within -40 dB, share of the same samples (own, at least 0.95) |  | 0.90, pending |  | thd, ss at 85 C |
+| Output noise 1 kHz to 4 MHz (at most 250 uVrms) | 201 | 189 | 223 | noise |
+| Supply current at code 32, one path's share (at most 0.9 mA) | 0.875 |  |  | idd |
+| Tuning span (at least 35 %) | 37.45 | 38.81 | 35.07 | tune |
+| Tuning step (at most 3 %) | 2.73 | 2.91 | 2.55 | tune (see below) |
+| Pass tone gain (-7 to -5 dB) | -6.05 | -6.10 | -6.02 | tones |
+| Stop tone rejection (at least 40 dB) | 51.3 | 50.6 | 52.1 | tones |
 | Crosstalk to the quiet Q output (own, at least 50 dB) | 108 | 107 | 107 | tones |
-| X-follower phase margin in the filter (at least 60 deg) | 68.4 | 75.6 | 64.3 | xloop |
+| X-follower phase margin in the filter (at least 60 deg) | 68.3 | 75.4 | 64.4 | xloop |
 | Buffer phase margin (at least 60 deg) | 83.0 | 87.4 | 78.2 | vcmbuf |
 | REF - VCM (own, within 5 mV) | 0.02 | 0.00 | 0.05 | vcmbuf |
 | REF impedance at 12 MHz (own, at most 30 Ohm) | 21.9 | 18.3 | 27.5 | vcmbuf |
 | REF impedance at 30 MHz (own, at most 100 Ohm) | 43.9 | 39.1 | 51.2 | vcmbuf |
 | REF impedance at 100 MHz (own, at most 300 Ohm) | 119 | 92 | 159 | vcmbuf |
 | Supply to REF, 10 kHz to 2 MHz (own, at most -30 dB) | -38.6 | -37.6 | -39.1 | vcmbuf |
-| Saturation margin (own, at least 50 mV, ss_cold) |  | 52.8 |  | headroom |
-| Cutoff at 85 C and 1.62 V (own, 1.92 to 2.08 MHz) |  | 1.988 | 2.010 | trim |
-| VOUT - VCM, trimmed, no mismatch (own, within 3 mV) | -0.54 | -0.16 | 0.31 | noise |
-| Outputs 20 us after a power-up ramp, code 32 (own, within 20 mV) | 0.31 | 0.47 | 3.98 | startup |
-| Supply rejection, 10 kHz to 2 MHz (own, at least 30 dB) | 19.8, pending | 18.6, pending | 19.5, pending | noise |
-| Drift after a 27 C trim, -20 / 85 C (stretch, at most 12 %) | 8.4 / 6.9 | 9.2 / 7.4 | 7.3 / 7.2 | drift |
-| Output offset sigma, 40 samples, code 32 (stretch, at most 8 mV) | 18.6, missed |  |  | offset |
-| Termination gm Rx / (alpha beta) at the trimmed code (own, 0.94 to 1.06) | 0.991 | 0.994 | 0.988 | model |
-| Model cutoff against the transistors' (own, at most 3 %) | 0.30 | 0.08 | 0.43 | model |
+| Saturation margin (own, at least 50 mV, ss_cold) |  | 61.1 |  | headroom |
+| Saturation margin at 85 C and 1.62 V (own, at least 50 mV, ss) |  | 20.5, pending |  | headroom |
+| Cutoff at 85 C and 1.62 V (own, 1.92 to 2.08 MHz) |  | 2.008 | 2.017 | trim |
+| VOUT - VCM, trimmed, no mismatch (own, within 3 mV) | -1.77 | -1.16 | -1.42 | noise |
+| Outputs 20 us after a power-up ramp, code 32 (own, within 20 mV) | 0.45 | 1.16 | 3.15 | startup |
+| Supply rejection, 10 kHz to 2 MHz (own, at least 30 dB) | 19.4, pending | 18.5, pending | 19.1, pending | noise |
+| Drift after a 27 C trim, -20 / 85 C (stretch, at most 12 %) | 8.5 / 6.6 | 9.1 / 6.7 | 7.9 / 6.5 | drift |
+| Output offset sigma, 40 samples, code 32 (stretch, at most 8 mV) | 16.9, missed |  |  | offset |
+| Termination gm Rx / (alpha beta) at the trimmed code (own, 0.94 to 1.06) | 1.000 | 1.002 | 0.998 | model |
+| Model cutoff against the transistors' (own, at most 3 %) | 0.42 | 0.18 | 0.60 | model |
 
-The macro draws 1.740 mA at tt and code 32, so one path's share is 0.870 mA. Every THD sample lies within
--40 dB, the worst at -42.8 dB. The outputs also settle: neither moves by more than 100 uV between 15 and 20 us
-after the power-up ramp (own row startup_settled). The reference buffer starts in about 0.96 us from a rising
-supply.
+The macro draws 1.750 mA at tt and code 32, so one path's share is 0.875 mA. One THD sample at ss_cold
+reads -37.3 dB and the rest lie within -40 dB. The outputs also settle: neither moves by more than 100 uV
+between 15 and 20 us after the power-up ramp (own row startup_settled).
 
-Three rows stay in `signoff/pending`. The tuning step meets its locked 3 % at every corner, but signoff reads
+At ss with res and cap high, 85 C and 1.62 V, the slow part trims to code 51 and its 20 samples to codes 48
+to 60, every one accepted and within 1.92 to 2.08 MHz. The fold mirror's and the fold sources' Vdsat, which
+had run out of room there, and the capacitors, which had put some samples beyond code 63, were re-sized
+(`doc/failures.rst`, The slow part at 85 C and 1.62 V). The THD there holds in 18 of the 20 samples, and the
+saturation margin under the two tones reads 20.5 mV, at I1's PMOS follower; both rows stay pending after
+three recorded attempts.
+
+Five rows stay in `signoff/pending`. The tuning step meets its locked 3 % at every corner, but signoff reads
 each of the locked row's out_of_reach entries as the path of a record file, and the locked entries are
 sentences, so the row ends in an error before it is judged. Until that is settled `make signoff` holds the
 row to the locked limit itself (`python3 -m ratlaf.standin tune_step`, which fails on a missing or garbled
-figure as well as on a miss). The supply rejection misses its own 30 dB at every corner. The first buffer of
-the macro had taken it from about 19 dB to 8 dB, and the cascode compensation brought it back to 19 dB, where
-the cells and the DAC hold it (`doc/failures.rst`). The image rejection reaches 20 dB in 37 of the 40
-samples, against 38. Three netlists of the macro have read 40, 39 and 37 of 40, and the model predicts 37,
-so the design sits at the row's yield. In the failing samples the Q path's cutoff lies 9 to 11 % from the I
-path's at the shared code, which the cells' own mismatch sets. The fallback that the plan records, a code
-per path, is the next step. The output offset sigma and the 30 dB image rejection, both stretch rows, are
+figure as well as on a miss). The supply rejection misses its own 30 dB at every corner; the cells and the
+DAC hold it near 19 dB (`doc/failures.rst`). The image rejection reaches 20 dB in 35 of the 40 samples,
+against 38 (the least 16.4 dB, the median 26.4 dB). Earlier netlists of the macro read 40, 39 and 37 of 40,
+and the model predicts 37, so the design sits near the row's yield. In the failing samples the Q path's
+cutoff lies 6 to 10 % from the I path's at the shared code, which the cells' own mismatch sets. The fallback
+that the plan records, a code per path, is the next step. The THD and the saturation margin at 85 C and
+1.62 V are the other two. The output offset sigma and the 30 dB image rejection, both stretch rows, are
 missed as well.
 
-A whole `.ci/run` on a clean clone of 1791ee1 took 17.3 minutes on 8 cores, with nothing else running on the machine. Every deck starts its operating point
-from the I path's own one, found once per bench by source stepping and copied onto both paths as nodesets, so
-Newton converges in about 15 iterations instead of thousands of source steps (`doc/failures.rst`, The I/Q
-macro's benches).
+CIREF
 
 The drawn core (`signoff run signoff/dvcccta.toml`, SIGNOFF PASS in the same run) has zero DRC errors in the
-kit's KLayout deck and in Magic, matches its schematic in LVS, and takes 10755 um2 against a target of about
-6000 um2. Its picture is `doc/dvcccta_layout.png`. The crossings (`doc/crossings.rst`) were run again for
-the macro: every block works at all four, but the tuning span falls to 34.5 % at ff_hot_low and 34.95 % at
-ff_hot_rc_high, and REF reads just over 30 Ohm at 12 MHz at the two hot crossings at 1.62 V.
+kit's KLayout deck and in Magic, matches its schematic in LVS, and takes 12676 um2 against a target of about
+6000 um2. Its picture is `doc/dvcccta_layout.png`. The crossings (`doc/crossings.rst`) are CROSSREF
 `doc/linearity.rst` gives each distortion mechanism's share and `doc/headroom.rst` the windows, the
 buffer's among them. The datasheet's Limits section lists the architecture's design budgets that the macro
 misses while its rows hold.
