@@ -78,8 +78,9 @@ XS4 SUMLO D4 BIT4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 * The span at ff_hot sits at the row's 35 %, and code 0's step at ss_cold near the row's 3 %, so K cannot
 * move. With a REF that stays low to 3 MHz the span fell to 34.93 % and a thirty-third unit took it to
 * 35.15 %; the fold sources that keep their room at 85 C then took 0.14 % off it again (tune bench,
-* schematic). A half-width thirty-fourth unit lifts code 63 by another 0.6 % of current, and the jump from
-* code 31 to 32 (two and a half units) stays near 2.8 % of cutoff at ss_cold.
+* schematic). A half-width thirty-fourth unit lifts code 63 by another 0.4 % of current: the narrower finger
+* carries less per um, about 0.39 of a unit (dac bench at tt, step error 10.9 % of a unit at code 32), where
+* the trim counts 0.5. The jump from code 31 to 32 reads 2.6 % of cutoff at ss_cold (tune bench).
 XU5_0 BIT5 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XU5_1 BIT5 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XU5_2 BIT5 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58

@@ -20,7 +20,7 @@ Every figure below names where it comes from:
   long records of ``make records``.
 
 The electrical characteristics, the model's table and the curves drawn from the run come from the signoff run
-of the I/Q macro on a clean clone of 1791ee1 (``.ci/run``, 2026-12-25). The long records of the model say
+of the I/Q macro on a clean clone of 7f9755c (``.ci/run``, 2026-12-25). The long records of the model say
 which run they read. signoff's table labels the filter rows "schematic" because the DAC and the buffer are
 not drawn; the netlists of the run carry the core's extraction.
 
@@ -120,7 +120,7 @@ The model bench trims the part, simulates its response and noise at the picked c
 currents at that code from the top, runs the cell benches ``rx``, ``ports`` and ``noise`` of
 ``benches/cell/`` on the extracted core at those currents, the reference buffer's port bench and the DAC's
 noise bench, and solves the leapfrog with them. Each figure stands beside the transistors' at the same corner
-and code, on the I path of the macro (the clean-clone run of 1791ee1):
+and code, on the I path of the macro (the clean-clone run of 7f9755c):
 
 .. list-table::
    :header-rows: 1
@@ -134,68 +134,68 @@ and code, on the I path of the macro (the clean-clone run of 1791ee1):
      - ff_hot, extracted
      - ff_hot, model
    * - Code
-     - 27
-     - 27
-     - 36
-     - 36
-     - 19
-     - 19
+     - 24
+     - 24
+     - 32
+     - 32
+     - 16
+     - 16
    * - Cutoff, MHz
-     - 2.0008
-     - 1.9948
-     - 2.0165
-     - 2.0149
-     - 1.9977
-     - 1.9890
+     - 2.0042
+     - 1.9957
+     - 2.0192
+     - 2.0155
+     - 1.9918
+     - 1.9798
    * - Cutoff error (row model_cutoff, at most 3 %)
      -
-     - 0.30 %
+     - 0.42 %
      -
-     - 0.08 %
+     - 0.18 %
      -
-     - 0.44 %
+     - 0.60 %
    * - Gain at 100 kHz, dB
-     - -5.960
-     - -5.978
-     - -5.982
-     - -6.001
-     - -5.922
-     - -5.949
+     - -6.032
+     - -6.051
+     - -6.046
+     - -6.065
+     - -6.011
+     - -6.038
    * - Peaking, dB
-     - 0.513
-     - 0.530
-     - 0.366
-     - 0.388
-     - 0.723
-     - 0.742
+     - 0.634
+     - 0.647
+     - 0.468
+     - 0.488
+     - 0.881
+     - 0.894
    * - Attenuation at 4 MHz, dB
-     - 26.71
-     - 27.20
-     - 26.08
-     - 26.48
-     - 27.19
-     - 27.81
+     - 26.82
+     - 27.38
+     - 26.20
+     - 26.66
+     - 27.48
+     - 28.20
    * - Output noise, 1 kHz to 4 MHz, uVrms
-     - 197.5
-     - 197.0
-     - 187.3
-     - 186.9
-     - 218.6
-     - 218.2
+     - 200.6
+     - 200.1
+     - 189.0
+     - 188.5
+     - 223.2
+     - 222.7
    * - Output offset from the cells' rest currents, mV
      -
-     - -0.54
+     - -1.77
      -
-     - -0.14
+     - -1.15
      -
-     - 0.29
+     - -1.43
    * - gm Rx / (alpha beta) (row termination)
      -
-     - 0.991
+     - 1.000
      -
-     - 0.994
+     - 1.002
      -
-     - 0.988
+     - 0.998
 
 The model solves six nodes (the VIN pin, the four states and REF) at each frequency. Each cell is
 G(s) = alpha beta / Rx / (1 + s tau) from Y1 - Y2 into Z, with tau from the lag of i(Z) at 2 MHz, the
@@ -206,12 +206,12 @@ corner), the wire loads, REF's output impedance (R + sL at 2 MHz) and noise, the
 cell's response to its bias, the 1 kOhm source and the 0.2 pF load.
 
 The offset row comes from the cells' rest currents in the model. On the transistors the noise bench reads
--0.54, -0.16 and +0.31 mV at the same codes (row offset_nominal).
+-1.77, -1.16 and -1.42 mV at the same codes (row offset_nominal).
 
 Typical curves
 --------------
 
-The response, the cutoff against the code and the noise come from the clean-clone run of 1791ee1. The THD,
+The response, the cutoff against the code and the noise come from the clean-clone run of 7f9755c. The THD,
 peaking and drift curves are the model's records of ``make records`` on the run of 0764afe, the I-path
 filter alone with the earlier reference buffer and the binary DAC, beside that run's transistor figures;
 they were not drawn again for the macro.
@@ -221,7 +221,8 @@ model bench):
 
 .. image:: ds_response.png
 
-Cutoff against the code (extracted, tune bench, all 64 codes; the step at code 32 is the MSB's 33rd unit):
+Cutoff against the code (extracted, tune bench, all 64 codes; the step at code 32 is the MSB's extra unit and a
+half):
 
 .. image:: ds_tune.png
 
@@ -297,14 +298,14 @@ gain error in one lossy cell of the Q path reads 43.3 dB in the model with ideal
 unit gain error of the ideal leapfrog. The architecture's estimate from the cells' Rx spread (about 4 % a
 cell) puts 20 dB at about 95 % of parts and 25 dB at about 74 %.
 
-The model's 40 parts are the record ``iq`` of ``make records`` on the clean-clone run of 1791ee1
+The model's 40 parts are the record ``iq`` of ``make records`` on the clean-clone run of 7f9755c
 (``python3 -m ratlaf.records --run`` on that run's folder), and the transistor runs are the 40 trimmed samples
-of the trim bench at ss_cold in the same run. The transistors put 37 of 40 at 20 dB or more (least 15.9 dB,
-median 31.3 dB) and 22 at 30 dB; the model puts 37 of 40 at 20 dB and 20 at 30 dB (least 15.7 dB, median
-29.9 dB). Both miss the row's 38 of 40, and the row stays pending. The model's parts are not trimmed and
-leave the capacitors' mismatch out. Earlier netlists of the macro read 40 and 39 of 40 on their own samples,
-so the design sits at about the row's yield; the failing parts have the two paths' cutoffs 9 to 11 % apart,
-which a code per path would take down to a fraction of a code step.
+of the trim bench at ss_cold in the same run. The transistors put 35 of 40 at 20 dB or more (least 16.4 dB,
+median 26.5 dB) and 13 at 30 dB; the model puts 37 of 40 at 20 dB and 17 at 30 dB (least 18.7 dB, median
+27.8 dB). Both miss the row's 38 of 40, and the row stays pending. The model's parts are not trimmed and
+leave the capacitors' mismatch out. Earlier netlists of the macro read 40, 39 and 37 of 40 on their own
+samples, so the design sits at about the row's yield; the failing parts have the two paths' cutoffs 6 to
+10 % apart, which a code per path would take down to a fraction of a code step.
 
 .. image:: ds_iq.png
 
@@ -329,11 +330,11 @@ The tester measures the gain from VIN to VOUT at three codes and hands the table
    on the parabola through the three codes and held to what this filter produces there (below). The trim
    prints each cutoff, the fit residual, the three figures and the code; set that code.
 
-The windows come from 253 simulated tables of the trim bench on the extracted core. There are 40
+The windows come from 293 simulated tables of the trim bench on the extracted core. There are 40
 fixed-seed mismatch samples and the nominal part at each of the three corners, at ss and ff trimmed at
-27 C (the drift bench's trim temperature, where ff reads the lowest gains), and at ff at 27 C and 1.62 V,
-then the three corners at 85 C and 1.62 V and the four crossings. The runs are listed in
-``tests/cases/collect_trim_tables.py``, and ``make trim-tables`` repeats them.
+27 C (the drift bench's trim temperature, where ff reads the lowest gains), at ff at 27 C and 1.62 V and at
+ss at 85 C and 1.62 V, then the three corners at 85 C and 1.62 V and the four crossings. The runs are listed
+in ``tests/cases/collect_trim_tables.py``, and ``make trim-tables`` repeats them.
 
 .. list-table::
    :header-rows: 1
@@ -341,38 +342,38 @@ then the three corners at 85 C and 1.62 V and the four crossings. The runs are l
 
    * - Figure at the picked code
      - Nominal parts and crossings
-     - All 253 tables
+     - All 293 tables
      - Window
    * - Passband gain at 100 kHz (dB)
-     - -6.72 to -5.75
-     - -7.13 to -5.70
-     - -7.32 to -5.15
+     - -6.46 to -5.42
+     - -6.98 to -5.12
+     - -7.32 to -5.07
    * - Gain at half the cutoff over the passband (dB)
-     - 0.08 to 0.45
-     - 0.08 to 0.51
+     - 0.15 to 0.48
+     - 0.10 to 0.54
      - -0.2 to 0.8
    * - Attenuation at twice the cutoff (dB)
-     - 25.7 to 26.7
-     - 25.0 to 27.3
-     - 23.8 to 28.6
+     - 26.5 to 27.6
+     - 25.6 to 28.2
+     - 24.0 to 28.6
 
-The three corners alone lie within 0.02 dB in passband gain, but the gain moves by about 1 dB with the
-conditions of the trim and by about 0.2 dB rms with mismatch. The passband window stands 0.6 dB beyond the
-nominal parts and crossings, which leaves 0.19 dB below the lowest sample (ff at 27 C and 1.62 V) and 0.55 dB
-above the highest. A window 0.6 dB beyond the three corners alone (-6.85 to -5.63 dB) would refuse 7 of the
-40 samples at ff trimmed at 27 C and 13 of 40 at ff at 27 C and 1.62 V.
+The gain spreads over 1.9 dB across the conditions of the trim and the samples (0.35 dB rms), and it is
+highest in the slow part at 85 C and 1.62 V, whose termination falls at the high codes that it trims
+to. A gain column offset by 1 dB reads -5.02 dB (case ``gain_offset_1db``), only 0.10 dB above the highest
+sample, so the window's top stands halfway between the two. Its bottom leaves 0.34 dB under the lowest
+sample (ff at 27 C and 1.62 V). A 1 dB offset on a part whose gain lies under -6.1 dB is not refused by the
+passband alone.
 
-A gain column scaled by 1.2 (a tester that reads the wrong range, for example) reads 29.1 dB or more at
-twice the cutoff in every one of the 253 tables, and one scaled by 1/1.2 reads 23.4 dB or less, so the
-slope refuses both by itself. The passband window refuses a column scaled by 1.2 as well when the part's gain
-is below -6.1 dB, as at tt. An ideal Butterworth reads -0.02 dB at half the cutoff and 24.1 dB at twice it
-and passes. Scaled by 1.2 it reads -7.22 dB and 27.6 dB, inside this filter's spread, so the trim cannot
-tell it from a real part. Whenever the DVCCCTA is re-sized, ``make trim-tables`` reads the new cell's tables
-and prints these ranges again, and the windows are checked against them. The ranges in the table above are
-of the first collection. The tables were collected again for the I/Q macro with the cascode-compensated
-buffer and the 33-unit MSB (the same 253 runs): they read -6.71 to -5.43 dB of passband gain, 0.06 to
-0.43 dB at half the cutoff and 25.2 to 27.8 dB at twice the cutoff, all inside the windows, and the fit's
-residual reaches 1.47 % at ss_cold, 85 C and 1.62 V, under the 1.5 % guard.
+A gain column scaled by 1.2 (a tester that reads the wrong range, for example) reads 29.8 dB or more at
+twice the cutoff in every one of the 293 tables. Scaled by 1/1.2 all but four read under 24.0 dB; those
+four, slow samples at 85 C and one at ff_hot, read 24.09 to 24.17 dB, and their passband gain of -4.97 dB
+or more puts them outside the passband window. The trim refuses all 586 scaled tables. An ideal
+Butterworth reads -0.02 dB at half the cutoff and 24.1 dB at twice it and passes. Scaled by 1.2 it reads
+-7.22 dB and 27.6 dB, inside this filter's spread, so the trim cannot tell it from a real part. Whenever the
+DVCCCTA is re-sized, ``make trim-tables`` reads the new cell's tables and prints these ranges again, and the
+windows are checked against them. The table above is of the collection for the fold re-sized for 85 C, the
+3 % smaller capacitors and the 34.5-unit MSB, in which the fit's residual reaches 1.89 % (ss at 85 C and
+1.62 V, sample 36), under the 2.5 % guard.
 
 The trim refuses the table, with the reason, and the part fails when:
 
@@ -406,7 +407,7 @@ misses while its rows hold:
   share is down to -38.6, -37.6 and -39.1 dB (own row ref_supply); the cells' bias branch, the DVCC output
   stage and the DAC outputs carry the rest. The attempts are in ``doc/failures.rst``.
 - **Image rejection (own row iq_yield), missed.** 35 of 40 samples at 20 dB against 38 (the least 16.4 dB,
-  median 26.4 dB). One code serves both paths, and the cells' own mismatch puts the Q path's cutoff up to
+  median 26.5 dB). One code serves both paths, and the cells' own mismatch puts the Q path's cutoff up to
   10 % from the I path's. A code per path is the recorded fallback.
 - **THD at 85 C and 1.62 V (own row thd_yield_hot_low), missed.** 18 of 20 mismatch samples within -40 dB
   at ss with res and cap high (the worst -38.2 dB), against 19. The nominal part's stacks keep 71.5 mV with
@@ -422,23 +423,28 @@ misses while its rows hold:
 - **Cutoff drift (stretch row drift), met**: at most 9.1 % after one trim at 27 C.
 - **THD yield (own row thd_yield), met**: 39 of 40 samples at ss_cold (the I path alone on the shared DAC),
   the other at -37.3 dB.
-- **Crossings**: the tuning span reads 34.5 % at ff_hot_low and 34.95 % at ff_hot_rc_high, and REF 30.3
-  and 30.0 Ohm at 12 MHz at ss_hot_low and ff_hot_low (``doc/crossings.rst``). The rows hold them at the
-  three corners only.
+- **Crossings**: the tuning span reads 34.9 % at ff_hot_low and at ff_hot_rc_high, and REF 30.3 and
+  30.0 Ohm at 12 MHz at ss_hot_low and ff_hot_low (``doc/crossings.rst``, the tree of 7f9755c). The rows
+  hold them at the three corners only.
 - **Buffer gain margin**: the buffer's loop has 6.6, 6.2 and 7.2 dB of gain margin where its phase crosses
   -180 degrees, at 20 to 22 MHz (tt, ss_cold, ff_hot), from the second stage's local loop through the
-  cascode. These come from the ``vcmbuf`` bench's loop data of the same run, read by a short script outside
-  the project; no row holds the gain margin.
-- **Integrator excess phase** 3.9 to 4.1 degrees at 2 MHz and code 32 on the drawn cell (``phase`` cell bench,
-  extracted, ``signoff sim signoff/dvcccta.toml phase``), against the architecture's 2 degrees; the lead
-  resistors in series with the capacitors take back about 1.2 degrees, and the peaking rows hold. The DVCC's
-  own share reads 1.62, 1.82 and 1.46 degrees (tt, ss_cold, ff_hot) against its allowance of 1.5 degrees,
-  0.4 degrees over the schematic's, since the output stage went to L 0.75.
-- **X stage second harmonic** -43.8, -60.9 and -41.5 dB at the trimmed codes (``lin_x`` cell bench,
-  extracted, tt, ss_cold, ff_hot), against the architecture's -55 dB; the null sits at ss_cold for the THD
-  yield, and the THD row holds with 5.4 dB to spare at ff_hot.
+  cascode. These come from the ``vcmbuf`` bench's loop data of the clean-clone run of 1791ee1, read by a
+  short script outside the project (the buffer has not changed since); no row holds the gain margin.
+- **Integrator excess phase** 4.1 to 4.3 degrees at 2 MHz and code 32 on the drawn cell (``phase`` cell bench,
+  extracted, ``signoff sim signoff/dvcccta.toml phase`` on the tree of 7f9755c), against the architecture's
+  2 degrees; the lead resistors in series with the capacitors take back about 1.2 degrees, and the peaking
+  rows hold. The DVCC's own share reads 1.65, 1.84 and 1.50 degrees (tt, ss_cold, ff_hot) against its
+  allowance of 1.5 degrees, since the output stage went to L 0.75.
+- **X stage second harmonic** -46.3, -70.8 and -44.0 dB at code 32's bias (``lin_x`` cell bench, extracted,
+  tt, ss_cold, ff_hot, the same tree), against the architecture's -55 dB; the null sits near ss_cold for the
+  THD yield, and the THD row holds with 4.9 dB to spare at ff_hot.
 - **gm Rx over the codes** 1.07 at code 0, 0.94 at code 32 and 0.89 at code 63 (tt, ``rx`` cell bench,
-  extracted), against 6 % of one; at the trimmed codes gm Rx / (alpha beta) holds within 1.3 % (own row termination).
+  extracted, the same tree), against 6 % of one; at the trimmed codes gm Rx / (alpha beta) holds within
+  0.3 % (own row termination). At 85 C and 1.62 V the slow part trims high, where gm Rx is lowest, and its
+  passband gain reads up to 0.9 dB above -6 dB (trim windows above).
+- **DAC step at the MSB**: the MSB's half-width unit carries about 0.39 of a unit where the trim counts 0.5
+  (step error 10.9 % of a unit, ``dac`` bench at tt); above code 31 the cutoff sits about 0.1 % off the
+  trim's law, well inside its guard.
 - **Area**: 12676 um2 for the drawn core against a target of about 6000 um2.
 - **Noise from the DAC**: the DAC's shared noise reaches every Z through the fold's two paths, which stop
   cancelling above about 30 kHz; it gives about a quarter of the output noise power at 500 kHz (tt). The noise

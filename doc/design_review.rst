@@ -160,8 +160,8 @@ calculation on the ideal leapfrog. Row R22 was found by mismatch runs at 85 C an
        supply, and the ``startup`` bench powers the whole macro up from zero. REF reads 21.9, 18.3 and
        27.5 Ohm at 12 MHz (tt, ss_cold, ff_hot), within the 30 Ohm budget; at the hot crossings at 1.62 V
        it reads 30.3 and 30.0 Ohm (``doc/crossings.rst``).
-     - rows ref_error, vcmbuf_pm, ref_z_12mhz, ref_z_30mhz, ref_z_100mhz, ref_supply, stopband (66.5, 65.5
-       and 67.5 dB), startup and startup_settled, on the clean-clone run of 1791ee1;
+     - rows ref_error, vcmbuf_pm, ref_z_12mhz, ref_z_30mhz, ref_z_100mhz, ref_supply, stopband (66.8, 65.7
+       and 68.1 dB), startup and startup_settled, on the clean-clone run of 7f9755c;
        ``doc/headroom_windows.rst``
    * - R18
      - Widening the DVCC pairs' linear range by 3.2 at the old current takes the DVCC's lag at 2 MHz from
@@ -193,11 +193,11 @@ calculation on the ideal leapfrog. Row R22 was found by mismatch runs at 85 C an
      - serious
      - The row is set at 20 dB in 38 of 40 runs at ss_cold, a stretch row prints 30 dB, and both paths share
        one DAC at one code so that the DAC's own variation moves them together. The model predicts the
-       share from sampled cells (``make records``, record iq). The macro holds 37 of 40 in the run of
-       1791ee1 (40 and 39 in two earlier netlists), so the row is pending: the cells' own mismatch puts the
-       Q path's cutoff up to 11 % from the I path's, and a code per path is the recorded fallback.
+       share from sampled cells (``make records``, record iq). The macro holds 35 of 40 in the run of
+       7f9755c (40, 39 and 37 in three earlier netlists), so the row is pending: the cells' own mismatch
+       puts the Q path's cutoff up to 10 % from the I path's, and a code per path is the recorded fallback.
      - own rows iq_yield (pending) and iq_irr (stretch), read on the trim bench's 40 samples of the whole
-       macro (the clean-clone run of 1791ee1); the model's record iq in the datasheet
+       macro (the clean-clone run of 7f9755c); the model's record iq in the datasheet
    * - R21
      - A passband-gain window from the corners' own trim tables is 0.03 dB wide, while a mismatch sample's
        gain has a sigma of about 0.23 dB, so the window refuses most good samples and the sampled rows fall

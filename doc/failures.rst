@@ -798,8 +798,8 @@ The slow part at 85 C and 1.62 V
        (schematic) read 18 of 20 at 85 C. Wider fold sources took 0.14 % off the span at ff_hot (34.94 against
        35.08 %, schematic), so the DAC's MSB carries 34.5 units.
        Kept: fold mirror W 5 L 2, fold sources W 128, capacitors 3 % smaller, MSB 34.5 units and the guard at
-       2.5 %, which still refuses the garbled case at 3.7 %. On the extracted macro (signoff run of
-       2026-12-25) the trim accepts all 20 samples at 85 C and 1.62 V,
+       2.5 %, which still refuses the garbled case at 3.7 %. On the extracted macro (the clean-clone run of
+       7f9755c) the trim accepts all 20 samples at 85 C and 1.62 V,
        each within 1.92 to 2.08 MHz at codes 48 to 60 (row trim_yield_hot_low); the fits read residuals of
        up to 1.63 %, and the passband gains reach -5.17 dB, 0.02 dB inside the trim's window. THD holds in
        18 of 20 (row thd_yield_hot_low, pending): the THD tone leaves the nominal part's stacks 71.5 mV, and the failing samples' second harmonic comes from their mismatch. The headroom at 85 C reads

@@ -7,9 +7,10 @@ saturation margins that the ``headroom`` bench simulates in the whole ladder are
 tables are the design estimate and the bench is the figure that counts.
 
 We size every window twice. With the part trimmed (code 32 at ss_cold, from the trim bench on the
-extracted core, signoff run of 2026-12-25) the signal peaks are those of the THD tone and the two tones. XF of I1 swings up to 75 mV,
-each state 50 mV, and the common mode of I1's first DVCC pair 90 mV. At code 63 the bias is highest
-(IB = ID = 7.6 uA) and the signals are the small ones of the ``tune`` bench. A window must leave 50 mV.
+extracted core, the clean-clone signoff run of 7f9755c) the signal peaks are those of the THD tone and the
+two tones. XF of I1 swings up to 75 mV, each state 50 mV, and the common mode of I1's first DVCC pair
+90 mV. At code 63 the bias is highest (IB = ID = 7.6 uA) and the signals are the small ones of the ``tune``
+bench. A window must leave 50 mV.
 
 VCM moved once, from 0.95 V to 1.015 V, the centre of the windows at ss_cold when the fold was first
 sized. With the fold mirror at W 5 L 2 and the fold sources at W 128 ``make headroom`` puts the centre at
@@ -69,8 +70,8 @@ for its extraction and says so in its log. The lower two devices of each native 
 design and are left out, as is the DVCC's zero device, and so is the TA of a lossless cell, whose output
 is open.
 
-At ss_cold the bench reads 61.1 mV on the extracted core (``signoff run signoff/ratlaf.toml`` of
-2026-12-25, row headroom, code 32). The tightest device is the sink of the DVCC zero device's replica
+At ss_cold the bench reads 61.1 mV on the extracted core (the clean-clone ``signoff run signoff/ratlaf.toml``
+of 7f9755c, row headroom, code 32). The tightest device is the sink of the DVCC zero device's replica
 XMN_zbias in every case: in I1 under the two tones (61.1 mV), in I2 at rest at code 63 (65.2 mV) and in I4
 with the THD tone (82.4 mV).
 
@@ -122,6 +123,6 @@ the two tones, whose Vdsat at W 2.5 L 2.5 had reached 371 mV at code 63 under it
 fold mirror now runs at W 5 L 2 (225 mV) and the fold sources at W 128 (117 mV of Vdsat at code 63,
 against 154 mV at W 64), and 3 % less capacitance lets the slow part trim to code 51 instead of 58
 (operating points of the bench's code-63 deck). The row headroom_hot_low holds the bench at that corner.
-It reads 20.5 mV (signoff run of 2026-12-25), at I1's PMOS follower XMP_follow over the bottom mirror's
+It reads 20.5 mV (the clean-clone run of 7f9755c), at I1's PMOS follower XMP_follow over the bottom mirror's
 diode under the two tones; the THD tone leaves 71.5 mV at the same device, and code 63 at rest 97.4 mV at
 XMN_ib2. The row stays pending (see the datasheet's Limits and Design failures).

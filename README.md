@@ -52,9 +52,9 @@ above its input pair, so its second stage does not carry the supply onto the fol
 
 ## Results
 
-The figures below come from one `signoff run signoff/ratlaf.toml`, RUNREF, with the DVCCCTA core as its
-drawn layout, extracted with capacitance only (`make layout`), in all eight integrators, and the DAC and
-reference buffers as schematics. signoff labels these rows "on the schematic" because those blocks are not
+The figures below come from one `signoff run signoff/ratlaf.toml`, the one inside `.ci/run` on a clean
+clone of 7f9755c on 2026-12-25, with the DVCCCTA core as its drawn layout, extracted with capacitance only
+(`make layout`), in all eight integrators, and the DAC and reference buffers as schematics. signoff labels these rows "on the schematic" because those blocks are not
 drawn; the netlists in the run folders carry the core's extraction. Every row is read on the I path of the
 macro, with the Q path present and its input at VCM through 1 kOhm, and the part is trimmed by the
 production procedure at each corner. The sampled rows come from fixed-seed mismatch runs: 40 at ss_cold, and
@@ -118,18 +118,23 @@ sentences, so the row ends in an error before it is judged. Until that is settle
 row to the locked limit itself (`python3 -m ratlaf.standin tune_step`, which fails on a missing or garbled
 figure as well as on a miss). The supply rejection misses its own 30 dB at every corner; the cells and the
 DAC hold it near 19 dB (`doc/failures.rst`). The image rejection reaches 20 dB in 35 of the 40 samples,
-against 38 (the least 16.4 dB, the median 26.4 dB). Earlier netlists of the macro read 40, 39 and 37 of 40,
+against 38 (the least 16.4 dB, the median 26.5 dB). Earlier netlists of the macro read 40, 39 and 37 of 40,
 and the model predicts 37, so the design sits near the row's yield. In the failing samples the Q path's
 cutoff lies 6 to 10 % from the I path's at the shared code, which the cells' own mismatch sets. The fallback
 that the plan records, a code per path, is the next step. The THD and the saturation margin at 85 C and
 1.62 V are the other two. The output offset sigma and the 30 dB image rejection, both stretch rows, are
 missed as well.
 
-CIREF
+A whole `.ci/run` on a clean clone of 7f9755c took 18.8 minutes on 8 cores, with nothing else running on
+the machine. Every deck starts its operating point from the I path's own one, found once per bench by source
+stepping and copied onto both paths as nodesets, so Newton converges in about 15 iterations instead of
+thousands of source steps (`doc/failures.rst`, The I/Q macro's benches).
 
 The drawn core (`signoff run signoff/dvcccta.toml`, SIGNOFF PASS in the same run) has zero DRC errors in the
 kit's KLayout deck and in Magic, matches its schematic in LVS, and takes 12676 um2 against a target of about
-6000 um2. Its picture is `doc/dvcccta_layout.png`. The crossings (`doc/crossings.rst`) are CROSSREF
+6000 um2. Its picture is `doc/dvcccta_layout.png`. The crossings (`doc/crossings.rst`) were run again on
+the tree of 7f9755c: every block works at all four, but the tuning span falls to 34.9 % at ff_hot_low and
+ff_hot_rc_high, and REF reads just over 30 Ohm at 12 MHz at the two hot crossings at 1.62 V.
 `doc/linearity.rst` gives each distortion mechanism's share and `doc/headroom.rst` the windows, the
 buffer's among them. The datasheet's Limits section lists the architecture's design budgets that the macro
 misses while its rows hold.
