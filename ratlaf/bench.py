@@ -392,6 +392,8 @@ THD_LIMIT_DB = -40.0
 CUTOFF_WINDOW_HZ = (1.92e6, 2.08e6)
 # the cutoff and the gain at 300 kHz, at the density of the trim bench's own sweep
 TRIM_CHECK_SWEEP = ("100k", "10meg", 100)
+# the flags of the thd bench's sampled rows, each failed for a part that gives no THD
+THD_FLAGS = ("thd_ok", "trimmed_ok")
 
 
 def bench_thd(corner):
@@ -402,7 +404,7 @@ def bench_thd(corner):
         print("# mismatch sample: the I path alone on the shared DAC")
     code, reason = trim_part(corner)
     if code is None:
-        return refused(reason, ("thd_ok", "trimmed_ok"))
+        return refused(reason, THD_FLAGS)
     # three periods to settle and four read, at a 20 ns step: on the extracted core this reads the same THD
     # within 0.01 dB as a 10 ns step (ss_cold sample 7 and ff_hot), which in turn read nine periods at 5 ns
     # within 0.01 dB
@@ -415,7 +417,7 @@ def bench_thd(corner):
     try:
         fc = measure.cutoff(freq, gain)
     except measure.MeasureError as error:
-        return refused(f"response at code {code}: {error}", ("thd_ok", "trimmed_ok"))
+        return refused(f"response at code {code}: {error}", THD_FLAGS)
     amplitude = THD_OUT_PP / 2 / 10 ** (measure.gain_at(freq, gain, THD_FREQ) / 20)
     for attempt in range(THD_TRIES):
         vin = f"DC {{vcm}} SIN({{vcm}} {amplitude:.6g} {THD_FREQ:g})"

@@ -29,6 +29,11 @@ SHARE = {"ib1": 0.87, "pdiode": 0.9, "follower": 0.88, "fold": 3.2, "out": 6.0, 
          "pair": 3.0, "load": 6.0, "ta_side": 2.7, "ta_tail": 5.4, "unit": 0.125}
 
 
+def bias(code):
+    """IB = ID at a code: the DAC's K + units, with code 32 at half of IREF."""
+    return IREF_HALF * (K + trim.units(code)) / (K + trim.units(32))
+
+
 def windows(ib, swing_xf, swing_z, swing_cm, folder, vcm=VCM):
     """Each stack as (name, margin in V): what the supply leaves less what the devices need."""
     def at(device, length, vsb, share, width):
@@ -179,7 +184,7 @@ def centre(folder):
     """VCM that leaves the most to the tightest window over both cases, and that margin."""
     rising, falling = [], []
     for code, swing_xf, swing_z, swing_cm in CASES.values():
-        ib = IREF_HALF * (K + trim.units(code)) / (K + trim.units(32))
+        ib = bias(code)
         low = windows(ib, swing_xf, swing_z, swing_cm, folder, vcm=0.0)
         high = windows(ib, swing_xf, swing_z, swing_cm, folder, vcm=1.0)
         for (_, at_zero), (_, at_one) in zip(low, high):
@@ -199,7 +204,7 @@ def centre(folder):
 def table(folder):
     lines = []
     for case, (code, swing_xf, swing_z, swing_cm) in CASES.items():
-        ib = IREF_HALF * (K + trim.units(code)) / (K + trim.units(32))
+        ib = bias(code)
         lines += [case, "-" * len(case), "",
                   f"IB = ID = {ib * 1e6:.2f} uA, VDD = {VDD} V, VCM = {VCM} V, XF swing {1000 * swing_xf:.0f} mV, "
                   f"Z swing {1000 * swing_z:.0f} mV, pair common mode {1000 * swing_cm:.0f} mV.", "",
