@@ -26,7 +26,6 @@ signoff: layout
 	mkdir -p build/signoff
 	echo "signoff run of $$(git rev-parse --short HEAD 2>/dev/null || echo 'an unversioned tree') on $$(date -u +%Y-%m-%d)" > build/signoff/ratlaf.run
 	$(SIGNOFF) run $(CONFIG)
-	$(PYTHON) -m ratlaf.standin tune_step
 	$(SIGNOFF) run signoff/dvcccta.toml
 
 cases:

@@ -398,11 +398,6 @@ Limits
 Rows of the specification that the part does not meet, and design budgets of the architecture that it
 misses while its rows hold:
 
-- **Tuning step (row tune_step), pending for the tool.** The largest step between neighbouring codes is
-  2.73, 2.91 and 2.55 % (tt, ss_cold, ff_hot; limit 3 %). signoff reads each out_of_reach entry of the locked
-  row as the path of a record file, and the locked entries are sentences, so the row ends in an error
-  before it is judged; it stays in ``signoff/pending`` and ``make signoff`` holds it to the limit with
-  ``python3 -m ratlaf.standin tune_step``. The span holds 35.07 % at ff_hot, with the DAC's MSB at 34.5 units.
 - **Supply rejection (own row psrr), missed.** 19.4, 18.5 and 19.1 dB against 30 dB. The reference buffer's
   share is down to -38.6, -37.6 and -39.1 dB (own row ref_supply); the cells' bias branch, the DVCC output
   stage and the DAC outputs carry the rest. The attempts are in ``doc/failures.rst``.

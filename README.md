@@ -79,7 +79,7 @@ the I path alone on the shared DAC. The rows marked "own" are the project's.
 | Output noise 1 kHz to 4 MHz (at most 250 uVrms) | 201 | 189 | 223 | noise |
 | Supply current at code 32, one path's share (at most 0.9 mA) | 0.875 |  |  | idd |
 | Tuning span (at least 35 %) | 37.45 | 38.81 | 35.07 | tune |
-| Tuning step (at most 3 %) | 2.73 | 2.91 | 2.55 | tune (see below) |
+| Tuning step (at most 3 %) | 2.73 | 2.91 | 2.55 | tune |
 | Pass tone gain (-7 to -5 dB) | -6.05 | -6.10 | -6.02 | tones |
 | Stop tone rejection (at least 40 dB) | 51.3 | 50.6 | 52.1 | tones |
 | Crosstalk to the quiet Q output (own, at least 50 dB) | 108 | 107 | 107 | tones |
@@ -112,18 +112,15 @@ had run out of room there, and the capacitors, which had put some samples beyond
 saturation margin under the two tones reads 20.5 mV, at I1's PMOS follower; both rows stay pending after
 three recorded attempts.
 
-Five rows stay in `signoff/pending`. The tuning step meets its locked 3 % at every corner, but signoff reads
-each of the locked row's out_of_reach entries as the path of a record file, and the locked entries are
-sentences, so the row ends in an error before it is judged. Until that is settled `make signoff` holds the
-row to the locked limit itself (`python3 -m ratlaf.standin tune_step`, which fails on a missing or garbled
-figure as well as on a miss). The supply rejection misses its own 30 dB at every corner; the cells and the
-DAC hold it near 19 dB (`doc/failures.rst`). The image rejection reaches 20 dB in 35 of the 40 samples,
+Four own rows stay in `signoff/pending`: the supply rejection, the image rejection, and the THD and the
+saturation margin at 85 C and 1.62 V. The tuning step meets its locked 3 % at every corner and is judged
+by signoff. The supply rejection misses its own 30 dB at every corner; the cells and the DAC hold it near
+19 dB (`doc/failures.rst`). The image rejection reaches 20 dB in 35 of the 40 samples,
 against 38 (the least 16.4 dB, the median 26.5 dB). Earlier netlists of the macro read 40, 39 and 37 of 40,
 and the model predicts 37, so the design sits near the row's yield. In the failing samples the Q path's
 cutoff lies 6 to 10 % from the I path's at the shared code, which the cells' own mismatch sets. The fallback
-that the plan records, a code per path, is the next step. The THD and the saturation margin at 85 C and
-1.62 V are the other two. The output offset sigma and the 30 dB image rejection, both stretch rows, are
-missed as well.
+that the plan records, a code per path, is the next step. The output offset sigma and the 30 dB image
+rejection, both stretch rows, are missed as well.
 
 A whole `.ci/run` on a clean clone of 7f9755c took 18.8 minutes on 8 cores, with nothing else running on
 the machine. Every deck starts its operating point from the I path's own one, found once per bench by source
