@@ -309,18 +309,17 @@ def test_ac_gain_sets_the_first_code_in_the_deck_and_alters_the_pins_for_the_res
     assert [responses[code][1][0] for code in (8, 32, 56)] == [-8, -32, -56]
 
 
+# the thd bench's response sweep, 100 kHz to 10 MHz at 100 points a decade
+THD_PART_FREQ = 1e5 * 10 ** (np.arange(201) / 100)
+
+
 def thd_part(monkeypatch, fc, code=40):
     """The thd bench on a stand-in part: a fourth-order response of cutoff fc and a clean 100 mVpp tone."""
-    freq = 1e5 * 10 ** (np.arange(201) / 100)
-    gain = -6.0 - 10 * np.log10(1 + (freq / fc) ** 8)
+    gain = -6.0 - 10 * np.log10(1 + (THD_PART_FREQ / fc) ** 8)
     monkeypatch.setattr(bench, "trim_part", lambda corner: (code, ""))
-    monkeypatch.setattr(bench, "ac_gain", lambda corner, name, codes, *sweep: {code: (freq, gain)})
+    monkeypatch.setattr(bench, "ac_gain", lambda corner, name, codes, *sweep: {code: (THD_PART_FREQ, gain)})
     time = np.arange(0, 7 / bench.THD_FREQ, 20e-9)
     monkeypatch.setattr(bench, "transient", lambda *args: (time, [1.0 + 0.05 * np.sin(2 * np.pi * bench.THD_FREQ * time)]))
-
-
-def thd_figures(capsys):
-    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if not line.startswith("#"))
 
 
 def test_thd_bench_reads_the_trimmed_cutoff_against_the_window(monkeypatch, tmp_path, capsys):
@@ -328,16 +327,16 @@ def test_thd_bench_reads_the_trimmed_cutoff_against_the_window(monkeypatch, tmp_
     corner.sampled = False
     thd_part(monkeypatch, 2.0e6)
     assert bench.bench_thd(corner) == 0
-    figures = thd_figures(capsys)
-    assert float(figures["fc_mhz"]) == pytest.approx(2.0, abs=0.002)
-    assert figures["trimmed_ok"] == "1" and figures["thd_ok"] == "1"
+    figures = bench.printed(capsys.readouterr().out)
+    assert figures["fc_mhz"] == pytest.approx(2.0, abs=0.002)
+    assert figures["trimmed_ok"] == 1 and figures["thd_ok"] == 1
     # just outside the window on each side, and half and twice the cutoff
     for fc in (1.91e6, 2.09e6, 1.0e6, 4.0e6):
         thd_part(monkeypatch, fc)
         assert bench.bench_thd(corner) == 0
-        figures = thd_figures(capsys)
-        assert float(figures["fc_mhz"]) == pytest.approx(fc / 1e6, rel=1e-3)
-        assert figures["trimmed_ok"] == "0"
+        figures = bench.printed(capsys.readouterr().out)
+        assert figures["fc_mhz"] == pytest.approx(fc / 1e6, rel=1e-3)
+        assert figures["trimmed_ok"] == 0
 
 
 def test_a_refused_trim_fails_both_flags_of_the_thd_bench(monkeypatch, tmp_path, capsys):
@@ -353,8 +352,8 @@ def test_a_response_without_a_cutoff_fails_both_flags_of_the_thd_bench(monkeypat
     corner = BenchCorner(tmp_path)
     corner.sampled = False
     thd_part(monkeypatch, 2.0e6)
-    freq = 1e5 * 10 ** (np.arange(201) / 100)
-    monkeypatch.setattr(bench, "ac_gain", lambda corner, name, codes, *sweep: {40: (freq, np.full(freq.size, -6.0))})
+    monkeypatch.setattr(bench, "ac_gain", lambda corner, name, codes, *sweep: {
+        40: (THD_PART_FREQ, np.full(THD_PART_FREQ.size, -6.0))})
     assert bench.bench_thd(corner) == 0
     out = capsys.readouterr().out
     assert "thd_ok = 0" in out and "trimmed_ok = 0" in out and "thd_db" not in out
