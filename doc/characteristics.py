@@ -23,6 +23,7 @@ ROWS = (
     ("trim_yield_hot_low", "Share of 20 mismatch runs at 85 C and 1.62 V that the trim accepts within 1.92 to "
      "2.08 MHz (own row)", "thd, samples"),
     ("thd_yield_hot_low", "Share of the same runs with THD within -40 dB (own row)", "thd, samples"),
+    ("thd_cold_fast", "THD at ff with res and cap low, 1.98 V and -20 C, dB (own row)", "thd"),
     ("noise", "Output noise, 1 kHz to 4 MHz, uVrms", "noise"),
     ("supply_current", "Supply current at code 32, one path's share, mA", "idd"),
     ("tune_span", "Tuning span, %", "tune"),

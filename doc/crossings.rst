@@ -116,6 +116,35 @@ the architecture's 30 Ohm. No row holds the DAC's step error, which reads 9 to 1
 carries about 0.39 of a unit where the trim counts 0.5, which moves the cutoff above code 31 by about 0.1 %.
 The tuning step stays under 3 % at every crossing.
 
+Fast and cold
+-------------
+
+The THD row runs at the three corners alone, and none of the four crossings above is fast and cold. The
+thd bench was run once at ff with res and cap low and -20 C at both supplies, with
+``signoff sim signoff/ratlaf.toml thd --corner ff_hot --at temp=-20 [--at vdd=1.62] --samples 0`` on the
+tree of 51ab88c (extracted core, no mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Code
+     - Cutoff (MHz)
+     - THD at 100 mVpp out, 300 kHz (dB)
+   * - 1.98 V
+     - 8
+     - 2.002
+     - -36.34
+   * - 1.62 V
+     - 11
+     - 2.005
+     - -38.49
+
+Both miss the -40 dB that the specification asks at every corner. The X stage's second harmonic is the
+difference of its native and PMOS halves' own, and their curvatures match only near ss_cold, where the
+null is put for the THD yield (``doc/linearity.rst``, Second harmonic; ``doc/failures.rst``, Fast silicon
+at -20 C). The case at 1.98 V is kept as own row thd_cold_fast in ``signoff/ratlaf.toml``, pending.
+
 Hot at 1.62 V
 -------------
 

@@ -409,6 +409,12 @@ misses while its rows hold:
   the THD tone there, and the failing samples' second harmonic comes from their mismatch. Three attempts on
   the fold and its bias are in ``doc/failures.rst``. The trim accepts all 20 samples within 1.92 to
   2.08 MHz there (own row trim_yield_hot_low, met).
+- **THD at fast silicon and -20 C (own row thd_cold_fast), missed.** -36.34 dB at code 8 at ff with res and
+  cap low, 1.98 V and -20 C, and -38.49 dB at code 11 at 1.62 V, against -40 dB (thd bench, extracted core,
+  no mismatch, ``signoff sim`` of the tree of 51ab88c). The X stage's second harmonic is the difference of
+  its native and PMOS halves' own, and their curvatures match only near ss_cold, where the null is put for
+  the THD yield. Three attempts are in ``doc/failures.rst`` (Fast silicon at -20 C); those that met this
+  row lost the THD yield at ss_cold or the tuning span at ff_hot.
 - **Saturation margin at 85 C and 1.62 V (own row headroom_hot_low), missed.** 20.5 mV against 50 mV, at
   I1's PMOS follower over the bottom mirror's diode under the two tones (code 51); the THD tone leaves
   71.5 mV and code 63 at rest 97.4 mV.

@@ -9,7 +9,7 @@ Rows R8 to R11 were found in simulation while the first whole circuit was built.
 a review of the revised plan (the fold, equal inversion, the VCM move and the drawn core), by reading and
 hand calculation on the project's gm/ID tables. Rows R17 to R21 came from the review of the plan for a
 filter that yields under mismatch and for the I/Q macro, by reading the netlists and the kit's mismatch cards and by hand
-calculation on the ideal leapfrog. Row R22 was found by mismatch runs at 85 C and 1.62 V.
+calculation on the ideal leapfrog. Row R22 was found by mismatch runs at 85 C and 1.62 V, and R23 by a THD run at fast silicon and -20 C.
 
 .. list-table::
    :header-rows: 1
@@ -213,3 +213,9 @@ calculation on the ideal leapfrog. Row R22 was found by mismatch runs at 85 C an
      - serious
      - Fold mirror W 5 L 2, fold sources W 128, capacitors 3 % smaller, guard 2.5 %.
      - rows trim_yield_hot_low, thd_yield_hot_low, headroom_hot_low
+   * - R23
+     - THD at ff with res and cap low and -20 C reads -36.3 dB (1.98 V) and -38.5 dB (1.62 V); the X
+       stage's halves cancel only near ss_cold.
+     - serious
+     - Not fixed after three attempts (Design failures).
+     - row thd_cold_fast (pending)

@@ -468,7 +468,10 @@ the same extraction at the codes that the trim picked there (26 at tt, 36 at ss_
      - -80.8
 
 The null now sits at ss_cold, so the cell's second harmonic is largest at tt and ff_hot, where the filter
-still keeps 10.3 and 5.4 dB to the row. Over the 40 samples of row thd_yield at ss_cold the THD runs from
+still keeps 10.3 and 5.4 dB to the row. At fast silicon and -20 C it is larger still: ``lin_x`` reads x_hd2_db
+-34.7 dB at ff, -20 C and code 8 (extracted, ``signoff sim signoff/dvcccta.toml lin_x --corner ff_hot --at
+temp=-20 --at code=8`` on the tree of 51ab88c), and the trimmed filter -36.34 dB there, which misses the
+row (own row thd_cold_fast, pending; the attempts are in Design failures, Fast silicon at -20 C). Over the 40 samples of row thd_yield at ss_cold the THD runs from
 -61.0 to -39.3 dB with a median of -47.6 dB, and 39 samples lie within -40 dB (0.975 against 0.95). The one
 outside is seed 27, and seeds 31 and 34 follow at -40.1 and -41.2 dB, so the row holds with one sample to
 spare.

@@ -74,6 +74,7 @@ the I path alone on the shared DAC. The rows marked "own" are the project's.
 | Image rejection at least 30 dB, share of the same samples (stretch, at least 0.95) |  | 0.325 |  | trim, ss_cold |
 | THD at 100 mVpp out, 300 kHz (at most -40 dB) | -50.0 | -48.5 | -44.9 | thd |
 | THD within -40 dB, share of 40 samples (own, at least 0.95) |  | 0.975 |  | thd, ss_cold |
+| THD at 100 mVpp out at ff with res and cap low, 1.98 V, -20 C (own, at most -40 dB) |  |  | -36.3, pending | thd, ff at -20 C |
 | Trim accepted, cutoff within 1.92 to 2.08 MHz, share of 20 samples at 85 C and 1.62 V (own, at least 0.95) |  | 1.00 |  | thd, ss at 85 C |
 | THD within -40 dB, share of the same samples (own, at least 0.95) |  | 0.90, pending |  | thd, ss at 85 C |
 | Output noise 1 kHz to 4 MHz (at most 250 uVrms) | 201 | 189 | 223 | noise |
@@ -112,8 +113,14 @@ had run out of room there, and the capacitors, which had put some samples beyond
 saturation margin under the two tones reads 20.5 mV, at I1's PMOS follower; both rows stay pending after
 three recorded attempts.
 
-Four own rows stay in `signoff/pending`: the supply rejection, the image rejection, and the THD and the
-saturation margin at 85 C and 1.62 V. The tuning step meets its locked 3 % at every corner and is judged
+At ff with res and cap low and -20 C the trimmed part reads -36.3 dB of THD at 1.98 V (code 8) and
+-38.5 dB at 1.62 V (code 11), against -40 dB (`signoff sim` of the tree of 51ab88c, extracted core, no
+mismatch). The X stage's second harmonic cancels between its native and PMOS halves only near ss_cold,
+where the null sits for the THD yield; own row thd_cold_fast stays pending after three recorded attempts
+(`doc/failures.rst`, Fast silicon at -20 C).
+
+Five own rows stay in `signoff/pending`: the supply rejection, the image rejection, the THD and the
+saturation margin at 85 C and 1.62 V, and the THD at fast silicon and -20 C. The tuning step meets its locked 3 % at every corner and is judged
 by signoff. The supply rejection misses its own 30 dB at every corner; the cells and the DAC hold it near
 19 dB (`doc/failures.rst`). The image rejection reaches 20 dB in 35 of the 40 samples,
 against 38 (the least 16.4 dB, the median 26.5 dB). Earlier netlists of the macro read 40, 39 and 37 of 40,
