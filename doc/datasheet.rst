@@ -19,8 +19,10 @@ Every figure below names where it comes from:
   extracted core at the same corner and at the trimmed code's bias (the ``model`` bench), or from the
   long records of ``make records``.
 
-The electrical characteristics, the model's table and the curves drawn from the run come from the signoff run
-of the I/Q macro on a clean clone of 7f9755c (``.ci/run``, 2026-12-25). The long records of the model say
+The electrical characteristics come from the signoff run of the I/Q macro on a clean clone of c11c6f9
+(``.ci/run``, 2026-12-25), whose netlists are those of 7f9755c; its figures equal that tree's run, with
+own row thd_cold_fast added. The model's table and the curves drawn from the run come from the signoff run
+on a clean clone of 7f9755c (``.ci/run``, 2026-12-25). The long records of the model say
 which run they read. signoff's table labels the filter rows "schematic" because the DAC and the buffer are
 not drawn; the netlists of the run carry the core's extraction.
 
@@ -410,11 +412,12 @@ misses while its rows hold:
   the fold and its bias are in ``doc/failures.rst``. The trim accepts all 20 samples within 1.92 to
   2.08 MHz there (own row trim_yield_hot_low, met).
 - **THD at fast silicon and -20 C (own row thd_cold_fast), missed.** -36.34 dB at code 8 at ff with res and
-  cap low, 1.98 V and -20 C, and -38.49 dB at code 11 at 1.62 V, against -40 dB (thd bench, extracted core,
-  no mismatch, ``signoff sim`` of the tree of 51ab88c). The X stage's second harmonic is the difference of
-  its native and PMOS halves' own, and their curvatures match only near ss_cold, where the null is put for
-  the THD yield. Three attempts are in ``doc/failures.rst`` (Fast silicon at -20 C); those that met this
-  row lost the THD yield at ss_cold or the tuning span at ff_hot.
+  cap low, 1.98 V and -20 C (thd bench, extracted core, no mismatch, the clean-clone run of c11c6f9), and
+  -38.49 dB at code 11 at 1.62 V (``signoff sim`` of the same netlists), against -40 dB. The X stage's
+  second harmonic is the difference of its native and PMOS halves' own, and their curvatures match only near
+  ss_cold, where the null is put for the THD yield. Three attempts are in ``doc/failures.rst`` (Fast silicon
+  at -20 C). The best, the PMOS wells on vtop at W 5.4, read -41.89 dB there but 34 of 40 samples at ss_cold
+  within -40 dB and a tuning span of 33.05 % at ff_hot, so it was not kept.
 - **Saturation margin at 85 C and 1.62 V (own row headroom_hot_low), missed.** 20.5 mV against 50 mV, at
   I1's PMOS follower over the bottom mirror's diode under the two tones (code 51); the THD tone leaves
   71.5 mV and code 63 at rest 97.4 mV.

@@ -832,25 +832,25 @@ Fast silicon at -20 C
        ``lin_x`` drive (schematic, not kept) read the signed second harmonic of i(Z) at +1.68 % of the
        fundamental at ff, -20 C, code 8 and +0.02 % at ss_cold, code 32; process and supply account for
        about 1.15 % of that, the code for 0.5 %.
-     - Not fixed: row thd_cold_fast stays pending at -36.34 dB. Three attempts on the thd bench of the
-       macro, each judged against the rows that hold now. (1) The null moved towards fast silicon, the PMOS
-       diode and follower from W 7.25 to W 8.5 and 9 (extracted): -40.04 and -40.91 dB at ff, -20 C,
-       1.98 V (codes 7 and 6), but the nominal part at ss_cold fell from -48.5 to -40.85 and -39.22 dB, so
-       the thd row fails at ss_cold at W 9, and at W 8.5 its samples (which spread 4 to 5.5 dB) were not
-       run. (2) The PMOS wells
-       on ngate, W 5.0 to 5.5 (schematic): the body effect brings the PMOS near the native stack's, and
-       the probes' spread between ss_cold and fast, cold silicon fell from 1.7 to 1.15 %. The fast, cold
-       part read -38.8, -40.4, -42.1 and -43.6 dB at W 5.0, 5.15, 5.3 and 5.5, and the nominal ss_cold part
-       -49.3, -45.5, -42.9 and -40.5 dB. At W 5.3 the THD yield at ss_cold held (39 of 40), but pgate sits
-       90 mV lower: the headroom row read 45.8 mV at W 5.0 (I1's XMN_ib1 under the two tones), and at 85 C
-       and 1.62 V the trim refused 8 of 40 samples (passband gain up to -4.92 dB, as gm Rx fell 4 %).
-       (3) The PMOS wells on vtop, 0.20 to 0.27 V above XF, W 5.4, and the TA tail at 45 fingers for gm Rx
-       (extracted, a whole signoff run of that tree): thd_cold_fast read -41.89 dB and the headroom row
-       64.1 mV, but thd_yield fell to 34 of 40 (median -42.0 dB), tune_span to 33.05 % at ff_hot against
-       35 (the narrower PMOS tunes less), thd_yield_hot_low to 14 of 20 and headroom_hot_low to -2.9 mV.
-       Two rows that hold would have been lost, so the core went back to W 7.25 with its wells on the
-       sources. In the probes neither a native stack of two or four devices, nor a PMOS of L 0.5 to 2, nor
-       a 5 V native took the spread under about 1.1 %, and a larger X branch current left the stacks no
-       room at ss. Wells held about 0.6 V above REF took the spread between ss_cold and fast, cold silicon near zero, but wells on VDD took 0.14 V from
-       pgate at ss_cold, where XMN_ib1 has no such room. Still untried: an X stage whose two halves are of one kind (a balanced
-       stage), which needs a second DVCC output and X stage in each cell.
+     - Not fixed: row thd_cold_fast stays pending at -36.34 dB. Three attempts on the thd bench of the macro,
+       each judged against the rows that hold now. (1) The null moved towards fast silicon, the PMOS diode and
+       follower from W 7.25 to W 8.5 and 9 (extracted): -40.04 and -40.91 dB at ff, -20 C, 1.98 V (codes 7 and
+       6), but the nominal part at ss_cold fell from -48.5 to -40.85 and -39.22 dB, so the thd row fails at
+       ss_cold at W 9; at W 8.5 the samples at ss_cold, which spread 4 to 5.5 dB, were not run. (2) The PMOS
+       wells on ngate, which gives the PMOS a reverse body bias of the native stack's VGS, W 5.0 to 5.5
+       (schematic); in the probes the spread between ss_cold and fast, cold silicon fell from 1.7 to 1.15 %.
+       The fast, cold part read -38.8, -40.4, -42.1 and -43.6 dB at W 5.0, 5.15, 5.3 and 5.5, and the nominal
+       ss_cold part -49.3, -45.5, -42.9 and -40.5 dB. At W 5.3 the THD yield at ss_cold held (39 of 40), but
+       pgate sits about 90 mV lower: the headroom row read 45.8 mV at W 5.0 (I1's XMN_ib1 under the two tones),
+       and at 85 C and 1.62 V the trim refused 8 of 40 samples at W 5.3 (passband gain up to -4.92 dB, as gm Rx
+       fell 4 %). (3) The PMOS wells on vtop, 0.20 to 0.27 V above XF, W 5.4, and the TA tail at 45 fingers to
+       restore gm Rx (extracted, a whole signoff run of that tree): thd_cold_fast read -41.89 dB and the
+       headroom row 64.1 mV, but thd_yield fell to 34 of 40 (median -42.0 dB), tune_span to 33.05 % at ff_hot
+       against 35 (1.558 MHz at code 0, 3.096 MHz at code 63), thd_yield_hot_low to 14 of 20 and
+       headroom_hot_low to -2.9 mV. Two rows that hold would have been lost, so the core stays at W 7.25 with
+       its wells on the sources. In the probes neither a native stack of two or four devices, nor a PMOS of L
+       0.5 to 2, nor a 5 V native took the spread under about 1.1 %, and with 1.5 or 2 times the X branch
+       current the second harmonic at ss reached 2 to 4 % of the fundamental. Wells held 0.6 V above REF by an
+       ideal source took the spread between ss_cold and fast, cold silicon near zero, but wells on VDD took
+       0.14 V from pgate at ss_cold, where XMN_ib1 has no such room. Not tried: an X stage whose two halves are
+       of one kind (a balanced stage), which needs a second DVCC output and a second X stage in each cell.

@@ -53,7 +53,8 @@ above its input pair, so its second stage does not carry the supply onto the fol
 ## Results
 
 The figures below come from one `signoff run signoff/ratlaf.toml`, the one inside `.ci/run` on a clean
-clone of 7f9755c on 2026-12-25, with the DVCCCTA core as its drawn layout, extracted with capacitance only
+clone of c11c6f9 on 2026-12-25 (the netlists of 7f9755c, whose run read the same figures; the row at fast
+silicon and -20 C is new), with the DVCCCTA core as its drawn layout, extracted with capacitance only
 (`make layout`), in all eight integrators, and the DAC and reference buffers as schematics. signoff labels these rows "on the schematic" because those blocks are not
 drawn; the netlists in the run folders carry the core's extraction. Every row is read on the I path of the
 macro, with the Q path present and its input at VCM through 1 kOhm, and the part is trimmed by the
@@ -114,8 +115,8 @@ saturation margin under the two tones reads 20.5 mV, at I1's PMOS follower; both
 three recorded attempts.
 
 At ff with res and cap low and -20 C the trimmed part reads -36.3 dB of THD at 1.98 V (code 8) and
--38.5 dB at 1.62 V (code 11), against -40 dB (`signoff sim` of the tree of 51ab88c, extracted core, no
-mismatch). The X stage's second harmonic cancels between its native and PMOS halves only near ss_cold,
+-38.5 dB at 1.62 V (code 11), against -40 dB (extracted core, no mismatch; the clean-clone run of
+c11c6f9 at 1.98 V and `signoff sim` of the same netlists at 1.62 V). The X stage's second harmonic cancels between its native and PMOS halves only near ss_cold,
 where the null sits for the THD yield; own row thd_cold_fast stays pending after three recorded attempts
 (`doc/failures.rst`, Fast silicon at -20 C).
 
@@ -129,7 +130,7 @@ cutoff lies 6 to 10 % from the I path's at the shared code, which the cells' own
 that the plan records, a code per path, is the next step. The output offset sigma and the 30 dB image
 rejection, both stretch rows, are missed as well.
 
-A whole `.ci/run` on a clean clone of 7f9755c took 18.8 minutes on 8 cores, with nothing else running on
+A whole `.ci/run` on a clean clone of c11c6f9 took 16.4 minutes on 8 cores, with nothing else running on
 the machine. Every deck starts its operating point from the I path's own one, found once per bench by source
 stepping and copied onto both paths as nodesets, so Newton converges in about 15 iterations instead of
 thousands of source steps (`doc/failures.rst`, The I/Q macro's benches).
